@@ -29,9 +29,16 @@ trim: rtl
 sweep:
 	signoff sim signoff/hunil.toml sweep --corner $(CORNER) --samples 0
 
-# unit tests of the project's own scripts
-test: rtl
-	$(PYTHON) -m pytest -q tests
+# unit tests of the project's own scripts; pytest comes into a local environment if the system lacks it
+VENV := $(BUILD)/venv
+
+$(VENV)/ready:
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -c "import pytest" 2>/dev/null || $(VENV)/bin/pip install --quiet pytest
+	touch $@
+
+test: rtl $(VENV)/ready
+	$(VENV)/bin/python -m pytest -q tests
 
 # every check of every configuration
 signoff: rtl

@@ -39,9 +39,12 @@ set num_threads=1
 save v(inp) v(inn) v(out) v(clk)
 tran 0.05n $&sim_end 0 0.1n
 
-* first rising decision after the initial state has been cleared
+* first rising decision after a low one, once the initial state has been cleared
+* A comparator stuck high would otherwise read its first decision as an offset at the ramp's start.
 let half = vdd / 2
-let rising = (time gt 60n) * (v(out) gt half)
+let low = (time gt 60n) * (v(out) lt half)
+let t_low = vecmin(time + 1 - low)
+let rising = (time gt t_low) * (v(out) gt half)
 let t_flip = vecmin(time + 1 - rising)
 
 * input at the clock edge that made it
@@ -53,7 +56,7 @@ let offset_mv = 1000 * (vecmax(input_diff) + vecmin(input_diff))
 if t_flip lt sim_end
   echo "offset_mv = $&offset_mv"
 else
-  echo "no decision flipped within the ramp"
+  echo "no rising decision after a low one within the ramp"
 end
 .endc
 

@@ -31,11 +31,12 @@ let half = supply / 2
 """
 
 # The limiter's coupling capacitors settle its bias, and so the ring, within about 2 us.
+# Each run has its own measure names: a failed measure keeps its old value, which would read as no drift.
 RUN = """option temp={temp}
 tran 0.1n 4.5u 0 0.3n
-meas tran edge_first when v(vco_out)=$&half rise=1 from=3u
-meas tran edge_last when v(vco_out)=$&half rise=61 from=3u
-let f_{label} = 60 / (edge_last - edge_first) / 1e6
+meas tran first_{label} when v(vco_out)=$&half rise=1 from=3u
+meas tran last_{label} when v(vco_out)=$&half rise=61 from=3u
+let f_{label} = 60 / (last_{label} - first_{label}) / 1e6
 echo "hold_f_{label} = $&f_{label}"
 """
 
@@ -78,6 +79,19 @@ def drift_pct(reference_mhz, others_mhz):
     return 100.0 * (worst - reference_mhz) / reference_mhz
 
 
+def hold_runs(temperatures):
+    return "".join(RUN.format(temp=temp, label=temp_label(temp)) for temp in temperatures)
+
+
+def held_frequencies(figures, temperatures):
+    """Frequency at each temperature, in order; any one missing is a failed run."""
+    names = ["hold_f_" + temp_label(temp) for temp in temperatures]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise RuntimeError("no frequency for " + ", ".join(missing))
+    return [figures[name] for name in names]
+
+
 def run_deck(path, folder):
     result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -115,21 +129,15 @@ def main():
     code = int(found["code"])
 
     # held code across temperature
-    runs = "".join(RUN.format(temp=temp, label=temp_label(temp))
-                   for temp in (TRIM_TEMP,) + TEMPERATURES)
+    temperatures = (TRIM_TEMP,) + TEMPERATURES
+    runs = hold_runs(temperatures)
     hold = os.path.join(folder, "drift_hold.sp")
     with open(hold, "w") as handle:
         handle.write(HOLD_DECK.format(header=header, netlist=netlist, root=root,
                                       code_sources=code_sources(code), runs=runs))
-    held = run_deck(hold, folder)
-    names = ["hold_f_" + temp_label(temp) for temp in (TRIM_TEMP,) + TEMPERATURES]
-    missing = [name for name in names if name not in held]
-    if missing:
-        raise RuntimeError("no frequency for " + ", ".join(missing))
-
-    reference = held[names[0]]
+    reference, *others = held_frequencies(run_deck(hold, folder), temperatures)
     print(f"drift_code = {code}")
-    print(f"drift_pct = {drift_pct(reference, [held[name] for name in names[1:]]):.3f}")
+    print(f"drift_pct = {drift_pct(reference, others):.3f}")
     return 0
 
 

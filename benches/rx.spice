@@ -1,13 +1,17 @@
 * Hunil receiver: supply ramp, trim search, BFSK preamble and 32 bits of PRBS7 through the body channel
 
+.include benches/body_channel.spice
+.include benches/drivers.spice
+.include benches/rx_stimulus.spice
+.include ip/hunil_rx.spice
+
 .param vin_mv = 5
 .param phase60 = 0
-.param sample_delay = 140n
+.param sample_delay = 100n
 .param test_on = 600n
-.param test_off = 30000n
-.param sim_end = 38400n
+.param test_off = {bit_start - 100n}
+.param sim_end = {bit_start + (preamble_bits + data_bits) * bit_period}
 .csparam sim_end = {sim_end}
-.csparam test_off = {test_off}
 .csparam sample_delay = {sample_delay}
 .csparam supply = {vdd}
 .csparam bit_start = {bit_start}
@@ -15,18 +19,24 @@
 .csparam preamble_bits = {preamble_bits}
 .csparam data_bits = {data_bits}
 
-.include benches/body_channel.spice
-.include benches/drivers.spice
-.include benches/rx_stimulus.spice
-.include ip/hunil_rx.spice
+* Truncation tolerance with the logic in d_cosim, chosen against xtrtol = 1 (runs/xtrtol.md)
+.param xtrtol = 3
+.csparam xtrtol = {xtrtol}
+
+* Limiter input-referred noise, an estimate from .noise with the channel as its source (bench noise,
+* 30 to 70 MHz: 7.5, 8.5 and 7.6 nV/rtHz at tt, ss_cold and ff_hot). The worst is applied at every corner
+* as seeded white noise held for 1 ns, sigma = density / sqrt(2 x 1 ns).
+.param noise_density = 8.5e-9
+.param noise_sigma = {noise_density / sqrt(2e-9)}
 
 * supply
 Vramp vsupply 0 pwl(0 0 200n {vdd})
 Rsupply vsupply vdd 0.2
 Vpower vdd vdd_macro 0
 
-* receiver under test
-xrx vdd_macro 0 rx_in sample_clk trim4 trim3 trim2 trim1 trim0 vco_out rx_data hunil_rx
+* receiver under test, its own noise referred to its input
+Vnoise amp_in rx_in dc 0 trrandom(2 1n 0 {noise_sigma} 0)
+xrx vdd_macro 0 amp_in sample_clk trim4 trim3 trim2 trim1 trim0 vco_out rx_data hunil_rx
 crx_data rx_data 0 5f
 
 * transmitter: continuous-phase BFSK, both tones at zero phase on every bit boundary
@@ -35,7 +45,7 @@ Btx tx 0 V = {vin_mv / 5 * chan_src_5mv} * (time > bit_start ? 1 : 0) *
 + + (1 - v(bits)) * sin(2 * pi * 40e6 * (time - bit_start)) )
 xchannel tx rx_in 0 body_channel
 
-* sample clock, rising edge a fixed delay after each bit boundary
+* sample clock, rising edge at the bit centre
 Vsample sample_src 0 pulse(0 {vdd} {sample_delay} 0.2n 0.2n 99.8n 200n)
 Rsample sample_src sample_in 100
 xsample vdd 0 sample_in sample_clk bench_buffer
@@ -44,13 +54,14 @@ xsample vdd 0 sample_in sample_clk bench_buffer
 
 .control
 set num_threads=1
+set xtrtol = $&xtrtol
 save v(rx_in) v(xrx.up_f) v(xrx.dn_f) v(rx_data) v(bits) v(vdd_macro) i(vpower) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 tran 0.1n $&sim_end 0 0.3n
 let differential = v(xrx.up_f) - v(xrx.dn_f)
 let supply_draw = v(vdd_macro) * i(vpower)
 
-* searched code
-let t_code = test_off - 100n
+* searched code, held once test mode has fallen
+let t_code = bit_start
 meas tran code_b4 find v(trim4) at=$&t_code
 meas tran code_b3 find v(trim3) at=$&t_code
 meas tran code_b2 find v(trim2) at=$&t_code
@@ -122,5 +133,10 @@ echo "power_mw = $&power_mw"
 echo "energy_pj = $&energy_pj"
 echo "split_mv = $&split_mv"
 echo "code = $&code"
+let low_one_mv = low60 * 1000
+let high_zero_mv = high40 * 1000
+echo "low_one_mv = $&low_one_mv"
+echo "high_zero_mv = $&high_zero_mv"
+rusage totaltime tranpoints
 .endc
 .end

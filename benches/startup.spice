@@ -3,7 +3,8 @@
 .include benches/drivers.spice
 
 .param ramp = 10u
-Vsupply supply 0 pwl(0 0 {ramp} {vdd})
+.param start_level = {vdd}
+Vsupply supply 0 pwl(0 {start_level} {ramp} {vdd})
 Rsupply supply vdd 1
 
 * the limiter at rest, AC-coupled to a silent channel
@@ -35,10 +36,22 @@ Vprobe_p drain_p 0 0
 
 .save i(vsense) i(vprobe_n) i(vprobe_p) v(vdd)
 
+* the running state, near the tt operating point, as a guess for the expected operating point only
+* It is independent of the start-up circuit, so a bias that never starts cannot match it.
+.nodeset v(xbias.gate)=0.48 v(xbias.loop)=1.03 v(xbias.mirror)=1.2 v(xbias.sum)=1.03 v(nbias)=0.88 v(pbias)=0.43
+
 .control
 set num_threads=1
 
-* operating point: a slow 10 us ramp, settled for 4 us more
+* expected currents: the operating point on the running state at full supply
+op
+let expected_supply = i(vsense)
+let expected_n = i(vprobe_n)
+let expected_p = i(vprobe_p)
+alterparam start_level = 0
+reset
+
+* reference: a slow 10 us ramp, settled for 4 us more
 tran 1n 14u
 meas tran ref_supply avg i(vsense) from=13.5u to=14u > /dev/null
 meas tran ref_n avg i(vprobe_n) from=13.5u to=14u > /dev/null
@@ -61,13 +74,19 @@ meas tran medium_n avg i(vprobe_n) from=3.5u to=4u > /dev/null
 meas tran medium_p avg i(vprobe_p) from=3.5u to=4u > /dev/null
 meas tran medium_edge find v(vdd) at=5n > /dev/null
 
-let errors = vector(6)
+let errors = vector(9)
 let errors[0] = abs(tran2.fast_supply / tran1.ref_supply - 1)
 let errors[1] = abs(tran2.fast_n / tran1.ref_n - 1)
 let errors[2] = abs(tran2.fast_p / tran1.ref_p - 1)
 let errors[3] = abs(medium_supply / tran1.ref_supply - 1)
 let errors[4] = abs(medium_n / tran1.ref_n - 1)
 let errors[5] = abs(medium_p / tran1.ref_p - 1)
+let errors[6] = abs(tran1.ref_supply / op1.expected_supply - 1)
+let errors[7] = abs(tran1.ref_n / op1.expected_n - 1)
+let errors[8] = abs(tran1.ref_p / op1.expected_p - 1)
+let reference_ua = tran1.ref_n * 1e6
+let expected_ua = op1.expected_n * 1e6
+echo "nbias copy: expected $&expected_ua uA, slow ramp $&reference_ua uA"
 let worst = 100 * vecmax(errors)
 let first_edge = tran2.fast_edge
 echo "supply 5 ns into the ramp: fast $&first_edge V, medium $&medium_edge V"

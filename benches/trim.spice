@@ -1,7 +1,9 @@
 * Hunil trim search: ring, limiter and bias on transistors, trim logic in Icarus
 
 .param test_on = 600n
-.param test_off = {test_on + 29400n}
+.param test_off = {test_on + 24600n}
+.param xtrtol = 3
+.csparam xtrtol = {xtrtol}
 .param measure_from = {test_off + 200n}
 .param sim_end = {measure_from + 2000n}
 .csparam sim_end = {sim_end}
@@ -17,6 +19,7 @@
 
 .control
 set num_threads=1
+set xtrtol = $&xtrtol
 save v(vco_out) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 tran 0.1n $&sim_end 0 0.3n
 
@@ -38,5 +41,6 @@ let f_trimmed_mhz = 60 / (edge_last - edge_first) / 1e6
 
 echo "f_trimmed_mhz = $&f_trimmed_mhz"
 echo "code = $&code"
+rusage totaltime tranpoints
 .endc
 .end

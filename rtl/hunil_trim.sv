@@ -2,7 +2,8 @@
 // A rising test_mode starts a successive-approximation search over the 5-bit tail-current code,
 // MSB first, after a 20-cycle settle. Each trial counts VCO cycles in the VCO domain over a gate
 // of exactly 40 reference cycles and clears its bit when the count is above 200 (50 MHz against
-// a 10 MHz reference). A sixth window measures the final code and reports its count.
+// a 10 MHz reference). The count of the last kept trial is the final code's, so it is reported
+// as it stands; only when no trial was kept (code 0) does a sixth window measure the final code.
 
 `timescale 1ns / 1ps
 
@@ -22,7 +23,7 @@ module hunil_trim (
   localparam int         SettleCycles = 20;
   localparam int         WaitCycles   = 2;
   localparam int         GateCycles   = 40;
-  localparam int         ReadCycles   = 3;
+  localparam int         ReadCycles   = 2;
   localparam logic [8:0] TargetCount  = 9'd200;
 
   localparam logic [2:0] Idle   = 3'd0;
@@ -66,6 +67,7 @@ module hunil_trim (
   logic [5:0] timer;
   logic [2:0] trial;
   logic       gate;
+  logic       measured;
   logic [8:0] vco_count;
 
   wire [4:0] trial_bit = 5'b10000 >> trial;
@@ -79,6 +81,7 @@ module hunil_trim (
       trim      <= ResetCode;
       trim_done <= 1'b0;
       count     <= '0;
+      measured  <= 1'b0;
     end else if (!test_sync) begin
       // outside test mode the code holds, or takes a stored one
       state <= Idle;
@@ -94,6 +97,8 @@ module hunil_trim (
             trial     <= '0;
             trim_done <= 1'b0;
             trim      <= ResetCode;
+            count     <= '0;
+            measured  <= 1'b0;
           end
         end
 
@@ -135,12 +140,20 @@ module hunil_trim (
               state     <= Idle;
             end else begin
               // keep the trial bit only while the ring is not fast; set the next one
-              if (vco_count > TargetCount)
+              if (vco_count > TargetCount) begin
                 trim <= (trim & ~trial_bit) | (trial_bit >> 1);
-              else
-                trim <= trim | (trial_bit >> 1);
+              end else begin
+                trim     <= trim | (trial_bit >> 1);
+                count    <= vco_count;
+                measured <= 1'b1;
+              end
               trial <= trial + 1'b1;
-              state <= Wait;
+              if (trial == 3'd4 && (measured || vco_count <= TargetCount)) begin
+                trim_done <= 1'b1;
+                state     <= Idle;
+              end else begin
+                state <= Wait;
+              end
             end
           end else begin
             timer <= timer + 1'b1;

@@ -51,3 +51,19 @@ def test_missing_environment_fails(monkeypatch, tmp_path):
     monkeypatch.chdir(tmp_path)
     with pytest.raises(KeyError):
         drift.main()
+
+
+def test_each_run_measures_under_its_own_names():
+    text = drift.hold_runs((27, -20, 85))
+    for label in ("p27", "m20", "p85"):
+        assert text.count(f"meas tran first_{label} ") == 1
+        assert text.count(f"meas tran last_{label} ") == 1
+    assert "meas tran first " not in text
+
+
+def test_a_missing_temperature_fails():
+    figures = {"hold_f_p27": 50.0, "hold_f_p85": 48.0}
+    with pytest.raises(RuntimeError):
+        drift.held_frequencies(figures, (27, -20, 85))
+    figures["hold_f_m20"] = 51.0
+    assert drift.held_frequencies(figures, (27, -20, 85)) == [50.0, 51.0, 48.0]

@@ -70,8 +70,11 @@ module hunil_trim_tb;
     reset_pulse();
     ramp_until_ns = $realtime + 2000.0;
     test_mode = 1'b1;
-    #30000;
+    #25000;
     want = expected_code();
+    // a sixth window is run only when no trial was kept
+    check(trim_done || want == 0, {name, ": search took longer than 25 us"});
+    #5000;
     check(trim_done, {name, ": search did not finish"});
     // one count of slack either side of the boundary
     check(trim == want || (trim == want + 1 && base * (1.0 + step * (want + 1)) * 4.0 < 201.0)
