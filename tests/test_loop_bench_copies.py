@@ -1,4 +1,4 @@
-"""The stability bench repeats the limiter's netlist; it must not drift from the cell."""
+"""The loop-gain benches repeat the limiter's and the bias's netlists; they must not drift from the cells."""
 
 from pathlib import Path
 
@@ -22,9 +22,13 @@ def devices(text):
     return found
 
 
-def limiter_body(text):
-    start = text.index(".subckt hunil_limiter")
+def cell_body(text, cell):
+    start = text.index(f".subckt {cell}")
     return text[start:text.index(".ends", start)]
+
+
+def limiter_body(text):
+    return cell_body(text, "hunil_limiter")
 
 
 def test_bench_copy_matches_cell():
@@ -41,3 +45,11 @@ def test_size_change_is_caught():
     first = next(i for i, line in enumerate(lines) if line.startswith("XMN1 "))
     lines[first] += " nf=2"
     assert devices("\n".join(lines)) != devices(cell)
+
+
+def test_bias_loop_copy_matches_cell():
+    cell = devices(cell_body((ROOT / "ip/hunil_bias.spice").read_text(), "hunil_bias"))
+    bench = devices((ROOT / "benches/bias_loop.spice").read_text())
+    assert {"XM2", "XRA", "XRB", "XCLOOP", "XMS"} <= cell.keys()
+    for name, device in cell.items():
+        assert bench.get(name) == device, name
