@@ -4,7 +4,7 @@ PYTHON ?= /usr/bin/python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all rtl stimulus rx trim sweep test signoff clean
+.PHONY: all rtl stimulus rx trim sweep crossings test signoff clean
 
 all: rtl
 
@@ -28,6 +28,10 @@ trim: rtl
 
 sweep:
 	signoff sim signoff/hunil.toml sweep --corner $(CORNER) --samples 0
+
+# each block's shortest bench at the crossings of the ranges, once, outside CI
+crossings: rtl
+	sh scripts/crossings.sh runs/crossings.md
 
 # unit tests of the project's own scripts; pytest comes into a local environment if the system lacks it
 VENV := $(BUILD)/venv
