@@ -137,6 +137,6 @@ let low_one_mv = low60 * 1000
 let high_zero_mv = high40 * 1000
 echo "low_one_mv = $&low_one_mv"
 echo "high_zero_mv = $&high_zero_mv"
-rusage totaltime tranpoints
+rusage time tranpoints
 .endc
 .end

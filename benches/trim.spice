@@ -41,6 +41,6 @@ let f_trimmed_mhz = 60 / (edge_last - edge_first) / 1e6
 
 echo "f_trimmed_mhz = $&f_trimmed_mhz"
 echo "code = $&code"
-rusage totaltime tranpoints
+rusage time tranpoints
 .endc
 .end
