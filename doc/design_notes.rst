@@ -24,6 +24,24 @@ Trim logic co-simulation cost
 Input level read with switching transients
    The first rx deck took the larger tone's peak as half the peak-to-peak of ``rx_in`` over the whole PRBS, which included the overshoot at tone changes and read 5.15 mV at tt. The deck now reads each bit's settled second half and keeps the largest. The channel source is set 1 % under the 5.0 mV point so that the limiter's input impedance across corners cannot lift the tone over the limit.
 
+Search time of the trim logic
+   The full-chain decks spent 29 of their 38.4 us in the trim search, and most of the CI time with it. The sixth window only measured a code that an earlier window had already counted, except when no trial was kept. The logic now reports the count of the last kept trial, which is the final code's, and runs the sixth window only for code 0. The read wait went from 3 to 2 reference cycles, which still covers the gate synchroniser for a ring down to 15 MHz. A search now ends 24.3 us after ``test_mode`` rises.
+
+Phase sweep in one deck
+   The first phase sweep of the detector put 20 detector, filter and comparator cases in one deck, and took about 12 CPU minutes at tt. Every edge of any case cuts the time step of the whole matrix. The sweep now has its own deck with one leading and one lagging detector and steps through the phases with ``alterparam``, in 80 CPU seconds.
+
+Start-up bench blind to a dead start-up
+   The start-up bench compared the fast and medium ramps with a slow one. With the kick device's drain on ground, all three settled in the same wrong state (13.5 uA in the nbias copy against 22.0 uA at tt), and the bench still passed. The slow ramp is now also compared with an operating point that nodesets hold on the running state, which does not depend on the start-up circuit. The same slip is kept as a planted fault.
+
+Comparator stuck high read as an offset
+   The offset bench took the first high decision as the flip. A comparator stuck high then read about -20 mV, the input at the start of the ramp. The bench now needs a low decision before the flip and prints no figure otherwise.
+
+Drift read a stale frequency
+   The drift bench measured the three temperatures under the same names, so a failed measure at -20 or 85 C kept the 27 C value and showed no drift. Each temperature now has its own names, and a missing one fails the bench.
+
+Comparator noise referred frequency by frequency
+   Referring the preamp's output noise to its input at each frequency and integrating to 2 GHz gave 164 mV, because the gain falls away above the preamp's band. The bench now integrates the output noise and divides it by the low-frequency gain.
+
 Limiter
 -------
 
