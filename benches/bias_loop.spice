@@ -65,5 +65,6 @@ meas ac crossing_phase find phase_deg at=crossover
 let margin = 180 + crossing_phase
 echo "bias_dc_gain_db = $&dc_gain_db"
 echo "bias_margin_deg = $&margin"
+rusage time
 .endc
 .end

@@ -40,5 +40,6 @@ let loss_min_db = vecmin(loss)
 let loss_max_db = vecmax(loss)
 echo "loss_min_db = $&loss_min_db"
 echo "loss_max_db = $&loss_max_db"
+rusage time
 .endc
 .end

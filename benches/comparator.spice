@@ -58,6 +58,7 @@ if t_flip lt sim_end
 else
   echo "no rising decision after a low one within the ramp"
 end
+rusage time
 .endc
 
 .end

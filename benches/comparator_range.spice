@@ -67,6 +67,7 @@ while index lt decisions
   let index = index + 1
 end
 echo "range_errors = $&errors"
+rusage time
 .endc
 
 .end

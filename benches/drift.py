@@ -26,6 +26,7 @@ set num_threads=1
 save v(vco_out)
 let half = supply / 2
 {runs}
+rusage time
 .endc
 .end
 """

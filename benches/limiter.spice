@@ -40,5 +40,6 @@ ac lin 41 40meg 60meg
 let gain = db(v(lim) / v(rx_in))
 let gain_db = vecmin(gain)
 echo "gain_db = $&gain_db"
+rusage time
 .endc
 .end

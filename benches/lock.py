@@ -37,6 +37,7 @@ Xlogic_load vdd 0 vco logic_b bench_inverter
 set num_threads=1
 tran 0.5n {stop}
 wrdata {data} v(vco)
+rusage time
 .endc
 .end
 """

@@ -47,5 +47,6 @@ op
 let tail_ua = 1e6 * @m.xcomparator.xtail.msky130_fd_pr__pfet_01v8[id]
 echo "tail_ua = $&tail_ua"
 echo "limiter_noise_nv = $&noise1.limiter_nv"
+rusage time
 .endc
 .end

@@ -80,6 +80,7 @@ foreach case lag1 lag2 lag3 lag4
   end
 end
 echo "gain_error_pct = $&worst"
+rusage time
 .endc
 
 .end

@@ -81,6 +81,7 @@ foreach frequency 40 60
 end
 echo "sign_errors = $&sign_errors"
 echo "least_output_mv = $&least_mv"
+rusage time
 .endc
 
 .end

@@ -134,5 +134,6 @@ end
 if crossings > 0
   echo "phase_margin_deg = $&margin"
 end
+rusage time
 .endc
 .end

@@ -91,5 +91,6 @@ let worst = 100 * vecmax(errors)
 let first_edge = tran2.fast_edge
 echo "supply 5 ns into the ramp: fast $&first_edge V, medium $&medium_edge V"
 echo "error_pct = $&worst"
+rusage time
 .endc
 .end

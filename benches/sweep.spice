@@ -75,5 +75,6 @@ let f16 = freq[16]
 echo "falling_steps = $&falling"
 echo "max_step_mhz = $&largest"
 echo "f_untrimmed_mhz = $&f16"
+rusage time
 .endc
 .end
