@@ -4,7 +4,7 @@ PYTHON ?= /usr/bin/python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all rtl stimulus rx trim sweep test signoff clean
+.PHONY: all rtl layout stimulus rx trim sweep test signoff clean
 
 all: rtl
 
@@ -14,6 +14,20 @@ rtl: $(BUILD)/rtl/hunil_trim_cosim.vvp
 $(BUILD)/rtl/hunil_trim_cosim.vvp: benches/hunil_trim_cosim.sv rtl/hunil_trim.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -s hunil_trim_cosim -o $@ $^
+
+# decision path GDS from the Magic script; Magic exits 0 after a Tcl error, so the
+# script exits 1 itself and every GDS is checked
+LAYOUT_CELLS := hunil_phase_detector hunil_filter hunil_comparator
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -rf $(BUILD)/layout
+	mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/decision_path.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1 \
+	  || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	for cell in $(LAYOUT_CELLS); do \
+	  test -s $(BUILD)/layout/$$cell.gds || { echo "layout: no $$cell.gds"; exit 1; }; \
+	done
 
 # generated bench stimulus (committed)
 stimulus:

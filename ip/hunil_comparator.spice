@@ -5,13 +5,18 @@
 * One copy of the pbias unit (w=4 l=1), the 0.07 mW budget.
 xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* input pair, ABBA units
-* Two 6 um2 units a side give 12 um2 per input (2.4 mV pair sigma). Bulk at vdd lifts the sources,
-* which keeps the pair saturated with its gates near 0 V.
-xin_p1 pre_n inp tail vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xin_n1 pre_p inn tail vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xin_n2 pre_p inn tail vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xin_p2 pre_n inp tail vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* input pair, common-centroid units
+* Four 3 um2 units a side give 12 um2 per input (2.4 mV pair sigma), drawn as ABBA over BAAB
+* with a dummy at each row end. Bulk at vdd lifts the sources, which keeps the pair saturated
+* with its gates near 0 V.
+xin_p1 pre_n inp tail vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xin_p2 pre_n inp tail vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xin_p3 pre_n inp tail vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xin_p4 pre_n inp tail vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xin_n1 pre_p inn tail vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xin_n2 pre_p inn tail vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xin_n3 pre_p inn tail vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xin_n4 pre_p inn tail vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * loads: diode against cross-coupled nfet
 * At least 4 um2 each. The cross pair has 0.83 of the diode's w/l, which leaves about a sixth of the
@@ -20,9 +25,6 @@ xload_dp pre_p pre_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=
 xload_dn pre_n pre_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_xp pre_p pre_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_xn pre_n pre_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* estimated wire load, preamp to latch
-cwire_prep pre_p vss 2f
-cwire_pren pre_n vss 2f
 
 * latch, clk high evaluates
 * The nmos input pair (w=4 l=0.3, 1.2 um2) keeps its offset, divided by the preamp gain, near 0.5 mV.
