@@ -154,22 +154,44 @@ proc mos_row {cell devices x0 y_edge side {stubs {}}} {
     return [list $stubs $x]
 }
 
-# One metal3 track per net, in the given order outward from y_edge. Returns {net y x_min x_max}.
-proc channel {stubs order y_edge side {extra {}}} {
+# Tracks of metal3 across the channel, outward from y_edge. Nets whose stubs do not overlap
+# in x share a track, taken left edge first. Returns each net's {y x_min x_max}.
+proc channel {stubs y_edge side {extra {}}} {
     global track_pitch track_margin
-    set index 0
-    set tracks [dict create]
-    foreach net $order {
-        set y [grid [expr {$y_edge + $side * ($track_margin + $index * $track_pitch)}]]
-        dict set tracks $net [list $y 1e9 -1e9]
-        incr index
+    set spans [dict create]
+    foreach stub $stubs {
+        lassign $stub net x
+        dict lappend spans $net $x
     }
+    foreach {net x} $extra {
+        dict lappend spans $net $x
+    }
+    set intervals {}
+    dict for {net xs} $spans {
+        lappend intervals [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    set track_ends {}
+    set tracks [dict create]
+    foreach interval [lsort -real -index 1 [lsort -index 0 $intervals]] {
+        lassign $interval net x_min x_max
+        set index 0
+        while {$index < [llength $track_ends] && [lindex $track_ends $index] + 1.0 > $x_min} {
+            incr index
+        }
+        if {$index == [llength $track_ends]} {
+            lappend track_ends $x_max
+        } else {
+            lset track_ends $index $x_max
+        }
+        set y [grid [expr {$y_edge + $side * ($track_margin + $index * $track_pitch)}]]
+        dict set tracks $net [list $y $x_min $x_max]
+        rect m3 [expr {$x_min - 0.3}] [expr {$y - 0.2}] [expr {$x_max + 0.3}] [expr {$y + 0.2}]
+    }
+
     set last_via [dict create]
     foreach stub [lsort -real -index 1 $stubs] {
         lassign $stub net x y0 layer
-        if {![dict exists $tracks $net]} {error "net $net has no track"}
-        lassign [dict get $tracks $net] y x_min x_max
-        dict set tracks $net [list $y [expr {min($x_min, $x)}] [expr {max($x_max, $x)}]]
+        set y [lindex [dict get $tracks $net] 0]
         if {$layer eq "m1"} {
             rect m1 [expr {$x - 0.115}] $y0 [expr {$x + 0.115}] $y
             via1 $x $y
@@ -184,15 +206,6 @@ proc channel {stubs order y_edge side {extra {}}} {
             via2 $x $y
             dict set last_via $net $x
         }
-    }
-    foreach {net x} $extra {
-        lassign [dict get $tracks $net] y x_min x_max
-        dict set tracks $net [list $y [expr {min($x_min, $x)}] [expr {max($x_max, $x)}]]
-    }
-    dict for {net track} $tracks {
-        lassign $track y x_min x_max
-        if {$x_min > $x_max} {error "net $net has a track and no stub"}
-        rect m3 [expr {$x_min - 0.3}] [expr {$y - 0.2}] [expr {$x_max + 0.3}] [expr {$y + 0.2}]
     }
     return $tracks
 }
@@ -265,7 +278,7 @@ proc phase_detector {} {
     }
     lassign [mos_row $cell $pfets 0 0 1] stubs x
     lassign [mos_row $cell $nfets [expr {$x + 1.5}] 0 1 $stubs] stubs x
-    set tracks [channel $stubs {vdd vss ref vco up dn rst rst_mid up_hold up_x up_b up_stack dn_hold dn_x dn_b dn_stack} 0 1]
+    set tracks [channel $stubs 0 1]
     ports $tracks {vdd vss vco ref up dn}
     finish hunil_phase_detector
 }
@@ -303,7 +316,7 @@ proc filter {} {
     lappend stubs [list vss -2.665 $ring m1]
 
     # plates: top plates on metal4 to their tracks, bottom plates on metal3 to vss
-    set tracks [channel $stubs {vss dn_f up_f up dn} $ring 1 {vss -27.0 vss 27.0 dn_f -15.5 up_f 15.5}]
+    set tracks [channel $stubs $ring 1 {vss -27.0 vss 27.0 dn_f -15.5 up_f 15.5}]
     set vss_y [lindex [dict get $tracks vss] 0]
     foreach x {-15.5 15.5} net {dn_f up_f} {
         set y [lindex [dict get $tracks $net] 0]
@@ -377,8 +390,8 @@ proc comparator {} {
         lappend extra $net $xs
         incr index
     }
-    set tracks [channel $stubs {vdd vss inp inn tail pre_n pre_p pbias clk ltail node_a node_b set_n reset_n q_mid qb_mid q qb out} 0 1 $extra]
-    set lower_tracks [channel $lower_stubs $shared $lower_edge -1 $extra]
+    set tracks [channel $stubs 0 1 $extra]
+    set lower_tracks [channel $lower_stubs $lower_edge -1 $extra]
     foreach net $shared xs $strap_x {
         strap $xs [lindex [dict get $lower_tracks $net] 0] [lindex [dict get $tracks $net] 0]
     }
