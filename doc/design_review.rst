@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A comparator pair of 4 um2 devices alone gives 4.1 mV of offset sigma with the PDK's pfet matching, and a small latch pair adds 12 mV unless the preamp gain ahead of it is 10 or more.
      - serious
      - Input devices of at least 12 um2 each in separate instances, NMOS loads of at least 4 um2 with gm_n/gm_p at most 0.5, preamp gain of at least 10 at the decision.
-     - Row ``comparator_offset`` (30 fixed-seed samples, bench ``comparator``). The drawn comparator's row comes with the layout.
+     - Row ``comparator_offset`` (30 fixed-seed samples, bench ``comparator``), in ``signoff/hunil.toml`` and on the extracted comparator in ``signoff/decision_path.toml``.
    * - R2
      - Adler's arcsin fails at the injection strength the lock range needs (K near 0.6). At 10 MHz from f0 the ring sits near 79 degrees where arcsin gives 42, so a model built on it misses the model rows by about 45 %.
      - serious

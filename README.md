@@ -18,7 +18,7 @@ Hunil is a capacitive human-body-communication receiver, built as a hard macro o
 
 ## Results
 
-All figures are from the schematic (no layout is extracted yet). Unless the last column says otherwise, each comes from the CI run recorded in `runs/ci.md` (`signoff run signoff/hunil.toml` in a fresh clone), whose full table is `runs/signoff_table.md`.
+All figures below are from the schematic, from a CI run made before the decision path was drawn. The drawn phase detector, filter and comparator, with their DRC, LVS and extracted figures, are described in `doc/layout.rst`. Unless the last column says otherwise, each comes from the CI run recorded in `runs/ci.md` (`signoff run signoff/hunil.toml` in a fresh clone), whose full table is `runs/signoff_table.md`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -52,9 +52,10 @@ CI took 79 minutes on 8 cores (`runs/ci.md`), over the 30-minute aim. The thirte
 
 ## Running it
 
-The tools are those of the SKY130 analog flow: ngspice with XSPICE `d_cosim`, Icarus Verilog, Python 3 with pytest, and `signoff`, the project's sign-off command, which the project needs but does not contain. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`.
+The tools are those of the SKY130 analog flow: ngspice with XSPICE `d_cosim`, Icarus Verilog, Magic, KLayout, Python 3 with pytest, and `signoff`, the project's sign-off command, which the project needs but does not contain. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`.
 
 ```
+make layout  # the decision path's GDS from layout/decision_path.tcl, into build/layout
 make rx      # the receiver at the typical corner: trim search, then 32 bits of PRBS7
 make test    # unit tests of the project's scripts
 ```
@@ -69,6 +70,7 @@ The trim logic's bench (`tests/logic/hunil_trim_tb.sv`) drives the logic from a 
 |---|---|
 | `ip/` | leaf cells, one hand-written SPICE subcircuit each, and the top `hunil_rx` |
 | `rtl/` | trim logic `hunil_trim` |
+| `layout/` | Magic script of the decision path and the script that draws its pictures |
 | `benches/` | ngspice decks and command benches, the body-channel model and the bench drivers |
 | `scripts/` | generators of committed bench files |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
