@@ -1,13 +1,5 @@
-# Hunil decision path in Magic: phase detector, filter and comparator from the PDK's device generators
-#
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/decision_path.tcl
-# from the project's root writes build/layout/{cell}.gds.
-#
-# Every transistor is its own generator cell with its own guard ring, the tap of its well or
-# substrate. Neighbours in a row share the side of the ring between them. A row faces one
-# wiring channel: gates come up on metal1 from the contact on the channel side, drains and
-# sources on metal2 from vias at the far end of their strips, and each net has one metal3
-# track across the channel. A net that sits in two channels is joined by a metal4 strap.
+# Hunil decision path in Magic, from the PDK's device generators
+# Run from the project's root (make layout); writes build/layout/{cell}.gds.
 
 set out_dir build/layout
 file mkdir $out_dir
@@ -84,6 +76,10 @@ proc place {cell name x y} {
 
 # transistor rows
 
+# Every transistor is its own generator cell with its own guard ring, which is the tap of its
+# well or substrate, and neighbours share the side of the ring between them. A row faces one
+# wiring channel: gates come up on metal1 from the contact on the channel side, drains and
+# sources on metal2 from vias at the far end of their strips, and nets run on metal3 tracks.
 set track_pitch 0.8
 set track_margin 0.8
 set strap_pitch 1.0
@@ -98,7 +94,7 @@ proc mos_geometry {type w l} {
     return [list $gx [grid [expr {$gy / 2.0}]] $gate_offset $poly_reach]
 }
 
-# Place a row of transistors from x0, its ring edge on the channel side at y_edge.
+# Place a row of transistors from x0, the rings' centreline on the channel side at y_edge.
 # side is 1 for a channel above the row and -1 below. Each device is
 # {name type w l drain gate source}. Returns the row's stubs and the x after the row.
 proc mos_row {cell devices x0 y_edge side {stubs {}}} {
@@ -288,7 +284,6 @@ proc phase_detector {} {
 # One high-po generator cell holds both resistors, each split in two series halves of
 # 31.5 um and interleaved as up, dn, dn, up. The MIM capacitors sit on either side.
 proc filter {} {
-    global track_pitch track_margin
     set cell [start hunil_filter]
     set resistor [generated_cell sky130_fd_pr__res_high_po_0p69 {w 0.69 l 31.5 nx 4 guard 1}]
     set capacitor [generated_cell sky130_fd_pr__cap_mim_m3_1 {w 22 l 22}]
