@@ -68,7 +68,25 @@ From ``signoff run -j 2 signoff/decision_path.toml``:
      - no violation
      - match
 
-Antenna rules are not run by the sign-off. Parasitics are capacitance only (``parasitics = "c"``).
+The extracted cells were simulated at tt, with the bias still a schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Extracted, tt
+     - Command
+   * - ``comparator_offset``: sigma of 30 samples
+     - at most 4 mV
+     - 2.76 mV
+     - ``signoff run -j 2 signoff/decision_path.toml``
+   * - ``pd_gain``: detector and filter against VDD x 2.9/25
+     - at most 5 %
+     - 3.59 %
+     - ``signoff sim -j 2 signoff/hunil.toml comparator pd_filter --corner tt``
+
+Extraction adds about 50 fF from each filter output to ``vss``, about 5 % of the MIM capacitor, which lengthens tau by the same amount. The same sigma of 2.76 mV came out of ``signoff/hunil.toml``, where the sign-off reports both rows as met on the schematic because the bias there is a listed cell with no layout. Antenna rules are not run by the sign-off. Parasitics are capacitance only (``parasitics = "c"``).
 
 The comparator bench still takes its tail current from the bias schematic, because the bias is not drawn. It comes in through ``[spice] include`` in ``signoff/decision_path.toml``. Listing the bias as a cell with ``layout = ""`` would make the sign-off run the whole row on schematics.
 
