@@ -86,7 +86,7 @@ The extracted cells were simulated at tt, with the bias still a schematic:
      - 3.59 %
      - ``signoff sim -j 2 signoff/hunil.toml comparator pd_filter --corner tt``
 
-Extraction adds about 50 fF from each filter output to ``vss``, about 5 % of the MIM capacitor, which lengthens tau by the same amount. The same sigma of 2.76 mV came out of ``signoff/hunil.toml``. That configuration is of kind models, which simulates the bias from its schematic and only notes it, so its rows still pass with the undrawn blocks. Antenna rules are not run by the sign-off. Parasitics are capacitance only (``parasitics = "c"``).
+Extraction adds about 50 fF from each filter output to ``vss``, about 5 % of the MIM capacitor, which lengthens tau by the same amount. The same sigma of 2.76 mV came out of ``signoff/hunil.toml``. That configuration is of kind models, which simulates the bias from its schematic and only notes it. A one-row configuration with the same cells and the ``pd_gain`` row at tt passed that way. Antenna rules are not run by the sign-off. Parasitics are capacitance only (``parasitics = "c"``).
 
 The comparator bench still takes its tail current from the bias schematic, because the bias is not drawn. It comes in through ``[spice] include`` in ``signoff/decision_path.toml``. Listing the bias as a cell with ``layout = ""`` would make the sign-off run the whole row on schematics.
 
