@@ -110,3 +110,21 @@ Set-reset stage in the operating point
 
 Drift measured before the ring settled
    The first drift bench read the held code's frequency 1 us after the supply ramp, while the limiter's coupling capacitors were still settling its bias. It read 46.9 MHz at 27 C against 49.7 MHz in the trim bench, and reported 8.7 % of drift. The frequency is settled within 2 us, so the bench now measures from 3 us.
+
+Layout
+------
+
+Contact cuts on shared ring sides
+   Neighbouring transistors share the side of their guard rings. Written as a hierarchy, each generator cell cut its own contacts, and where two rings of unequal height met the two rows of cuts did not line up (licon.2, 44 places in the comparator). The script now flattens each cell before writing it, so Magic cuts one row over the merged tap.
+
+Well notches between PFETs
+   Each PFET's well followed its own ring, and a short device between two tall ones left a notch narrower than the 1.27 um well spacing (nwell.2a). One well rectangle now covers each PFET row.
+
+Supply stubs too close for via2
+   A source stub and the next ring's tap stub land on the same supply track 0.39 um apart, under the via2 pitch (met2.2, via2.2). Stubs of one net closer than 0.6 um now share the via2 on their left and are joined on metal2.
+
+Offset row run on the schematic
+   With the bias listed as a cell with ``layout = ""``, the sign-off ran ``comparator_offset`` on every schematic and failed it as met on the schematic only (2.74 mV). The bias schematic now comes in as a bench include, so the comparator and filter are extracted.
+
+Magic ignores script errors
+   Magic exits with status 0 after a Tcl error in a script given on its command line. The layout script catches its own errors and exits with status 1, and ``make layout`` also checks that every GDS was written.
