@@ -34,17 +34,17 @@ stimulus:
 	$(PYTHON) scripts/rx_stimulus.py --output benches/rx_stimulus.spice
 
 # the receiver at one corner
-rx: rtl
+rx: rtl layout
 	signoff sim signoff/hunil.toml rx --corner $(CORNER) --samples 0
 
-trim: rtl
+trim: rtl layout
 	signoff sim signoff/hunil.toml trim --corner $(CORNER) --samples 0
 
-sweep:
+sweep: layout
 	signoff sim signoff/hunil.toml sweep --corner $(CORNER) --samples 0
 
 # each block's shortest bench at the crossings of the ranges, once, outside CI
-crossings: rtl
+crossings: rtl layout
 	sh scripts/crossings.sh runs/crossings.md
 
 # unit tests of the project's own scripts; pytest comes into a local environment if the system lacks it
@@ -59,7 +59,7 @@ test: rtl $(VENV)/ready
 	$(VENV)/bin/python -m pytest -q tests
 
 # every check of every configuration
-signoff: rtl
+signoff: rtl layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
