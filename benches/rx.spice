@@ -89,6 +89,8 @@ while index lt data_bits
   meas tran centre avg differential from=$&t_from to=$&t_to
   let bit_expected = expected gt 0.5
   let bit_decided = decided gt half
+  let centre_mv = centre * 1000
+  echo "bit $&index: sent $&bit_expected, read $&bit_decided, bit-centre average $&centre_mv mV"
   if bit_expected ne bit_decided
     let errors = errors + 1
   end
