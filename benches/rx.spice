@@ -10,7 +10,8 @@
 .param sample_delay = 100n
 .param test_on = 600n
 .param test_off = {bit_start - 100n}
-.param sim_end = {bit_start + (preamble_bits + data_bits) * bit_period}
+* one bit more, so that the last bit's decision is read before the next sampling edge
+.param sim_end = {bit_start + (preamble_bits + data_bits + 1) * bit_period}
 .csparam sim_end = {sim_end}
 .csparam sample_delay = {sample_delay}
 .csparam supply = {vdd}
