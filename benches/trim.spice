@@ -20,6 +20,8 @@
 .control
 set num_threads=1
 set xtrtol = $&xtrtol
+* KLU took 16 % less CPU than the default solver on the first 8 us of the rx deck, with the same time points
+option klu
 save v(vco_out) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 tran 0.1n $&sim_end 0 0.3n
 
