@@ -25,10 +25,12 @@
 .csparam xtrtol = {xtrtol}
 
 * Limiter input-referred noise, an estimate from .noise with the channel as its source (bench noise,
-* 30 to 70 MHz: 7.5, 8.5 and 7.6 nV/rtHz at tt, ss_cold and ff_hot). The worst is applied at every corner
-* as seeded white noise held for 1 ns, sigma = density / sqrt(2 x 1 ns).
+* 30 to 70 MHz: 7.5, 8.5 and 7.6 nV/rtHz at tt, ss_cold and ff_hot). The worst is applied at every corner.
+* trrandom holds each value for noise_hold, so its density is sqrt(2 sigma^2 hold) sinc(f hold). Sigma is set
+* for the full density at 60 MHz (5 % more at 40 MHz). A 1 ns hold cost 39 % more CPU for its breakpoints.
 .param noise_density = 8.5e-9
-.param noise_sigma = {noise_density / sqrt(2e-9)}
+.param noise_hold = 4n
+.param noise_sigma = {noise_density / sqrt(2 * noise_hold) * (3.14159265 * 60e6 * noise_hold) / sin(3.14159265 * 60e6 * noise_hold)}
 
 * supply
 Vramp vsupply 0 pwl(0 0 200n {vdd})
@@ -36,7 +38,7 @@ Rsupply vsupply vdd 0.2
 Vpower vdd vdd_macro 0
 
 * receiver under test, its own noise referred to its input
-Vnoise amp_in rx_in dc 0 trrandom(2 1n 0 {noise_sigma} 0)
+Vnoise amp_in rx_in dc 0 trrandom(2 {noise_hold} 0 {noise_sigma} 0)
 xrx vdd_macro 0 amp_in sample_clk trim4 trim3 trim2 trim1 trim0 vco_out rx_data hunil_rx
 crx_data rx_data 0 5f
 
