@@ -1,21 +1,18 @@
-* Ring with its limiter on a silent channel, bias and next-stage loads, for the trim benches
+* Receiver top on a silent channel with its sample clock idle, for the trim benches
+* The ring sees exactly the receiver's loads because the fixture runs hunil_rx itself: phase detector,
+* comparator tail on pbias and the wire estimates. The including deck drives trim4 to trim0.
+.include ../ip/hunil_rx.spice
 
 * supply
 Vramp vsupply 0 pwl(0 0 200n {vdd})
 Rsupply vsupply vdd 0.2
 
-* ring with its limiter, the channel source at zero amplitude
+* channel source at zero amplitude, so inj sits at the limiter's own bias
 Vtx tx 0 0
 xchannel tx rx_in 0 body_channel
-xbias vdd 0 nbias pbias hunil_bias
-xlimiter vdd 0 rx_in lim hunil_limiter
-xregen vdd 0 lim ref hunil_regenerator
-xvco vdd 0 lim nbias trim4 trim3 trim2 trim1 trim0 vco_out hunil_vco
-cw_lim lim 0 15f
-cw_ref ref 0 8f
-cw_vco vco_out 0 12f
 
-* phase detector and comparator stand-in loads
-xload_ref vdd 0 ref ref_load bench_inverter
-xload_vco vdd 0 vco_out vco_load bench_inverter
-cpbias_load pbias 0 100f
+* receiver, latch held in precharge
+Vsample_idle sample_idle 0 0
+xsample vdd 0 sample_idle sample_clk bench_buffer
+xrx vdd 0 rx_in sample_clk trim4 trim3 trim2 trim1 trim0 vco_out rx_data hunil_rx
+crx_data rx_data 0 5f

@@ -1,0 +1,47 @@
+* Trim reach: free-running frequency at codes 0 and 31
+
+.param switch_at = 3.5u
+.param sim_end = 6u
+.csparam switch_at = {switch_at}
+.csparam sim_end = {sim_end}
+.csparam supply = {vdd}
+
+.include benches/body_channel.spice
+.include benches/drivers.spice
+.include benches/ring_fixture.spice
+
+* trim logic's input gate
+xlogic_gate vdd 0 vco_out vco_clk bench_inverter
+clogic_gate vco_clk 0 2f
+
+* code 0, then all bits at once to code 31
+Vcode code_src 0 pwl(0 0 {switch_at} 0 {switch_at + 1n} {vdd})
+xbuf4 vdd 0 code_src trim4 bench_buffer
+xbuf3 vdd 0 code_src trim3 bench_buffer
+xbuf2 vdd 0 code_src trim2 bench_buffer
+xbuf1 vdd 0 code_src trim1 bench_buffer
+xbuf0 vdd 0 code_src trim0 bench_buffer
+
+.control
+set num_threads=1
+save v(vco_out)
+tran 0.1n $&sim_end 0 0.2n
+let half = supply / 2
+
+* 30 periods in the last microsecond of each code
+* The limiter's coupling capacitors settle its bias within about 2.5 us of the ramp, and a code
+* step kicks inj through the injection devices, so both windows start late.
+let low_from = switch_at - 1u
+meas tran low_first when v(vco_out)=$&half rise=1 from=$&low_from
+meas tran low_last when v(vco_out)=$&half rise=31 from=$&low_from
+let f_code0_mhz = 30 / (low_last - low_first) / 1e6
+
+let high_from = sim_end - 1u
+meas tran high_first when v(vco_out)=$&half rise=1 from=$&high_from
+meas tran high_last when v(vco_out)=$&half rise=31 from=$&high_from
+let f_code31_mhz = 30 / (high_last - high_first) / 1e6
+
+echo "f_code0_mhz = $&f_code0_mhz"
+echo "f_code31_mhz = $&f_code31_mhz"
+.endc
+.end
