@@ -1,7 +1,7 @@
 * Trim reach: free-running frequency at codes 0 and 31
 
-.param switch_at = 3.5u
-.param sim_end = 6u
+.param switch_at = 3u
+.param sim_end = 4.1u
 .csparam switch_at = {switch_at}
 .csparam sim_end = {sim_end}
 .csparam supply = {vdd}
@@ -24,22 +24,22 @@ xbuf0 vdd 0 code_src trim0 bench_buffer
 
 .control
 set num_threads=1
-save v(vco_out)
-tran 0.1n $&sim_end 0 0.2n
+save v(xrx.xvco.ring1)
+tran 0.1n $&sim_end 0 0.3n
 let half = supply / 2
 
-* 30 periods in the last microsecond of each code
-* The limiter's coupling capacitors settle its bias within about 2.5 us of the ramp, and a code
-* step kicks inj through the injection devices, so both windows start late.
-let low_from = switch_at - 1u
-meas tran low_first when v(vco_out)=$&half rise=1 from=$&low_from
-meas tran low_last when v(vco_out)=$&half rise=31 from=$&low_from
-let f_code0_mhz = 30 / (low_last - low_first) / 1e6
+* 20 periods of the ring node at each code
+* The limiter's bias settles about 1.5 us after the ramp, and the ring within 0.2 us of a code step.
+* vco_out's sharp edge interpolates badly between time steps, so we time the starved ring node.
+let low_from = switch_at - 0.8u
+meas tran low_first when v(xrx.xvco.ring1)=$&half rise=1 from=$&low_from
+meas tran low_last when v(xrx.xvco.ring1)=$&half rise=21 from=$&low_from
+let f_code0_mhz = 20 / (low_last - low_first) / 1e6
 
-let high_from = sim_end - 1u
-meas tran high_first when v(vco_out)=$&half rise=1 from=$&high_from
-meas tran high_last when v(vco_out)=$&half rise=31 from=$&high_from
-let f_code31_mhz = 30 / (high_last - high_first) / 1e6
+let high_from = switch_at + 0.3u
+meas tran high_first when v(xrx.xvco.ring1)=$&half rise=1 from=$&high_from
+meas tran high_last when v(xrx.xvco.ring1)=$&half rise=21 from=$&high_from
+let f_code31_mhz = 20 / (high_last - high_first) / 1e6
 
 echo "f_code0_mhz = $&f_code0_mhz"
 echo "f_code31_mhz = $&f_code31_mhz"

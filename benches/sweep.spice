@@ -1,58 +1,59 @@
 * Trim sweep: free-running frequency over codes 0 to 31
+
+.param start = 2u
+.param settle = 200n
+.param periods = 12
+.param window = 400n
+.param dwell = {settle + window}
+.param sim_end = {start + 32 * dwell}
+.csparam start = {start}
+.csparam settle = {settle}
+.csparam periods = {periods}
+.csparam dwell = {dwell}
+.csparam sim_end = {sim_end}
+.csparam supply = {vdd}
+
 .include benches/body_channel.spice
 .include benches/drivers.spice
+.include benches/ring_fixture.spice
 
-Vdd vdd 0 pwl(0 0 200n {vdd})
+* trim logic's input gate
+xlogic_gate vdd 0 vco_out vco_clk bench_inverter
+clogic_gate vco_clk 0 2f
 
-* channel source at zero amplitude, so inj sits at the limiter's own bias
-Vsource tx 0 dc 0
-Xchannel tx rx_in 0 body_channel
-Xlimiter vdd 0 rx_in lim hunil_limiter
-
-Xbias vdd 0 nbias pbias hunil_bias
-Xregen vdd 0 lim ref hunil_regenerator
-Xvco vdd 0 lim nbias trim4 trim3 trim2 trim1 trim0 vco hunil_vco
-
-* next stages: phase detector inputs and the trim logic's input gate
-Xref_load vdd 0 ref ref_b bench_inverter
-Xvco_load vdd 0 vco vco_b bench_inverter
-Xlogic_load vdd 0 vco logic_b bench_inverter
-
-* code counter, one code every 1 us from 2 us
-* The sources drive the complement, because the bench inverters put the bits back upright.
-Vbit0 drive0 0 pulse({vdd} 0 3u 1n 1n 999n 2u)
-Vbit1 drive1 0 pulse({vdd} 0 4u 1n 1n 1.999u 4u)
-Vbit2 drive2 0 pulse({vdd} 0 6u 1n 1n 3.999u 8u)
-Vbit3 drive3 0 pulse({vdd} 0 10u 1n 1n 7.999u 16u)
-Vbit4 drive4 0 pulse({vdd} 0 18u 1n 1n 15.999u 32u)
-Rbit0 drive0 gate0 1k
-Rbit1 drive1 gate1 1k
-Rbit2 drive2 gate2 1k
-Rbit3 drive3 gate3 1k
-Rbit4 drive4 gate4 1k
-Xbit0 vdd 0 gate0 trim0 bench_inverter
-Xbit1 vdd 0 gate1 trim1 bench_inverter
-Xbit2 vdd 0 gate2 trim2 bench_inverter
-Xbit3 vdd 0 gate3 trim3 bench_inverter
-Xbit4 vdd 0 gate4 trim4 bench_inverter
-
-.save v(vco) v(vdd)
+* code counter, one code per dwell from start
+Vbit0 drive0 0 pulse(0 {vdd} {start + dwell} 1n 1n {dwell - 1n} {2 * dwell})
+Vbit1 drive1 0 pulse(0 {vdd} {start + 2 * dwell} 1n 1n {2 * dwell - 1n} {4 * dwell})
+Vbit2 drive2 0 pulse(0 {vdd} {start + 4 * dwell} 1n 1n {4 * dwell - 1n} {8 * dwell})
+Vbit3 drive3 0 pulse(0 {vdd} {start + 8 * dwell} 1n 1n {8 * dwell - 1n} {16 * dwell})
+Vbit4 drive4 0 pulse(0 {vdd} {start + 16 * dwell} 1n 1n {16 * dwell - 1n} {32 * dwell})
+xbit0 vdd 0 drive0 trim0 bench_buffer
+xbit1 vdd 0 drive1 trim1 bench_buffer
+xbit2 vdd 0 drive2 trim2 bench_buffer
+xbit3 vdd 0 drive3 trim3 bench_buffer
+xbit4 vdd 0 drive4 trim4 bench_buffer
 
 .control
 set num_threads=1
-tran 0.5n 34u
+save v(xrx.xvco.ring1)
+tran 0.1n $&sim_end 0 0.3n
 
-* 24 periods from 300 ns after each code change
-* The limiter's bias drifts for a few hundred ns after a code change, because the ring kicks inj through the
-* injection devices, and that drift moves f0. Shorter settling gave steps that scattered by 0.3 MHz.
-let half = v(vdd)[length(v(vdd)) - 1] / 2
+* a fixed count of periods from settle after each code change
+* We time the ring node, not vco_out, with steps of at most 0.3 ns. Interpolating the buffer's sharp edge
+* scattered each edge by about 50 ps, and 0.5 ns steps moved the ring's own period by up to 0.04 %.
+* A count that runs into the next code reads as 0 MHz, so it shows up as a falling step.
+let half = supply / 2
+let last_edge = periods + 1
 let freq = vector(32)
 let code = 0
 while code < 32
-  let start = 2.3u + code * 1u
-  meas tran first when v(vco)=$&half rise=1 from=$&start > /dev/null
-  meas tran last when v(vco)=$&half rise=25 from=$&start > /dev/null
-  let freq[code] = 24 / (last - first) / 1e6
+  let from = start + code * dwell + settle
+  meas tran first when v(xrx.xvco.ring1)=$&half rise=1 from=$&from
+  meas tran last when v(xrx.xvco.ring1)=$&half rise=$&last_edge from=$&from
+  let freq[code] = periods / (last - first) / 1e6
+  if last > from - settle + dwell
+    let freq[code] = 0
+  end
   let this = freq[code]
   echo "code $&code: $&this MHz"
   let code = code + 1

@@ -4,14 +4,17 @@
 * supply branch, (VDD - Vgs)/R
 * about 225 kOhm at tt, long and 0.69 um wide to keep its mismatch low
 XRA vdd drop vss sky130_fd_pr__res_high_po w=0.69 l=490
-* lvt at the same current density as M1, so the two Vgs cancel. L=2 keeps DIBL from skewing the copies.
-XMA drop drop vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMA2a sum drop vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMA2b sum drop vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* lvt at the same current density as M1, so the two Vgs cancel. L=4 (L=2 in the loop) for matching, since the
+* copies set more than half of the sum.
+XMA drop drop vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMA2a sum drop vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMA2b sum drop vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * Vgs-referenced loop, Vgs/R
 XRB gate vss vss sky130_fd_pr__res_high_po w=0.69 l=490
-* half the width of MA at about half its current
+* the W/L of MA at about half its current
+* The loop devices keep their small gates. Four times the gate area on this node made the loop oscillate at ff
+* and -20 C.
 XM1 loop gate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * lvt keeps the follower's drain above its source at ss_cold and 1.62 V
 XM2 mirror loop gate vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -37,12 +40,14 @@ XMS mirror det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4
 
 * sum, VDD/R
 * lvt diode so the sinks keep about 0.75 V at ss_cold, near the loop's own drain voltage
-XMS0 sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMS1 nbias sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 512 um2 each, because this pair's mismatch moved the ring by 3.6 % sigma at 8 um2.
+XMS0 sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMS1 nbias sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * outputs, unit diodes
+* L=8 with the VCO's reference device, which sees the same nbias
 * pbias is fed from nbias. At ss_cold its diode needs 1.4 V, which leaves the sink near the edge of saturation.
-XMN nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNP pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMNP pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMP0 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends hunil_bias

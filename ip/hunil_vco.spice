@@ -1,8 +1,10 @@
 * hunil_vco: current-starved three-stage ring with injection and 5-bit trim
 .subckt hunil_vco vdd vss inj nbias trim4 trim3 trim2 trim1 trim0 out
 
-* reference branch, a unit copy of nbias
-XMREF pref nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* reference branch
+* The bias diode's L with 17/16 of its width. The extra sixteenth lifts code 16 so that the reach is centred
+* between the slowest crossing and the fastest, and the large area keeps this pair out of the ring's mismatch.
+XMREF pref nbias vss vss sky130_fd_pr__nfet_01v8 w=17 l=8 ad=4.93 as=4.93 pd=34.58 ps=34.58
 * L=8 as in the trim units. Narrow units carry about 1.6 times their share of width, so W=100 and 105 give r near 1.8 %.
 XMPREF pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=8 ad=29 as=29 pd=200.58 ps=200.58
 XMPCOPY control pref vdd vdd sky130_fd_pr__pfet_01v8 w=105 l=8 ad=30.45 as=30.45 pd=210.58 ps=210.58
@@ -70,25 +72,28 @@ C_control control vss 20f
 
 * control diodes
 * lvt on the pfet side, so the starving pfets stay saturated at ss_cold and 1.62 V
-XMNC control control vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNP pctl control vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPC pctl pctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* L=2 for the diodes and starving devices halves their share of the ring's mismatch against L=1. The widths
+* stay, because wider starving devices put enough drain capacitance on the virtual rails that the ring
+* found a second mode near 280 MHz.
+XMNC control control vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNP pctl control vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPC pctl pctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ring, stage 1 takes the injection
 * Starving devices are half the control diodes. The lvt inverters switch early on the slow starved edges, which
-* brought the ss_cold to ff_hot ratio of f at code 16 from 0.66 to 0.88.
-XSP1 s1p pctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* keeps f at code 16 within about 3 % from ss_cold to ff_hot.
+XSP1 s1p pctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XIP1 ring1 ring3 s1p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIN1 ring1 ring3 s1n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSN1 s1n control vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSP2 s2p pctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSN1 s1n control vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSP2 s2p pctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XIP2 ring2 ring1 s2p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIN2 ring2 ring1 s2n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSN2 s2n control vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSP3 s3p pctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSN2 s2n control vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSP3 s3p pctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XIP3 ring3 ring2 s3p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIN3 ring3 ring2 s3n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSN3 s3n control vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN3 s3n control vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * MOS loads, W=2 L=3 for 50 MHz at code 16
 XCL1 vss ring1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
