@@ -2,8 +2,8 @@
 .subckt hunil_regenerator vdd vss in out
 
 * input coupling and replica bias
-* The squarer's gate sits at a replica's trip point, so it switches at the average of the limiter output and not
-* at the limiter's own bias. At ss_cold those differ by about 60 mV, which made the delay follow the edge's slope.
+* The squarer's gate is biased at a replica's trip point, so it switches at the average of the limiter output
+* whatever the limiter's own bias is. A threshold off the middle of the swing makes the delay follow the edge's slope.
 XCC in gate sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * about 0.4 MOhm, so the coupling's time constant is near 150 ns at tt
 XRB replica gate vss sky130_fd_pr__res_high_po w=0.35 l=400
