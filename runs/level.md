@@ -16,7 +16,7 @@ Each corner uses the code nearest below 50 MHz in `signoff sim signoff/hunil.tom
 
 ## Results
 
-Every row was made by `signoff sim signoff/hunil.toml level --corner CORNER --samples 0 -j 1 --at code=CODE --at vin_mv=LEVEL`, with the code from the table above. The rows before the fix ran at commit b0ccdd6 and those after it at commit e5f8820. All figures are from the schematic.
+Every row was made by `signoff sim signoff/hunil.toml level --corner CORNER --samples 0 -j 1 --at code=CODE --at vin_mv=LEVEL`, with the code from the table above. The rows before the fix ran at commit b0ccdd6, and those after it at commit 72f6a47, whose circuit is that of e5f8820. All figures are from the schematic.
 
 Before the fix:
 
