@@ -80,6 +80,16 @@ The phase detector's range depends on its input duty cycles. With the fix at 5 m
 
 The level deck steps at most 0.3 ns, as the rx deck does. At tt and 50 mV with the fix, the same deck with at most 0.1 ns read a midpoint of -1.7 mV against 1.1 mV, `low_one_mv` 52.9 against 62.2 mV and `high_zero_mv` -57.4 against -62.5 mV. So the midpoint holds to about 3 mV, and single bit levels move by up to 9 mV with the step. That run was the generated deck with only the `tran` line changed, under signoff's start-up file.
 
+## Other benches after the fix
+
+| Bench | Corner | Figures | Before (from runs/signoff_table.md) |
+|---|---|---|---|
+| rx, searched code | ss_cold | bit_errors 0 of 32, split_mv 217.5, code 27, power_mw 0.350 | split_mv 238.2 |
+| limiter | ss_cold | gain_db 50.2 | 51.4 |
+| sweep | tt | falling_steps 0, max_step_mhz 0.807, f_untrimmed_mhz 48.99 | 0, 0.717, 49.00 |
+
+The commands were `signoff sim signoff/hunil.toml rx --corner ss_cold --samples 0 -j 1 --at vin_mv=5`, `signoff sim signoff/hunil.toml limiter --corner ss_cold --samples 0 -j 1` and `signoff sim signoff/hunil.toml sweep --corner tt --samples 0 -j 1`. The rx deck still samples at 140 ns after the bit boundary. The rx run at tt was stopped after 38 CPU minutes without a result. The sweep's largest step sits between codes 21 and 22, whose neighbouring steps are 0.58 and 0.81 MHz, so code 22 reads about 0.11 MHz high. That looks like the settling scatter the sweep is known to carry, but it was not run again.
+
 ## Phase detector reset
 
 One tuning run showed a fault outside the regenerator. With a regenerator that had one loaded stage, at ff_hot and 5 mV, the second bit of a 40 MHz pair read +246 mV while the ring and `ref` stayed locked (vco_out led `ref` by 1.3 to 1.5 ns on every edge). In that bit `dn` rose at 4887.82 ns and `up` at 4889.28 ns, `dn` cleared at 4889.33 ns, but `up` stayed high until `ref` fell at 4902.55 ns. So the reset cleared `dn` but not `up`, which stayed set for the rest of the `ref` high phase. The reset node itself was not saved. The single outlying bits in the ff_hot runs before the fix (a 60 MHz bit at -35 mV at 50 mV, and `low_one_mv` of 52.4 mV at 10 mV against a 60 MHz mean of 145 mV) look like the same fault, but their waveforms were not saved. None of the twelve runs after the fix shows such a bit. The phase detector is not changed here.
