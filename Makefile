@@ -45,7 +45,7 @@ sweep: layout
 
 # each block's shortest bench at the crossings of the ranges, once, outside CI
 crossings: rtl layout
-	sh scripts/crossings.sh runs/crossings.md
+	bash scripts/crossings.sh runs/crossings.md
 
 # unit tests of the project's own scripts; pytest comes into a local environment if the system lacks it
 VENV := $(BUILD)/venv
