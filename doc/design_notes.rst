@@ -91,7 +91,31 @@ Injection strength
    The first injection devices left the 40 and 60 MHz phases within 10 degrees of zero, and L = 8 um lost lock. The devices are W = 0.42 um, L = 4 um (NMOS) and W = 0.6 um, L = 1.5 um (PMOS).
 
 Sweep scatter
-   The first sweep settled 150 ns and measured 8 periods per code, and scattered by 0.3 MHz because the limiter's bias drifts after each code change. The sweep now spends 1 us per code, 300 ns of settling and 24 periods.
+   The first sweep settled 150 ns and measured 8 periods per code, and scattered by 0.3 MHz because the limiter's bias drifts after each code change. The sweep then spent 1 us per code, 300 ns of settling and 24 periods.
+
+Second mode of the ring
+   Starving devices four times wider (W = 8 and 16 um, L = 4 um), tried for matching, made the ring run near 280 MHz in four of six ss_cold samples. Their drain capacitance turned the virtual rails into reservoirs and allowed a second mode. The widths stay as they were and only L went from 1 to 2 um.
+
+Headroom lost at L = 4 um
+   Control diodes and starving devices at L = 4 um made the frequency curve fall at ff_hot, and code 16 jumped to 60 MHz at tt, because the higher saturation voltage ate the starved stages' headroom. L = 2 um keeps the curve monotonic and still halves their share of the mismatch against L = 1 um.
+
+Bias loop oscillating with larger gates
+   Giving M1 and its copies four times the gate area made the bias loop oscillate at ff, -20 C and 1.98 V (``gate`` swinging from 0.30 to 0.63 V, the ring at 80 MHz), because the added capacitance put a pole near the loop's crossover. Only devices outside the loop were enlarged (MA and its copies, the summing mirror, the nbias diode and the VCO's reference device). The bias loop bench now shows the loop's margin at every corner.
+
+Trim reach off centre under mismatch
+   The summing mirror of 8 um2 devices moved the ring by 3.6 % sigma, about three trim steps, and one tt sample searched code 22 against 17 nominal. At ss_cold that sample ran out of reach (code 31 at 48.42 MHz). The summing mirror is now 512 um2 a device and the VCO's reference device 136 um2, with 17/16 of the bias diode's width to raise code 16 by about 6 %. Ten ss_cold samples now give about 2.5 % sigma at code 31, and the same seed trims to 50.07 MHz.
+
+Sweep steps scattered between settle times
+   Steps moved by up to 0.028 MHz between two settle times, with no trend from code to code. Interpolating the sharp edge of ``vco_out`` scattered each edge by about 50 ps, and 0.5 ns steps added more. The sweep now times the ring node with steps of at most 0.3 ns, and two settle times (200 and 400 ns) agree within 0.01 MHz on every step.
+
+Threshold moving with input level
+   The midpoint of the 60 and 40 MHz bit-centre levels grew from +34 mV at 5 mV to +69 mV at 50 mV at tt, and 40 MHz bits read as ones at ss_cold from 20 mV. The regenerator's first stage (L = 1 um with a MOS load) turned the limiter's edge into a ramp, so its delay followed the limiter's slew, which steepens with level (2.0 ns at 5 mV and 0.56 ns at 50 mV, 20 to 80 %). The ring's edge centre moved by only 0.07 ns. The regenerator now squares the edge first with an AC-coupled squarer biased at a replica's trip point, built from the limiter's devices, and adds its matching delay after the edge is square. The midpoint stays within -6 and +5 mV from 5 to 50 mV at every corner.
+
+Matching delay shorter at 60 MHz
+   A single loaded delay stage read 2.68 ns at 40 MHz and 2.36 ns at 60 MHz at ss_cold, because its slow edge had not settled within half a 60 MHz period. The delay is now two loaded stages, which also keeps the rising and falling delays equal.
+
+Delay stages scaling against the ring
+   Delay stages of regular devices slowed by 1.42 times from tt to ss_cold, against 1.29 times for the LVT ring. LVT delay stages scale by 1.30 times.
 
 Decision path
 -------------
