@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and against the PDK's model files, with no simulation, and reported only faults they could show. Every finding was checked against the PDK or the plan, and the plan was fixed. No limit of the specification was eased. A second reading of the plan, also without simulation, added the cases D1 and D2.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and against the PDK's model files, with no simulation, and reported only faults they could show. Every finding was checked against the PDK or the plan, and the plan was fixed. No limit of the specification was eased. A second reading of the plan, also without simulation, added the cases D1 and D2. A review of the first receiver on transistors ran it outside CI at other levels, parts and corners, and added R12 to R19.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,43 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - The model takes K at several input amplitudes down to 1 mV and interpolates it, and models the detector as its edge-driven state machine.
      - The model is not built yet. The rule is in its pending entry, with a comparison of one low-amplitude bit pattern against the transistors.
+   * - R12
+     - The locked phase at f0 grew with the input level. With code 17 held at tt the midpoint of the 60 and 40 MHz bit-centre levels was +35 mV at 5 mV and +70 mV at 50 mV, so at large inputs the 40 MHz bits sat near the comparator's offset.
+     - serious
+     - The regenerator's first stage integrated the limiter's edge, so its delay followed the edge's slope. It now squares the edge with an AC-coupled squarer at a replica's trip point and adds its matching delay after that. The midpoint is within -6 and +5 mV from 5 to 50 mV at tt, ss_cold and ff_hot (``runs/level.md``).
+     - Project rows ``rx_low_one`` and ``rx_high_zero`` (at least 20 mV on their own side of zero) at every corner, ``rx_overload`` (50 mV) at tt, and the overload case at ss_cold and ff_hot in ``runs/crossings.md``.
+   * - R13
+     - The trim could not reach 50 MHz for a slow part at the slow corner. With seed 5's mismatch the search ended on code 31 at 48.42 MHz at ss_cold.
+     - serious
+     - Larger devices in the summing mirror, the VCO's reference device and the bias's copies, L = 2 um control diodes and starving devices, and code 16 raised by about 6 %. Seed 5 now trims to code 15 at 50.07 MHz at ss_cold.
+     - Project rows ``reach_high`` and ``reach_low`` (codes 31 and 0, 10 fixed-seed samples at ss_cold and ff_hot) and the locked ``trim_step_mismatch`` row.
+   * - R14
+     - The latch was clocked 140 ns after each bit boundary, not at the bit centre.
+     - moderate
+     - The sample edge is 100 ns after each transmitted bit boundary and the split window is centred on it.
+     - The ``rx`` rows and ``pd_split`` at the three corners.
+   * - R15
+     - No bench showed the detector beyond the lock edge, where a pulse ends when its own clock falls.
+     - minor
+     - None in the circuit.
+     - Project row ``pd_sign``: bench ``pd_sweep`` from -150 to +150 degrees at 40 and 60 MHz, the leading input at 0.45 duty and the lagging one at 0.57.
+   * - R16
+     - CI took 79 of its 120 minutes before the layout, the model and the faults.
+     - moderate
+     - xtrtol = 3 chosen against 1 (``runs/xtrtol.md``), the KLU solver, a search that ends at 24.3 us because only code 0 needs the sixth window, a 4 ns hold on the noise source, the long rx cases first, and the two configurations side by side.
+     - The timed CI run in ``runs/ci.md``, with each bench's CPU time.
+   * - R17
+     - The receiver rows were noiseless.
+     - moderate
+     - Bench ``noise`` gives the limiter's input-referred noise with the channel as its source (7.5, 8.5 and 7.6 nV/rtHz from 30 to 70 MHz at tt, ss_cold and ff_hot) and the comparator preamp's (186, 164 and 209 uV rms). Both are estimates. The rx deck carries the worst limiter figure as a seeded ``trrandom`` source.
+     - Every ``rx`` row.
+   * - R18
+     - The drift bench reused measure names, the start-up bench compared ramps only with each other, the bias loop had no margin figure, the sweep carried settling scatter, and the offset bench read a stuck comparator as -20 mV.
+     - minor
+     - Own measure names per temperature and a failure when one is missing, a start-up reference checked against an operating point held on the running state, a loop-gain bench of the bias, a sweep timed on the ring node, and an offset bench that needs a low decision before the flip.
+     - ``tests/test_drift.py``, project row ``bias_stability``, the locked ``startup`` row with the planted fault ``startup_kick_grounded``, and ``runs/sweep_settle.md``.
+   * - R19
+     - The trim fixture's ring differed from the receiver's: at ff_hot the rx deck searched code 14 and the trim deck 15.
+     - minor
+     - The trim fixture now instantiates the receiver top itself.
+     - ``runs/r5_crosscheck.md``: the sweep and the trim deck agree within 0.005 MHz at ss_cold and ff_hot.
