@@ -38,7 +38,9 @@ Rsupply vsupply vdd 0.2
 Vpower vdd vdd_macro 0
 
 * receiver under test, its own noise referred to its input
-Vnoise amp_in rx_in dc 0 trrandom(2 {noise_hold} 0 {noise_sigma} 0)
+* The hold starts 0.37 ns off the clock grid. A noise step that meets a clock edge to within rounding stopped
+* ngspice with a time step too small at ss_cold.
+Vnoise amp_in rx_in dc 0 trrandom(2 {noise_hold} 0.37n {noise_sigma} 0)
 xrx vdd_macro 0 amp_in sample_clk trim4 trim3 trim2 trim1 trim0 vco_out rx_data hunil_rx
 crx_data rx_data 0 5f
 
