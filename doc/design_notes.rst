@@ -27,6 +27,9 @@ Input level read with switching transients
 Search time of the trim logic
    The full-chain decks spent 29 of their 38.4 us in the trim search, and most of the CI time with it. The sixth window only measured a code that an earlier window had already counted, except when no trial was kept. The logic now reports the count of the last kept trial, which is the final code's, and runs the sixth window only for code 0. The read wait went from 3 to 2 reference cycles, which still covers the gate synchroniser for a ring down to 15 MHz. A search now ends 24.3 us after ``test_mode`` rises.
 
+Noise steps on a clock edge
+   With the noise source held for 4 ns from time zero, its 75th step fell on the 300 ns sampling edge to within rounding, and the rx deck stopped at ss_cold with a time step of 4e-22 s. The hold now starts 0.37 ns off the grid of the bench clocks. The crossing run of the overload case found it.
+
 Phase sweep in one deck
    The first phase sweep of the detector put 20 detector, filter and comparator cases in one deck, and took about 12 CPU minutes at tt. Every edge of any case cuts the time step of the whole matrix. The sweep now has its own deck with one leading and one lagging detector and steps through the phases with ``alterparam``, in 80 CPU seconds.
 
