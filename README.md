@@ -60,7 +60,7 @@ make rx      # the receiver at the typical corner: trim search, then 32 bits of 
 make test    # unit tests of the project's scripts
 ```
 
-`make rx` runs the rx deck at tt in its four cases (5 mV, 1 mV, 1.62 V and the phase step), which takes about 25 minutes on four cores, because each case simulates the 29 us trim search before the bits. `make signoff` runs `signoff run` on every configuration in `signoff/`, as CI does in `.ci/run`.
+`make test` uses the system's pytest, or installs pytest into `build/venv` when the system Python has none. `make rx` builds the logic and the layout and runs the rx deck at tt in its five cases (5 mV, 1 mV, 50 mV, 1.62 V and the phase step). Each case simulates the 24.3 us trim search before the bits, about 20 CPU minutes when several run side by side. `make signoff` runs `signoff run` on every configuration in `signoff/`, as CI does in `.ci/run`. `make crossings` runs each block's shortest bench once at the crossings of the supply, temperature and passive ranges (`benches/crossings.toml`) and writes `runs/crossings.md`; it is not part of CI.
 
 The trim logic's bench (`tests/logic/hunil_trim_tb.sv`) drives the logic from a behavioural ring whose frequency follows f(k) = fb (1 + r k), not from the chip-level model, which is not built yet.
 
@@ -72,8 +72,8 @@ The trim logic's bench (`tests/logic/hunil_trim_tb.sv`) drives the logic from a 
 | `rtl/` | trim logic `hunil_trim` |
 | `layout/` | Magic script of the decision path and the script that draws its pictures |
 | `benches/` | ngspice decks and command benches, the body-channel model and the bench drivers |
-| `scripts/` | generators of committed bench files |
+| `scripts/` | generators of committed bench files, the crossings run and the CPU-time table |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the measuring scripts |
-| `doc/` | design review table and design notes |
-| `runs/` | recorded run times and sweep results |
+| `tests/` | unit tests of the measuring scripts, logic testbenches and planted faults |
+| `doc/` | design review table, design notes, layout notes and layout pictures |
+| `runs/` | recorded CI runs, tolerance comparison, crossings and block records |
