@@ -1,4 +1,4 @@
-#!/bin/sh
+#!/usr/bin/env bash
 # Each block's shortest bench at the crossings of the specification's ranges, once, outside CI.
 # Writes runs/crossings.md with every printed figure and row verdict, failures included.
 # A bench's corners run one after another, because they share its run folder; benches run JOBS at a time.
@@ -33,9 +33,14 @@ run_bench() {
   done
 }
 
+running=0
 while read -r line; do
+  if [ "$running" -ge "$jobs" ]; then
+    wait -n
+    running=$((running - 1))
+  fi
   run_bench "$line" &
-  while [ "$(jobs -p | wc -l)" -ge "$jobs" ]; do sleep 5; done
+  running=$((running + 1))
 done < "$folder/plan"
 wait
 
