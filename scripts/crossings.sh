@@ -2,6 +2,7 @@
 # Each block's shortest bench at the crossings of the specification's ranges, once, outside CI.
 # Writes runs/crossings.md with every printed figure and row verdict, failures included.
 # A bench's corners run one after another, because they share its run folder; benches run JOBS at a time.
+# The rx overload case is not run here: signoff sim would also run every other rx case at that corner.
 set -u
 config=benches/crossings.toml
 out=${1:-runs/crossings.md}
@@ -19,7 +20,6 @@ rm -f "$folder"/*.log
     echo
   done
   echo "trim ;--corner ss_hot_1v62_passives_high ;--corner ff_cold_1v98_passives_low"
-  echo "rx ;--corner ss_cold --at vin_mv=50 ;--corner ff_hot --at vin_mv=50"
 } > "$folder/plan"
 
 run_bench() {
