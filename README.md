@@ -18,37 +18,46 @@ Hunil is a capacitive human-body-communication receiver, built as a hard macro o
 
 ## Results
 
-All figures below are from the schematic, from a CI run made before the decision path was drawn. The drawn phase detector, filter and comparator, with their DRC, LVS and extracted figures, are described in `doc/layout.rst`. Unless the last column says otherwise, each comes from the CI run recorded in `runs/ci.md` (`signoff run signoff/hunil.toml` in a fresh clone), whose full table is `runs/signoff_table.md`.
+Every figure comes from the CI run recorded in `runs/ci.md` (`.ci/run` in a fresh clone, 2026-12-21), whose full tables are in `runs/signoff_table.md`, unless the row says otherwise. The phase detector, filter and comparator are drawn (`doc/layout.rst`), and every bench that holds one of them simulates its extracted layout with capacitance. The other cells are simulated from their SPICE netlists. The last column says which applies, and no figure comes from a model yet.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| `rx_tt`, `rx`: bit errors in 32 PRBS bits at 5 mV | 0 | 0 | 0 | 0 | met |
-| `rx_input`: larger tone at `rx_in` | at most 5 mV | 4.93 mV | 4.94 mV | 4.93 mV | met |
-| `rx_mismatch`: bit errors, 5 samples | 0 | 0 in every sample | | | met |
-| `rx_phase_step`: bit errors, 60 MHz tone 180 degrees late | 0 | 0 | | | met (own row) |
-| searched trim code in the rx deck | | 17 | 27 | 14 | |
-| `power`: supply power while receiving | at most 2.0 mW | 0.61 mW | 0.33 mW | 1.04 mW | met at tt |
-| `pd_split`: 60 MHz less 40 MHz bit-centre average | at least 60 mV | 224 mV | 238 mV | 291 mV | met at ss_cold |
-| `comparator_offset`: sigma of 30 samples | at most 4 mV | 2.40 mV | | | met |
-| `trim_freq`: after the search | 48.5 to 51.5 MHz | 49.73 MHz (code 17) | 49.99 MHz (code 27) | 50.16 MHz (code 15) | met |
-| `trim_monotonic`: falling steps | 0 | 0 | 0 | 0 | met, and in 10 mismatch samples |
-| `trim_step`: largest step | at most 1.0 MHz | 0.72 MHz | 0.77 MHz | 0.84 MHz | met; 0.98 MHz worst of 10 samples |
-| `untrimmed_freq`: code 16 | reported | 49.00 MHz | 43.66 MHz | 50.84 MHz | stretch |
-| `limiter_gain`: lowest, 40 to 60 MHz | at least 40 dB | 55.8 dB | 51.4 dB | 55.1 dB | met |
-| `lock_range`: half-range around the searched f0 | at least 11.5 MHz | 21.1 MHz | 16.9 MHz | 19.2 MHz | met |
-| `stability`: worst limiter stage | at least 45 deg | 61.6 deg | 55.8 deg | 69.4 deg | met |
-| `startup`: bias error after supply ramps | at most 5 % | 5e-5 % | 2e-5 % | 4e-5 % | met |
-| `channel_loss_min`, `channel_loss_max` | 40 to 50 dB | 41.9 to 48.7 dB | | | met |
-| `comparator_range`: wrong decisions, 0 to 0.8 V | 0 | 0 | 0 | 0 | met (own row) |
-| `pd_gain`: detector and filter against VDD x 2.9/25 | at most 5 % | 2.6 % | 3.6 % | 2.2 % | met (own row) |
-| `logic_bench`, `logic_reset` | 0 | 0, 0 | | | met (Icarus, no corner) |
-| `flow_violations`, setup and hold slack | 0, at least 0 | 0, 7.62 ns, 0.134 ns | | | met (OpenROAD, slow and fast libraries) |
-| `model_40`, `model_60` | at most 15 % | | | | pending, the model is not built |
-| `rx_1mv`: bit errors at 1 mV | 0 | 1 | 13 | 0 | stretch, missed |
-| `energy_1v62`: energy per bit at 1.62 V | at most 200 pJ | 85.4 pJ | | | stretch, met |
-| `trim_drift`: code trimmed at 27 C, -20 to 85 C | reported | -4.8 % (51.18 MHz at -20 C, 47.34 MHz at 85 C) | | | stretch, from `runs/drift_tt.md` |
+| Row | Limit | tt | ss_cold | ff_hot | Status | Netlists |
+|---|---|---|---|---|---|---|
+| `rx_tt`, `rx`: bit errors in 32 PRBS bits at 5 mV | 0 | 0 | 0 | 0 | met | decision path extracted |
+| `rx_input`: larger tone at `rx_in` | at most 5 mV | 4.93 mV | 4.94 mV | 4.93 mV | met | decision path extracted |
+| `rx_mismatch`: bit errors, 5 samples | 0 | 0 in every sample | | | met | decision path extracted |
+| `rx_low_one`: lowest 60 MHz bit-centre level | at least 20 mV | 71.6 mV | 67.5 mV | 104.3 mV | met (own row) | decision path extracted |
+| `rx_high_zero`: highest 40 MHz bit-centre level | at most -20 mV | -65.5 mV | -66.6 mV | -93.6 mV | met (own row) | decision path extracted |
+| `rx_overload`: bit errors at 50 mV | 0 | 0 | | | met (own row) | decision path extracted |
+| `rx_phase_step`: bit errors, 60 MHz tone 180 degrees late | 0 | 5 | | | missed, pending (own row) | decision path extracted |
+| searched trim code in the rx deck | | 13 | 16 | 15 | | |
+| `power`: supply power while receiving | at most 2.0 mW | 0.668 mW | 0.376 mW | 1.12 mW | met at tt | decision path extracted |
+| `pd_split`: 60 MHz less 40 MHz bit-centre average | at least 60 mV | 137 mV | 134 mV | 198 mV | met at ss_cold | decision path extracted |
+| `comparator_offset`: sigma of 30 samples | at most 4 mV | 2.77 mV | | | met, in both configurations | comparator extracted |
+| `comparator_range`: wrong decisions, 0 to 0.8 V | 0 | 0 | 1 | 0 | missed at ss_cold, pending (own row) | decision path extracted |
+| `pd_gain`: detector and filter against VDD x 2.9/25 | at most 5 % | 3.6 % | 4.9 % | 2.9 % | met (own row) | decision path extracted |
+| `pd_sign`: wrong signs, -150 to +150 degrees | 0 | 0 | 0 | 0 | met (own row) | decision path extracted |
+| `trim_freq`: after the search | 48.5 to 51.5 MHz | 49.67 MHz (code 13) | 50.07 MHz (code 16) | 49.52 MHz (code 15) | met | decision path extracted, as load |
+| `trim_monotonic`: falling steps | 0 | 0 | 0 | 0 | met, and in 10 mismatch samples | decision path extracted, as load |
+| `trim_step`: largest step | at most 1.0 MHz | 0.76 MHz | 0.70 MHz | 0.79 MHz | met; 0.85 MHz worst of 10 samples | decision path extracted, as load |
+| `reach_high`: code 31, 10 samples | at least 51.5 MHz | | 56.3 MHz worst | 59.9 MHz worst | met (own row) | decision path extracted, as load |
+| `reach_low`: code 0, 10 samples | at most 48.5 MHz | | 40.7 MHz worst | 39.0 MHz worst | met (own row) | decision path extracted, as load |
+| `untrimmed_freq`: code 16 | reported | 51.91 MHz | 50.06 MHz | 50.30 MHz | stretch | decision path extracted, as load |
+| `limiter_gain`: lowest, 40 to 60 MHz | at least 40 dB | 54.9 dB | 50.2 dB | 54.5 dB | met | schematic |
+| `lock_range`: half-range around the searched f0 | at least 11.5 MHz | 22.7 MHz | 18.0 MHz | 20.6 MHz | met | schematic |
+| `stability`: worst limiter stage | at least 45 deg | 62.5 deg | 57.0 deg | 69.9 deg | met | schematic |
+| `bias_stability`: bias loop | at least 45 deg | 73.9 deg | 73.8 deg | 74.0 deg | met (own row) | comparator extracted, as load |
+| `startup`: bias after supply ramps, against its operating point | at most 5 % | 0.004 % | 0.001 % | 0.011 % | met | comparator extracted, as load |
+| `channel_loss_min`, `channel_loss_max` | 40 to 50 dB | 41.9 to 48.7 dB | | | met | schematic |
+| `logic_bench`, `logic_reset` | 0 | 0, 0 | | | met (Icarus, no corner) | |
+| `flow_violations`, setup and hold slack | 0, at least 0 | 0, 7.83 ns, 0.157 ns | | | met (OpenROAD, slow and fast libraries) | |
+| `model_40`, `model_60` | at most 15 % | | | | pending, the model is not built | |
+| `rx_1mv`: bit errors at 1 mV | 0 | 1 | 2 | 1 | stretch, missed | decision path extracted |
+| `energy_1v62`: energy per bit at 1.62 V | at most 200 pJ | 95.0 pJ | | | stretch, met | decision path extracted |
+| `trim_drift`: code trimmed at 27 C, -20 to 85 C | reported | -7.56 % | | | stretch | decision path extracted, as load |
 
-CI took 79 minutes on 8 cores (`runs/ci.md`), over the 30-minute aim. The thirteen full-chain runs with the trim logic in `d_cosim` take most of it.
+The drawn cells' areas are 464 um2 (phase detector), 2172 um2 (filter) and 1717 um2 (comparator). Both planted faults were caught: the start-up kick device on ground by `startup`, and a missing via in the filter by LVS. The noise in the rx rows is an estimate: the limiter's input-referred noise from `.noise` (bench `noise`: 7.5, 8.5 and 7.6 nV/rtHz at tt, ss_cold and ff_hot), applied at the worst value as a seeded source. The comparator preamp's input-referred noise is estimated at 186, 164 and 209 uV rms.
+
+CI took 98.8 minutes on 8 cores (`runs/ci.md`), over the 60-minute bar and the specification's 30-minute aim. Fourteen full-chain runs with the trim logic in `d_cosim` take most of it, and the pending list says why.
 
 ## Running it
 
