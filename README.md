@@ -39,8 +39,8 @@ Every figure comes from the CI run recorded in `runs/ci.md` (`.ci/run` in a fres
 | `trim_freq`: after the search | 48.5 to 51.5 MHz | 49.67 MHz (code 13) | 50.07 MHz (code 16) | 49.52 MHz (code 15) | met | decision path extracted, as load |
 | `trim_monotonic`: falling steps | 0 | 0 | 0 | 0 | met, and in 10 mismatch samples | decision path extracted, as load |
 | `trim_step`: largest step | at most 1.0 MHz | 0.76 MHz | 0.70 MHz | 0.79 MHz | met; 0.85 MHz worst of 10 samples | decision path extracted, as load |
-| `reach_high`: code 31, 10 samples | at least 51.5 MHz | | 56.3 MHz worst | 59.9 MHz worst | met (own row) | decision path extracted, as load |
-| `reach_low`: code 0, 10 samples | at most 48.5 MHz | | 40.7 MHz worst | 39.0 MHz worst | met (own row) | decision path extracted, as load |
+| `reach_high`: code 31, 10 samples | at least 51.5 MHz | | 56.3 MHz worst | 59.0 MHz worst | met (own row) | decision path extracted, as load |
+| `reach_low`: code 0, 10 samples | at most 48.5 MHz | | 40.7 MHz worst | 38.9 MHz worst | met (own row) | decision path extracted, as load |
 | `untrimmed_freq`: code 16 | reported | 51.91 MHz | 50.06 MHz | 50.30 MHz | stretch | decision path extracted, as load |
 | `limiter_gain`: lowest, 40 to 60 MHz | at least 40 dB | 54.9 dB | 50.2 dB | 54.5 dB | met | schematic |
 | `lock_range`: half-range around the searched f0 | at least 11.5 MHz | 22.7 MHz | 18.0 MHz | 20.6 MHz | met | schematic |
