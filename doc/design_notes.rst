@@ -45,6 +45,12 @@ Drift read a stale frequency
 Comparator noise referred frequency by frequency
    Referring the preamp's output noise to its input at each frequency and integrating to 2 GHz gave 164 mV, because the gain falls away above the preamp's band. The bench now integrates the output noise and divides it by the low-frequency gain.
 
+Project rows run last
+   signoff starts a configuration's runs in the order of its rows, and the locked rows come before the project's own, whatever the order of the includes. The project's overload and phase-step cases of the rx deck therefore started about 73 minutes into the CI run and ran nearly alone for its last 25 minutes. No fix yet, and the CI time stands in the pending list.
+
+Phase step at the bit centre
+   With the sample edge moved from 140 ns to the bit centre, 100 ns after each transmitted boundary, the phase-step case (the 60 MHz tone 180 degrees late at every tone change) read five 40 MHz bits as ones at tt. Each follows a 60 MHz run, and its bit-centre level was +14 to +18 mV. This points to a relock after the step that takes longer than 100 ns, but that is not confirmed. No fix yet, and the row stands in the pending list.
+
 Limiter
 -------
 
@@ -137,6 +143,9 @@ Set-reset stage in the operating point
 
 Drift measured before the ring settled
    The first drift bench read the held code's frequency 1 us after the supply ramp, while the limiter's coupling capacitors were still settling its bias. It read 46.9 MHz at 27 C against 49.7 MHz in the trim bench, and reported 8.7 % of drift. The frequency is settled within 2 us, so the bench now measures from 3 us.
+
+Input range at ss_cold, extracted
+   The comparator range bench made one wrong decision at ss_cold on the extracted decision path, and none on the schematic at ss_cold or on the extracted path at tt and ff_hot. The failing level and the cause are not found yet, and the row stands in the pending list.
 
 Layout
 ------

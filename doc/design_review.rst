@@ -91,7 +91,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The latch was clocked 140 ns after each bit boundary, not at the bit centre.
      - moderate
      - The sample edge is 100 ns after each transmitted bit boundary and the split window is centred on it.
-     - The ``rx`` rows and ``pd_split`` at the three corners.
+     - The ``rx`` rows and ``pd_split`` at the three corners. At the bit centre the phase-step case of D1 now reads five 40 MHz bits wrong at tt, and ``rx_phase_step`` stands in the pending list.
    * - R15
      - No bench showed the detector beyond the lock edge, where a pulse ends when its own clock falls.
      - minor
@@ -101,7 +101,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - CI took 79 of its 120 minutes before the layout, the model and the faults.
      - moderate
      - xtrtol = 3 chosen against 1 (``runs/xtrtol.md``), the KLU solver, a search that ends at 24.3 us because only code 0 needs the sixth window, a 4 ns hold on the noise source, the long rx cases first, and the two configurations side by side.
-     - The timed CI run in ``runs/ci.md``, with each bench's CPU time.
+     - The timed CI run in ``runs/ci.md``, with each bench's CPU time. It took 98.8 minutes, over the 60-minute bar, and the CI time stands in the pending list.
    * - R17
      - The receiver rows were noiseless.
      - moderate
