@@ -21,3 +21,12 @@ The rx deck at xtrtol = 1 on the final circuits was started at tt, ss_cold and f
 
 ## trim deck at the three corners
 
+signoff's own trim deck for each corner (written by `signoff sim signoff/hunil.toml trim --samples 0` at commit "Bias loop bench copy and start-up fault patch follow the new bias sizes", whose circuits and trim deck are those of the CI run), run in plain ngspice with signoff's start-up file and `set xtrtol` changed. The xtrtol = 3 runs give exactly the CI run's figures.
+
+| Corner | code, xtrtol = 1 | code, xtrtol = 3 | f_trimmed_mhz, xtrtol = 1 | f_trimmed_mhz, xtrtol = 3 | time points, 1 / 3 |
+|---|---|---|---|---|---|
+| tt | 13 | 13 | 49.6738 | 49.6722 | 291,475 / 172,918 |
+| ss_cold | 16 | 16 | 50.0789 | 50.0714 | 249,022 / 157,183 |
+| ff_hot | 15 | 15 | 49.5217 | 49.5233 | 186,409 / 134,571 |
+
+The codes agree and the frequencies differ by at most 0.0075 MHz, under a third of one count (0.25 MHz), with 28 to 41 % fewer time points at xtrtol = 3.
