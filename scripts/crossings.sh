@@ -47,7 +47,7 @@ wait
 {
   echo "# Crossings"
   echo
-  echo "Made by \`make crossings\` (scripts/crossings.sh) on $(date -u +%Y-%m-%d), on the schematic, every line as \`signoff sim benches/crossings.toml\` printed it."
+  echo "Made by \`make crossings\` (scripts/crossings.sh) on $(date -u +%Y-%m-%d), with the netlists that signoff/hunil.toml names (the decision path extracted), every line as \`signoff sim benches/crossings.toml\` printed it."
   echo
   echo '```'
   cat "$folder"/*.log | grep -v "^Not a sign-off"
