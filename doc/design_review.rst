@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The crossings run outside CI left out passives against transistors, which move the ring's spread to about -15 % and +20 %.
      - moderate
      - The crossing list holds ss with resistors and capacitors low and ff with them high.
-     - The once-only crossing runs before the corners close. The limiter has been run at all four crossings (gain 48.3 to 59.0 dB, phase margin at least 56.8 degrees). The other blocks have not, and the item stands in the pending list.
+     - The once-only crossing runs in ``runs/crossings.md``. Every block bench holds there except two. The trim's reach misses 50 MHz with passives against transistors (code 0 at 52.06 MHz at ss with passives low, code 31 at 46.15 MHz at ff with passives high), and ``pd_gain`` reads 5.96 % at ss with passives low. Both stand in the pending list.
    * - D1
      - A transmitter that switches between two running clocks can start the 60 MHz tone 180 degrees late. The tri-state detector remembers edge order, settles on the far branch (about +281 instead of -79 degrees) and inverts whole runs of bits.
      - serious

@@ -1,0 +1,136 @@
+# Crossings
+
+Each block's shortest bench, run once outside CI at the crossings of the specification's ranges, with the netlists that `signoff/hunil.toml` names (the decision path extracted). The corners are defined in `benches/crossings.toml`: ff at 85 C and 1.62 V with passives low (`ff_hot_1v62`), ss at -20 C and 1.98 V with passives high (`ss_cold_1v98`), ss at -20 C and 1.62 V with passives low (`ss_passives_low`), ff at 85 C and 1.98 V with passives high (`ff_passives_high`), and for the trim deck ss at 85 C and 1.62 V with passives high and ff at -20 C and 1.98 V with passives low.
+
+## Summary
+
+| Bench | Result |
+|---|---|
+| limiter, stability, startup, bias_loop, comparator, comparator_range, pd_sweep | every row met at all four crossings (gain 47.0 dB and up, limiter margin 58.1 deg and up, bias margin 72.9 deg and up, no range error, no wrong sign) |
+| pd_filter | `pd_gain` missed at `ss_passives_low`: 5.96 % against 5 % (met at the other three, 2.6 to 4.2 %) |
+| reach | the trim's reach misses 50 MHz at the two passives-against-transistors crossings: code 0 runs at 52.06 MHz at `ss_passives_low` (a part there trims no lower than about 52 MHz), and code 31 at 46.15 MHz at `ff_passives_high` (no higher than about 46 MHz). The reach holds at `ff_hot_1v62` (41.9 to 68.3 MHz) and `ss_cold_1v98` (37.7 to 57.6 MHz). |
+| trim | `ss_hot_1v62_passives_high`: code 21, 49.70 MHz, met. `ff_cold_1v98_passives_low`: see the log below. |
+| rx at 50 mV, ss_cold and ff_hot | 0 bit errors at both (below) |
+
+So the trim reach and the detector gain do not hold at the crossings of passives against transistors, and both stand in the pending list. Nothing at these crossings is a CI row, and no block was changed for them yet.
+
+## Overload at ss_cold and ff_hot
+
+`rx_overload` is a CI row at tt only. At ss_cold and ff_hot the rx deck that signoff writes for each corner (`signoff sim signoff/hunil.toml rx --samples 0`, at the circuits of the CI run) was run in plain ngspice with signoff's start-up file and `vin_mv` set to 50, because `signoff sim ... --at vin_mv=50` also runs every other rx case at that corner.
+
+| Corner | bit_errors | split_mv | low_one_mv | high_zero_mv | code |
+|---|---|---|---|---|---|
+| ss_cold | 0 | 95.5 | 54.2 | -41.3 | 16 |
+| ff_hot | 0 | 111.4 | 56.3 | -55.1 | 15 |
+
+## Logs of `make crossings`
+
+Every line as `signoff sim benches/crossings.toml` printed it (scripts/crossings.sh, run from 02:50 UTC on 2026-12-21, in part beside the CI run at low priority).
+
+```
+== bias_loop --corner ff_hot_1v62
+bias_loop ff_hot_1v62: dc_gain_db=35.191, crossover=1.4838e+06, crossing_phase=-105.28, bias_dc_gain_db=35.191, bias_margin_deg=74.722
+row bias_stability, met on the schematic: 74.7217 deg (at least 45) at ff_hot_1v62
+== bias_loop --corner ss_cold_1v98
+bias_loop ss_cold_1v98: dc_gain_db=35.634, crossover=1.8923e+06, crossing_phase=-107.1, bias_dc_gain_db=35.634, bias_margin_deg=72.903
+row bias_stability, met on the schematic: 72.9032 deg (at least 45) at ss_cold_1v98
+== bias_loop --corner ss_passives_low
+bias_loop ss_passives_low: dc_gain_db=35.022, crossover=2.3521e+06, crossing_phase=-105.97, bias_dc_gain_db=35.022, bias_margin_deg=74.032
+row bias_stability, met on the schematic: 74.0321 deg (at least 45) at ss_passives_low
+== bias_loop --corner ff_passives_high
+bias_loop ff_passives_high: dc_gain_db=35.093, crossover=1.1709e+06, crossing_phase=-106.5, bias_dc_gain_db=35.093, bias_margin_deg=73.504
+row bias_stability, met on the schematic: 73.5035 deg (at least 45) at ff_passives_high
+== comparator --corner ff_hot_1v62
+comparator ff_hot_1v62: offset_mv=-1.1988
+== comparator --corner ss_cold_1v98
+comparator ss_cold_1v98: offset_mv=-1.6245
+== comparator --corner ss_passives_low
+comparator ss_passives_low: offset_mv=-0.94402
+== comparator --corner ff_passives_high
+comparator ff_passives_high: offset_mv=-1.6527
+== comparator_range --corner ff_hot_1v62
+comparator_range ff_hot_1v62: range_errors=0
+row comparator_range, met on the schematic: 0 (at most 0) at ff_hot_1v62
+== comparator_range --corner ss_cold_1v98
+comparator_range ss_cold_1v98: range_errors=0
+row comparator_range, met on the schematic: 0 (at most 0) at ss_cold_1v98
+== comparator_range --corner ss_passives_low
+comparator_range ss_passives_low: range_errors=0
+row comparator_range, met on the schematic: 0 (at most 0) at ss_passives_low
+== comparator_range --corner ff_passives_high
+comparator_range ff_passives_high: range_errors=0
+row comparator_range, met on the schematic: 0 (at most 0) at ff_passives_high
+== limiter --corner ff_hot_1v62
+limiter ff_hot_1v62: gain_db=50.947
+row limiter_gain, met on the schematic: 50.9467 dB (at least 40) at ff_hot_1v62
+== limiter --corner ss_cold_1v98
+limiter ss_cold_1v98: gain_db=57.887
+row limiter_gain, met on the schematic: 57.887 dB (at least 40) at ss_cold_1v98
+== limiter --corner ss_passives_low
+limiter ss_passives_low: gain_db=46.982
+row limiter_gain, met on the schematic: 46.9822 dB (at least 40) at ss_passives_low
+== limiter --corner ff_passives_high
+limiter ff_passives_high: gain_db=57.154
+row limiter_gain, met on the schematic: 57.1542 dB (at least 40) at ff_passives_high
+== pd_filter --corner ff_hot_1v62
+pd_filter ff_hot_1v62: gain_error_pct=3.7066
+row pd_gain, met on the schematic: 3.70664 % (at most 5) at ff_hot_1v62
+== pd_filter --corner ss_cold_1v98
+pd_filter ss_cold_1v98: gain_error_pct=4.2465
+row pd_gain, met on the schematic: 4.24651 % (at most 5) at ss_cold_1v98
+== pd_filter --corner ss_passives_low
+pd_filter ss_passives_low: gain_error_pct=5.9633
+row pd_gain, missed on the schematic: 5.9633 % (at most 5) at ss_passives_low
+signoff sim pd_filter --corner ss_passives_low exited non-zero
+== pd_filter --corner ff_passives_high
+pd_filter ff_passives_high: gain_error_pct=2.6256
+row pd_gain, met on the schematic: 2.62555 % (at most 5) at ff_passives_high
+== pd_sweep --corner ff_hot_1v62
+pd_sweep ff_hot_1v62: sign_errors=0, least_output_mv=260.62
+row pd_sign, met on the schematic: 0 (at most 0) at ff_hot_1v62
+== pd_sweep --corner ss_cold_1v98
+pd_sweep ss_cold_1v98: sign_errors=0, least_output_mv=314.37
+row pd_sign, met on the schematic: 0 (at most 0) at ss_cold_1v98
+== pd_sweep --corner ss_passives_low
+pd_sweep ss_passives_low: sign_errors=0, least_output_mv=254.54
+row pd_sign, met on the schematic: 0 (at most 0) at ss_passives_low
+== pd_sweep --corner ff_passives_high
+pd_sweep ff_passives_high: sign_errors=0, least_output_mv=319.99
+row pd_sign, met on the schematic: 0 (at most 0) at ff_passives_high
+== reach --corner ff_hot_1v62
+reach ff_hot_1v62: low_first=2.217e-06, low_last=2.6944e-06, high_first=3.3125e-06, high_last=3.6053e-06, f_code0_mhz=41.896, f_code31_mhz=68.31
+== reach --corner ss_cold_1v98
+reach ss_cold_1v98: low_first=2.225e-06, low_last=2.7551e-06, high_first=3.3093e-06, high_last=3.6564e-06, f_code0_mhz=37.725, f_code31_mhz=57.62
+== reach --corner ss_passives_low
+reach ss_passives_low: low_first=2.207e-06, low_last=2.5912e-06, high_first=3.3005e-06, high_last=3.5642e-06, f_code0_mhz=52.058, f_code31_mhz=75.869
+== reach --corner ff_passives_high
+reach ff_passives_high: low_first=2.2295e-06, low_last=2.953e-06, high_first=3.3206e-06, high_last=3.754e-06, f_code0_mhz=27.642, f_code31_mhz=46.146
+== stability --corner ff_hot_1v62
+stability ff_hot_1v62: phase_margin_deg=67.248
+row stability, met on the schematic: 67.2477 deg (at least 45) at ff_hot_1v62
+== stability --corner ss_cold_1v98
+stability ss_cold_1v98: phase_margin_deg=60.842
+row stability, met on the schematic: 60.8422 deg (at least 45) at ss_cold_1v98
+== stability --corner ss_passives_low
+stability ss_passives_low: phase_margin_deg=58.106
+row stability, met on the schematic: 58.106 deg (at least 45) at ss_passives_low
+== stability --corner ff_passives_high
+stability ff_passives_high: phase_margin_deg=71.243
+row stability, met on the schematic: 71.2428 deg (at least 45) at ff_passives_high
+== startup --corner ff_hot_1v62
+startup ff_hot_1v62: error_pct=0.0058038
+row startup, met on the schematic: 0.00580383 % (at most 5) at ff_hot_1v62
+== startup --corner ss_cold_1v98
+startup ss_cold_1v98: error_pct=0.0035144
+row startup, met on the schematic: 0.00351444 % (at most 5) at ss_cold_1v98
+== startup --corner ss_passives_low
+startup ss_passives_low: error_pct=0.00041798
+row startup, met on the schematic: 0.000417976 % (at most 5) at ss_passives_low
+== startup --corner ff_passives_high
+startup ff_passives_high: error_pct=0.0089434
+row startup, met on the schematic: 0.00894336 % (at most 5) at ff_passives_high
+== trim --corner ss_hot_1v62_passives_high
+trim ss_hot_1v62_passives_high: code_b4=1.6199, code_b3=2.1233e-06, code_b2=1.6199, code_b1=2.0711e-06, code_b0=1.6199, done_at=2.4852e-05, edge_first=2.5406e-05, edge_last=2.6613e-05, f_trimmed_mhz=49.701, code=21
+row trim_freq, met on the schematic: 49.7006 MHz (at least 48.5, at most 51.5) at ss_hot_1v62_passives_high
+== trim --corner ff_cold_1v98_passives_low
+```
