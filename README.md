@@ -57,6 +57,8 @@ Every figure comes from the CI run recorded in `runs/ci.md` (`.ci/run` in a fres
 
 The drawn cells' areas are 464 um2 (phase detector), 2172 um2 (filter) and 1717 um2 (comparator). Both planted faults were caught: the start-up kick device on ground by `startup`, and a missing via in the filter by LVS. The noise in the rx rows is an estimate: the limiter's input-referred noise from `.noise` (bench `noise`: 7.5, 8.5 and 7.6 nV/rtHz at tt, ss_cold and ff_hot), applied at the worst value as a seeded source. The comparator preamp's input-referred noise is estimated at 186, 164 and 209 uV rms.
 
+The once-only runs at the crossings of the ranges (`runs/crossings.md`) found two misses that are not CI rows. The trim cannot reach 50 MHz with passives against transistors (code 0 at 52.06 MHz at ss with passives low, code 31 at 46.15 MHz at ff with passives high), and `pd_gain` reads 5.96 % at ss with passives low. Both stand in `signoff/pending`.
+
 CI took 98.8 minutes on 8 cores (`runs/ci.md`), over the 60-minute bar and the specification's 30-minute aim. Fourteen full-chain runs with the trim logic in `d_cosim` take most of it, and the pending list says why.
 
 ## Running it
