@@ -9,7 +9,7 @@ Each block's shortest bench, run once outside CI at the crossings of the specifi
 | limiter, stability, startup, bias_loop, comparator, comparator_range, pd_sweep | every row met at all four crossings (gain 47.0 dB and up, limiter margin 58.1 deg and up, bias margin 72.9 deg and up, no range error, no wrong sign) |
 | pd_filter | `pd_gain` missed at `ss_passives_low`: 5.96 % against 5 % (met at the other three, 2.6 to 4.2 %) |
 | reach | the trim's reach misses 50 MHz at the two passives-against-transistors crossings: code 0 runs at 52.06 MHz at `ss_passives_low` (a part there trims no lower than about 52 MHz), and code 31 at 46.15 MHz at `ff_passives_high` (no higher than about 46 MHz). The reach holds at `ff_hot_1v62` (41.9 to 68.3 MHz) and `ss_cold_1v98` (37.7 to 57.6 MHz). |
-| trim | `ss_hot_1v62_passives_high`: code 21, 49.70 MHz, met. `ff_cold_1v98_passives_low`: see the log below. |
+| trim | `ss_hot_1v62_passives_high`: code 21, 49.70 MHz, met. `ff_cold_1v98_passives_low` had not finished when this record was written, so it has no result. |
 | rx at 50 mV, ss_cold and ff_hot | 0 bit errors at both (below) |
 
 So the trim reach and the detector gain do not hold at the crossings of passives against transistors, and both stand in the pending list. Nothing at these crossings is a CI row, and no block was changed for them yet.
