@@ -43,5 +43,6 @@ let f_code31_mhz = 20 / (high_last - high_first) / 1e6
 
 echo "f_code0_mhz = $&f_code0_mhz"
 echo "f_code31_mhz = $&f_code31_mhz"
+rusage time
 .endc
 .end

@@ -17,7 +17,7 @@ The two configurations ran side by side. The decision path finished in about 10 
 
 ## CPU time of each bench run
 
-Printed by `scripts/run_times.py` at the end of the run: the analysis time that ngspice reports in each run's logs. Wall times of runs that waited in the queue count from when signoff wrote their folder. The reach, limiter, stability, bias_loop and channel decks print no or almost no analysis time (reach has no `rusage` line, and the others' AC analyses are not counted), so their rows read 0 to 1 s. The logic, reset and flow rows are commands that run no ngspice.
+Printed by `scripts/run_times.py` at the end of the run: the analysis time that ngspice reports in each run's logs. Wall times of runs that waited in the queue count from when signoff wrote their folder. The reach, limiter, stability, bias_loop and channel decks print no or almost no analysis time (reach had no `rusage` line in that run, added since, and the others' AC analyses are not counted), so their rows read 0 to 1 s. The logic, reset and flow rows are commands that run no ngspice.
 
 | Bench | Case | CPU s | Wall s |
 |---|---|---|---|
