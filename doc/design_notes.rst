@@ -30,6 +30,12 @@ Search time of the trim logic
 Noise steps on a clock edge
    With the noise source held for 4 ns from time zero, its 75th step fell on the 300 ns sampling edge to within rounding, and the rx deck stopped at ss_cold with a time step of 4e-22 s. The hold now starts 0.37 ns off the grid of the bench clocks. The crossing run of the overload case found it.
 
+Last bit read after the deck ended
+   When the search was shortened, the rx deck's end was set to the last bit boundary. The last bit's decision is read just before the next sampling edge, which then lay past the end, so its measure failed and kept the previous bit's value, and signoff voided the run. The deck now runs one bit longer.
+
+Crossings script started every bench at once
+   The first crossings script counted its background jobs with ``$(jobs -p)``, which runs in a subshell that sees no jobs, so all eleven bench chains started together. The script now uses bash and ``wait -n``.
+
 Phase sweep in one deck
    The first phase sweep of the detector put 20 detector, filter and comparator cases in one deck, and took about 12 CPU minutes at tt. Every edge of any case cuts the time step of the whole matrix. The sweep now has its own deck with one leading and one lagging detector and steps through the phases with ``alterparam``, in 80 CPU seconds.
 
@@ -126,6 +132,9 @@ Matching delay shorter at 60 MHz
 Delay stages scaling against the ring
    Delay stages of regular devices slowed by 1.42 times from tt to ss_cold, against 1.29 times for the LVT ring. LVT delay stages scale by 1.30 times.
 
+Trim reach at the passive crossings
+   At ss with resistors and capacitors low, code 0 runs at 52.06 MHz, and at ff with them high, code 31 runs at 46.15 MHz, so the trim cannot reach 50 MHz there. The ring's current follows the bias resistor, and the passive corners move it more than the reach was centred for (the reach was checked at the slow-hot and fast-cold crossings only). No fix yet, and the item stands in the pending list.
+
 Decision path
 -------------
 
@@ -146,6 +155,9 @@ Drift measured before the ring settled
 
 Input range at ss_cold, extracted
    The comparator range bench made one wrong decision at ss_cold on the extracted decision path, and none on the schematic at ss_cold or on the extracted path at tt and ff_hot. The failing level and the cause are not found yet, and the row stands in the pending list.
+
+Detector gain at ss with passives low
+   ``pd_gain`` reads 5.96 % against its 5 % limit at ss, -20 C, 1.62 V with resistors and capacitors low, and 4.9 % at ss_cold on the extracted path. The cause is not found yet, and the item stands in the pending list.
 
 Layout
 ------
