@@ -3,7 +3,11 @@
 .include benches/drivers.spice
 
 .param bit_period = 200n
-.param first_bit = 200n
+* The levels start 2 us after the supply ramp. At ss_cold the bias needs about 0.6 us to start and settle,
+* and until then the preamp has almost no tail current, so a decision there is a coin toss. The receiver
+* first decides a bit long after its trim, so the bench asks for nothing earlier either.
+.param settle = 2u
+.param first_bit = {settle + 200n}
 .param sample_delay = 140n
 .param decisions = 18
 .param sim_end = {first_bit + sample_delay + decisions * bit_period + 10n}
@@ -21,6 +25,7 @@ xbias vdd 0 nbias pbias hunil_bias
 cnbias nbias 0 20f
 
 * Each level is held for two bits, first on inp, then on inn, so the expected output alternates 1, 0.
+* The times count from the end of the settling wait (td).
 Vlevel_p level_p 0 pwl(
 + 0n 0 200n 0 200.5n 0.03 400n 0.03 400.5n 0 600n 0
 + 600.5n 0.1 800n 0.1 800.5n 0 1000n 0 1000.5n 0.2 1200n 0.2
@@ -28,7 +33,7 @@ Vlevel_p level_p 0 pwl(
 + 1800.5n 0.4 2000n 0.4 2000.5n 0 2200n 0 2200.5n 0.5 2400n 0.5
 + 2400.5n 0 2600n 0 2600.5n 0.6 2800n 0.6 2800.5n 0 3000n 0
 + 3000.5n 0.7 3200n 0.7 3200.5n 0 3400n 0 3400.5n 0.8 3600n 0.8
-+ 3600.5n 0 3800n 0)
++ 3600.5n 0 3800n 0) td={settle}
 Vlevel_n level_n 0 pwl(
 + 0n 0 200n 0 200.5n 0 400n 0 400.5n 0.03 600n 0.03
 + 600.5n 0 800n 0 800.5n 0.1 1000n 0.1 1000.5n 0 1200n 0
@@ -36,7 +41,7 @@ Vlevel_n level_n 0 pwl(
 + 1800.5n 0 2000n 0 2000.5n 0.4 2200n 0.4 2200.5n 0 2400n 0
 + 2400.5n 0.5 2600n 0.5 2600.5n 0 2800n 0 2800.5n 0.6 3000n 0.6
 + 3000.5n 0 3200n 0 3200.5n 0.7 3400n 0.7 3400.5n 0 3600n 0
-+ 3600.5n 0.8 3800n 0.8)
++ 3600.5n 0.8 3800n 0.8) td={settle}
 xfilter 0 level_p level_n inp inn hunil_filter
 
 * sample clock at the bit centre, through the SoC's buffer
