@@ -153,8 +153,8 @@ Set-reset stage in the operating point
 Drift measured before the ring settled
    The first drift bench read the held code's frequency 1 us after the supply ramp, while the limiter's coupling capacitors were still settling its bias. It read 46.9 MHz at 27 C against 49.7 MHz in the trim bench, and reported 8.7 % of drift. The frequency is settled within 2 us, so the bench now measures from 3 us.
 
-Input range at ss_cold, extracted
-   The comparator range bench made one wrong decision at ss_cold on the extracted decision path, and none on the schematic at ss_cold or on the extracted path at tt and ff_hot. The failing level and the cause are not found yet, and the row stands in the pending list.
+Range bench decided before the bias had started
+   The range bench took its first decision, 30 mV on ``inp``, 340 ns after a 20 ns supply ramp. At ss_cold the bias needs about 0.6 us to settle, so the preamp had almost no tail current, and the extracted comparator decided on the 98 mV imbalance that the ramp had coupled into its outputs. The schematic got it right by chance. The receiver first decides after its trim, so the bench now waits 2 us before its first level (``runs/comparator_range.md``).
 
 Detector gain at ss with passives low
    ``pd_gain`` reads 5.96 % against its 5 % limit at ss, -20 C, 1.62 V with resistors and capacitors low, and 4.9 % at ss_cold on the extracted path. The cause is not found yet, and the item stands in the pending list.
@@ -173,6 +173,9 @@ Supply stubs too close for via2
 
 Offset row run on the schematic
    With the bias listed as a cell with ``layout = ""``, the sign-off ran ``comparator_offset`` on every schematic and failed it as met on the schematic only (2.74 mV). The bias schematic now comes in as a bench include, so the comparator and filter are extracted.
+
+Clock coupling offsets the drawn comparator
+   The extracted comparator reads -1.1 to -1.7 mV of offset across the three corners, where its schematic reads +0.1 to +0.3 mV. The ``clk`` net couples 3.3 fF into ``pre_p`` and 0.2 fF into ``pre_n``, which alone moves the offset by -2.7 mV, and its coupling into ``node_a`` takes back about 1.5 mV. The layout is unchanged for now. The offset row judges the sigma about the mean, but the shift comes out of the margin of the rx rows' bit levels.
 
 Magic ignores script errors
    Magic exits with status 0 after a Tcl error in a script given on its command line. The layout script catches its own errors and exits with status 1, and ``make layout`` also checks that every GDS was written.

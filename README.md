@@ -33,7 +33,7 @@ Every figure comes from the CI run recorded in `runs/ci.md` (`.ci/run` in a fres
 | `power`: supply power while receiving | at most 2.0 mW | 0.668 mW | 0.376 mW | 1.12 mW | met at tt | decision path extracted |
 | `pd_split`: 60 MHz less 40 MHz bit-centre average | at least 60 mV | 137 mV | 134 mV | 198 mV | met at ss_cold | decision path extracted |
 | `comparator_offset`: sigma of 30 samples | at most 4 mV | 2.77 mV | | | met, in both configurations | comparator extracted |
-| `comparator_range`: wrong decisions, 0 to 0.8 V | 0 | 0 | 1 | 0 | missed at ss_cold, pending (own row) | decision path extracted |
+| `comparator_range`: wrong decisions, 0 to 0.8 V | 0 | 0 | 0 | 0 | met (own row), from `runs/comparator_range.md`, not yet in a CI run | decision path extracted |
 | `pd_gain`: detector and filter against VDD x 2.9/25 | at most 5 % | 3.6 % | 4.9 % | 2.9 % | met (own row) | decision path extracted |
 | `pd_sign`: wrong signs, -150 to +150 degrees | 0 | 0 | 0 | 0 | met (own row) | decision path extracted |
 | `trim_freq`: after the search | 48.5 to 51.5 MHz | 49.67 MHz (code 13) | 50.07 MHz (code 16) | 49.52 MHz (code 15) | met | decision path extracted, as load |
