@@ -151,8 +151,9 @@ proc mos_row {cell devices x0 y_edge side {stubs {}}} {
 }
 
 # Tracks of metal3 across the channel, outward from y_edge. Nets whose stubs do not overlap
-# in x share a track, taken left edge first. Returns each net's {y x_min x_max}.
-proc channel {stubs y_edge side {extra {}}} {
+# in x share a track, taken left edge first, and each net in outer gets a track of its own
+# beyond them. Returns each net's {y x_min x_max}.
+proc channel {stubs y_edge side {extra {}} {outer {}}} {
     global track_pitch track_margin
     set spans [dict create]
     foreach stub $stubs {
@@ -167,9 +168,12 @@ proc channel {stubs y_edge side {extra {}}} {
         lappend intervals [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
     set track_ends {}
-    set tracks [dict create]
+    set placed {}
     foreach interval [lsort -real -index 1 [lsort -index 0 $intervals]] {
         lassign $interval net x_min x_max
+        if {$net in $outer} {
+            continue
+        }
         set index 0
         while {$index < [llength $track_ends] && [lindex $track_ends $index] + 1.0 > $x_min} {
             incr index
@@ -179,6 +183,17 @@ proc channel {stubs y_edge side {extra {}}} {
         } else {
             lset track_ends $index $x_max
         }
+        lappend placed [list $net $index $x_min $x_max]
+    }
+    set index [llength $track_ends]
+    foreach net $outer {
+        lappend placed [list $net $index {*}[lrange [lsearch -inline -index 0 $intervals $net] 1 2]]
+        incr index
+    }
+
+    set tracks [dict create]
+    foreach track $placed {
+        lassign $track net index x_min x_max
         set y [grid [expr {$y_edge + $side * ($track_margin + $index * $track_pitch)}]]
         dict set tracks $net [list $y $x_min $x_max]
         rect m3 [expr {$x_min - 0.3}] [expr {$y - 0.2}] [expr {$x_max + 0.3}] [expr {$y + 0.2}]
@@ -385,7 +400,9 @@ proc comparator {} {
         lappend extra $net $xs
         incr index
     }
-    set tracks [channel $stubs 0 1 $extra]
+    # The clock takes the outermost track. Packed with the rest it ran between node_a and
+    # pre_p and coupled into them over 3 fF each, against 0.2 fF into node_b and pre_n.
+    set tracks [channel $stubs 0 1 $extra {clk}]
     set lower_tracks [channel $lower_stubs $lower_edge -1 $extra]
     foreach net $shared xs $strap_x {
         strap $xs [lindex [dict get $lower_tracks $net] 0] [lindex [dict get $tracks $net] 0]
