@@ -151,8 +151,9 @@ proc mos_row {cell devices x0 y_edge side {stubs {}}} {
 }
 
 # Tracks of metal3 across the channel, outward from y_edge. Nets whose stubs do not overlap
-# in x share a track, taken left edge first, and each net in outer gets a track of its own
-# beyond them. Returns each net's {y x_min x_max}.
+# in x share a track, taken left edge first. A net in outer runs on a track of its own beyond
+# them, and its place in the packing is left empty, so the other tracks keep their neighbours.
+# Returns each net's {y x_min x_max}.
 proc channel {stubs y_edge side {extra {}} {outer {}}} {
     global track_pitch track_margin
     set spans [dict create]
@@ -171,9 +172,6 @@ proc channel {stubs y_edge side {extra {}} {outer {}}} {
     set placed {}
     foreach interval [lsort -real -index 1 [lsort -index 0 $intervals]] {
         lassign $interval net x_min x_max
-        if {$net in $outer} {
-            continue
-        }
         set index 0
         while {$index < [llength $track_ends] && [lindex $track_ends $index] + 1.0 > $x_min} {
             incr index
@@ -183,7 +181,9 @@ proc channel {stubs y_edge side {extra {}} {outer {}}} {
         } else {
             lset track_ends $index $x_max
         }
-        lappend placed [list $net $index $x_min $x_max]
+        if {$net ni $outer} {
+            lappend placed [list $net $index $x_min $x_max]
+        }
     }
     set index [llength $track_ends]
     foreach net $outer {
@@ -400,8 +400,10 @@ proc comparator {} {
         lappend extra $net $xs
         incr index
     }
-    # The clock takes the outermost track. Packed with the rest it ran between node_a and
-    # pre_p and coupled into them over 3 fF each, against 0.2 fF into node_b and pre_n.
+    # The clock runs on the outermost track. Packed with the rest it ran between node_a and
+    # pre_p and coupled over 3 fF into each, against 0.2 fF into node_b and pre_n. Its empty
+    # place keeps the other tracks where they were, because packing set_n into it unbalanced
+    # the latch by about 1 mV.
     set tracks [channel $stubs 0 1 $extra {clk}]
     set lower_tracks [channel $lower_stubs $lower_edge -1 $extra]
     foreach net $shared xs $strap_x {
