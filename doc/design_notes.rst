@@ -175,7 +175,7 @@ Offset row run on the schematic
    With the bias listed as a cell with ``layout = ""``, the sign-off ran ``comparator_offset`` on every schematic and failed it as met on the schematic only (2.74 mV). The bias schematic now comes in as a bench include, so the comparator and filter are extracted.
 
 Clock coupling offsets the drawn comparator
-   The extracted comparator reads -1.1 to -1.7 mV of offset across the three corners, where its schematic reads +0.1 to +0.3 mV. The ``clk`` net couples 3.3 fF into ``pre_p`` and 0.2 fF into ``pre_n``, which alone moves the offset by -2.7 mV, and its coupling into ``node_a`` takes back about 1.5 mV. The layout is unchanged for now. The offset row judges the sigma about the mean, but the shift comes out of the margin of the rx rows' bit levels.
+   The extracted comparator reads -1.1 to -1.7 mV of offset across the three corners, where its schematic reads +0.1 to +0.3 mV. The ``clk`` track was packed between ``node_a`` and ``pre_p`` and coupled 3.3 fF into ``pre_p`` against 0.2 fF into ``pre_n``, which alone moves the offset by -2.7 mV, and 3.5 fF into ``node_a`` against 0.1 fF into ``node_b``, which takes back about 1.5 mV. The clock now runs on its own track beyond all the others and couples at most 0.3 fF into each of the four nets. Its place in the packing is left empty, because repacking the channel without it moved ``set_n`` next to ``node_a`` and ``pre_p`` and gave -0.8 mV from the latch instead. The drawn comparator now reads +0.3 to +0.6 mV (``runs/comparator_range.md``).
 
 Magic ignores script errors
    Magic exits with status 0 after a Tcl error in a script given on its command line. The layout script catches its own errors and exits with status 1, and ``make layout`` also checks that every GDS was written.

@@ -37,6 +37,8 @@ The input pair is eight units of w = 3 um, l = 1 um, four for each input (12 um2
 
 A is an ``inp`` unit (drain ``pre_n``) and B an ``inn`` unit (drain ``pre_p``). Every unit has its drain on the left. The dummies have gate, drain and source on ``vdd`` and are dropped by LVS. The lower row's nets reach the main channel over six metal4 straps. The tail, latch, set-reset and output PFETs follow the upper row, and the NFETs, loads first, stand at the right.
 
+The clock runs on a track of its own at the outer edge of the main channel, above every other net. Packed with the rest, it lay between ``node_a`` and ``pre_p`` and coupled over 3 fF into each of them but only 0.1 to 0.2 fF into ``node_b`` and ``pre_n``, which shifted the drawn comparator's offset by about -1.7 mV. It now couples less than 0.3 fF into each of the four nets. Its place in the packing is kept empty, so every other track keeps the neighbours it had. A repacked channel put ``set_n`` there and unbalanced the latch instead (see the design notes).
+
 The estimated wire loads ``cwire_prep`` and ``cwire_pren`` were taken out of the schematic, because extraction now gives the real ones and an ideal capacitor fails LVS.
 
 Results
@@ -63,8 +65,8 @@ From ``signoff run -j 2 signoff/decision_path.toml``:
      - no violation
      - match
    * - hunil_comparator
-     - 73.3 um x 23.4 um
-     - 1717 um2
+     - 73.3 um x 24.2 um
+     - 1776 um2
      - no violation
      - match
 
@@ -79,14 +81,14 @@ The extracted cells were simulated at tt, with the bias still a schematic:
      - Command
    * - ``comparator_offset``: sigma of 30 samples
      - at most 4 mV
-     - 2.76 mV
+     - 2.77 mV
      - ``signoff run -j 2 signoff/decision_path.toml``
    * - ``pd_gain``: detector and filter against VDD x 2.9/25
      - at most 5 %
-     - 3.59 %
-     - ``signoff sim -j 2 signoff/hunil.toml comparator pd_filter --corner tt``
+     - 3.61 %
+     - ``signoff sim -j 2 signoff/hunil.toml pd_filter --corner tt``
 
-Extraction adds about 50 fF from each filter output to ``vss``, about 5 % of the MIM capacitor, which lengthens tau by the same amount. The same sigma of 2.76 mV came out of ``signoff/hunil.toml``. That configuration is of kind models, which simulates the bias from its schematic and only notes it. A one-row configuration with the same cells and the ``pd_gain`` row at tt passed that way. Antenna rules are not run by the sign-off. Parasitics are capacitance only (``parasitics = "c"``).
+Extraction adds about 50 fF from each filter output to ``vss``, about 5 % of the MIM capacitor, which lengthens tau by the same amount. The same sigma of 2.77 mV came out of ``signoff/hunil.toml`` (``signoff sim signoff/hunil.toml comparator --corner tt --samples 30 -j 2``). That configuration is of kind models, which simulates the bias from its schematic and only notes it. A one-row configuration with the same cells and the ``pd_gain`` row at tt passed that way. Antenna rules are not run by the sign-off. Parasitics are capacitance only (``parasitics = "c"``).
 
 The comparator bench still takes its tail current from the bias schematic, because the bias is not drawn. It comes in through ``[spice] include`` in ``signoff/decision_path.toml``. Listing the bias as a cell with ``layout = ""`` would make the sign-off run the whole row on schematics.
 

@@ -78,3 +78,42 @@ The drawn comparator has about -1.7 mV of systematic offset that the schematic l
 ## Not run
 
 `pd_filter` at ss_cold and `signoff run signoff/decision_path.toml` were not rerun, because neither the comparator's netlist nor the layout changed.
+
+## Clock routed clear of the preamp and latch
+
+The comparator's `clk` track was packed into the main channel with the other nets, between `node_a` below and `pre_p` above, over about 35 um. It now runs on a track of its own beyond all the others, and its place in the packing is left empty (`outer` in `channel`, `layout/decision_path.tcl`). The devices, the preamp's ABBA/BAAB array with its dummies and `ip/hunil_comparator.spice` are unchanged. The cell grew by one track pitch in height.
+
+Couplings from `clk`, read from `build/extracted/hunil_comparator.spice` after `make layout` and `signoff extract signoff/decision_path.toml hunil_comparator`:
+
+| Coupling | Before (0c9afe9) | After (748b298) |
+|---|---|---|
+| `clk` to `pre_p` | 3.34 fF | 0.080 fF |
+| `clk` to `pre_n` | 0.23 fF | 0.086 fF |
+| `clk` to `node_a` | 3.47 fF | 0.163 fF |
+| `clk` to `node_b` | 0.14 fF | 0.279 fF |
+
+Systematic offset, extracted comparator and filter, at 748b298:
+
+| Command | Corner | Extracted | Before (from the table above) |
+|---|---|---|---|
+| `signoff sim signoff/hunil.toml comparator --corner tt --samples 0 -j 2` | tt | +0.45 mV | -1.53 mV |
+| `signoff sim signoff/hunil.toml comparator --corner ss_cold --samples 0 -j 2` | ss_cold | +0.60 mV | -1.15 mV |
+| `signoff sim signoff/hunil.toml comparator --corner ff_hot --samples 0 -j 2` | ff_hot | +0.29 mV | -1.67 mV |
+
+The same commands with `--schematic` read +0.23, +0.14 and +0.31 mV. The bench's ramp moves 0.25 mV per clock, so the drawn and schematic figures now agree within one or two steps. On a copy of the tt run folder, run directly in ngspice, removing the four `clk` capacitors above from the extracted comparator moved the offset from +0.449 to +0.448 mV, and removing all 113 of its wiring capacitors gave +0.20 mV.
+
+The first attempt (00350b9) repacked the channel without the clock. That moved `set_n` into the clock's old place between `node_a` and `pre_p`, which left `set_n` with 14.9 fF in all against 18.0 fF on `reset_n` and 4.1 fF from `node_a` to `set_n` against 0.65 fF from `node_b` to `reset_n`. It read -0.80 mV at tt. With the capacitors between `pre_p`, `pre_n` and `set_n`, `reset_n` removed it read -2.30 mV, so the clock's asymmetry had been traded for the latch's. Keeping the clock's place empty leaves every other track where it was.
+
+| Command | Corner | Result |
+|---|---|---|
+| `signoff run -j 2 signoff/decision_path.toml` | tt | SIGNOFF PASS: DRC and LVS clean on the three cells, `comparator_offset` sigma 2.77 mV over 30 samples (mean +0.03 mV, -4.05 to +5.70 mV; it was mean -1.87 mV), planted layout fault caught by LVS |
+| same run, `hunil_comparator.area_um2` | | 1775.6 um2 (73.3 um x 24.2 um), against 1716.9 um2 (73.3 um x 23.4 um) before |
+| `signoff sim signoff/hunil.toml comparator_range --corner ss_cold -j 2` | ss_cold | range_errors = 0 |
+| `signoff sim signoff/hunil.toml comparator_range --corner tt -j 2` | tt | range_errors = 0 |
+| `signoff sim signoff/hunil.toml comparator_range --corner ff_hot -j 2` | ff_hot | range_errors = 0 |
+| `signoff sim signoff/hunil.toml comparator --corner tt --samples 30 -j 2` | tt | sigma 2.77 mV (mean +0.03 mV, -4.05 to +5.70 mV) |
+| `signoff sim signoff/hunil.toml pd_filter --corner tt -j 2` | tt | gain_error_pct = 3.61 |
+| `signoff sim signoff/hunil.toml pd_filter --corner ss_cold -j 2` | ss_cold | gain_error_pct = 4.93 |
+| `signoff sim signoff/hunil.toml pd_filter --corner ff_hot -j 2` | ff_hot | gain_error_pct = 2.87 |
+
+The `pd_filter` bench loads the filter with the comparator, and its figures stay where the CI run had them (3.6, 4.9 and 2.9 %). The rx, startup and drift benches also hold the drawn comparator and were not rerun. Neither was the whole `signoff/hunil.toml`.
