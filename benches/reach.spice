@@ -24,6 +24,7 @@ xbuf0 vdd 0 code_src trim0 bench_buffer
 
 .control
 set num_threads=1
+option klu
 save v(xrx.xvco.ring1)
 tran 0.1n $&sim_end 0 0.3n
 let half = supply / 2

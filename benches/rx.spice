@@ -38,9 +38,12 @@ Rsupply vsupply vdd 0.2
 Vpower vdd vdd_macro 0
 
 * receiver under test, its own noise referred to its input
-* The hold starts 0.37 ns off the clock grid. A noise step that meets a clock edge to within rounding stopped
+* The noise starts 1 us before the preamble, because through the search it cost 7 % more CPU and left the
+* searched codes as they were (runs/deck_cost.md, runs/xtrtol.md).
+* Its hold starts 0.37 ns off the clock grid: a noise step that met a clock edge to within rounding stopped
 * ngspice with a time step too small at ss_cold.
-Vnoise amp_in rx_in dc 0 trrandom(2 {noise_hold} 0.37n {noise_sigma} 0)
+.param noise_start = {bit_start - 1u + 0.37n}
+Vnoise amp_in rx_in dc 0 trrandom(2 {noise_hold} {noise_start} {noise_sigma} 0)
 xrx vdd_macro 0 amp_in sample_clk trim4 trim3 trim2 trim1 trim0 vco_out rx_data hunil_rx
 crx_data rx_data 0 5f
 

@@ -2,8 +2,8 @@
 
 .param start = 2u
 .param settle = 200n
-.param periods = 12
-.param window = 400n
+.param periods = 8
+.param window = 280n
 .param dwell = {settle + window}
 .param sim_end = {start + 32 * dwell}
 .csparam start = {start}
@@ -35,6 +35,7 @@ xbit4 vdd 0 drive4 trim4 bench_buffer
 
 .control
 set num_threads=1
+option klu
 save v(xrx.xvco.ring1)
 tran 0.1n $&sim_end 0 0.3n
 

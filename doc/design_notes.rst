@@ -54,6 +54,9 @@ Comparator noise referred frequency by frequency
 Project rows run last
    signoff starts a configuration's runs in the order of its rows, and the locked rows come before the project's own, whatever the order of the includes. The project's overload and phase-step cases of the rx deck therefore started about 73 minutes into the CI run and ran nearly alone for its last 25 minutes. No fix yet, and the CI time stands in the pending list.
 
+Device bypass moved the ring's frequency
+   ngspice's device bypass cut the CPU of the first 3 us of the rx deck by a fifth to a third, but in the sweep it scattered the ring's frequency by up to 0.5 MHz from code to code, and max_step_mhz read 1.47 MHz with a falling step against 0.76 MHz without it. Bypass stays off in every deck. The full-chain decks gained instead by starting the noise source just before the preamble and by driving the static tester and logic pins through a plain source resistance (``runs/deck_cost.md``).
+
 Phase step at the bit centre
    With the sample edge moved from 140 ns to the bit centre, 100 ns after each transmitted boundary, the phase-step case (the 60 MHz tone 180 degrees late at every tone change) read five 40 MHz bits as ones at tt. Each follows a 60 MHz run, and its bit-centre level was +14 to +18 mV. This points to a relock after the step that takes longer than 100 ns, but that is not confirmed. No fix yet, and the row stands in the pending list.
 

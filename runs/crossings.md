@@ -9,7 +9,7 @@ Each block's shortest bench, run once outside CI at the crossings of the specifi
 | limiter, stability, startup, bias_loop, comparator, comparator_range, pd_sweep | every row met at all four crossings (gain 47.0 dB and up, limiter margin 58.1 deg and up, bias margin 72.9 deg and up, no range error, no wrong sign) |
 | pd_filter | `pd_gain` missed at `ss_passives_low`: 5.96 % against 5 % (met at the other three, 2.6 to 4.2 %) |
 | reach | the trim's reach misses 50 MHz at the two passives-against-transistors crossings: code 0 runs at 52.06 MHz at `ss_passives_low` (a part there trims no lower than about 52 MHz), and code 31 at 46.15 MHz at `ff_passives_high` (no higher than about 46 MHz). The reach holds at `ff_hot_1v62` (41.9 to 68.3 MHz) and `ss_cold_1v98` (37.7 to 57.6 MHz). |
-| trim | `ss_hot_1v62_passives_high`: code 21, 49.70 MHz, met. `ff_cold_1v98_passives_low` had not finished when this record was written, so it has no result. |
+| trim | `ss_hot_1v62_passives_high`: code 21, 49.70 MHz, met. `ff_cold_1v98_passives_low`: code 6, 49.58 MHz, met (run later on its own, below). |
 | rx at 50 mV, ss_cold and ff_hot | 0 bit errors at both (below) |
 
 So the trim reach and the detector gain do not hold at the crossings of passives against transistors, and both stand in the pending list. Nothing at these crossings is a CI row, and no block was changed for them yet.
@@ -133,4 +133,11 @@ row startup, met on the schematic: 0.00894336 % (at most 5) at ff_passives_high
 trim ss_hot_1v62_passives_high: code_b4=1.6199, code_b3=2.1233e-06, code_b2=1.6199, code_b1=2.0711e-06, code_b0=1.6199, done_at=2.4852e-05, edge_first=2.5406e-05, edge_last=2.6613e-05, f_trimmed_mhz=49.701, code=21
 row trim_freq, met on the schematic: 49.7006 MHz (at least 48.5, at most 51.5) at ss_hot_1v62_passives_high
 == trim --corner ff_cold_1v98_passives_low
+```
+
+The last trim case did not finish in the first run of `make crossings`. It was run on its own on 2026-12-21 with `signoff sim benches/crossings.toml trim --corner ff_cold_1v98_passives_low --samples 0`, with the trim deck whose reset, test mode and trim code drive through plain source resistance (`runs/deck_cost.md`) and the comparator before its clock was rerouted:
+
+```
+trim ff_cold_1v98_passives_low: code_b4=-4.5989e-07, code_b3=-5.1837e-07, code_b2=1.98, code_b1=1.98, code_b0=-4.7996e-07, done_at=2.4852e-05, edge_first=2.5414e-05, edge_last=2.6624e-05, f_trimmed_mhz=49.578, code=6
+row trim_freq, met on the schematic: 49.5778 MHz (at least 48.5, at most 51.5) at ff_cold_1v98_passives_low
 ```
