@@ -286,7 +286,7 @@ proc phase_detector {} {
 proc filter {} {
     set cell [start hunil_filter]
     set resistor [generated_cell sky130_fd_pr__res_high_po_0p69 {w 0.69 l 31.5 nx 4 guard 1}]
-    set capacitor [generated_cell sky130_fd_pr__cap_mim_m3_1 {w 22 l 22}]
+    set capacitor [generated_cell sky130_fd_pr__cap_mim_m3_1 {w 14 l 14}]
     place $cell [list $resistor xr] 0 0
     place $cell [list $capacitor xc_dn] -15.5 -6.4
     place $cell [list $capacitor xc_up] 15.5 -6.4
@@ -317,7 +317,7 @@ proc filter {} {
         set y [lindex [dict get $tracks $net] 0]
         rect m4 [expr {$x - 1.0}] -6.4 [expr {$x + 1.0}] [expr {$y + 0.2}]
         via3 $x $y
-        rect m3 [expr {$x - 11.0}] -6.4 [expr {$x - 6.0}] [expr {$vss_y + 0.2}]
+        rect m3 [expr {$x - 7.0}] -6.4 [expr {$x - 2.0}] [expr {$vss_y + 0.2}]
     }
     ports $tracks {vss up dn up_f dn_f}
     finish hunil_filter
