@@ -32,6 +32,7 @@ layout:
 # generated bench stimulus (committed)
 stimulus:
 	$(PYTHON) scripts/rx_stimulus.py --output benches/rx_stimulus.spice
+	$(PYTHON) scripts/rx_stimulus.py --start-ns 3000 --output benches/held_stimulus.spice
 
 # the receiver at one corner
 rx: rtl layout

@@ -68,7 +68,6 @@ xsample vdd 0 sample_in sample_clk bench_buffer
 set num_threads=1
 save v(xrx.up) v(xrx.dn) v(xrx.up_f) v(xrx.dn_f) v(xrx.lim) v(xrx.ref) v(vco_out) v(rx_data) v(bits) v(vdd_macro) i(vpower)
 tran 0.1n $&sim_end 0 0.3n
-wrdata waves.txt v(xrx.lim) v(xrx.ref) v(vco_out) v(xrx.up) v(xrx.dn) v(xrx.up_f) v(xrx.dn_f) v(bits)
 let differential = v(xrx.up_f) - v(xrx.dn_f)
 let supply_draw = v(vdd_macro) * i(vpower)
 let half = supply / 2

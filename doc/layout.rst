@@ -18,7 +18,7 @@ The twelve PFETs and ten NFETs stand in one row, PFETs on the left, with the cha
 Filter
 ------
 
-One high-po generator cell holds both resistors, each split into two series halves of 31.5 um (w = 0.69 um). The halves are interleaved as up, dn, dn, up, so both resistors have the same centroid. The dn capacitor sits on the left and the up capacitor on the right, each a 22 um x 22 um MIM with its top plate on the filtered output. LVS merges the series halves back into the schematic's 63 um resistors.
+One high-po generator cell holds both resistors, each split into two series halves of 31.5 um (w = 0.69 um). The halves are interleaved as up, dn, dn, up, so both resistors have the same centroid. The dn capacitor sits on the left and the up capacitor on the right, each a 14 um x 14 um MIM with its top plate on the filtered output. LVS merges the series halves back into the schematic's 63 um resistors.
 
 Comparator
 ----------
@@ -58,8 +58,8 @@ From ``signoff run -j 2 signoff/decision_path.toml``:
      - no violation
      - match
    * - hunil_filter
-     - 54.9 um x 39.6 um
-     - 2173 um2
+     - 54.6 um x 39.6 um
+     - 2162 um2
      - no violation
      - match
    * - hunil_comparator
@@ -86,7 +86,7 @@ The extracted cells were simulated at tt, with the bias still a schematic:
      - 3.59 %
      - ``signoff sim -j 2 signoff/hunil.toml comparator pd_filter --corner tt``
 
-Extraction adds about 50 fF from each filter output to ``vss``, about 5 % of the MIM capacitor, which lengthens tau by the same amount. The same sigma of 2.76 mV came out of ``signoff/hunil.toml``. That configuration is of kind models, which simulates the bias from its schematic and only notes it. A one-row configuration with the same cells and the ``pd_gain`` row at tt passed that way. Antenna rules are not run by the sign-off. Parasitics are capacitance only (``parasitics = "c"``).
+Extraction adds about 25 fF from each filter output to ``vss``, about 6 % of the MIM capacitor, which lengthens tau by the same amount. The same sigma of 2.76 mV came out of ``signoff/hunil.toml``. That configuration is of kind models, which simulates the bias from its schematic and only notes it. A one-row configuration with the same cells and the ``pd_gain`` row at tt passed that way. Antenna rules are not run by the sign-off. Parasitics are capacitance only (``parasitics = "c"``).
 
 The comparator bench still takes its tail current from the bias schematic, because the bias is not drawn. It comes in through ``[spice] include`` in ``signoff/decision_path.toml``. Listing the bias as a cell with ``layout = ""`` would make the sign-off run the whole row on schematics.
 

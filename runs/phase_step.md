@@ -1,0 +1,52 @@
+# The 180-degree step on the 60 MHz tone
+
+The `rx_phase_step` row sends the rx pattern with the 60 MHz tone 180 degrees off at every bit boundary, so every tone change carries a 180-degree phase step. Once the latch sampled at the bit centre, 100 ns after each boundary, the row gave 5 bit errors at tt. The 40 MHz bits after a run of 60 MHz bits read +14 to +19 mV at the bit centre.
+
+## Bench
+
+`benches/held.spice` is the level bench with the rx deck's pattern (8 preamble bits and the first 32 bits of PRBS7, from `benches/held_stimulus.spice`, which `make stimulus` writes with a 3 us start) and the rx deck's phase step on the 60 MHz tone (`phase60`, 180 by default). The code is held by bench buffers, so a run takes 5 to 8 minutes instead of the full chain's 25 to 30. Like the rx deck it prints one line per bit with its bit-centre average, and it adds the instantaneous differential at the sampling edge. It has no noise source. Each corner runs at the code that the rx deck's search finds there (13 at tt, 16 at ss_cold, 15 at ff_hot).
+
+Every held-bench row below was made by `signoff sim signoff/hunil.toml held --corner CORNER --samples 0 -j 1 --at code=CODE`, on the extracted decision path. The rows marked "edited netlist" reran a copy of such a run folder with ngspice, with only the filter's devices changed in its `cells.spice`.
+
+## Cause
+
+We timed the edges from the waveforms of the failing runs (ring output, `ref`, `up`, `dn`, `up_f`, `dn_f`) with a scratch script that is not part of the project.
+
+At tt the ring relocks quickly. After the 60 to 40 MHz change it is 18 to 26 degrees ahead of `ref` from the second 40 MHz edge on (40 ns after the boundary), against its settled 18 to 20 degrees. The error comes from the detector's first comparison after the step. The step shortens one `ref` cycle to 9.9 ns, so that `ref` edge has no ring edge to pair with. `up` then stays high for 13.9 ns, until `ref` falls and clears its flop. That one wrong-sign pulse takes `up_f - dn_f` from +76 mV at the boundary to +408 mV at 40 ns. With the 30 ns filter (about 35 ns with the detector's output resistance and the extracted wiring) it still reads +14 to +23 mV at 90 ns, against -86 mV for a settled 40 MHz bit.
+
+At ss_cold the 40 to 60 MHz change is the weak one, and there the ring is slow. After the step the ring sits near the unstable point, at 104, 172 to 176 and 180 degrees on three successive 60 MHz edges, and comes within 45 degrees of its locked +22 degrees only 56 ns after the boundary. Meanwhile the detector puts out pulses of 5 to 9 ns on both outputs, with their net sign set by which side the ring leaves from. Two of the five such bits read -10 and -14 mV at the bit centre.
+
+Both cases leave the filter with a large error 40 to 60 ns after the boundary. So the filter's tau decides whether the bit has settled by the bit centre, and 30 ns is too long. The 140 ns sample of the earlier deck allowed about one tau more, which is why the row passed then.
+
+## Filter tau
+
+| Filter | Corner | How | bit_errors | low_one_mv | high_zero_mv | Worst at the edge, 1 / 0 (mV) |
+|---|---|---|---|---|---|---|
+| 30 kOhm, 22 um MIM (before) | tt | held bench | 5 | 91.3 | +19.3 | 81.6 / +6.6 |
+| 30 kOhm, 22 um MIM (before) | ss_cold | held bench | 2 | -13.6 | -102.6 | |
+| 30 kOhm, 22 um MIM (before) | ff_hot | held bench | 0 | 105.4 | -30.4 | |
+| 20 kOhm, 22 um MIM | tt | edited netlist | 0 | 89.2 | -28.8 | 74.9 / -42.0 |
+| 20 kOhm, 22 um MIM | ss_cold | edited netlist | 1 | 10.8 | -98.6 | |
+| 15 kOhm, 22 um MIM | tt | edited netlist | 0 | 87.0 | -52.8 | 69.2 / -65.5 |
+| 15 kOhm, 22 um MIM | ss_cold | edited netlist | 1 | 29.8 | -98.4 | 33.4 / -112.6 |
+| 15 kOhm, 22 um MIM | ff_hot | edited netlist | 0 | 116.1 | -91.9 | 82.9 / -91.4 |
+| 11.5 kOhm, 22 um MIM | ss_cold | edited netlist | 0 | 41.8 | -94.6 | 46.6 / -113.0 |
+| two sections, 13.5 kOhm and 0.83 pF, then 27 kOhm and 0.41 pF | tt | edited netlist | 5 | 87.4 | +4.6 | 86.9 / -16.3 |
+| two sections, as above | ss_cold | edited netlist | 1 | -21.4 | -99.4 | -10.8 / -109.1 |
+| 30 kOhm, 14 um MIM | tt | edited netlist | 0 | 90.7 | -63.2 | 71.0 / -75.8 |
+| 30 kOhm, 14 um MIM | ss_cold | edited netlist | 0 | 39.2 | -99.8 | 41.0 / -115.3 |
+| 30 kOhm, 14 um MIM | ff_hot | edited netlist | 0 | 124.1 | -96.9 | 86.7 / -95.2 |
+
+At 15 kOhm the ss_cold bit that failed read +29.8 mV on average and +33.4 mV at the edge, and the latch still decided 0. The differential there crossed zero only about 8 ns before the edge (-6 mV at 90 ns), and the preamp at ss_cold lags it. The two-section filter did worse than one section, because its slow pole (near 22 ns by hand) sets how fast a single wrong pulse decays.
+
+We kept the 30 kOhm resistor and cut the MIM capacitors from 22 um to 14 um square (about 0.41 pF), which gives tau near 12.5 ns. Keeping the resistor keeps the ratio of the detector's output resistance to the filter resistance, on which `pd_gain` depends.
+
+## Result, drawn filter with 14 um MIM
+
+The filter's layout was rebuilt with `make layout` and these rows are on the extracted decision path.
+
+| Corner | Code | bit_errors | low_one_mv | high_zero_mv | Worst at the edge, 1 / 0 (mV) | power_mw |
+|---|---|---|---|---|---|---|
+| tt | 13 | 0 | 90.1 | -66.0 | 69.1 / -77.8 | 0.671 |
+| ss_cold | 16 | 0 | 38.8 | -103.4 | 45.7 / -120.4 | 0.376 |
+| ff_hot | 15 | 0 | 121.5 | -97.5 | 80.6 / -95.2 | 1.130 |
