@@ -50,3 +50,7 @@ The filter's layout was rebuilt with `make layout` and these rows are on the ext
 | tt | 13 | 0 | 90.1 | -66.0 | 69.1 / -77.8 | 0.671 |
 | ss_cold | 16 | 0 | 38.8 | -103.4 | 45.7 / -120.4 | 0.376 |
 | ff_hot | 15 | 0 | 121.5 | -97.5 | 80.6 / -95.2 | 1.130 |
+
+## The row on the full chain
+
+`signoff sim signoff/hunil.toml rx --corner tt --samples 0 --at phase60=180 -j 1` (the rx deck with the trim search and the noise source, extracted decision path) searched code 13 and read every bit. The same command also queued the case at 1 mV, which was stopped unfinished, so the figures here are read from the 5 mV case's own log: `bit_errors` 0 of 32, `low_one_mv` 87.4, `high_zero_mv` -66.8, `split_mv` 154.2, `power_mw` 0.671. ngspice reported a total analysis time of 1333.8 s. The 40 MHz bits right after a 60 MHz bit read -66.8 to -69.6 mV, and every other 40 MHz bit -81 to -88 mV.
