@@ -54,3 +54,18 @@ The filter's layout was rebuilt with `make layout` and these rows are on the ext
 ## The row on the full chain
 
 `signoff sim signoff/hunil.toml rx --corner tt --samples 0 --at phase60=180 -j 1` (the rx deck with the trim search and the noise source, extracted decision path) searched code 13 and read every bit. The same command also queued the case at 1 mV, which was stopped unfinished, so the figures here are read from the 5 mV case's own log: `bit_errors` 0 of 32, `low_one_mv` 87.4, `high_zero_mv` -66.8, `split_mv` 154.2, `power_mw` 0.671. ngspice reported a total analysis time of 1333.8 s. The 40 MHz bits right after a 60 MHz bit read -66.8 to -69.6 mV, and every other 40 MHz bit -81 to -88 mV.
+
+## Other rows after the change
+
+All on the extracted decision path, one corner at a time.
+
+| Bench or row | Corner | Command | Result |
+|---|---|---|---|
+| `pd_gain` | tt | `signoff sim signoff/hunil.toml pd_filter --corner tt --samples 0 -j 1` | 3.51 % |
+| `pd_gain` | ss_cold | same, `--corner ss_cold` | 4.58 % (4.92 % before the change, same command) |
+| `pd_gain` | ff_hot | same, `--corner ff_hot` | 2.84 % |
+| `pd_sign` | tt | `signoff sim signoff/hunil.toml pd_sweep --corner tt --samples 0 -j 1` | 0 sign errors, least output 289.5 mV |
+| `pd_sign` | ss_cold | same, `--corner ss_cold` | 0 sign errors, least output 256.2 mV |
+| `pd_sign` | ff_hot | same, `--corner ff_hot` | 0 sign errors, least output 319.5 mV |
+| rx at 5 mV, `pd_split` | ss_cold | `signoff sim signoff/hunil.toml rx --corner ss_cold --samples 0 -j 1`, 5 mV case | code 16, 0 errors of 32, `split_mv` 193.1 (134.1 in the last CI run), `low_one_mv` 97.0, `high_zero_mv` -96.1, 0.376 mW, 1163.5 s |
+| DRC, LVS, extraction, planted layout fault | | `signoff run signoff/decision_path.toml --only lock,lvs,pex,drc,faults` | all passed, filter 2162 um2 |
