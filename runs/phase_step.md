@@ -68,7 +68,9 @@ All on the extracted decision path, one corner at a time.
 | `pd_sign` | ss_cold | same, `--corner ss_cold` | 0 sign errors, least output 256.2 mV |
 | `pd_sign` | ff_hot | same, `--corner ff_hot` | 0 sign errors, least output 319.5 mV |
 | rx at 5 mV, `pd_split` | ss_cold | `signoff sim signoff/hunil.toml rx --corner ss_cold --samples 0 -j 1`, 5 mV case | code 16, 0 errors of 32, `split_mv` 193.1 (134.1 in the last CI run), `low_one_mv` 97.0, `high_zero_mv` -96.1, 0.376 mW, 1163.5 s |
+| rx at 5 mV | tt | run folder of `signoff sim signoff/hunil.toml rx --corner tt --samples 0 --at vin_mv=5 -j 1`, rerun with ngspice | code 13, 0 errors of 32, `split_mv` 170.4, `low_one_mv` 88.8, `high_zero_mv` -81.6, 0.668 mW, 1253.9 s |
 | rx at 5 mV | ff_hot | run folder of `signoff sim signoff/hunil.toml rx --corner ff_hot --samples 0 --at vin_mv=5 -j 1`, rerun with ngspice | code 15, 0 errors of 32, `split_mv` 221.8, `low_one_mv` 118.2, `high_zero_mv` -103.6, 1.122 mW, 1317.7 s |
 | `rx_overload` | tt | `signoff sim signoff/hunil.toml rx --corner tt --samples 0 --at vin_mv=50 -j 1`, 50 mV case | code 13, 0 errors of 32, `split_mv` 119.5, `low_one_mv` 64.2, `high_zero_mv` -55.2, 0.582 mW, 1247.2 s |
 | `lock_range` | ss_cold | `signoff sim signoff/hunil.toml lock --corner ss_cold --samples 0 -j 1` | 18.05 MHz |
+| `lock_range` | tt | same, `--corner tt` | 22.73 MHz |
 | DRC, LVS, extraction, planted layout fault | | `signoff run signoff/decision_path.toml --only lock,lvs,pex,drc,faults` | all passed, filter 2162 um2 |
