@@ -73,4 +73,8 @@ All on the extracted decision path, one corner at a time.
 | `rx_overload` | tt | `signoff sim signoff/hunil.toml rx --corner tt --samples 0 --at vin_mv=50 -j 1`, 50 mV case | code 13, 0 errors of 32, `split_mv` 119.5, `low_one_mv` 64.2, `high_zero_mv` -55.2, 0.582 mW, 1247.2 s |
 | `lock_range` | ss_cold | `signoff sim signoff/hunil.toml lock --corner ss_cold --samples 0 -j 1` | 18.05 MHz |
 | `lock_range` | tt | same, `--corner tt` | 22.73 MHz |
+| `lock_range` | ff_hot | same, `--corner ff_hot` | 20.63 MHz |
+| `comparator_offset` (its bench drives the comparator through the filter) | tt | `signoff sim signoff/decision_path.toml comparator --corner tt --samples 30 -j 1` | sigma 2.77 mV of 30 samples, -5.78 to +3.73 mV |
 | DRC, LVS, extraction, planted layout fault | | `signoff run signoff/decision_path.toml --only lock,lvs,pex,drc,faults` | all passed, filter 2162 um2 |
+
+The whole `signoff run signoff/decision_path.toml` was started once and stopped after DRC, LVS and extraction had passed, because its offset row runs eight ngspice processes at a time. Its checks were then run in two parts, as listed above. The lock bench does not contain the filter, so its figures cannot move with this change. They match the last CI run's 18.05 and 22.73 MHz.
