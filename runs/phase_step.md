@@ -12,7 +12,7 @@ Every held-bench row below was made by `signoff sim signoff/hunil.toml held --co
 
 We timed the edges from the waveforms of the failing runs (ring output, `ref`, `up`, `dn`, `up_f`, `dn_f`) with a scratch script that is not part of the project.
 
-At tt the ring relocks quickly. After the 60 to 40 MHz change it is 18 to 26 degrees ahead of `ref` from the second 40 MHz edge on (40 ns after the boundary), against its settled 18 to 20 degrees. The error comes from the detector's first comparison after the step. The step shortens one `ref` cycle to 9.9 ns, so that `ref` edge has no ring edge to pair with. `up` then stays high for 13.9 ns, until `ref` falls and clears its flop. That one wrong-sign pulse takes `up_f - dn_f` from +76 mV at the boundary to +408 mV at 40 ns. With the 30 ns filter (about 35 ns with the detector's output resistance and the extracted wiring) it still reads +14 to +23 mV at 90 ns, against -86 mV for a settled 40 MHz bit.
+At tt the ring relocks quickly. After the 60 to 40 MHz change it is 18 to 26 degrees ahead of `ref` from the second 40 MHz edge on (40 ns after the boundary), against its settled 18 to 20 degrees. The error comes from the detector's first comparison after the step. The step shortens one `ref` cycle to 9.9 ns, so that `ref` edge has no ring edge to pair with. `up` then stays high for 13.9 ns, until `ref` falls and clears its flop. That one wrong-sign pulse takes `up_f - dn_f` from +76 mV at the boundary to +408 mV at 40 ns. With the 30 ns filter (the waveform decays with about 35 ns) it still reads +14 to +23 mV at 90 ns, against -86 mV for a settled 40 MHz bit.
 
 At ss_cold the 40 to 60 MHz change is the weak one, and there the ring is slow. After the step the ring sits near the unstable point, at 104, 172 to 176 and 180 degrees on three successive 60 MHz edges, and comes within 45 degrees of its locked +22 degrees only 56 ns after the boundary. Meanwhile the detector puts out pulses of 5 to 9 ns on both outputs, with their net sign set by which side the ring leaves from. Two of the five such bits read -10 and -14 mV at the bit centre.
 
@@ -30,9 +30,9 @@ Both cases leave the filter with a large error 40 to 60 ns after the boundary. S
 | 15 kOhm, 22 um MIM | tt | edited netlist | 0 | 87.0 | -52.8 | 69.2 / -65.5 |
 | 15 kOhm, 22 um MIM | ss_cold | edited netlist | 1 | 29.8 | -98.4 | 33.4 / -112.6 |
 | 15 kOhm, 22 um MIM | ff_hot | edited netlist | 0 | 116.1 | -91.9 | 82.9 / -91.4 |
-| 11.5 kOhm, 22 um MIM | ss_cold | edited netlist | 0 | 41.8 | -94.6 | 46.6 / -113.0 |
-| two sections, 13.5 kOhm and 0.83 pF, then 27 kOhm and 0.41 pF | tt | edited netlist | 5 | 87.4 | +4.6 | 86.9 / -16.3 |
-| two sections, as above | ss_cold | edited netlist | 1 | -21.4 | -99.4 | -10.8 / -109.1 |
+| 11.3 kOhm, 22 um MIM | ss_cold | edited netlist | 0 | 41.8 | -94.6 | 46.6 / -113.0 |
+| two sections, 13.5 kOhm and 0.83 pF, then 27 kOhm and 0.41 pF | tt | edited netlist, filter as schematic | 5 | 87.4 | +4.6 | 86.9 / -16.3 |
+| two sections, as above | ss_cold | edited netlist, filter as schematic | 1 | -21.4 | -99.4 | -10.8 / -109.1 |
 | 30 kOhm, 14 um MIM | tt | edited netlist | 0 | 90.7 | -63.2 | 71.0 / -75.8 |
 | 30 kOhm, 14 um MIM | ss_cold | edited netlist | 0 | 39.2 | -99.8 | 41.0 / -115.3 |
 | 30 kOhm, 14 um MIM | ff_hot | edited netlist | 0 | 124.1 | -96.9 | 86.7 / -95.2 |
@@ -67,10 +67,10 @@ All on the extracted decision path, one corner at a time.
 | `pd_sign` | tt | `signoff sim signoff/hunil.toml pd_sweep --corner tt --samples 0 -j 1` | 0 sign errors, least output 289.5 mV |
 | `pd_sign` | ss_cold | same, `--corner ss_cold` | 0 sign errors, least output 256.2 mV |
 | `pd_sign` | ff_hot | same, `--corner ff_hot` | 0 sign errors, least output 319.5 mV |
-| rx at 5 mV, `pd_split` | ss_cold | `signoff sim signoff/hunil.toml rx --corner ss_cold --samples 0 -j 1`, 5 mV case | code 16, 0 errors of 32, `split_mv` 193.1 (134.1 in the last CI run), `low_one_mv` 97.0, `high_zero_mv` -96.1, 0.376 mW, 1163.5 s |
+| rx at 5 mV, `pd_split` | ss_cold | `signoff sim signoff/hunil.toml rx --corner ss_cold --samples 0 -j 1`, 5 mV case (the 1 mV case queued next was stopped) | code 16, 0 errors of 32, `split_mv` 193.1 (134.1 in the last CI run), `low_one_mv` 97.0, `high_zero_mv` -96.1, 0.376 mW, 1163.5 s |
 | rx at 5 mV | tt | run folder of `signoff sim signoff/hunil.toml rx --corner tt --samples 0 --at vin_mv=5 -j 1`, rerun with ngspice | code 13, 0 errors of 32, `split_mv` 170.4, `low_one_mv` 88.8, `high_zero_mv` -81.6, 0.668 mW, 1253.9 s |
 | rx at 5 mV | ff_hot | run folder of `signoff sim signoff/hunil.toml rx --corner ff_hot --samples 0 --at vin_mv=5 -j 1`, rerun with ngspice | code 15, 0 errors of 32, `split_mv` 221.8, `low_one_mv` 118.2, `high_zero_mv` -103.6, 1.122 mW, 1317.7 s |
-| `rx_overload` | tt | `signoff sim signoff/hunil.toml rx --corner tt --samples 0 --at vin_mv=50 -j 1`, 50 mV case | code 13, 0 errors of 32, `split_mv` 119.5, `low_one_mv` 64.2, `high_zero_mv` -55.2, 0.582 mW, 1247.2 s |
+| `rx_overload` | tt | `signoff sim signoff/hunil.toml rx --corner tt --samples 0 --at vin_mv=50 -j 1`, 50 mV case (the 1.62 V case queued next was stopped) | code 13, 0 errors of 32, `split_mv` 119.5, `low_one_mv` 64.2, `high_zero_mv` -55.2, 0.582 mW, 1247.2 s |
 | `lock_range` | ss_cold | `signoff sim signoff/hunil.toml lock --corner ss_cold --samples 0 -j 1` | 18.05 MHz |
 | `lock_range` | tt | same, `--corner tt` | 22.73 MHz |
 | `lock_range` | ff_hot | same, `--corner ff_hot` | 20.63 MHz |
