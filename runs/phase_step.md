@@ -55,6 +55,8 @@ The filter's layout was rebuilt with `make layout` and these rows are on the ext
 
 `signoff sim signoff/hunil.toml rx --corner tt --samples 0 --at phase60=180 -j 1` (the rx deck with the trim search and the noise source, extracted decision path) searched code 13 and read every bit. The same command also queued the case at 1 mV, which was stopped unfinished, so the figures here are read from the 5 mV case's own log: `bit_errors` 0 of 32, `low_one_mv` 87.4, `high_zero_mv` -66.8, `split_mv` 154.2, `power_mw` 0.671. ngspice reported a total analysis time of 1333.8 s. The 40 MHz bits right after a 60 MHz bit read -66.8 to -69.6 mV, and every other 40 MHz bit -81 to -88 mV.
 
+The same command at ss_cold (`--corner ss_cold`, its 1 mV case stopped likewise) searched code 16 and read every bit: `bit_errors` 0 of 32, `low_one_mv` 70.4, `high_zero_mv` -101.5, `split_mv` 171.9, 0.377 mW, 1050.5 s of analysis. The held bench's 38.8 mV at ss_cold stays the lowest 60 MHz level we measured after a step.
+
 ## Other rows after the change
 
 All on the extracted decision path, one corner at a time.
