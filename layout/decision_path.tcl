@@ -266,10 +266,10 @@ proc phase_detector {} {
         {xup_p2 pfet 0.84 0.15 up_x ref up_hold}
         {xup_clear pfet 0.42 0.15 up_b ref vdd}
         {xup_p3 pfet 0.84 0.15 up_b up_x vdd}
-        {xup_bp pfet 2 0.15 up up_b vdd}
+        {xup_bp pfet 8 0.15 up up_b vdd}
         {xrst_p1 pfet 1.68 0.15 rst_mid up_b vdd}
         {xrst_p2 pfet 1.68 0.15 rst dn_b rst_mid}
-        {xdn_bp pfet 2 0.15 dn dn_b vdd}
+        {xdn_bp pfet 8 0.15 dn dn_b vdd}
         {xdn_p3 pfet 0.84 0.15 dn_b dn_x vdd}
         {xdn_clear pfet 0.42 0.15 dn_b vco vdd}
         {xdn_p2 pfet 0.84 0.15 dn_x vco dn_hold}
@@ -279,10 +279,10 @@ proc phase_detector {} {
         {xup_n1 nfet 0.42 0.15 up_x rst vss}
         {xup_n2 nfet 0.84 0.15 up_b ref up_stack}
         {xup_n3 nfet 0.84 0.15 up_stack up_x vss}
-        {xup_bn nfet 1 0.15 up up_b vss}
+        {xup_bn nfet 2 0.15 up up_b vss}
         {xrst_n1 nfet 0.42 0.15 rst up_b vss}
         {xrst_n2 nfet 0.42 0.15 rst dn_b vss}
-        {xdn_bn nfet 1 0.15 dn dn_b vss}
+        {xdn_bn nfet 2 0.15 dn dn_b vss}
         {xdn_n3 nfet 0.84 0.15 dn_stack dn_x vss}
         {xdn_n2 nfet 0.84 0.15 dn_b vco dn_stack}
         {xdn_n1 nfet 0.42 0.15 dn_x rst vss}
