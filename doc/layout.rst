@@ -13,7 +13,7 @@ The cell is flattened before it is written. Two rings of unequal height share a 
 Phase detector
 --------------
 
-The twelve PFETs and ten NFETs stand in one row, PFETs on the left, with the channel above. The ref flop and its buffer are on the left of each group and the vco flop mirrors it on the right, with the reset gate in the middle.
+The twelve PFETs and ten NFETs stand in one row, PFETs on the left, with the channel above. The ref flop and its buffer are on the left of each group and the vco flop mirrors it on the right, with the reset gate in the middle. The buffers' 8 um PFETs are the two tall devices in the PFET row, and they set the cell's height.
 
 Filter
 ------
@@ -55,8 +55,8 @@ From ``signoff run -j 2 signoff/decision_path.toml``:
      - DRC (KLayout and Magic)
      - LVS
    * - hunil_phase_detector
-     - 36.9 um x 12.6 um
-     - 464 um2
+     - 36.9 um x 18.6 um
+     - 685 um2
      - no violation
      - match
    * - hunil_filter
