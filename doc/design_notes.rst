@@ -162,9 +162,9 @@ Range bench decided before the bias had started
 Detector gain at ss with passives low
    ``pd_gain`` read 5.96 % against its 5 % limit at ss, -20 C, 1.62 V with resistors and capacitors low, and 4.9 % at ss_cold. Both lead and lag cases came out short (+0.1838 V and -0.1767 V against 0.1879 V), so most of the error was a common gain loss. The cause was the output buffers. A 2 um PFET and a 1 um NFET do not have equal on-resistances, as their comment claimed. At ss, -20 C and 1.62 V they are 2.25 kOhm and 0.91 kOhm, and 1.74 kOhm and 0.82 kOhm at tt. A pulse into the 30 kOhm filter resistor then averages at the capacitor to its duty times about (R + rn) / (R + rp), which costs about 5 % with the resistor at its low corner. Four times the buffer widths in the run folder's netlist moved the error there from 6.1 % to 3.1 %, which confirmed it.
 
-   The buffers are now an 8 um PFET and a 2 um NFET, both near 0.4 to 0.5 kOhm at the three corners, and they differ by at most about 120 Ohm from ss to ff. ``pd_gain`` is now 2.05 % at ss with passives low and 1.43 % at tt (``runs/pd_gain.md``). The phase detector grew from 464 um2 to 685 um2.
+   The buffers are now an 8 um PFET and a 2 um NFET. Both are between 0.35 and 0.58 kOhm from ss at -20 C to ff at 85 C, and they differ by at most 95 Ohm, about 0.4 % of the filter resistor. ``pd_gain`` is now 2.05 % at ss with passives low and 1.43 % at tt (``runs/pd_gain.md``). The phase detector grew from 464 um2 to 685 um2.
 
-   What remains is an asymmetry of about +/-1.7 % between lead and lag, which the schematic does not show (0.35 % there with the same buffers). It comes from the layout's track packing. The dn buffer's output runs next to its own input (2.7 fF from ``dn`` to ``dn_b``, against 0.4 fF on the up side), and ``dn_b`` sits next to ``dn_x`` (2.9 fF against 0.65 fF). This makes the dn path about 50 ps slower than the up path.
+   What remains is an asymmetry of about +/-1.7 % between lead and lag, which the schematic does not show (0.35 % there with the same buffers). The extracted netlist points to the channel's track packing, although no repacked layout was tried yet. The dn buffer's output runs next to its own input (2.7 fF from ``dn`` to ``dn_b``, against 0.4 fF on the up side), and ``dn_b`` sits next to ``dn_x`` (2.9 fF against 0.65 fF). The lead and lag values fit a dn path about 50 ps slower than the up path.
 
 Layout
 ------
