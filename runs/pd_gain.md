@@ -51,4 +51,4 @@ The first `pd_sweep` run at ff_hot started while the ss_cold one was still runni
 
 ## Layout
 
-`make layout`, then `signoff run signoff/decision_path.toml -j 2` gave `SIGNOFF PASS decision_path`. DRC, LVS, pex and the lock check passed for the three cells, `comparator_offset` held over its 30 samples, and the planted fault `tests/faults/layout_filter_missing_via.patch` applied unchanged and was caught by LVS. The phase detector is now 36.9 um x 18.6 um (684.67 um2, was 464 um2).
+`make layout`, then `signoff run signoff/decision_path.toml -j 2` gave `SIGNOFF PASS decision_path`. DRC, LVS, pex and the lock check passed for the three cells, `comparator_offset` held (sigma 2.77 mV over 30 samples at tt, limit 4 mV), and the planted fault `tests/faults/layout_filter_missing_via.patch` applied unchanged and was caught by LVS. The phase detector is now 36.9 um x 18.6 um (684.67 um2, was 464 um2).
