@@ -7,12 +7,18 @@ Each block's shortest bench, run once outside CI at the crossings of the specifi
 | Bench | Result |
 |---|---|
 | limiter, stability, startup, bias_loop, comparator, comparator_range, pd_sweep | every row met at all four crossings (gain 47.0 dB and up, limiter margin 58.1 deg and up, bias margin 72.9 deg and up, no range error, no wrong sign) |
-| pd_filter | `pd_gain` missed at `ss_passives_low`: 5.96 % against 5 % (met at the other three, 2.6 to 4.2 %) |
+| pd_filter | `pd_gain` missed at `ss_passives_low`: 5.96 % against 5 % (met at the other three, 2.6 to 4.2 %). Mended since by balanced output buffers in the detector, after which it reads 0.98 to 2.05 % at the four crossings (`runs/pd_gain.md`) |
 | reach | the trim's reach misses 50 MHz at the two passives-against-transistors crossings: code 0 runs at 52.06 MHz at `ss_passives_low` (a part there trims no lower than about 52 MHz), and code 31 at 46.15 MHz at `ff_passives_high` (no higher than about 46 MHz). The reach holds at `ff_hot_1v62` (41.9 to 68.3 MHz) and `ss_cold_1v98` (37.7 to 57.6 MHz). |
 | trim | `ss_hot_1v62_passives_high`: code 21, 49.70 MHz, met. `ff_cold_1v98_passives_low`: code 6, 49.58 MHz, met (run later on its own, below). |
 | rx at 50 mV, ss_cold and ff_hot | 0 bit errors at both (below) |
 
-So the trim reach and the detector gain do not hold at the crossings of passives against transistors, and both stand in the pending list. Nothing at these crossings is a CI row, and no block was changed for them yet.
+So the trim reach does not hold at the crossings of passives against transistors, and it stands in the pending list with the analysis below. The detector gain missed there too, and its buffers were mended. Nothing at these crossings is a CI row.
+
+## Why the reach misses at the passive crossings
+
+Read from the reach lines below. With passives against transistors the ring's frequency at one code moves by a factor of 1.88 at code 0 (52.06 MHz at `ss_passives_low` against 27.64 MHz at `ff_passives_high`) and 1.64 at code 31 (75.87 against 46.15 MHz). The bias current is (VDD + Vgs) over high-po resistors (`ip/hunil_bias.spice`), so it follows the resistor's -15 % and +14 % corners on top of the transistors' own spread, and at these two crossings the two add instead of cancelling as they do at ss_cold and ff_hot.
+
+To reach the window at both, the code-0 frequency at `ss_passives_low` must fall by a factor of 1.073 (52.06 to 48.5 MHz) and the code-31 frequency at `ff_passives_high` must rise by 1.116 (46.15 to 51.5 MHz). No shift of the whole curve does both, so the ratio of code 31 to code 0 must grow by 1.073 x 1.116 = 1.20, from 1.46 to 1.75 at `ss_passives_low`. The array is nearly linear already: in the CI run's sweep the largest step is 1.01 to 1.10 times the average step (0.757 against 0.747 MHz at tt, 0.701 against 0.635 MHz at ss_cold, 0.790 against 0.768 MHz at ff_hot). Stretching the ratio by 1.20 with code 16 kept near 50 MHz takes the average step at tt from 0.75 to about 1.03 MHz (code 0 near 35 MHz, code 31 near 67 MHz), over the specification's 1 MHz even with perfectly even steps. So the 5-bit array cannot cover these crossings with this bias. What could work is a bias whose current follows the transistors as well as the resistor, so that the passive crossings close in while ss_cold and ff_hot move apart by a similar amount. That is a change to the bias and ring and every row on them, and it was not tried in this round.
 
 ## Overload at ss_cold and ff_hot
 
