@@ -58,7 +58,7 @@ Device bypass moved the ring's frequency
    ngspice's device bypass cut the CPU of the first 3 us of the rx deck by a fifth to a third, but in the sweep it scattered the ring's frequency by up to 0.5 MHz from code to code, and max_step_mhz read 1.47 MHz with a falling step against 0.76 MHz without it. Bypass stays off in every deck. The full-chain decks gained instead by starting the noise source just before the preamble and by driving the static tester and logic pins through a plain source resistance (``runs/deck_cost.md``).
 
 Phase step at the bit centre
-   With the sample edge moved from 140 ns to the bit centre, 100 ns after each transmitted boundary, the phase-step case (the 60 MHz tone 180 degrees late at every tone change) read five 40 MHz bits as ones at tt. Each follows a 60 MHz run, and its bit-centre level was +14 to +18 mV. This points to a relock after the step that takes longer than 100 ns, but that is not confirmed. No fix yet, and the row stands in the pending list.
+   With the sample edge moved from 140 ns to the bit centre, 100 ns after each transmitted boundary, the phase-step case (the 60 MHz tone 180 degrees late at every tone change) read five 40 MHz bits as ones at tt, at +14 to +19 mV. The ring was not slow to relock there. The step shortens one ``ref`` cycle to 9.9 ns, so that edge has no ring edge to pair with, and ``up`` stays high for 13.9 ns until ``ref`` falls. That one wrong-sign pulse took ``up_f - dn_f`` to +408 mV, and the 30 ns filter still held +14 to +23 mV of it at 90 ns. At ss_cold the slow ring sat near its unstable point for about 56 ns after the opposite change, and two 60 MHz bits read -10 and -14 mV. The filter capacitors went from 22 to 14 um square, which brings tau to about 12.5 ns and keeps the 30 kOhm resistor, so the detector's output resistance keeps its share. Every bit of the held-code bench is now at least 38 mV on its own side at the three corners (``runs/phase_step.md``). A lower resistor alone (15 and 20 kOhm) still left one bit wrong at ss_cold, and a two-section filter did worse than one, because its slow pole sets how fast a single wrong pulse decays.
 
 Limiter
 -------

@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The crossings run outside CI left out passives against transistors, which move the ring's spread to about -15 % and +20 %.
      - moderate
      - The crossing list holds ss with resistors and capacitors low and ff with them high.
-     - The once-only crossing runs in ``runs/crossings.md``. Every block bench holds there except two. The trim's reach misses 50 MHz with passives against transistors (code 0 at 52.06 MHz at ss with passives low, code 31 at 46.15 MHz at ff with passives high), and ``pd_gain`` reads 5.96 % at ss with passives low. Both stand in the pending list.
+     - The once-only crossing runs in ``runs/crossings.md``. Every block bench holds there except two. The trim's reach misses 50 MHz with passives against transistors (code 0 at 52.06 MHz at ss with passives low, code 31 at 46.15 MHz at ff with passives high), and ``runs/crossings.md`` shows why the 5-bit array cannot cover both while the bias follows the resistor. It stands in the pending list. ``pd_gain`` read 5.96 % at ss with passives low, and balanced detector output buffers brought it to 2.05 % (``runs/pd_gain.md``).
    * - D1
      - A transmitter that switches between two running clocks can start the 60 MHz tone 180 degrees late. The tri-state detector remembers edge order, settles on the far branch (about +281 instead of -79 degrees) and inverts whole runs of bits.
      - serious
@@ -91,7 +91,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The latch was clocked 140 ns after each bit boundary, not at the bit centre.
      - moderate
      - The sample edge is 100 ns after each transmitted bit boundary and the split window is centred on it.
-     - The ``rx`` rows and ``pd_split`` at the three corners. At the bit centre the phase-step case of D1 now reads five 40 MHz bits wrong at tt, and ``rx_phase_step`` stands in the pending list.
+     - The ``rx`` rows and ``pd_split`` at the three corners. At the bit centre the phase-step case of D1 first read five 40 MHz bits wrong at tt. The step leaves one ``ref`` edge unpaired, and the wrong-sign ``up`` pulse it makes was still in the 30 ns filter at the bit centre. The filter's tau is now about 12.5 ns (``runs/phase_step.md``), and ``rx_phase_step`` is met.
    * - R15
      - No bench showed the detector beyond the lock edge, where a pulse ends when its own clock falls.
      - minor
