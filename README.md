@@ -25,23 +25,23 @@ Every figure comes from the CI run recorded in `runs/ci.md` (`.ci/run` in a fres
 | `rx_tt`, `rx`: bit errors in 32 PRBS bits at 5 mV | 0 | 0 | 0 | 0 | met | decision path extracted |
 | `rx_input`: larger tone at `rx_in` | at most 5 mV | 4.93 mV | 4.94 mV | 4.93 mV | met | decision path extracted |
 | `rx_mismatch`: bit errors, 5 samples | 0 | 0 in every sample | | | met | decision path extracted |
-| `rx_low_one`: lowest 60 MHz bit-centre level | at least 20 mV | 71.6 mV | 67.5 mV | 104.3 mV | met (own row) | decision path extracted |
-| `rx_high_zero`: highest 40 MHz bit-centre level | at most -20 mV | -65.5 mV | -66.6 mV | -93.6 mV | met (own row) | decision path extracted |
+| `rx_low_one`: lowest 60 MHz bit-centre level | at least 20 mV | 92.7 mV | 101.5 mV | 121.5 mV | met (own row) | decision path extracted |
+| `rx_high_zero`: highest 40 MHz bit-centre level | at most -20 mV | -84.9 mV | -99.9 mV | -109.9 mV | met (own row) | decision path extracted |
 | `rx_overload`: bit errors at 50 mV | 0 | 0 | | | met (own row) | decision path extracted |
-| `rx_phase_step`: bit errors, 60 MHz tone 180 degrees late | 0 | 5 | | | missed, pending (own row) | decision path extracted |
+| `rx_phase_step`: bit errors, 60 MHz tone 180 degrees late | 0 | 0 | | | met (own row) | decision path extracted |
 | searched trim code in the rx deck | | 13 | 16 | 15 | | |
-| `power`: supply power while receiving | at most 2.0 mW | 0.668 mW | 0.376 mW | 1.12 mW | met at tt | decision path extracted |
-| `pd_split`: 60 MHz less 40 MHz bit-centre average | at least 60 mV | 137 mV | 134 mV | 198 mV | met at ss_cold | decision path extracted |
-| `comparator_offset`: sigma of 30 samples | at most 4 mV | 2.77 mV | | | met, in both configurations | comparator extracted |
-| `comparator_range`: wrong decisions, 0 to 0.8 V | 0 | 0 | 0 | 0 | met (own row), from `runs/comparator_range.md`, not yet in a CI run | decision path extracted |
-| `pd_gain`: detector and filter against VDD x 2.9/25 | at most 5 % | 3.6 % | 4.9 % | 2.9 % | met (own row) | decision path extracted |
+| `power`: supply power while receiving | at most 2.0 mW | 0.675 mW | 0.381 mW | 1.14 mW | met at tt | decision path extracted |
+| `pd_split`: 60 MHz less 40 MHz bit-centre average | at least 60 mV | 178 mV | 201 mV | 231 mV | met at ss_cold | decision path extracted |
+| `comparator_offset`: sigma of 30 samples | at most 4 mV | 2.78 mV | | | met, in both configurations | comparator extracted |
+| `comparator_range`: wrong decisions, 0 to 0.8 V | 0 | 0 | 0 | 0 | met (own row) | decision path extracted |
+| `pd_gain`: detector and filter against VDD x 2.9/25 | at most 5 % | 1.39 % | 2.10 % | 0.96 % | met (own row) | decision path extracted |
 | `pd_sign`: wrong signs, -150 to +150 degrees | 0 | 0 | 0 | 0 | met (own row) | decision path extracted |
 | `trim_freq`: after the search | 48.5 to 51.5 MHz | 49.67 MHz (code 13) | 50.07 MHz (code 16) | 49.52 MHz (code 15) | met | decision path extracted, as load |
 | `trim_monotonic`: falling steps | 0 | 0 | 0 | 0 | met, and in 10 mismatch samples | decision path extracted, as load |
-| `trim_step`: largest step | at most 1.0 MHz | 0.76 MHz | 0.70 MHz | 0.79 MHz | met; 0.85 MHz worst of 10 samples | decision path extracted, as load |
+| `trim_step`: largest step | at most 1.0 MHz | 0.76 MHz | 0.82 MHz | 0.79 MHz | met; 0.85 MHz worst of 10 samples | decision path extracted, as load |
 | `reach_high`: code 31, 10 samples | at least 51.5 MHz | | 56.3 MHz worst | 59.0 MHz worst | met (own row) | decision path extracted, as load |
 | `reach_low`: code 0, 10 samples | at most 48.5 MHz | | 40.7 MHz worst | 38.9 MHz worst | met (own row) | decision path extracted, as load |
-| `untrimmed_freq`: code 16 | reported | 51.91 MHz | 50.06 MHz | 50.30 MHz | stretch | decision path extracted, as load |
+| `untrimmed_freq`: code 16 | reported | 51.91 MHz | 50.06 MHz | 50.29 MHz | stretch | decision path extracted, as load |
 | `limiter_gain`: lowest, 40 to 60 MHz | at least 40 dB | 54.9 dB | 50.2 dB | 54.5 dB | met | schematic |
 | `lock_range`: half-range around the searched f0 | at least 11.5 MHz | 22.7 MHz | 18.0 MHz | 20.6 MHz | met | schematic |
 | `stability`: worst limiter stage | at least 45 deg | 62.5 deg | 57.0 deg | 69.9 deg | met | schematic |
@@ -51,15 +51,15 @@ Every figure comes from the CI run recorded in `runs/ci.md` (`.ci/run` in a fres
 | `logic_bench`, `logic_reset` | 0 | 0, 0 | | | met (Icarus, no corner) | |
 | `flow_violations`, setup and hold slack | 0, at least 0 | 0, 7.83 ns, 0.157 ns | | | met (OpenROAD, slow and fast libraries) | |
 | `model_40`, `model_60` | at most 15 % | | | | pending, the model is not built | |
-| `rx_1mv`: bit errors at 1 mV | 0 | 1 | 2 | 1 | stretch, missed | decision path extracted |
-| `energy_1v62`: energy per bit at 1.62 V | at most 200 pJ | 95.0 pJ | | | stretch, met | decision path extracted |
+| `rx_1mv`: bit errors at 1 mV | 0 | 0 | 2 | 2 | stretch, missed | decision path extracted |
+| `energy_1v62`: energy per bit at 1.62 V | at most 200 pJ | 96.1 pJ | | | stretch, met | decision path extracted |
 | `trim_drift`: code trimmed at 27 C, -20 to 85 C | reported | -7.56 % | | | stretch | decision path extracted, as load |
 
-The drawn cells' areas are 464 um2 (phase detector), 2172 um2 (filter) and 1717 um2 (comparator). The comparator is 1776 um2 since its clock got a track of its own, from a later `signoff run signoff/decision_path.toml` recorded in `runs/comparator_range.md`. Both planted faults were caught: the start-up kick device on ground by `startup`, and a missing via in the filter by LVS. The noise in the rx rows is an estimate. The limiter's input-referred noise comes from `.noise` in bench `noise`: 7.5, 8.5 and 7.6 nV/rtHz at tt, ss_cold and ff_hot. It is applied at the worst value as a seeded source. The bench also estimates the comparator preamp's input-referred noise at 186, 164 and 209 uV rms. These noise figures come from `signoff sim signoff/hunil.toml noise --corner CORNER` runs during design, before the layout and the ring changes, not from the CI run, which runs no bench that no row uses. The threshold midpoint against input level (-6 to +5 mV from 5 to 50 mV) comes from the `level` bench runs recorded in `runs/level.md`.
+The drawn cells' areas are 685 um2 (phase detector), 2162 um2 (filter) and 1776 um2 (comparator). Both planted faults were caught: the start-up kick device on ground by `startup`, and a missing via in the filter by LVS. The noise in the rx rows is an estimate. The limiter's input-referred noise comes from `.noise` in bench `noise`: 7.5, 8.5 and 7.6 nV/rtHz at tt, ss_cold and ff_hot. It is applied at the worst value as a seeded source from 1 us before the preamble. The bench also estimates the comparator preamp's input-referred noise at 186, 164 and 209 uV rms. These noise figures come from `signoff sim signoff/hunil.toml noise --corner CORNER` runs during design, before the layout and the ring changes, not from the CI run, which runs no bench that no row uses. The threshold midpoint against input level (-6 to +5 mV from 5 to 50 mV) comes from the `level` bench runs recorded in `runs/level.md`, before the filter's time constant was shortened.
 
-The once-only runs at the crossings of the ranges (`runs/crossings.md`) found two misses that are not CI rows. The trim cannot reach 50 MHz with passives against transistors (code 0 at 52.06 MHz at ss with passives low, code 31 at 46.15 MHz at ff with passives high), and `pd_gain` reads 5.96 % at ss with passives low. Both stand in `signoff/pending`.
+The once-only runs at the crossings of the ranges (`runs/crossings.md`) found two misses that are not CI rows. `pd_gain` read 5.96 % at ss with passives low, and balanced detector output buffers brought it to 2.05 % (`runs/pd_gain.md`). The trim cannot reach 50 MHz with passives against transistors (code 0 at 52.06 MHz at ss with passives low, code 31 at 46.15 MHz at ff with passives high). `runs/crossings.md` shows that the 5-bit array cannot cover both while the bias current follows the resistor, and the item stands in `signoff/pending`.
 
-CI took 98.8 minutes on 8 cores (`runs/ci.md`), over the 60-minute bar and the specification's 30-minute aim. Fourteen full-chain runs with the trim logic in `d_cosim` take most of it, and the pending list says why.
+CI took 58.0 minutes on 8 cores (`runs/ci.md`), against the specification's aim of 30. The fourteen full-chain runs with the trim logic in `d_cosim` take most of it, about 14,000 of the 23,800 CPU seconds of ngspice analysis. A 2-core machine was not tried. At the same CPU time per run it would need over three hours, beyond CI's 120-minute limit, though runs that share the machine with fewer others are faster.
 
 ## Running it
 
@@ -71,7 +71,7 @@ make rx      # the receiver at the typical corner: trim search, then 32 bits of 
 make test    # unit tests of the project's scripts
 ```
 
-`make test` uses the system's pytest, or installs pytest into `build/venv` when the system Python has none. `make rx` builds the logic and the layout and runs the rx deck at tt in its five cases (5 mV, 1 mV, 50 mV, 1.62 V and the phase step). Each case simulates the 24.3 us trim search before the bits, about 20 CPU minutes when several run side by side. `make signoff` runs `signoff run` on every configuration in `signoff/`, as CI does in `.ci/run`. `make crossings` runs each block's shortest bench once at the crossings of the supply, temperature and passive ranges (`benches/crossings.toml`) and writes `runs/crossings.md`; it is not part of CI.
+`make test` uses the system's pytest, or installs pytest into `build/venv` when the system Python has none. `make rx` builds the logic and the layout and runs the rx deck at tt in its five cases (5 mV, 1 mV, 50 mV, 1.62 V and the phase step). Each case simulates the 24.3 us trim search before the bits, 13 to 20 CPU minutes when eight run side by side. `make signoff` runs `signoff run` on every configuration in `signoff/`, as CI does in `.ci/run`. `make crossings` runs each block's shortest bench once at the crossings of the supply, temperature and passive ranges (`benches/crossings.toml`) and writes `runs/crossings.md`; it is not part of CI.
 
 The trim logic's bench (`tests/logic/hunil_trim_tb.sv`) drives the logic from a behavioural ring whose frequency follows f(k) = fb (1 + r k), not from the chip-level model, which is not built yet.
 
