@@ -55,7 +55,7 @@ Every figure comes from the CI run recorded in `runs/ci.md` (`.ci/run` in a fres
 | `energy_1v62`: energy per bit at 1.62 V | at most 200 pJ | 96.1 pJ | | | stretch, met | decision path extracted |
 | `trim_drift`: code trimmed at 27 C, -20 to 85 C | reported | -7.56 % | | | stretch | decision path extracted, as load |
 
-The drawn cells' areas are 685 um2 (phase detector), 2162 um2 (filter) and 1776 um2 (comparator). Both planted faults were caught: the start-up kick device on ground by `startup`, and a missing via in the filter by LVS. The noise in the rx rows is an estimate. The limiter's input-referred noise comes from `.noise` in bench `noise`: 7.5, 8.5 and 7.6 nV/rtHz at tt, ss_cold and ff_hot. It is applied at the worst value as a seeded source from 1 us before the preamble. The bench also estimates the comparator preamp's input-referred noise at 186, 164 and 209 uV rms. These noise figures come from `signoff sim signoff/hunil.toml noise --corner CORNER` runs during design, before the layout and the ring changes, not from the CI run, which runs no bench that no row uses. The threshold midpoint against input level (-6 to +5 mV from 5 to 50 mV) comes from the `level` bench runs recorded in `runs/level.md`, before the filter's time constant was shortened.
+The drawn cells' areas are 685 um2 (phase detector), 2162 um2 (filter) and 1776 um2 (comparator). Both planted faults were caught: the start-up kick device on ground by `startup`, and a missing via in the filter by LVS. The noise in the rx rows is an estimate. The limiter's input-referred noise comes from `.noise` in bench `noise`: 7.5, 8.5 and 7.6 nV/rtHz at tt, ss_cold and ff_hot. It is applied at the worst value as a seeded source from 1 us before the preamble. The bench also estimates the comparator preamp's input-referred noise at 186, 164 and 209 uV rms. These noise figures come from `signoff sim signoff/hunil.toml noise --corner CORNER` runs during design, before the layout and the ring changes, not from the CI run, which runs no bench that no row uses. The threshold midpoint against input level (-3.4 to +7.1 mV from 5 to 50 mV at the three corners) comes from `level` bench runs on the circuits of the CI run, recorded in `runs/level.md`.
 
 The once-only runs at the crossings of the ranges (`runs/crossings.md`) found two misses that are not CI rows. `pd_gain` read 5.96 % at ss with passives low, and balanced detector output buffers brought it to 2.05 % (`runs/pd_gain.md`). The trim cannot reach 50 MHz with passives against transistors (code 0 at 52.06 MHz at ss with passives low, code 31 at 46.15 MHz at ff with passives high). `runs/crossings.md` shows that the 5-bit array cannot cover both while the bias current follows the resistor, and the item stands in `signoff/pending`.
 

@@ -54,6 +54,27 @@ After the fix:
 
 At 5 mV and ss_cold the least 60 MHz level less the greatest 40 MHz level is 162.9 mV after the fix (191.7 mV before).
 
+## On the present circuits
+
+Run again on 2026-12-21 at commit "CI record: 58.0 minutes, every row met but the model's; README results, review and notes follow it; CI time off the pending list", with the later ring and bias, the drawn decision path extracted, the 12.5 ns filter and the balanced detector buffers. Each corner runs at the code that the rx deck's search finds there in the CI run of `runs/ci.md`. Every row was made by `signoff sim signoff/hunil.toml level --corner CORNER --samples 0 --at code=CODE --at vin_mv=5,10,20,50`.
+
+| Corner | Code | Level (mV) | midpoint_mv | low_one_mv | high_zero_mv | bit_errors |
+|---|---|---|---|---|---|---|
+| tt | 13 | 5 | 4.7 | 92.8 | -85.5 | 0 |
+| tt | 13 | 10 | 0.1 | 67.5 | -68.6 | 0 |
+| tt | 13 | 20 | 1.8 | 62.4 | -61.1 | 0 |
+| tt | 13 | 50 | 6.1 | 67.9 | -54.8 | 0 |
+| ss_cold | 16 | 5 | -2.1 | 95.7 | -98.2 | 0 |
+| ss_cold | 16 | 10 | -3.4 | 70.1 | -80.3 | 0 |
+| ss_cold | 16 | 20 | 0.4 | 63.1 | -63.5 | 0 |
+| ss_cold | 16 | 50 | 5.0 | 67.5 | -57.5 | 0 |
+| ff_hot | 15 | 5 | 7.1 | 119.0 | -101.1 | 0 |
+| ff_hot | 15 | 10 | -0.7 | 78.4 | -81.3 | 0 |
+| ff_hot | 15 | 20 | -0.7 | 65.2 | -70.0 | 0 |
+| ff_hot | 15 | 50 | 2.7 | 67.0 | -57.4 | 0 |
+
+The midpoint stays within -3.4 and +7.1 mV from 5 to 50 mV at the three corners, and every bit level is at least 54 mV on its own side of zero.
+
 ## Cause
 
 The edge delays from the same runs separate the two paths. From 5 to 50 mV at tt the regenerator's delay fell from 1.87 to 1.35 ns at 40 MHz and from 1.65 to 1.33 ns at 60 MHz, and it was 0.2 ns longer at 40 than at 60 MHz at 5 mV. The ring's edges moved toward each other as the injection grew (0.70 to 1.20 ns at 40 MHz, 3.18 to 2.82 ns at 60 MHz), so their centre, which sets the phase at f0, moved by only +0.07 ns. The regenerator therefore carried almost the whole shift. We read it as the old first stage (L=1 with a MOS load) turning the limiter's edge into a ramp whose crossing of the second stage's threshold follows the limiter's slew. In the tuning runs the limiter output's 20 to 80 % rise time at ss_cold and 40 MHz was 2.0 ns at 5 mV and 0.56 ns at 50 mV.
