@@ -80,7 +80,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R12
      - The locked phase at f0 grew with the input level. With code 17 held at tt the midpoint of the 60 and 40 MHz bit-centre levels was +35 mV at 5 mV and +70 mV at 50 mV, so at large inputs the 40 MHz bits sat near the comparator's offset.
      - serious
-     - The regenerator's first stage integrated the limiter's edge, so its delay followed the edge's slope. It now squares the edge with an AC-coupled squarer at a replica's trip point and adds its matching delay after that. The midpoint is within -6 and +5 mV from 5 to 50 mV at tt, ss_cold and ff_hot (``runs/level.md``).
+     - The regenerator's first stage integrated the limiter's edge, so its delay followed the edge's slope. It now squares the edge with an AC-coupled squarer at a replica's trip point and adds its matching delay after that. The midpoint was within -6 and +5 mV from 5 to 50 mV at tt, ss_cold and ff_hot after the fix, and is within -3.4 and +7.1 mV on the present circuits (``runs/level.md``).
      - Project rows ``rx_low_one`` and ``rx_high_zero`` (at least 20 mV on their own side of zero) at every corner, ``rx_overload`` (50 mV) at tt, and the overload case at ss_cold and ff_hot in ``runs/crossings.md``.
    * - R13
      - The trim could not reach 50 MHz for a slow part at the slow corner. With seed 5's mismatch the search ended on code 31 at 48.42 MHz at ss_cold.
