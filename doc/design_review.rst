@@ -101,7 +101,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - CI took 79 of its 120 minutes before the layout, the model and the faults.
      - moderate
      - xtrtol = 3 chosen against 1 (``runs/xtrtol.md``), the KLU solver, a search that ends at 24.3 us because only code 0 needs the sixth window, a 4 ns hold on the noise source, the long rx cases first, and the two configurations side by side.
-     - The timed CI run in ``runs/ci.md``, with each bench's CPU time. It took 58.0 minutes, after the noise source was made to start just before the preamble, the static tester and logic pins were driven through plain source resistance, and the sweep's window was shortened (``runs/deck_cost.md``). The tolerance record covers the rx and trim figures at the three corners (``runs/xtrtol.md``).
+     - The timed CI run in ``runs/ci.md``, with each bench's CPU time. It took 58.0 minutes, and 64.6 minutes in a second run of nearly the same commit, after the noise source was made to start just before the preamble, the static tester and logic pins were driven through plain source resistance, and the sweep's window was shortened (``runs/deck_cost.md``). The tolerance record covers the rx and trim figures at the three corners (``runs/xtrtol.md``). The 60-minute bar is not yet met with margin, and the CI time stands in the pending list.
    * - R17
      - The receiver rows were noiseless.
      - moderate

@@ -59,7 +59,7 @@ The drawn cells' areas are 685 um2 (phase detector), 2162 um2 (filter) and 1776 
 
 The once-only runs at the crossings of the ranges (`runs/crossings.md`) found two misses that are not CI rows. `pd_gain` read 5.96 % at ss with passives low, and balanced detector output buffers brought it to 2.05 % (`runs/pd_gain.md`). The trim cannot reach 50 MHz with passives against transistors (code 0 at 52.06 MHz at ss with passives low, code 31 at 46.15 MHz at ff with passives high). `runs/crossings.md` shows that the 5-bit array cannot cover both while the bias current follows the resistor, and the item stands in `signoff/pending`.
 
-CI took 58.0 minutes on 8 cores (`runs/ci.md`), against the specification's aim of 30. The fourteen full-chain runs with the trim logic in `d_cosim` take most of it, about 14,000 of the 23,800 CPU seconds of ngspice analysis. A 2-core machine was not tried. At the same CPU time per run it would need over three hours, beyond CI's 120-minute limit, though runs that share the machine with fewer others are faster.
+CI took 58.0 minutes on 8 cores in the run recorded in `runs/ci.md`, and 64.6 minutes in a second run of nearly the same commit, against the 60-minute bar of this round and the specification's aim of 30. The fourteen full-chain runs with the trim logic in `d_cosim` take most of it, about 14,000 of the 23,800 CPU seconds of ngspice analysis. A 2-core machine was not tried. At the same CPU time per run it would need over three hours, beyond CI's 120-minute limit, though runs that share the machine with fewer others are faster.
 
 ## Running it
 

@@ -13,6 +13,10 @@
 
 The two configurations ran side by side. The decision path finished in about 5 minutes. In the receiver configuration the eight rx cases at the three corners and the five mismatch samples ran first, each 980 to 1180 CPU s with eight side by side (2,040 to 2,120 s in the previous CI run). The project's overload and phase-step cases started 42 minutes into the run, after every locked row had been dispatched, and ended about 16 minutes later.
 
+## A second run
+
+`.ci/run` was run once more the same way at commit "Review row R12 gives the midpoint on the present circuits", which differs from the one above only in documents and records, from 08:43 UTC. It gave the same verdicts (SIGNOFF PASS for the decision path, SIGNOFF OPEN for the receiver with only `model_40` and `model_60` open) and took 3878 s (64.6 minutes), over the 60-minute bar. The ngspice total was 25,627 CPU s. The project's overload and phase-step cases started 40 minutes in and took 1,352 and 1,320 CPU s, against 884 and 867 s in the first run, on the same decks and seeds. The CPU time of a run therefore depends on what runs beside it, and the two cases that signoff starts last decide whether the run ends under 60 minutes.
+
 ## What made it shorter
 
 The previous CI run took 98.8 minutes and 39,200 CPU s of ngspice analysis in all; this one took 23,780 CPU s. The changes are in `runs/deck_cost.md`: the rx deck's noise source starts 1 us before the preamble, reset, test mode and the trim code drive through plain source resistance in the rx and trim decks, and the sweep times 8 ring periods in a 280 ns window with KLU. The solver settings are unchanged (`runs/xtrtol.md`). The rx cases also ran on lighter circuits than before (14 um filter capacitors), and in the previous run other simulations shared the machine for its last 38 minutes, so not all of the difference comes from the decks.
