@@ -75,6 +75,8 @@ Run again on 2026-12-21 at commit "CI record: 58.0 minutes, every row met but th
 
 The midpoint stays within -3.4 and +7.1 mV from 5 to 50 mV at the three corners, and every bit level is at least 54 mV on its own side of zero.
 
+The level and held decks now share their receiver, supply, transmitter and sample clock (`benches/held_receiver.spice`). Only the order of the elements changed, and the tt case at 5 mV then read a midpoint of 6.2 mV, `low_one_mv` 94.2 and `high_zero_mv` -83.3 with 0 errors, within 1.5 mV of the table. The held deck at tt and code 13 read 0 errors, `low_one_mv` 94.9 and `high_zero_mv` -69.8.
+
 ## Cause
 
 The edge delays from the same runs separate the two paths. From 5 to 50 mV at tt the regenerator's delay fell from 1.87 to 1.35 ns at 40 MHz and from 1.65 to 1.33 ns at 60 MHz, and it was 0.2 ns longer at 40 than at 60 MHz at 5 mV. The ring's edges moved toward each other as the injection grew (0.70 to 1.20 ns at 40 MHz, 3.18 to 2.82 ns at 60 MHz), so their centre, which sets the phase at f0, moved by only +0.07 ns. The regenerator therefore carried almost the whole shift. We read it as the old first stage (L=1 with a MOS load) turning the limiter's edge into a ramp whose crossing of the second stage's threshold follows the limiter's slew. In the tuning runs the limiter output's 20 to 80 % rise time at ss_cold and 40 MHz was 2.0 ns at 5 mV and 0.56 ns at 50 mV.
