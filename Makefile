@@ -4,7 +4,7 @@ PYTHON ?= /usr/bin/python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all rtl layout stimulus rx trim sweep crossings test signoff clean
+.PHONY: all rtl layout stimulus rx held trim sweep crossings test signoff clean
 
 all: rtl
 
@@ -37,6 +37,9 @@ stimulus:
 # the receiver at one corner
 rx: rtl layout
 	signoff sim signoff/hunil.toml rx --corner $(CORNER) --samples 0
+
+held: layout
+	signoff sim signoff/hunil.toml held --corner $(CORNER) --samples 0
 
 trim: rtl layout
 	signoff sim signoff/hunil.toml trim --corner $(CORNER) --samples 0

@@ -1,8 +1,12 @@
-* Hunil receiver at a held trim code: the rx pattern with a phase step on the 60 MHz tone
+* Hunil receiver booted with a stored trim code: the rx pattern, its preamble and 32 bits of PRBS7
+* This is the receiver in the field, after the production search has stored its code. The rows that vary the
+* transmitter (input level, phase step) run here, because the search does not depend on them: the transmitter
+* is silent through it. Code 13 is the one the rx deck's search finds at tt, and the row rx_held_code fails
+* when that moves.
 
 .param vin_mv = 5
 .param code = 13
-.param phase60 = 180
+.param phase60 = 0
 .param sample_delay = 100n
 .param sim_end = {bit_start + (preamble_bits + data_bits + 1) * bit_period}
 .csparam sim_end = {sim_end}
@@ -142,5 +146,6 @@ echo "ref_delay_60_ns = $&ref_delay_60_ns"
 echo "vco_delay_40_ns = $&vco_delay_40_ns"
 echo "vco_delay_60_ns = $&vco_delay_60_ns"
 echo "power_mw = $&power_mw"
+rusage time tranpoints
 .endc
 .end

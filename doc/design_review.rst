@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A transmitter that switches between two running clocks can start the 60 MHz tone 180 degrees late. The tri-state detector remembers edge order, settles on the far branch (about +281 instead of -79 degrees) and inverts whole runs of bits.
      - serious
      - Each detector flop is also cleared while its own clock is low, so no pulse outlasts half a period and the detector returns to the near branch.
-     - Project row ``rx_phase_step`` (bench ``rx`` with the 60 MHz tone 180 degrees late at every tone change, tt).
+     - Project row ``rx_phase_step`` (the 60 MHz tone 180 degrees late at every tone change, tt). It ran on the rx deck with the search until the CI time forced the cut below R16; it now runs on bench ``held`` at the code that search finds at tt.
    * - D2
      - The model keeps full lock strength at low input. At 1 mV the injection swing falls, K drops near 0.15 and the real ring slips on both tones while the model still reports good reception.
      - serious
@@ -81,7 +81,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The locked phase at f0 grew with the input level. With code 17 held at tt the midpoint of the 60 and 40 MHz bit-centre levels was +35 mV at 5 mV and +70 mV at 50 mV, so at large inputs the 40 MHz bits sat near the comparator's offset.
      - serious
      - The regenerator's first stage integrated the limiter's edge, so its delay followed the edge's slope. It now squares the edge with an AC-coupled squarer at a replica's trip point and adds its matching delay after that. The midpoint was within -6 and +5 mV from 5 to 50 mV at tt, ss_cold and ff_hot after the fix, and is within -3.4 and +7.1 mV on the present circuits (``runs/level.md``).
-     - Project rows ``rx_low_one`` and ``rx_high_zero`` (at least 20 mV on their own side of zero) at every corner, ``rx_overload`` (50 mV) at tt, and the overload case at ss_cold and ff_hot in ``runs/crossings.md``.
+     - Project rows ``rx_low_one`` and ``rx_high_zero`` (at least 20 mV on their own side of zero) at every corner, ``rx_overload`` (50 mV) at tt on bench ``held`` at the searched tt code, and the overload case at ss_cold and ff_hot in ``runs/crossings.md``.
    * - R13
      - The trim could not reach 50 MHz for a slow part at the slow corner. With seed 5's mismatch the search ended on code 31 at 48.42 MHz at ss_cold.
      - serious
@@ -101,7 +101,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - CI took 79 of its 120 minutes before the layout, the model and the faults.
      - moderate
      - xtrtol = 3 chosen against 1 (``runs/xtrtol.md``), the KLU solver, a search that ends at 24.3 us because only code 0 needs the sixth window, a 4 ns hold on the noise source, the long rx cases first, and the two configurations side by side.
-     - The timed CI run in ``runs/ci.md``, with each bench's CPU time. It took 58.0 minutes, and 64.6 minutes in a second run of nearly the same commit, after the noise source was made to start just before the preamble, the static tester and logic pins were driven through plain source resistance, and the sweep's window was shortened (``runs/deck_cost.md``). The tolerance record covers the rx and trim figures at the three corners (``runs/xtrtol.md``). The 60-minute bar is not yet met with margin, and the CI time stands in the pending list.
+     - The timed CI run in ``runs/ci.md``, with each bench's CPU time. It took 58.0 minutes, and 64.6 minutes in a second run of nearly the same commit, after the noise source was made to start just before the preamble, the static tester and logic pins were driven through plain source resistance, and the sweep's window was shortened (``runs/deck_cost.md``). The tolerance record covers the rx and trim figures at the three corners (``runs/xtrtol.md``). The 60-minute bar was not met with margin there. After that, the two project cases that vary only the transmitter (overload and phase step), which signoff starts last, moved from the rx deck with its 25 us search to bench ``held``, which boots with the code the search finds at tt and runs the same 41 bits in 11 us; row ``rx_held_code`` fails if that code moves. The CI time stays in the pending list until a run shows the effect.
    * - R17
      - The receiver rows were noiseless.
      - moderate

@@ -71,7 +71,7 @@ make rx      # the receiver at the typical corner: trim search, then 32 bits of 
 make test    # unit tests of the project's scripts
 ```
 
-`make test` uses the system's pytest, or installs pytest into `build/venv` when the system Python has none. `make rx` builds the logic and the layout and runs the rx deck at tt in its five cases (5 mV, 1 mV, 50 mV, 1.62 V and the phase step). Each case simulates the 24.3 us trim search before the bits, 13 to 20 CPU minutes when eight run side by side. `make signoff` runs `signoff run` on every configuration in `signoff/`, as CI does in `.ci/run`. `make crossings` runs each block's shortest bench once at the crossings of the supply, temperature and passive ranges (`benches/crossings.toml`) and writes `runs/crossings.md`; it is not part of CI.
+`make test` uses the system's pytest, or installs pytest into `build/venv` when the system Python has none. `make rx` builds the logic and the layout and runs the rx deck at tt in its three cases (5 mV, 1 mV and 1.62 V). Each case simulates the 24.3 us trim search before the bits, 13 to 20 CPU minutes when eight run side by side. `make held` runs the held bench, booted with the stored tt code, in its two cases (50 mV and the phase step). `make signoff` runs `signoff run` on every configuration in `signoff/`, as CI does in `.ci/run`. `make crossings` runs each block's shortest bench once at the crossings of the supply, temperature and passive ranges (`benches/crossings.toml`) and writes `runs/crossings.md`; it is not part of CI.
 
 The trim logic's bench (`tests/logic/hunil_trim_tb.sv`) drives the logic from a behavioural ring whose frequency follows f(k) = fb (1 + r k), not from the chip-level model, which is not built yet.
 

@@ -2,6 +2,8 @@
 
 The level bench (`benches/level.spice`) runs the whole receiver at a trim code held by bench buffers. After a 3 us settle it receives a 1010 preamble and 16 bits of BFSK with runs of one to three bits of each tone. The sample clock rises 100 ns after each transmitted bit boundary. A bit-centre level is the 50 ns average of up_f - dn_f centred on that edge. `midpoint_mv` is half the sum of the mean 60 MHz level and the mean 40 MHz level, so it reads the detector's offset at f0. `low_one_mv` is the lowest 60 MHz level, `high_zero_mv` the highest 40 MHz level, and `bit_errors` compares `rx_data` just before the next sampling edge with the sent bit. The bench also prints the mean edge delays from the limiter output's mid-level crossing (half of its maximum plus minimum over the bit) to the rising edges of `ref` and `vco_out`, at 40 and 60 MHz.
 
+The runs below were made without a noise source. Since the commit "Overload and phase-step rows run on the held bench", the level and held decks carry the rx deck's seeded limiter noise (`benches/input_noise.spice`); the level bench was not rerun with it.
+
 The design aim is a midpoint within +/-20 mV from 5 to 50 mV at every corner, with `low_one_mv` and `high_zero_mv` each at least 20 mV on their own side of zero.
 
 ## Trim codes
