@@ -23,6 +23,7 @@
 .include ip/hunil_rx.spice
 
 .include benches/held_receiver.spice
+Vlevel level_mv 0 {vin_mv}
 
 .control
 set num_threads=1

@@ -1,0 +1,116 @@
+import math
+import os
+import subprocess
+import tempfile
+import unittest
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+SOURCES = [os.path.join(ROOT, "model", name) for name in ("hunil_rx_model.sv", "hunil_model_run.sv")]
+
+
+def parameters(ring_hz=50e6, k=0.6, coupling=19.2e6, extra=None, drop=None):
+    lines = {"vdd": "1.8", "lock_coupling": f"{coupling}", "ref_duty": "0.5", "vco_duty": "0.5",
+             "pd_level": "1.8", "pd_reset": "0", "filter_tau": "12.5e-9", "comparator_offset": "0",
+             "comparator_noise": "0", "input_noise": "0 4e-9", "tone_ratio": "1 1", "phase_sign": "1"}
+    lines.update(extra or {})
+    text = [f"{key} {value}" for key, value in lines.items() if key != drop]
+    text += [f"ring_freq {code} {ring_hz}" for code in range(32)]
+    text += [f"injection {mv} {k} 0" for mv in (1, 50)]
+    return "\n".join(text) + "\n"
+
+
+def stimulus(bits, bit_start=3e-6, level=5.0):
+    lines = ["code 16", "seed 5", f"bit_start {bit_start}", "bit_period 200e-9", "sample_delay 100e-9",
+             "step 0.25e-9"]
+    lines += [f"bit {value} {level} 1" for value in bits]
+    return "\n".join(lines) + "\n"
+
+
+def run_model(parameter_text, stimulus_text):
+    """Per-bit (read, centre_mv) from the model run, or the failed run's output."""
+    with tempfile.TemporaryDirectory() as folder:
+        paths = {name: os.path.join(folder, name) for name in ("p.txt", "s.txt", "r.txt", "m.vvp")}
+        with open(paths["p.txt"], "w") as handle:
+            handle.write(parameter_text)
+        with open(paths["s.txt"], "w") as handle:
+            handle.write(stimulus_text)
+        subprocess.run(["iverilog", "-g2012", "-o", paths["m.vvp"]] + SOURCES, check=True)
+        result = subprocess.run(["vvp", "-n", paths["m.vvp"], f"+parameters={paths['p.txt']}",
+                                 f"+stimulus={paths['s.txt']}", f"+results={paths['r.txt']}"],
+                                capture_output=True, text=True)
+        if result.returncode != 0 or not os.path.exists(paths["r.txt"]):
+            return None, result.stdout + result.stderr
+        levels = []
+        with open(paths["r.txt"]) as handle:
+            for line in handle:
+                fields = line.split()
+                if fields and fields[0] == "bit":
+                    levels.append((int(fields[5]), float(fields[7])))
+        return levels, result.stdout
+
+
+def locked_phase(offset_hz, k, coupling):
+    low, high = 0.0, 0.5
+    for _ in range(60):
+        middle = (low + high) / 2
+        angle = 2 * math.pi * middle
+        if coupling * k * math.sin(angle) / (1 + k * math.cos(angle)) < offset_hz and math.cos(angle) > -k:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+class ClosedFormTest(unittest.TestCase):
+    def test_locked_levels_at_k_06(self):
+        # 10 MHz either side of f0: the detector's average is vdd times the locked phase in cycles
+        theta = locked_phase(10e6, 0.6, 19.2e6)
+        levels, log = run_model(parameters(), stimulus([1] * 6 + [0] * 6))
+        self.assertIsNotNone(levels, log)
+        expected = 1.8 * theta * 1e3
+        for read, centre in levels[3:6]:
+            self.assertEqual(read, 1)
+            self.assertAlmostEqual(centre, expected, delta=0.01 * expected)
+        for read, centre in levels[9:12]:
+            self.assertEqual(read, 0)
+            self.assertAlmostEqual(centre, -expected, delta=0.01 * expected)
+
+    def test_free_ring_keeps_its_phase_at_k_0(self):
+        # tone at f0 and no injection: the ring stays 0.24 cycle ahead, so dn carries 0.24 of each period
+        bit_start = 3e-6 + 0.24 / 60e6
+        levels, log = run_model(parameters(ring_hz=60e6, k=0.0), stimulus([1] * 8, bit_start=bit_start))
+        self.assertIsNotNone(levels, log)
+        for _, centre in levels[2:]:
+            self.assertAlmostEqual(centre, -1.8 * 0.24 * 1e3, delta=3.0)
+
+    def test_injection_pulls_the_ring_to_the_tone(self):
+        bit_start = 3e-6 + 0.24 / 60e6
+        levels, log = run_model(parameters(ring_hz=60e6, k=0.6), stimulus([1] * 8, bit_start=bit_start))
+        self.assertIsNotNone(levels, log)
+        self.assertLess(abs(levels[-1][1]), 3.0)
+
+    def test_weak_injection_slips(self):
+        # K = 0.1 holds 1.9 MHz at most, so a tone 10 MHz off leaves no steady level
+        levels, log = run_model(parameters(k=0.1), stimulus([1] * 12))
+        self.assertIsNotNone(levels, log)
+        spread = max(centre for _, centre in levels[2:]) - min(centre for _, centre in levels[2:])
+        self.assertGreater(spread, 100.0)
+
+    def test_missing_parameter_fails(self):
+        levels, log = run_model(parameters(drop="filter_tau"), stimulus([1, 0]))
+        self.assertIsNone(levels)
+        self.assertIn("missing", log)
+
+    def test_unknown_parameter_fails(self):
+        levels, log = run_model(parameters(extra={"ring_gain": "1e6"}), stimulus([1, 0]))
+        self.assertIsNone(levels)
+
+    def test_same_seed_same_bits(self):
+        noisy = parameters(extra={"input_noise": "8.5e-9 4e-9", "comparator_noise": "2e-4"})
+        first, _ = run_model(noisy, stimulus([1, 0, 0, 1, 1, 0], level=0.5))
+        second, _ = run_model(noisy, stimulus([1, 0, 0, 1, 1, 0], level=0.5))
+        self.assertEqual(first, second)
+
+
+if __name__ == "__main__":
+    unittest.main()

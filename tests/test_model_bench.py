@@ -1,0 +1,209 @@
+import importlib.util
+import math
+import os
+import tempfile
+import unittest
+
+_path = os.path.join(os.path.dirname(__file__), "..", "benches", "model.py")
+_spec = importlib.util.spec_from_file_location("model_bench", _path)
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+
+class PhaseEquationTest(unittest.TestCase):
+    def test_locked_phase_solves_the_general_form(self):
+        # K = 0.6 and w0 / 2Q = 19.2 MHz: 10 MHz off f0 sits near 79 degrees
+        theta = bench.locked_phase(10e6, 0.6, 19.2e6)
+        self.assertAlmostEqual(bench.adler_rate(theta, 0.6, 19.2e6), 10e6, delta=1e3)
+        self.assertAlmostEqual(math.degrees(2 * math.pi * theta), 78.8, delta=1.0)
+
+    def test_small_k_gives_adler(self):
+        theta = bench.locked_phase(1e6, 0.01, 200e6)
+        self.assertAlmostEqual(math.sin(2 * math.pi * theta), 1e6 / (200e6 * 0.01), delta=0.01)
+
+    def test_half_range_closed_form(self):
+        self.assertAlmostEqual(bench.half_range(0.6, 19.2e6), 14.4e6, delta=1e3)
+
+    def test_k_from_phase_inverts_locked_phase(self):
+        for k in (0.3, 0.6, 0.85):
+            theta = bench.locked_phase(5e6, k, 19.2e6)
+            self.assertAlmostEqual(bench.k_from_phase(5e6, theta, 19.2e6), k, delta=1e-4)
+
+    def test_no_locked_phase_beyond_the_range(self):
+        with self.assertRaises(ValueError):
+            bench.locked_phase(5e6, 0.15, 19.2e6)
+
+    def test_beat_without_injection_is_the_offset(self):
+        self.assertAlmostEqual(bench.beat_rate(0.0, 19.2e6, 5e6), 5e6, delta=1e3)
+
+    def test_beat_of_adler_at_small_k(self):
+        # Adler beyond lock: beat = sqrt(offset^2 - range^2)
+        self.assertAlmostEqual(bench.beat_rate(0.01, 300e6, 5e6), math.sqrt(25 - 9) * 1e6, delta=0.02e6)
+
+    def test_k_from_beat_inverts_beat(self):
+        beat = bench.beat_rate(0.2, 19.2e6, 5e6)
+        self.assertAlmostEqual(bench.k_from_beat(5e6, beat, 19.2e6), 0.2, delta=1e-3)
+
+    def test_beat_within_lock_is_zero(self):
+        self.assertEqual(bench.beat_rate(0.6, 19.2e6, 5e6), 0.0)
+
+    def test_slow_chirp_slips_near_the_half_range(self):
+        theta = bench.locked_phase(5e6, 0.6, 19.2e6)
+        slip = bench.chirp_slip(0.6, 19.2e6, theta, 8e6, 1e12, 12e-6, 50e6)
+        self.assertGreater(slip, 14.4e6)
+        self.assertLess(slip, 14.4e6 * 1.05)
+
+    def test_chirp_fit_recovers_k(self):
+        theta = bench.locked_phase(5e6, 0.5, 20e6)
+        rate = (bench.CHIRP_TO - bench.CHIRP_FROM) / bench.CHIRP_TIME
+        slip = bench.chirp_slip(0.5, 20e6, theta, bench.CHIRP_FROM, rate, bench.CHIRP_TIME, 50e6)
+        k, coupling = bench.fit_chirp(5e6, theta, slip, 50e6)
+        self.assertAlmostEqual(k, 0.5, delta=0.01)
+        self.assertAlmostEqual(coupling, 20e6, delta=0.3e6)
+
+    def test_chirp_fit_refuses_a_phase_beyond_90_degrees(self):
+        with self.assertRaises(ValueError):
+            bench.fit_chirp(5e6, 0.3, 20e6, 50e6)
+
+
+class SplitTest(unittest.TestCase):
+    def test_recovers_phase_and_offset(self):
+        # ring lags a tone above f0: its edge comes later
+        theta, offset = -0.05, 0.3e-9
+        above, below = 55e6, 45e6
+        delay_above = offset - theta / above
+        delay_below = offset + theta / below
+        found_theta, found_offset, sign = bench.odd_split(delay_above, delay_below, above, below)
+        self.assertAlmostEqual(found_theta, theta, delta=1e-9)
+        self.assertAlmostEqual(found_offset, offset, delta=1e-15)
+        self.assertEqual(sign, 1.0)
+
+    def test_reversed_edges_give_negative_sign(self):
+        theta, offset = -0.05, -0.2e-9
+        above, below = 55e6, 45e6
+        found_theta, found_offset, sign = bench.odd_split(offset + theta / above, offset - theta / below,
+                                                           above, below)
+        self.assertEqual(sign, -1.0)
+        self.assertAlmostEqual(found_theta, theta, delta=1e-9)
+        self.assertAlmostEqual(found_offset, offset, delta=1e-15)
+
+
+class SearchTest(unittest.TestCase):
+    def test_finds_highest_code_at_or_below_limit(self):
+        freq = [40e6 + 0.7e6 * code for code in range(32)]
+        self.assertEqual(bench.search_code(freq), 14)
+
+    def test_count_exactly_at_limit_keeps_bit(self):
+        freq = [50e6 if code <= 20 else 50.3e6 for code in range(32)]
+        self.assertEqual(bench.search_code(freq), 20)
+
+    def test_fast_ring_clears_every_bit(self):
+        self.assertEqual(bench.search_code([80e6] * 32), 0)
+
+
+class ReaderTest(unittest.TestCase):
+    def test_sweep_lines(self):
+        text = "\n".join(f"code {code}: {40 + 0.7 * code:.4f} MHz" for code in range(32))
+        freq = bench.read_sweep(text)
+        self.assertAlmostEqual(freq[31], 61.7e6, delta=1)
+        self.assertAlmostEqual(freq[0], 40e6, delta=1)
+
+    def test_sweep_missing_code_fails(self):
+        text = "\n".join(f"code {code}: 45 MHz" for code in range(31))
+        with self.assertRaises(ValueError):
+            bench.read_sweep(text)
+
+    def test_sweep_zero_frequency_fails(self):
+        text = "\n".join(f"code {code}: {0 if code == 7 else 45} MHz" for code in range(32))
+        with self.assertRaises(ValueError):
+            bench.read_sweep(text)
+
+    def test_garbled_wrdata_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "run.data")
+            with open(path, "w") as handle:
+                handle.write("0 1 0 2\n1e-9 1\n")
+            with self.assertRaises(ValueError):
+                bench.read_columns(path, 2)
+
+    def test_figures_refuse_a_word(self):
+        with self.assertRaises(ValueError):
+            bench.read_figures("pd_average = nan_value\n")
+
+    def test_model_results_must_cover_every_bit(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "results.txt")
+            with open(path, "w") as handle:
+                handle.write("bit 0 sent 1 read 1 centre_mv 90.0 edge_mv 80.0 amplitude_mv 5.0\n")
+            self.assertEqual(bench.read_model_results(path, 1), [(True, 90.0)])
+            with self.assertRaises(ValueError):
+                bench.read_model_results(path, 2)
+
+
+class WaveformTest(unittest.TestCase):
+    def test_duty_cycle_of_a_square_wave(self):
+        period = 20e-9
+        rises = [index * period for index in range(20)]
+        falls = [rise + 0.42 * period for rise in rises]
+        self.assertAlmostEqual(bench.duty_cycle(rises, falls, 0, 400e-9), 0.42, delta=1e-6)
+
+    def test_edge_delay_takes_the_nearest_edge_with_sign(self):
+        period = 20e-9
+        ref = [index * period for index in range(20)]
+        self.assertAlmostEqual(bench.edge_delay(ref, [edge + 3e-9 for edge in ref], 40e-9, 300e-9, period),
+                               3e-9, delta=1e-15)
+        self.assertAlmostEqual(bench.edge_delay(ref, [edge - 3e-9 for edge in ref], 40e-9, 300e-9, period),
+                               -3e-9, delta=1e-15)
+
+    def test_lock_edge_reads_the_first_slip(self):
+        # ring edges follow a tone that starts at 10 MHz and rises at 1 MHz/us; at 5 us it drops a cycle
+        tone_at = lambda time: 10e6 + 1e12 * time
+        phase_at = lambda time: 10e6 * time + 0.5e12 * time * time
+        edges, count, time = [], 0, 0.0
+        while time < 8e-6:
+            time += 1e-10
+            slip = 1 if time > 5e-6 else 0
+            if math.floor(phase_at(time)) - slip > count:
+                count += 1
+                edges.append(time)
+        edge = bench.lock_edge(edges, 0.0, tone_at, lambda time: phase_at(time) - phase_at(edges[0]))
+        self.assertAlmostEqual(edge, 15e6, delta=0.2e6)
+
+    def test_centre_levels_average_over_the_window(self):
+        bits = [(1, 5.0, 1), (0, 5.0, 1)]
+        times, up, dn, data = [], [], [], []
+        step = 1e-9
+        stop = bench.BIT_START + 3 * bench.BIT_PERIOD
+        index = 0
+        while index * step <= stop:
+            time = index * step
+            first_bit = time < bench.BIT_START + bench.BIT_PERIOD
+            times.append(time)
+            up.append(0.9 + (0.1 if first_bit else -0.2))
+            dn.append(0.9)
+            data.append(1.8 if time < bench.BIT_START + bench.BIT_PERIOD + bench.SAMPLE_DELAY else 0.0)
+            index += 1
+        levels = bench.centre_levels(times, up, dn, data, bits, 1.8)
+        self.assertTrue(levels[0][0])
+        self.assertFalse(levels[1][0])
+        self.assertAlmostEqual(levels[0][1], 100.0, delta=0.5)
+        self.assertAlmostEqual(levels[1][1], -200.0, delta=0.5)
+
+
+class ErrorTest(unittest.TestCase):
+    def test_error_in_both_orders(self):
+        bits = [(0, 5.0, 1), (0, 5.0, 1), (1, 5.0, 1), (0, 1.0, 1)]
+        model = [-90.0, -110.0, 50.0, 0.0]
+        transistors = [-100.0, -100.0, 40.0, -300.0]
+        error, model_mean, transistor_mean = bench.tone_error_pct(model, transistors, bits, 0)
+        self.assertAlmostEqual(error, 0.0, delta=1e-9)
+        self.assertAlmostEqual(bench.tone_error_pct(model, transistors, bits, 1)[0], 25.0, delta=1e-9)
+        self.assertAlmostEqual(bench.tone_error_pct(transistors, model, bits, 1)[0], 20.0, delta=1e-9)
+
+    def test_no_bits_of_a_tone_fails(self):
+        with self.assertRaises(ValueError):
+            bench.tone_error_pct([1.0], [1.0], [(1, 5.0, 1)], 0)
+
+
+if __name__ == "__main__":
+    unittest.main()
