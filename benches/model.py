@@ -28,16 +28,19 @@ CHIRP_STEP = 0.2e-9
 CHIRP_LEVEL_MV = 5
 TONE_LOW = 40e6
 TONE_HIGH = 60e6
-BIT_START = 3e-6
+BIT_START = 2e-6
 BIT_PERIOD = 200e-9
 SAMPLE_DELAY = 100e-9
-PREAMBLE_BITS = 8
+PREAMBLE_BITS = 4
 COMPARED_BITS = 16
 LOW_BITS = 16
 LOW_LEVEL_MV = 1
 NOISE_HOLD = 4e-9
 MODEL_STEP = 0.25e-9
 MODEL_SEED = 11
+
+# The model's table needs 0.1 % rather than the sweep row's accuracy, so its sweep dwells 280 ns a code.
+SWEEP_SETTINGS = (".param settle = 120n", ".param periods = 4", ".param window = 160n")
 
 INJECTION_DECK = """* injection at f0 {sign}5 MHz over level, then a chirp to the edge of lock
 .include {header}
@@ -660,7 +663,8 @@ class Bench:
         return figures["comparator_noise_uv"] * 1e-6, figures["limiter_noise_nv"] * 1e-9
 
     def sweep(self):
-        return read_sweep(self.simulate("sweep", self.own_deck("sweep.spice")))
+        text = self.own_deck("sweep.spice").replace("\n.end\n", "\n" + "\n".join(SWEEP_SETTINGS) + "\n.end\n")
+        return read_sweep(self.simulate("sweep", text))
 
     def receiver(self, code, bits):
         stop = BIT_START + (len(bits) + 1) * BIT_PERIOD
@@ -722,9 +726,9 @@ def read_model_results(path, count):
     return [results[index] for index in range(count)]
 
 
-def parameter_text(vdd, freq, coupling, table, ref_duty, vco_duty, pd_level, pd_reset, tau,
+def parameter_text(code, vdd, freq, coupling, table, ref_duty, vco_duty, pd_level, pd_reset, tau,
                    comparator_offset, comparator_noise, limiter_noise, pin_40, pin_60, sign):
-    lines = [f"vdd {vdd}"]
+    lines = [f"# model_code {code}", f"vdd {vdd}"]
     lines += [f"ring_freq {code} {value:.6e}" for code, value in enumerate(freq)]
     lines.append(f"lock_coupling {coupling:.6e}")
     lines += [f"injection {mv:.4f} {k:.5f} {offset:.4e}" for mv, k, offset in table]
@@ -788,7 +792,7 @@ def main():
     comparator_offset = bench.comparator()
     comparator_noise, limiter_noise = bench.noise()
 
-    parameters = parameter_text(bench.vdd, freq, coupling, table, ref_duty, vco_duty, pd_level, pd_reset, tau,
+    parameters = parameter_text(code, bench.vdd, freq, coupling, table, ref_duty, vco_duty, pd_level, pd_reset, tau,
                                 comparator_offset, comparator_noise, limiter_noise, pin_40 * 1e3, pin_60 * 1e3,
                                 sign)
     bits = compare_bits()
