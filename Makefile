@@ -2,9 +2,10 @@
 
 PYTHON ?= /usr/bin/python3
 CORNER ?= tt
+JOBS ?= 4
 BUILD := build
 
-.PHONY: all rtl layout stimulus rx held trim sweep crossings test signoff clean
+.PHONY: all rtl layout stimulus rx held trim sweep crossings model-ber test signoff clean
 
 all: rtl
 
@@ -50,6 +51,10 @@ sweep: layout
 # each block's shortest bench at the crossings of the ranges, once, outside CI
 crossings: rtl layout
 	bash scripts/crossings.sh runs/crossings.md
+
+# bit error rate against amplitude from the chip-level model, outside CI
+model-ber:
+	$(PYTHON) scripts/model_ber.py --jobs $(JOBS)
 
 # unit tests of the project's own scripts; pytest comes into a local environment if the system lacks it
 VENV := $(BUILD)/venv

@@ -2,7 +2,8 @@
 // The ring's phase against the injected tone follows the general injection-locking equation, integrated in
 // time with a fixed step, so slips, relocking after a tone change and loss of lock at low input come out of
 // it. The tone's and the ring's edges drive the phase detector's state machine with its clears, two RC
-// sections filter its outputs, and a comparator with offset and noise decides at each sampling edge.
+// sections filter its outputs, and a comparator with offset and noise decides at each sampling edge. Both
+// noises are estimates from .noise runs, not transient noise.
 `timescale 1ns / 1ps
 
 module hunil_rx_model;
