@@ -26,16 +26,20 @@ def stimulus(bits, bit_start=3e-6, level=5.0):
     return "\n".join(lines) + "\n"
 
 
+BUILD = tempfile.TemporaryDirectory()
+BINARY = os.path.join(BUILD.name, "model.vvp")
+subprocess.run(["iverilog", "-g2012", "-o", BINARY] + SOURCES, check=True)
+
+
 def run_model(parameter_text, stimulus_text):
     """Per-bit (read, centre_mv) from the model run, or the failed run's output."""
     with tempfile.TemporaryDirectory() as folder:
-        paths = {name: os.path.join(folder, name) for name in ("p.txt", "s.txt", "r.txt", "m.vvp")}
+        paths = {name: os.path.join(folder, name) for name in ("p.txt", "s.txt", "r.txt")}
         with open(paths["p.txt"], "w") as handle:
             handle.write(parameter_text)
         with open(paths["s.txt"], "w") as handle:
             handle.write(stimulus_text)
-        subprocess.run(["iverilog", "-g2012", "-o", paths["m.vvp"]] + SOURCES, check=True)
-        result = subprocess.run(["vvp", "-n", paths["m.vvp"], f"+parameters={paths['p.txt']}",
+        result = subprocess.run(["vvp", "-n", BINARY, f"+parameters={paths['p.txt']}",
                                  f"+stimulus={paths['s.txt']}", f"+results={paths['r.txt']}"],
                                 capture_output=True, text=True)
         if result.returncode != 0 or not os.path.exists(paths["r.txt"]):
