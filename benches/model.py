@@ -104,17 +104,19 @@ Vref_b ref_b 0 pulse(0 {{vdd}} 300n 0.2n 0.2n 300n 1)
 Vvco_b vco_b 0 0
 xstep vdd 0 ref_b vco_b clk pbias up_b dn_b up_fb dn_fb pd_case
 
+.csparam half = {{vdd / 2}}
 .control
 set num_threads=1
 tran 0.02n 620n 0 0.05n
 let diff_a = v(up_fa) - v(dn_fa)
 meas tran average avg diff_a from=400n to=600n
-meas tran reset_width trig v(dn_a) val=0.9 rise=10 targ v(dn_a) val=0.9 fall=10
+meas tran reset_width trig v(dn_a) val=$&half rise=10 targ v(dn_a) val=$&half fall=10
 meas tran top find v(up_fb) at=600n
 meas tran base find v(up_fb) at=299n
 let mark = base + 0.632 * (top - base)
-meas tran t_mark when v(up_fb)=mark rise=1 from=300n
-let tau = t_mark - 300.1n
+meas tran t_step when v(up_b)=$&half rise=1 from=290n
+meas tran t_mark when v(up_fb)=$&mark rise=1 from=290n
+let tau = t_mark - t_step
 echo "pd_average = $&average"
 echo "pd_reset_width = $&reset_width"
 echo "pd_step_top = $&top"
