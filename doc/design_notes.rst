@@ -52,7 +52,7 @@ Comparator noise referred frequency by frequency
    Referring the preamp's output noise to its input at each frequency and integrating to 2 GHz gave 164 mV, because the gain falls away above the preamp's band. The bench now integrates the output noise and divides it by the low-frequency gain.
 
 Project rows run last
-   signoff starts a configuration's runs in the order of its rows, and the locked rows come before the project's own, whatever the order of the includes. The project's overload and phase-step cases of the rx deck therefore started about 73 minutes into a 98.8-minute CI run and ran nearly alone for its last 25 minutes. The order cannot be changed from the project, so the full-chain decks were made cheaper instead (``runs/deck_cost.md``). In the next CI run the two cases started after 42 minutes and the run took 58.0 minutes. In a second run they started after 40 minutes but took half as much CPU again beside heavier neighbours, and the run took 64.6 minutes, so the order still decides whether CI ends under 60 minutes. The transmitter is silent through the search, so the overload and phase-step cases search the same code as the 5 mV case at tt. They now run on the held bench, booted with that stored code (13), with the same noise source and the same 8 preamble and 32 PRBS bits, 11.2 us against 33.4 us. Two such runs side by side at tt took about 270 s of wall time each on a quiet machine (``signoff sim signoff/hunil.toml held --corner tt --samples 0 -j 2``): 0 errors in both, ``low_one_mv`` 65.9 and ``high_zero_mv`` -57.6 at 50 mV, 86.3 and -69.8 with the phase step. Row ``rx_held_code`` holds the rx deck's searched code at tt to 13, so that a circuit change that moves the search's code also fails CI until the held code follows.
+   signoff starts a configuration's runs in the order of its rows, and the locked rows come before the project's own, whatever the order of the includes. The project's overload and phase-step cases of the rx deck therefore started about 73 minutes into a 98.8-minute CI run and ran nearly alone for its last 25 minutes. The order cannot be changed from the project, so the full-chain decks were made cheaper instead (``runs/deck_cost.md``). In the next CI run the two cases started after 42 minutes and the run took 58.0 minutes. In a second run they started after 40 minutes but took half as much CPU again beside heavier neighbours, and the run took 64.6 minutes, so the order still decides whether CI ends under 60 minutes. The transmitter is silent through the search, so the overload and phase-step cases search the same code as the 5 mV case at tt. They now run on the held bench, booted with that stored code (13), with the same noise source and the same 8 preamble and 32 PRBS bits, 11.2 us against 33.4 us. Two such runs side by side at tt took about 270 s of wall time each on a quiet machine (``signoff sim signoff/hunil.toml held --corner tt --samples 0 -j 2``): 0 errors in both, ``low_one_mv`` 65.9 and ``high_zero_mv`` -57.6 at 50 mV, 86.3 and -69.8 with the phase step. Row ``rx_held_code`` holds the rx deck's searched code at tt to 13, so that a circuit change that moves the search's code also fails CI until the held code follows. In the next CI run the two held cases took 340 and 331 CPU s, but the full-chain cases beside them took about 15 % more than in the first run and the run still took 58.7 minutes. Its last minutes held only the drift bench, which signoff started at minute 39.
 
 Device bypass moved the ring's frequency
    ngspice's device bypass cut the CPU of the first 3 us of the rx deck by a fifth to a third, but in the sweep it scattered the ring's frequency by up to 0.5 MHz from code to code, and max_step_mhz read 1.47 MHz with a falling step against 0.76 MHz without it. Bypass stays off in every deck. The full-chain decks gained instead by starting the noise source just before the preamble and by driving the static tester and logic pins through a plain source resistance (``runs/deck_cost.md``).

@@ -101,7 +101,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - CI took 79 of its 120 minutes before the layout, the model and the faults.
      - moderate
      - xtrtol = 3 chosen against 1 (``runs/xtrtol.md``), the KLU solver, a search that ends at 24.3 us because only code 0 needs the sixth window, a 4 ns hold on the noise source, the long rx cases first, and the two configurations side by side.
-     - The timed CI run in ``runs/ci.md``, with each bench's CPU time. It took 58.0 minutes, and 64.6 minutes in a second run of nearly the same commit, after the noise source was made to start just before the preamble, the static tester and logic pins were driven through plain source resistance, and the sweep's window was shortened (``runs/deck_cost.md``). The tolerance record covers the rx and trim figures at the three corners (``runs/xtrtol.md``). The 60-minute bar was not met with margin there. After that, the two project cases that vary only the transmitter (overload and phase step), which signoff starts last, moved from the rx deck with its 25 us search to bench ``held``, which boots with the code the search finds at tt and runs the same 41 bits in 11 us; row ``rx_held_code`` fails if that code moves. The CI time stays in the pending list until a run shows the effect.
+     - The timed CI run in ``runs/ci.md``, with each bench's CPU time. It took 58.0 minutes, and 64.6 minutes in a second run of nearly the same commit, after the noise source was made to start just before the preamble, the static tester and logic pins were driven through plain source resistance, and the sweep's window was shortened (``runs/deck_cost.md``). The tolerance record covers the rx and trim figures at the three corners (``runs/xtrtol.md``). The 60-minute bar was not met with margin there. After that, the two project cases that vary only the transmitter (overload and phase step), which signoff starts last, moved from the rx deck with its 25 us search to bench ``held``, which boots with the code the search finds at tt and runs the same 41 bits in 11 us; row ``rx_held_code`` fails if that code moves. The next CI run took 58.7 minutes, with the held cases at 340 CPU s each and the drift bench alone in its last minutes, so the CI time stays in the pending list after three attempts.
    * - R17
      - The receiver rows were noiseless.
      - moderate

@@ -18,7 +18,7 @@ Hunil is a capacitive human-body-communication receiver, built as a hard macro o
 
 ## Results
 
-Every figure comes from the CI run recorded in `runs/ci.md` (`.ci/run` in a fresh clone, 2026-12-21), whose full tables are in `runs/signoff_table.md`, unless the row says otherwise. The phase detector, filter and comparator are drawn (`doc/layout.rst`), and every bench that holds one of them simulates its extracted layout with capacitance. The other cells are simulated from their SPICE netlists. The last column says which applies, and no figure comes from a model yet.
+Every figure comes from the CI runs recorded in `runs/ci.md` (`.ci/run` in fresh clones, 2026-12-21, at commits 6aa9619 and 7e981a4, which gave the same figures on every row they share), whose full tables are in `runs/signoff_table.md`, unless the row says otherwise. The phase detector, filter and comparator are drawn (`doc/layout.rst`), and every bench that holds one of them simulates its extracted layout with capacitance. The other cells are simulated from their SPICE netlists. The last column says which applies, and no figure comes from a model yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Netlists |
 |---|---|---|---|---|---|---|
@@ -27,8 +27,9 @@ Every figure comes from the CI run recorded in `runs/ci.md` (`.ci/run` in a fres
 | `rx_mismatch`: bit errors, 5 samples | 0 | 0 in every sample | | | met | decision path extracted |
 | `rx_low_one`: lowest 60 MHz bit-centre level | at least 20 mV | 92.7 mV | 101.5 mV | 121.5 mV | met (own row) | decision path extracted |
 | `rx_high_zero`: highest 40 MHz bit-centre level | at most -20 mV | -84.9 mV | -99.9 mV | -109.9 mV | met (own row) | decision path extracted |
-| `rx_overload`: bit errors at 50 mV | 0 | 0 | | | met (own row) | decision path extracted |
-| `rx_phase_step`: bit errors, 60 MHz tone 180 degrees late | 0 | 0 | | | met (own row) | decision path extracted |
+| `rx_overload`: bit errors at 50 mV, held bench at the stored tt code | 0 | 0 | | | met (own row, run of 7e981a4) | decision path extracted |
+| `rx_phase_step`: bit errors, 60 MHz tone 180 degrees late, held bench | 0 | 0 | | | met (own row, run of 7e981a4) | decision path extracted |
+| `rx_held_code`: searched code at tt that the held bench stores | 13 | 13 | | | met (own row, run of 7e981a4) | decision path extracted |
 | searched trim code in the rx deck | | 13 | 16 | 15 | | |
 | `power`: supply power while receiving | at most 2.0 mW | 0.675 mW | 0.381 mW | 1.14 mW | met at tt | decision path extracted |
 | `pd_split`: 60 MHz less 40 MHz bit-centre average | at least 60 mV | 178 mV | 201 mV | 231 mV | met at ss_cold | decision path extracted |
@@ -59,7 +60,7 @@ The drawn cells' areas are 685 um2 (phase detector), 2162 um2 (filter) and 1776 
 
 The once-only runs at the crossings of the ranges (`runs/crossings.md`) found two misses that are not CI rows. `pd_gain` read 5.96 % at ss with passives low, and balanced detector output buffers brought it to 2.05 % (`runs/pd_gain.md`). The trim cannot reach 50 MHz with passives against transistors (code 0 at 52.06 MHz at ss with passives low, code 31 at 46.15 MHz at ff with passives high). `runs/crossings.md` shows that the 5-bit array cannot cover both while the bias current follows the resistor, and the item stands in `signoff/pending`.
 
-CI took 58.0 minutes on 8 cores in the run recorded in `runs/ci.md`, and 64.6 minutes in a second run of nearly the same commit, against the 60-minute bar of this round and the specification's aim of 30. The fourteen full-chain runs with the trim logic in `d_cosim` take most of it, about 14,000 of the 23,800 CPU seconds of ngspice analysis. A 2-core machine was not tried. At the same CPU time per run it would need over three hours, beyond CI's 120-minute limit, though runs that share the machine with fewer others are faster.
+CI took 58.0 minutes on 8 cores in the run recorded in `runs/ci.md`, 64.6 minutes in a second run of nearly the same commit, and 58.7 minutes in a third run after the overload and phase-step rows moved to the held bench, against the 60-minute bar and the specification's aim of 30. The twelve full-chain runs with the trim logic in `d_cosim` take most of it, about 13,700 of the 24,900 CPU seconds of ngspice analysis in the third run, and the drift bench, which signoff starts late and which runs its steps one after another, ended that run alone. A 2-core machine was not tried. At the same CPU time per run it would need over three hours, beyond CI's 120-minute limit, though runs that share the machine with fewer others are faster.
 
 ## Running it
 

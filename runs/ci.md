@@ -17,6 +17,127 @@ The two configurations ran side by side. The decision path finished in about 5 m
 
 `.ci/run` was run once more the same way at commit "Review row R12 gives the midpoint on the present circuits", which differs from the one above only in documents and records, from 08:43 UTC. It gave the same verdicts (SIGNOFF PASS for the decision path, SIGNOFF OPEN for the receiver with only `model_40` and `model_60` open) and took 3878 s (64.6 minutes), over the 60-minute bar. The ngspice total was 25,627 CPU s. The project's overload and phase-step cases started 40 minutes in and took 1,352 and 1,320 CPU s, against 884 and 867 s in the first run, on the same decks and seeds. The CPU time of a run therefore depends on what runs beside it, and the two cases that signoff starts last decide whether the run ends under 60 minutes.
 
+## A third run, with the held bench
+
+`.ci/run` was run again the same way at commit "Overload and phase-step rows run on the held bench at the searched tt code, with the rx deck's noise source" (7e981a4), from 11:39 UTC. It gave the same verdicts and the same figures as the first run, and the new row `rx_held_code` read 13. It took 3524 s (58.7 minutes), with 24,869 CPU s of ngspice analysis. The two held cases (overload and phase step) took 340 and 331 CPU s, against 867 to 1,352 s as rx cases, and ran from minute 44 to 50. The full-chain rx cases took 1,116 to 1,342 CPU s this time (980 to 1,180 s in the first run), on the same decks and seeds. The run's last 4 minutes held only the drift bench, a locked row that signoff started at minute 39 and that runs its trim search and then its three temperatures one after another (1,082 CPU s, 18 minutes of wall time). Without that tail the run would have ended near minute 53.
+
+During this run the only other work on the machine was an Icarus model run and unit tests of about two CPU minutes in all, and a helper writing documents without simulations.
+
+CPU time of each bench run in the third run, printed by `scripts/run_times.py` at its end:
+
+| Bench | Case | CPU s | Wall s |
+|---|---|---|---|
+| rx | tt | 1342 | 1360 |
+| rx | tt_sample_3 | 1324 | 1342 |
+| rx | tt_sample_5 | 1317 | 1335 |
+| rx | tt_sample_1 | 1288 | 1306 |
+| rx | ss_cold | 1221 | 1238 |
+| rx | tt_sample_2 | 1182 | 1200 |
+| rx | tt_sample_4 | 1150 | 1168 |
+| rx | ff_hot | 1116 | 1134 |
+| drift | tt | 1082 | 1084 |
+| rx | tt_vin_mv_1 | 1038 | 2173 |
+| rx | tt_vdd_1.62 | 932 | 2172 |
+| rx | ss_cold_vin_mv_1 | 923 | 2093 |
+| rx | ff_hot_vin_mv_1 | 827 | 2028 |
+| trim | tt | 744 | 2289 |
+| trim | ss_cold | 700 | 2255 |
+| trim | ff_hot | 580 | 2149 |
+| lock | ss_cold | 453 | 475 |
+| lock | ff_hot | 341 | 356 |
+| lock | tt | 340 | 353 |
+| held | tt_phase60_0_vin_mv_50 | 340 | 341 |
+| sweep | tt | 334 | 335 |
+| held | tt_phase60_180_vin_mv_5 | 331 | 332 |
+| sweep | tt_sample_8 | 317 | 318 |
+| sweep | tt_sample_9 | 291 | 292 |
+| sweep | tt_sample_10 | 290 | 291 |
+| sweep | ss_cold | 290 | 291 |
+| sweep | tt_sample_2 | 281 | 282 |
+| sweep | tt_sample_1 | 268 | 269 |
+| sweep | tt_sample_7 | 265 | 266 |
+| sweep | ff_hot | 247 | 249 |
+| sweep | tt_sample_6 | 246 | 247 |
+| sweep | tt_sample_5 | 236 | 237 |
+| sweep | tt_sample_3 | 212 | 213 |
+| sweep | tt_sample_4 | 203 | 205 |
+| pd_filter | tt | 202 | 206 |
+| pd_filter | ss_cold | 189 | 193 |
+| pd_filter | ff_hot | 174 | 178 |
+| reach | ss_cold_sample_3 | 74 | 75 |
+| reach | ff_hot_sample_9 | 70 | 72 |
+| reach | ss_cold_sample_2 | 69 | 70 |
+| reach | ff_hot_sample_5 | 64 | 66 |
+| reach | ss_cold_sample_6 | 64 | 66 |
+| reach | ff_hot_sample_2 | 64 | 65 |
+| reach | ss_cold_sample_4 | 64 | 65 |
+| reach | ss_cold_sample_1 | 64 | 65 |
+| reach | ss_cold_sample_5 | 63 | 65 |
+| reach | ff_hot_sample_1 | 62 | 63 |
+| reach | ff_hot_sample_10 | 62 | 63 |
+| reach | ff_hot_sample_3 | 61 | 63 |
+| reach | ss_cold_sample_7 | 60 | 62 |
+| reach | ss_cold_sample_9 | 57 | 58 |
+| reach | ff_hot_sample_4 | 54 | 55 |
+| reach | ss_cold_sample_10 | 54 | 55 |
+| reach | ff_hot_sample_8 | 53 | 54 |
+| reach | ss_cold_sample_8 | 53 | 55 |
+| reach | ff_hot_sample_6 | 52 | 54 |
+| reach | ff_hot_sample_7 | 50 | 51 |
+| comparator | tt_sample_21 | 37 | 38 |
+| comparator | tt_sample_28 | 34 | 35 |
+| comparator | tt_sample_10 | 33 | 34 |
+| comparator | tt_sample_24 | 32 | 33 |
+| comparator | tt_sample_18 | 32 | 33 |
+| comparator | tt_sample_25 | 32 | 33 |
+| comparator | tt_sample_11 | 32 | 33 |
+| comparator | tt_sample_22 | 31 | 31 |
+| comparator | tt_sample_17 | 30 | 31 |
+| comparator | tt_sample_16 | 30 | 31 |
+| comparator | tt_sample_23 | 30 | 31 |
+| comparator | tt_sample_5 | 29 | 30 |
+| comparator | tt_sample_26 | 29 | 30 |
+| comparator | tt_sample_3 | 29 | 30 |
+| comparator | tt_sample_15 | 29 | 30 |
+| comparator | tt_sample_8 | 29 | 29 |
+| comparator | tt_sample_12 | 28 | 29 |
+| comparator | tt_sample_1 | 28 | 29 |
+| comparator | tt_sample_6 | 28 | 28 |
+| comparator | tt_sample_9 | 27 | 28 |
+| comparator | tt_sample_13 | 27 | 28 |
+| comparator | tt_sample_2 | 27 | 27 |
+| comparator | tt_sample_4 | 27 | 27 |
+| comparator | tt_sample_27 | 26 | 27 |
+| comparator_range | ss_cold | 26 | 27 |
+| comparator | tt_sample_29 | 26 | 26 |
+| comparator | tt_sample_14 | 25 | 26 |
+| comparator | tt_sample_20 | 25 | 26 |
+| comparator | tt_sample_19 | 25 | 26 |
+| comparator | tt_sample_30 | 25 | 25 |
+| comparator | tt_sample_7 | 24 | 25 |
+| comparator_range | ff_hot | 23 | 24 |
+| comparator_range | tt | 22 | 23 |
+| pd_sweep | ss_cold | 17 | 102 |
+| startup | ff_hot | 16 | 81 |
+| startup | tt | 16 | 79 |
+| pd_sweep | ff_hot | 16 | 102 |
+| pd_sweep | tt | 15 | 97 |
+| startup | ss_cold | 12 | 69 |
+| bias_loop | ss_cold | 0 | 2 |
+| bias_loop | tt | 0 | 1 |
+| limiter | tt | 0 | 1 |
+| stability | tt | 0 | 6 |
+| bias_loop | ff_hot | 0 | 1 |
+| channel | tt | 0 | 1 |
+| stability | ss_cold | 0 | 5 |
+| limiter | ss_cold | 0 | 1 |
+| stability | ff_hot | 0 | 3 |
+| limiter | ff_hot | 0 | 1 |
+| flow | tt | 0 | 273 |
+| logic | tt | 0 | 0 |
+| reset | tt | 0 | 0 |
+| all | 109 runs | 24869 | |
+
 ## What made it shorter
 
 The previous CI run took 98.8 minutes and 39,200 CPU s of ngspice analysis in all; this one took 23,780 CPU s. The changes are in `runs/deck_cost.md`: the rx deck's noise source starts 1 us before the preamble, reset, test mode and the trim code drive through plain source resistance in the rx and trim decks, and the sweep times 8 ring periods in a 280 ns window with KLU. The solver settings are unchanged (`runs/xtrtol.md`). The rx cases also ran on lighter circuits than before (14 um filter capacitors), and in the previous run other simulations shared the machine for its last 38 minutes, so not all of the difference comes from the decks.
