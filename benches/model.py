@@ -19,13 +19,12 @@ COUNT_WINDOW = 4e-6
 OFFSET = 5e6
 SETTLE = 2e-6
 SEGMENT = 0.5e-6
-# 5 mV comes last, so that the chirp starts from the ring locked at 5 mV and 5 MHz
-LEVELS_MV = (1, 2, 10, 50, 5)
-CHIRP_FROM = 8e6
-CHIRP_TO = 32e6
-CHIRP_TIME = 4e-6
-CHIRP_STEP = 0.2e-9
-CHIRP_LEVEL_MV = 5
+LEVELS_MV = (1, 2, 5, 10, 50)
+REFERENCE_MV = 5
+LOCK_BRACKET = (8e6, 32e6)
+LOCK_STEPS = 6
+LOCK_TONE = 0.8e-6
+LOCK_GAP = 0.2e-6
 TONE_LOW = 40e6
 TONE_HIGH = 60e6
 BIT_START = 2e-6
@@ -42,7 +41,7 @@ MODEL_SEED = 11
 # The model's table needs 0.1 % rather than the sweep row's accuracy, so its sweep dwells 280 ns a code.
 SWEEP_SETTINGS = (".param settle = 120n", ".param periods = 4", ".param window = 160n")
 
-INJECTION_DECK = """* injection at f0 {sign}5 MHz over level, then a chirp to the edge of lock
+INJECTION_DECK = """* tone segments at the model's code: {title}
 .include {header}
 .include {netlist}
 .include {root}/benches/body_channel.spice
@@ -52,7 +51,7 @@ INJECTION_DECK = """* injection at f0 {sign}5 MHz over level, then a chirp to th
 Vramp vsupply 0 pwl(0 0 200n {{vdd}})
 Rsupply vsupply vdd 0.2
 Vlevel level 0 pwl({level_points})
-Btx tx 0 V = {{chan_src_5mv / 5}} * v(level) * (time > {start} ? sin(2 * pi * {phase}) : 0)
+Btx tx 0 V = {{chan_src_5mv / 5}} * v(level) * ({tone})
 xchannel tx rx_in 0 body_channel
 Vsample_idle sample_idle 0 0
 xsample vdd 0 sample_idle sample_clk bench_buffer
@@ -278,21 +277,6 @@ def is_locked(vco_rises, start, stop, tone, tolerance=0.002):
     return abs(frequency - tone) <= tolerance * tone, frequency
 
 
-def lock_edge(vco_rises, chirp_start, tone_at, phase_at, slip=0.75):
-    """Tone offset at which the ring first falls a whole cycle behind its locked phase in the chirp."""
-    edges = [edge for edge in vco_rises if edge >= chirp_start]
-    if len(edges) < 10:
-        raise ValueError("too few ring edges in the chirp")
-    reference = None
-    for count, edge in enumerate(edges):
-        lag = phase_at(edge) - count
-        if reference is None:
-            reference = lag
-        elif abs(lag - reference) > slip:
-            return tone_at(edge)
-    raise ValueError("the ring held lock over the whole chirp")
-
-
 def peak(times, values, start, stop):
     window = [value for time, value in zip(times, values) if start <= time < stop]
     if len(window) < 10:
@@ -371,63 +355,6 @@ def locked_phase(offset_hz, k, coupling):
     return (low + high) / 2
 
 
-def chirp_slip(k, coupling, theta_start, jump_hz, rate, duration, f0, slip=0.75, step=CHIRP_STEP):
-    """Tone offset at the first whole-cycle slip of the phase equation in the bench's chirp.
-
-    The ring starts at theta_start, the tone jumps to jump_hz below f0 and then moves away at rate;
-    the slip is read at ring edges, as in the transistor run."""
-    def speed(theta, time):
-        return jump_hz + rate * time - adler_rate(theta, k, coupling)
-
-    theta, ring, time = theta_start, 0.0, 0.0
-    reference = None
-    while time < duration:
-        k1 = speed(theta, time)
-        k2 = speed(theta + step / 2 * k1, time + step / 2)
-        k3 = speed(theta + step / 2 * k2, time + step / 2)
-        k4 = speed(theta + step * k3, time + step)
-        theta += step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
-        tone_offset = jump_hz + rate * (time + step)
-        before = ring
-        ring += step * (f0 - adler_rate(theta, k, coupling))
-        time += step
-        if math.floor(ring) > math.floor(before):
-            if reference is None:
-                reference = theta
-            elif abs(theta - reference) > slip:
-                return tone_offset
-    raise ValueError("the phase equation held lock over the whole chirp")
-
-
-def fit_chirp(offset_hz, theta, slip_hz, f0):
-    """K and the coupling from the locked phase at offset_hz and the chirp's measured slip offset."""
-    angle = 2 * math.pi * abs(theta)
-    if not 0 < angle < math.pi / 2:
-        raise ValueError(f"locked phase {math.degrees(angle):.1f} degrees is outside the fit")
-    rate = (CHIRP_TO - CHIRP_FROM) / CHIRP_TIME
-
-    def coupling_for(k):
-        return offset_hz * (1 + k * math.cos(angle)) / (k * math.sin(angle))
-
-    def slip_for(k):
-        try:
-            return chirp_slip(k, coupling_for(k), abs(theta), CHIRP_FROM, rate, CHIRP_TIME, f0)
-        except ValueError:
-            return float("inf")
-
-    low, high = 0.02, 0.98
-    if slip_for(low) > slip_hz or slip_for(high) < slip_hz:
-        raise ValueError(f"no K from 0.02 to 0.98 slips at {slip_hz / 1e6:.2f} MHz")
-    for _ in range(30):
-        middle = (low + high) / 2
-        if slip_for(middle) < slip_hz:
-            low = middle
-        else:
-            high = middle
-    k = (low + high) / 2
-    return k, coupling_for(k)
-
-
 def k_from_phase(offset_hz, theta, coupling):
     angle = 2 * math.pi * abs(theta)
     denominator = coupling * math.sin(angle) - offset_hz * math.cos(angle)
@@ -468,14 +395,27 @@ def pwl(points):
     return " ".join(f"{time:.4e} {value:.6g}" for time, value in points)
 
 
-def level_schedule(levels, start, segment, chirp_level, chirp_start, stop):
-    points = [(0, levels[0])]
-    for index, level in enumerate(levels):
-        at = start + index * segment
-        if index:
-            points += [(at - 1e-9, levels[index - 1]), (at, level)]
-    points += [(chirp_start - 1e-9, levels[-1]), (chirp_start, chirp_level), (stop, chirp_level)]
+def tone_expression(segments):
+    """B-source factor for tone segments (start, stop, frequency), each starting at zero phase."""
+    terms = [f"(time >= {start:.6e} && time < {stop:.6e} ? sin(2 * pi * {frequency:.6e} * (time - {start:.6e})) : 0)"
+             for start, stop, frequency in segments]
+    return " + ".join(terms)
+
+
+def level_points(levels):
+    """PWL of the source level in mV from (start, level) steps, 1 ns edges."""
+    points = [(0, levels[0][1])]
+    for index in range(1, len(levels)):
+        at, level = levels[index]
+        points += [(at - 1e-9, levels[index - 1][1]), (at, level)]
     return points
+
+
+def bisect_bracket(bracket, locked):
+    """Next bracket (last locked, first unlocked) after testing its middle."""
+    inside, outside = bracket
+    middle = (inside + outside) / 2
+    return (middle, outside) if locked else (inside, middle)
 
 
 def compare_bits():
@@ -585,54 +525,73 @@ class Bench:
                       f"xcode{bit} vdd 0 code{bit}_in trim{bit} bench_buffer"]
         return "\n".join(lines)
 
-    def injection(self, code, f0, sign):
-        """Delays, duty cycles and pin levels at f0 + sign 5 MHz, then the chirp's lock edge."""
-        tone = f0 + sign * OFFSET
-        chirp_start = SETTLE + len(LEVELS_MV) * SEGMENT
-        stop = chirp_start + CHIRP_TIME
-        rate = sign * (CHIRP_TO - CHIRP_FROM) / CHIRP_TIME
-        start_tone = f0 + sign * CHIRP_FROM
-        # tone phase in cycles: fixed tone, then a jump to the chirp's start frequency, phase continuous
-        tone_cycles = f"{tone} * (time - {SETTLE})"
-        at_chirp = tone * (chirp_start - SETTLE)
-        chirp_cycles = (f"{at_chirp} + {start_tone} * (time - {chirp_start})"
-                        f" + {rate / 2} * (time - {chirp_start}) * (time - {chirp_start})")
-        phase = f"(time < {chirp_start} ? {tone_cycles} : {chirp_cycles})"
-        levels = level_schedule(LEVELS_MV, SETTLE, SEGMENT, CHIRP_LEVEL_MV, chirp_start, stop)
-        data = self.path(f"injection_{'above' if sign > 0 else 'below'}.data")
-        self.simulate(f"injection_{'above' if sign > 0 else 'below'}", INJECTION_DECK.format(
-            sign="+" if sign > 0 else "-", header=self.header, netlist=self.netlist, root=self.root,
-            level_points=pwl(levels), start=SETTLE, phase=phase, code=self.code_lines(code),
+    def tone_run(self, name, title, code, segments, levels, stop):
+        data = self.path(name + ".data")
+        self.simulate(name, INJECTION_DECK.format(
+            title=title, header=self.header, netlist=self.netlist, root=self.root,
+            level_points=pwl(level_points(levels)), tone=tone_expression(segments), code=self.code_lines(code),
             stop=stop, data=data))
         times, rx_in, ref, vco = read_columns(data, 3)
         half = self.vdd / 2
-        ref_rises, ref_falls = crossings(times, ref, half), crossings(times, ref, half, rising=False)
-        vco_rises, vco_falls = crossings(times, vco, half), crossings(times, vco, half, rising=False)
+        return (times, rx_in, crossings(times, ref, half), crossings(times, ref, half, rising=False),
+                crossings(times, vco, half), crossings(times, vco, half, rising=False))
 
+    def injection(self, code, f0):
+        """Delays, duty cycles and pin levels at f0 + 5 MHz, then f0 - 5 MHz, at each level."""
+        sides = []
         segments = []
-        for index, level in enumerate(LEVELS_MV):
-            begin = SETTLE + index * SEGMENT + SEGMENT / 2
-            end = SETTLE + (index + 1) * SEGMENT
-            locked, frequency = is_locked(vco_rises, begin, end, tone)
-            segment = {"level_mv": level, "pin_mv": peak(times, rx_in, begin, end) * 1e3,
-                       "locked": locked, "ring_hz": frequency}
-            if locked:
-                segment["delay"] = edge_delay(ref_rises, vco_rises, begin, end, 1 / tone)
-                segment["ref_duty"] = duty_cycle(ref_rises, ref_falls, begin, end)
-                segment["vco_duty"] = duty_cycle(vco_rises, vco_falls, begin, end)
-            segments.append(segment)
+        levels = [(0, LEVELS_MV[0])]
+        at = SETTLE
+        for sign in (1, -1):
+            span = len(LEVELS_MV) * SEGMENT
+            segments.append((at, at + span, f0 + sign * OFFSET))
+            for index, level in enumerate(LEVELS_MV):
+                levels.append((at + index * SEGMENT, level))
+            sides.append((sign, at))
+            at += span
+        times, rx_in, ref_rises, ref_falls, vco_rises, vco_falls = self.tone_run(
+            "injection", "f0 +/- 5 MHz over level", code, segments, levels, at)
 
-        def tone_at(time):
-            return start_tone + rate * (time - chirp_start)
+        results = {}
+        for sign, start in sides:
+            tone = f0 + sign * OFFSET
+            found = []
+            for index, level in enumerate(LEVELS_MV):
+                begin = start + index * SEGMENT + SEGMENT / 2
+                end = start + (index + 1) * SEGMENT
+                locked, frequency = is_locked(vco_rises, begin, end, tone)
+                segment = {"level_mv": level, "pin_mv": peak(times, rx_in, begin, end) * 1e3,
+                           "locked": locked, "ring_hz": frequency}
+                if locked:
+                    segment["delay"] = edge_delay(ref_rises, vco_rises, begin, end, 1 / tone)
+                    segment["ref_duty"] = duty_cycle(ref_rises, ref_falls, begin, end)
+                    segment["vco_duty"] = duty_cycle(vco_rises, vco_falls, begin, end)
+                found.append(segment)
+            results[sign] = found
+        return results[1], results[-1]
 
-        def phase_at(time):
-            return at_chirp + start_tone * (time - chirp_start) + rate / 2 * (time - chirp_start) ** 2
-
-        # ring cycles are counted from its first edge in the chirp, so the tone's phase is taken from there
-        first = next(edge for edge in vco_rises if edge >= chirp_start)
-        edge_hz = abs(lock_edge(vco_rises, chirp_start, tone_at,
-                                lambda time: phase_at(time) - phase_at(first)) - f0)
-        return segments, edge_hz
+    def lock_range(self, code, f0):
+        """Half-range of lock-in at 5 mV, each side bisected; every run tests one offset a side."""
+        brackets = {1: LOCK_BRACKET, -1: LOCK_BRACKET}
+        for step in range(LOCK_STEPS):
+            segments, levels, windows = [], [(0, 0)], []
+            at = SETTLE
+            for sign in (1, -1):
+                offset = sum(brackets[sign]) / 2
+                segments.append((at, at + LOCK_TONE, f0 + sign * offset))
+                levels += [(at, REFERENCE_MV), (at + LOCK_TONE, 0)]
+                windows.append((sign, at + LOCK_TONE / 2, at + LOCK_TONE, f0 + sign * offset))
+                at += LOCK_TONE + LOCK_GAP
+            _, _, _, _, vco_rises, _ = self.tone_run(f"lock_{step}", "lock-in on both sides", code, segments,
+                                                      levels, at)
+            for sign, begin, end, tone in windows:
+                locked, _ = is_locked(vco_rises, begin, end, tone)
+                brackets[sign] = bisect_bracket(brackets[sign], locked)
+        for sign in (1, -1):
+            if brackets[sign][0] == LOCK_BRACKET[0] or brackets[sign][1] == LOCK_BRACKET[1]:
+                raise ValueError(f"the edge of lock on the {'upper' if sign > 0 else 'lower'} side lies outside "
+                                 f"{LOCK_BRACKET[0] / 1e6:.0f} to {LOCK_BRACKET[1] / 1e6:.0f} MHz")
+        return brackets[1][0], brackets[-1][0]
 
     def detector(self):
         lead = 2.0
@@ -741,18 +700,18 @@ def parameter_text(code, vdd, freq, coupling, table, ref_duty, vco_duty, pd_leve
     return "\n".join(lines) + "\n"
 
 
-def injection_table(above, below, tone_above, tone_below, slip_hz, f0):
-    """K and offset at each level from the two sides; coupling from the 5 mV level and the chirp."""
+def injection_table(above, below, tone_above, tone_below, lock_hz):
+    """K and offset at each level from the two sides; coupling from the 5 mV level and the half-range."""
     by_level = {}
     for segment_above, segment_below in zip(above, below):
         if segment_above["level_mv"] != segment_below["level_mv"]:
             raise ValueError("the two injection runs stepped different levels")
         by_level[segment_above["level_mv"]] = (segment_above, segment_below)
-    if CHIRP_LEVEL_MV not in by_level or not all(side["locked"] for side in by_level[CHIRP_LEVEL_MV]):
-        raise ValueError(f"the ring did not lock at {CHIRP_LEVEL_MV} mV, 5 MHz off f0")
-    reference_above, reference_below = by_level[CHIRP_LEVEL_MV]
+    if REFERENCE_MV not in by_level or not all(side["locked"] for side in by_level[REFERENCE_MV]):
+        raise ValueError(f"the ring did not lock at {REFERENCE_MV} mV, 5 MHz off f0")
+    reference_above, reference_below = by_level[REFERENCE_MV]
     theta, _, sign = odd_split(reference_above["delay"], reference_below["delay"], tone_above, tone_below)
-    k_reference, coupling = fit_chirp(OFFSET, theta, slip_hz, f0)
+    k_reference, coupling = fit_coupling(OFFSET, theta, lock_hz)
 
     table = []
     for level in sorted(by_level):
@@ -781,11 +740,11 @@ def main():
     code = search_code(freq)
     f0 = freq[code]
 
-    above, edge_above = bench.injection(code, f0, +1)
-    below, edge_below = bench.injection(code, f0, -1)
-    slip_hz = (edge_above + edge_below) / 2
-    table, coupling, sign, k_reference = injection_table(above, below, f0 + OFFSET, f0 - OFFSET, slip_hz, f0)
-    reference = [segment for segment in above + below if segment["level_mv"] == CHIRP_LEVEL_MV]
+    above, below = bench.injection(code, f0)
+    lock_above, lock_below = bench.lock_range(code, f0)
+    lock_hz = (lock_above + lock_below) / 2
+    table, coupling, sign, k_reference = injection_table(above, below, f0 + OFFSET, f0 - OFFSET, lock_hz)
+    reference = [segment for segment in above + below if segment["level_mv"] == REFERENCE_MV]
     ref_duty = sum(segment["ref_duty"] for segment in reference) / len(reference)
     vco_duty = sum(segment["vco_duty"] for segment in reference) / len(reference)
 
@@ -809,9 +768,9 @@ def main():
     model_errors = sum(1 for index in low if model[index][0] != bits[index][0])
     transistor_errors = sum(1 for index in low if transistors[index][0] != bits[index][0])
 
-    print(f"code {code}, f0 {f0 / 1e6:.3f} MHz, chirp slip at {slip_hz / 1e6:.2f} MHz, half-range "
-          f"{half_range(k_reference, coupling) / 1e6:.2f} MHz, coupling "
-          f"{coupling / 1e6:.2f} MHz, K at {CHIRP_LEVEL_MV} mV {k_reference:.3f}", file=sys.stderr)
+    print(f"code {code}, f0 {f0 / 1e6:.3f} MHz, lock-in to {lock_above / 1e6:.2f} MHz above and "
+          f"{lock_below / 1e6:.2f} MHz below, coupling "
+          f"{coupling / 1e6:.2f} MHz, K at {REFERENCE_MV} mV {k_reference:.3f}", file=sys.stderr)
     for pin, k, offset in table:
         print(f"  {pin:.3f} mV at the pin: K {k:.3f}, edge offset {offset * 1e12:.0f} ps", file=sys.stderr)
     print(f"model_code = {code}")

@@ -45,8 +45,8 @@ runs the model and the transistors on the same stimulus.
      - locked phase of ``vco_out`` against ``ref`` at f0 +/- 5 MHz, at 1, 2, 5, 10 and 50 mV at the source
        (pin levels measured), never at 40 or 60 MHz
    * - ``lock_coupling`` (c)
-     - at 5 mV, from the locked phase at 5 MHz and the offset at which the ring first slips in a chirp from
-       8 to 32 MHz off f0; the fit runs the same chirp through the equation
+     - at 5 mV, from the locked phase at 5 MHz and the half-range of lock-in, found by bisection from 8 to
+       32 MHz off f0 on each side (the tone switched on at a free-running ring each time, as in bench ``lock``)
    * - ``ref_duty``, ``vco_duty``
      - the same runs at 5 mV
    * - ``pd_level``, ``pd_reset``, ``filter_tau``

@@ -47,23 +47,42 @@ class PhaseEquationTest(unittest.TestCase):
     def test_beat_within_lock_is_zero(self):
         self.assertEqual(bench.beat_rate(0.6, 19.2e6, 5e6), 0.0)
 
-    def test_slow_chirp_slips_near_the_half_range(self):
+
+class FitTest(unittest.TestCase):
+    def test_coupling_from_phase_and_half_range(self):
         theta = bench.locked_phase(5e6, 0.6, 19.2e6)
-        slip = bench.chirp_slip(0.6, 19.2e6, theta, 8e6, 1e12, 12e-6, 50e6)
-        self.assertGreater(slip, 14.4e6)
-        self.assertLess(slip, 14.4e6 * 1.05)
+        k, coupling = bench.fit_coupling(5e6, theta, bench.half_range(0.6, 19.2e6))
+        self.assertAlmostEqual(k, 0.6, delta=1e-4)
+        self.assertAlmostEqual(coupling, 19.2e6, delta=1e3)
 
-    def test_chirp_fit_recovers_k(self):
-        theta = bench.locked_phase(5e6, 0.5, 20e6)
-        rate = (bench.CHIRP_TO - bench.CHIRP_FROM) / bench.CHIRP_TIME
-        slip = bench.chirp_slip(0.5, 20e6, theta, bench.CHIRP_FROM, rate, bench.CHIRP_TIME, 50e6)
-        k, coupling = bench.fit_chirp(5e6, theta, slip, 50e6)
-        self.assertAlmostEqual(k, 0.5, delta=0.01)
-        self.assertAlmostEqual(coupling, 20e6, delta=0.3e6)
-
-    def test_chirp_fit_refuses_a_phase_beyond_90_degrees(self):
+    def test_half_range_below_adler_fails(self):
+        theta = bench.locked_phase(5e6, 0.6, 19.2e6)
         with self.assertRaises(ValueError):
-            bench.fit_chirp(5e6, 0.3, 20e6, 50e6)
+            bench.fit_coupling(5e6, theta, 5e6)
+
+    def test_phase_beyond_90_degrees_fails(self):
+        with self.assertRaises(ValueError):
+            bench.fit_coupling(5e6, 0.3, 20e6)
+
+
+class BracketTest(unittest.TestCase):
+    def test_locked_middle_moves_the_inside(self):
+        self.assertEqual(bench.bisect_bracket((8e6, 32e6), True), (20e6, 32e6))
+        self.assertEqual(bench.bisect_bracket((8e6, 32e6), False), (8e6, 20e6))
+
+    def test_six_steps_reach_a_known_edge(self):
+        bracket = (8e6, 32e6)
+        for _ in range(6):
+            bracket = bench.bisect_bracket(bracket, sum(bracket) / 2 <= 21.3e6)
+        self.assertLessEqual(bracket[0], 21.3e6)
+        self.assertGreater(bracket[1], 21.3e6)
+        self.assertAlmostEqual(bracket[1] - bracket[0], 24e6 / 64, delta=1)
+
+    def test_tone_segments_and_levels(self):
+        text = bench.tone_expression([(2e-6, 3e-6, 55e6)])
+        self.assertIn("time >= 2.000000e-06 && time < 3.000000e-06", text)
+        self.assertIn("sin(2 * pi * 5.500000e+07 * (time - 2.000000e-06))", text)
+        self.assertEqual(bench.level_points([(0, 1), (2e-6, 5)]), [(0, 1), (2e-6 - 1e-9, 1), (2e-6, 5)])
 
 
 class SplitTest(unittest.TestCase):
@@ -154,20 +173,6 @@ class WaveformTest(unittest.TestCase):
                                3e-9, delta=1e-15)
         self.assertAlmostEqual(bench.edge_delay(ref, [edge - 3e-9 for edge in ref], 40e-9, 300e-9, period),
                                -3e-9, delta=1e-15)
-
-    def test_lock_edge_reads_the_first_slip(self):
-        # ring edges follow a tone that starts at 10 MHz and rises at 1 MHz/us; at 5 us it drops a cycle
-        tone_at = lambda time: 10e6 + 1e12 * time
-        phase_at = lambda time: 10e6 * time + 0.5e12 * time * time
-        edges, count, time = [], 0, 0.0
-        while time < 8e-6:
-            time += 1e-10
-            slip = 1 if time > 5e-6 else 0
-            if math.floor(phase_at(time)) - slip > count:
-                count += 1
-                edges.append(time)
-        edge = bench.lock_edge(edges, 0.0, tone_at, lambda time: phase_at(time) - phase_at(edges[0]))
-        self.assertAlmostEqual(edge, 15e6, delta=0.2e6)
 
     def test_centre_levels_average_over_the_window(self):
         bits = [(1, 5.0, 1), (0, 5.0, 1)]
