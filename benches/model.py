@@ -25,6 +25,8 @@ LOCK_BRACKET = (8e6, 32e6)
 LOCK_STEPS = 6
 LOCK_TONE = 0.8e-6
 LOCK_GAP = 0.2e-6
+SIDES = (1, 0, -1)
+WIDE_OFFSET = 15e6
 TONE_LOW = 40e6
 TONE_HIGH = 60e6
 BIT_START = 2e-6
@@ -296,15 +298,54 @@ def search_code(freq):
     return code
 
 
-def odd_split(delay_above, delay_below, tone_above, tone_below):
-    """Locked phase (cycles, ring against tone, tone above f0) and edge offset (s) from the two delays.
+def edge_phase(delays, tones, phase_offset):
+    """Locked phase (cycles, tone above f0, negative) and edge offset (s) from the delays above, at and below f0.
 
-    With the ring edge at offset - sign * theta / f, and theta odd in the tone's offset from f0.
+    A ring edge sits at offset + (phase_offset - theta) / f after its ref edge, with theta zero at f0 and odd
+    about it.
     """
-    sign = 1.0 if delay_above > delay_below else -1.0
-    theta = -sign * (delay_above - delay_below) / (1 / tone_above + 1 / tone_below)
-    offset = delay_above + sign * theta / tone_above
-    return theta, offset, sign
+    (above, centre, below), (tone_above, tone_centre, tone_below) = delays, tones
+    theta = -((above - below) - phase_offset * (1 / tone_above - 1 / tone_below)) / (1 / tone_above + 1 / tone_below)
+    return theta, centre - phase_offset / tone_centre
+
+
+def fit_ring(near, wide, lock_hz, near_hz=OFFSET, wide_hz=WIDE_OFFSET, step=0.002, span=0.3):
+    """Phase offset, K and coupling that match the locked phase near f0 and far from it and the half-range.
+
+    near and wide are (delays, tones) at +/- near_hz and +/- wide_hz. A constant phase offset of the ring's edge
+    and the locked phase are both odd in the tone's offset, so the half-range and the phase far from f0, where
+    the equation is far from linear, are what tell them apart.
+    """
+    def residual(phase_offset):
+        theta_near, _ = edge_phase(*near, phase_offset)
+        theta_wide, _ = edge_phase(*wide, phase_offset)
+        if theta_near >= 0 or theta_wide >= 0:
+            return None
+        try:
+            k, coupling = fit_coupling(near_hz, theta_near, lock_hz)
+            return -theta_wide - locked_phase(wide_hz, k, coupling)
+        except ValueError:
+            return None
+
+    grid = [-span + index * step for index in range(int(2 * span / step) + 1)]
+    values = [(phase_offset, residual(phase_offset)) for phase_offset in grid]
+    for (low, low_value), (high, high_value) in zip(values, values[1:]):
+        if low_value is None or high_value is None or (low_value > 0) == (high_value > 0):
+            continue
+        for _ in range(40):
+            middle = (low + high) / 2
+            middle_value = residual(middle)
+            if middle_value is None:
+                break
+            if (middle_value > 0) == (low_value > 0):
+                low, low_value = middle, middle_value
+            else:
+                high = middle
+        phase_offset = (low + high) / 2
+        theta_near, _ = edge_phase(*near, phase_offset)
+        k, coupling = fit_coupling(near_hz, theta_near, lock_hz)
+        return phase_offset, k, coupling
+    raise ValueError("no phase offset makes the locked phases and the half-range agree with the equation")
 
 
 def adler_rate(theta, k, coupling):
@@ -537,38 +578,36 @@ class Bench:
                 crossings(times, vco, half), crossings(times, vco, half, rising=False))
 
     def injection(self, code, f0):
-        """Delays, duty cycles and pin levels at f0 + 5 MHz, then f0 - 5 MHz, at each level."""
-        sides = []
-        segments = []
-        levels = [(0, LEVELS_MV[0])]
+        """Ring edge against ref edge, duty cycles and pin level at f0 + 5, f0 and f0 - 5 MHz at each level,
+        and at f0 +/- 15 MHz at 5 mV.
+
+        Every segment holds a whole number of tone cycles and starts at zero phase, so that a level step
+        never puts a voltage step on the channel."""
+        segments, levels, windows = [], [(0, LEVELS_MV[0])], []
         at = SETTLE
-        for sign in (1, -1):
-            span = len(LEVELS_MV) * SEGMENT
-            segments.append((at, at + span, f0 + sign * OFFSET))
-            for index, level in enumerate(LEVELS_MV):
-                levels.append((at + index * SEGMENT, level))
-            sides.append((sign, at))
+        plan = [(level, sign, OFFSET) for level in LEVELS_MV for sign in SIDES]
+        plan += [(REFERENCE_MV, sign, WIDE_OFFSET) for sign in (1, -1)]
+        for level, sign, offset in plan:
+            tone = f0 + sign * offset
+            span = round(SEGMENT * tone) / tone
+            segments.append((at, at + span, tone))
+            levels.append((at, level))
+            windows.append((level, sign * offset, at + span / 2, at + span, tone))
             at += span
         times, rx_in, ref_rises, ref_falls, vco_rises, vco_falls = self.tone_run(
-            "injection", "f0 +/- 5 MHz over level", code, segments, levels, at)
+            "injection", "f0 - 5 MHz, f0 and f0 + 5 MHz over level", code, segments, levels, at)
 
         results = {}
-        for sign, start in sides:
-            tone = f0 + sign * OFFSET
-            found = []
-            for index, level in enumerate(LEVELS_MV):
-                begin = start + index * SEGMENT + SEGMENT / 2
-                end = start + (index + 1) * SEGMENT
-                locked, frequency = is_locked(vco_rises, begin, end, tone)
-                segment = {"level_mv": level, "pin_mv": peak(times, rx_in, begin, end) * 1e3,
-                           "locked": locked, "ring_hz": frequency}
-                if locked:
-                    segment["delay"] = edge_delay(ref_rises, vco_rises, begin, end, 1 / tone)
-                    segment["ref_duty"] = duty_cycle(ref_rises, ref_falls, begin, end)
-                    segment["vco_duty"] = duty_cycle(vco_rises, vco_falls, begin, end)
-                found.append(segment)
-            results[sign] = found
-        return results[1], results[-1]
+        for level, offset, begin, end, tone in windows:
+            locked, frequency = is_locked(vco_rises, begin, end, tone)
+            segment = {"pin_mv": peak(times, rx_in, begin, end) * 1e3, "locked": locked, "ring_hz": frequency,
+                       "tone_hz": tone}
+            if locked:
+                segment["delay"] = edge_delay(ref_rises, vco_rises, begin, end, 1 / tone)
+                segment["ref_duty"] = duty_cycle(ref_rises, ref_falls, begin, end)
+                segment["vco_duty"] = duty_cycle(vco_rises, vco_falls, begin, end)
+            results[(level, offset)] = segment
+        return results
 
     def lock_range(self, code, f0):
         """Half-range of lock-in at 5 mV, each side bisected; every run tests one offset a side."""
@@ -577,11 +616,12 @@ class Bench:
             segments, levels, windows = [], [(0, 0)], []
             at = SETTLE
             for sign in (1, -1):
-                offset = sum(brackets[sign]) / 2
-                segments.append((at, at + LOCK_TONE, f0 + sign * offset))
-                levels += [(at, REFERENCE_MV), (at + LOCK_TONE, 0)]
-                windows.append((sign, at + LOCK_TONE / 2, at + LOCK_TONE, f0 + sign * offset))
-                at += LOCK_TONE + LOCK_GAP
+                tone = f0 + sign * sum(brackets[sign]) / 2
+                span = round(LOCK_TONE * tone) / tone
+                segments.append((at, at + span, tone))
+                levels += [(at, REFERENCE_MV), (at + span, 0)]
+                windows.append((sign, at + span / 2, at + span, tone))
+                at += span + LOCK_GAP
             _, _, _, _, vco_rises, _ = self.tone_run(f"lock_{step}", "lock-in on both sides", code, segments,
                                                       levels, at)
             for sign, begin, end, tone in windows:
@@ -688,49 +728,53 @@ def read_model_results(path, count):
 
 
 def parameter_text(code, vdd, freq, coupling, table, ref_duty, vco_duty, pd_level, pd_reset, tau,
-                   comparator_offset, comparator_noise, limiter_noise, pin_40, pin_60, sign):
+                   comparator_offset, comparator_noise, limiter_noise, pin_40, pin_60, sign, phase_offset):
     lines = [f"# model_code {code}", f"vdd {vdd}"]
-    lines += [f"ring_freq {code} {value:.6e}" for code, value in enumerate(freq)]
+    lines += [f"ring_freq {index} {value:.6e}" for index, value in enumerate(freq)]
     lines.append(f"lock_coupling {coupling:.6e}")
     lines += [f"injection {mv:.4f} {k:.5f} {offset:.4e}" for mv, k, offset in table]
     lines += [f"ref_duty {ref_duty:.4f}", f"vco_duty {vco_duty:.4f}", f"pd_level {pd_level:.4f}",
               f"pd_reset {pd_reset:.4e}", f"filter_tau {tau:.4e}", f"comparator_offset {comparator_offset:.4e}",
               f"comparator_noise {comparator_noise:.4e}", f"input_noise {limiter_noise:.4e} {NOISE_HOLD}",
-              f"tone_ratio {pin_40:.5f} {pin_60:.5f}", f"phase_sign {sign:.0f}"]
+              f"tone_ratio {pin_40:.5f} {pin_60:.5f}", f"phase_sign {sign:.0f}",
+              f"phase_offset {phase_offset:.5f}"]
     return "\n".join(lines) + "\n"
 
 
-def injection_table(above, below, tone_above, tone_below, lock_hz):
-    """K and offset at each level from the two sides; coupling from the 5 mV level and the half-range."""
-    by_level = {}
-    for segment_above, segment_below in zip(above, below):
-        if segment_above["level_mv"] != segment_below["level_mv"]:
-            raise ValueError("the two injection runs stepped different levels")
-        by_level[segment_above["level_mv"]] = (segment_above, segment_below)
-    if REFERENCE_MV not in by_level or not all(side["locked"] for side in by_level[REFERENCE_MV]):
-        raise ValueError(f"the ring did not lock at {REFERENCE_MV} mV, 5 MHz off f0")
-    reference_above, reference_below = by_level[REFERENCE_MV]
-    theta, _, sign = odd_split(reference_above["delay"], reference_below["delay"], tone_above, tone_below)
-    k_reference, coupling = fit_coupling(OFFSET, theta, lock_hz)
+def injection_table(results, lock_hz):
+    """K and edge offset at each level, with the ring's phase offset and coupling from the 5 mV runs."""
+    def side(level, offset=OFFSET):
+        return [results[(level, sign * offset)] for sign in SIDES]
 
+    reference = side(REFERENCE_MV)
+    wide = [results[(REFERENCE_MV, WIDE_OFFSET)], reference[1], results[(REFERENCE_MV, -WIDE_OFFSET)]]
+    for segment in reference + wide:
+        if not segment["locked"]:
+            raise ValueError(f"the ring did not lock at {REFERENCE_MV} mV, {segment['tone_hz'] / 1e6:.2f} MHz")
+
+    def pairs(segments):
+        return [segment["delay"] for segment in segments], [segment["tone_hz"] for segment in segments]
+
+    phase_offset, k_reference, coupling = fit_ring(pairs(reference), pairs(wide), lock_hz)
     table = []
-    for level in sorted(by_level):
-        side_above, side_below = by_level[level]
-        pin = (side_above["pin_mv"] + side_below["pin_mv"]) / 2
-        if side_above["locked"] and side_below["locked"]:
-            theta, offset, _ = odd_split(side_above["delay"], side_below["delay"], tone_above, tone_below)
-            k = k_from_phase(OFFSET, theta, coupling)
+    for level in LEVELS_MV:
+        segments = side(level)
+        pin = max(segment["pin_mv"] for segment in segments)
+        if all(segment["locked"] for segment in segments):
+            theta, offset = edge_phase(*pairs(segments), phase_offset)
+            table.append([pin, k_from_phase(OFFSET, theta, coupling), offset])
         else:
-            beats = [abs(side["ring_hz"] - tone) for side, tone in ((side_above, tone_above), (side_below, tone_below))]
-            k = k_from_beat(OFFSET, sum(beats) / 2, coupling)
-            offset = None
-        table.append([pin, k, offset])
+            beats = [abs(segment["ring_hz"] - segment["tone_hz"]) for segment in (segments[0], segments[2])]
+            table.append([pin, k_from_beat(OFFSET, sum(beats) / 2, coupling), None])
     # a level that does not lock takes the edge offset of the lowest one that does
     locked = [row[2] for row in table if row[2] is not None]
+    if not locked:
+        raise ValueError("the ring locked at no level")
     for row in table:
         if row[2] is None:
             row[2] = locked[0]
-    return table, coupling, sign, k_reference
+    table.sort()
+    return table, coupling, 1.0, k_reference, phase_offset
 
 
 def main():
@@ -740,11 +784,11 @@ def main():
     code = search_code(freq)
     f0 = freq[code]
 
-    above, below = bench.injection(code, f0)
+    results = bench.injection(code, f0)
     lock_above, lock_below = bench.lock_range(code, f0)
     lock_hz = (lock_above + lock_below) / 2
-    table, coupling, sign, k_reference = injection_table(above, below, f0 + OFFSET, f0 - OFFSET, lock_hz)
-    reference = [segment for segment in above + below if segment["level_mv"] == REFERENCE_MV]
+    table, coupling, sign, k_reference, phase_offset = injection_table(results, lock_hz)
+    reference = [results[(REFERENCE_MV, sign * OFFSET)] for sign in SIDES]
     ref_duty = sum(segment["ref_duty"] for segment in reference) / len(reference)
     vco_duty = sum(segment["vco_duty"] for segment in reference) / len(reference)
 
@@ -755,7 +799,7 @@ def main():
 
     parameters = parameter_text(code, bench.vdd, freq, coupling, table, ref_duty, vco_duty, pd_level, pd_reset, tau,
                                 comparator_offset, comparator_noise, limiter_noise, pin_40 * 1e3, pin_60 * 1e3,
-                                sign)
+                                sign, phase_offset)
     bits = compare_bits()
     model = bench.model(parameters, code, bits)
     transistors = bench.receiver(code, bits)
@@ -771,6 +815,7 @@ def main():
     print(f"code {code}, f0 {f0 / 1e6:.3f} MHz, lock-in to {lock_above / 1e6:.2f} MHz above and "
           f"{lock_below / 1e6:.2f} MHz below, coupling "
           f"{coupling / 1e6:.2f} MHz, K at {REFERENCE_MV} mV {k_reference:.3f}", file=sys.stderr)
+    print(f"ring phase offset {phase_offset:.4f} cycle", file=sys.stderr)
     for pin, k, offset in table:
         print(f"  {pin:.3f} mV at the pin: K {k:.3f}, edge offset {offset * 1e12:.0f} ps", file=sys.stderr)
     print(f"model_code = {code}")

@@ -43,6 +43,7 @@ module hunil_rx_model;
   real    ratio_low;
   real    ratio_high;
   real    phase_sign;
+  real    phase_offset;
 
   // receiver state
   int     code;
@@ -92,7 +93,7 @@ module hunil_rx_model;
     points = 0;
     vdd = -1; coupling = -1; ref_duty = -1; vco_duty = -1; pd_level = -1; pd_reset = -1; tau = -1;
     comparator_offset = 1e9; comparator_noise = -1; noise_sigma = -1; noise_hold = -1;
-    ratio_low = -1; ratio_high = -1; phase_sign = 0;
+    ratio_low = -1; ratio_high = -1; phase_sign = 0; phase_offset = 2;
     fd = $fopen(path, "r");
     if (fd == 0) fail({"no parameter file ", path});
     while (!$feof(fd)) begin
@@ -135,6 +136,8 @@ module hunil_rx_model;
         n = $fscanf(fd, "%f %f\n", ratio_low, ratio_high);
       else if (key == "phase_sign")
         n = $fscanf(fd, "%f\n", phase_sign);
+      else if (key == "phase_offset")
+        n = $fscanf(fd, "%f\n", phase_offset);
       else
         fail({"unknown parameter ", key});
       if (n < 1) fail({"no value for ", key});
@@ -145,7 +148,8 @@ module hunil_rx_model;
     if (points < 2) fail("fewer than two injection points");
     if (vdd <= 0 || coupling <= 0 || ref_duty <= 0 || vco_duty <= 0 || pd_level <= 0 || pd_reset < 0 ||
         tau <= 0 || comparator_offset > 1 || comparator_noise < 0 || noise_sigma < 0 || noise_hold <= 0 ||
-        ratio_low <= 0 || ratio_high <= 0 || (phase_sign != 1 && phase_sign != -1))
+        ratio_low <= 0 || ratio_high <= 0 || (phase_sign != 1 && phase_sign != -1) ||
+        phase_offset < -1 || phase_offset > 1)
       fail("a parameter is missing or out of range");
 
     // trrandom-style noise: each value held for noise_hold, sigma set for the density at 60 MHz
@@ -269,8 +273,8 @@ module hunil_rx_model;
   task align_edges();
     ref_rise_at = $floor(tone) + 1;
     ref_fall_at = $floor(tone - ref_duty) + 1 + ref_duty;
-    vco_rise_at = $floor(edge_phase) + 1;
-    vco_fall_at = $floor(edge_phase - vco_duty) + 1 + vco_duty;
+    vco_rise_at = $floor(edge_phase - phase_offset) + 1 + phase_offset;
+    vco_fall_at = $floor(edge_phase - phase_offset - vco_duty) + 1 + phase_offset + vco_duty;
   endtask
 
   // noise at the pin, as a phase and amplitude of the tone

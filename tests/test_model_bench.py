@@ -85,26 +85,35 @@ class BracketTest(unittest.TestCase):
         self.assertEqual(bench.level_points([(0, 1), (2e-6, 5)]), [(0, 1), (2e-6 - 1e-9, 1), (2e-6, 5)])
 
 
-class SplitTest(unittest.TestCase):
-    def test_recovers_phase_and_offset(self):
-        # ring lags a tone above f0: its edge comes later
-        theta, offset = -0.05, 0.3e-9
-        above, below = 55e6, 45e6
-        delay_above = offset - theta / above
-        delay_below = offset + theta / below
-        found_theta, found_offset, sign = bench.odd_split(delay_above, delay_below, above, below)
-        self.assertAlmostEqual(found_theta, theta, delta=1e-9)
-        self.assertAlmostEqual(found_offset, offset, delta=1e-15)
-        self.assertEqual(sign, 1.0)
+def delays(phase_offset, offset, theta, tones):
+    above, centre, below = tones
+    return [offset + (phase_offset - theta) / above, offset + phase_offset / centre,
+            offset + (phase_offset + theta) / below]
 
-    def test_reversed_edges_give_negative_sign(self):
-        theta, offset = -0.05, -0.2e-9
-        above, below = 55e6, 45e6
-        found_theta, found_offset, sign = bench.odd_split(offset + theta / above, offset - theta / below,
-                                                           above, below)
-        self.assertEqual(sign, -1.0)
-        self.assertAlmostEqual(found_theta, theta, delta=1e-9)
-        self.assertAlmostEqual(found_offset, offset, delta=1e-15)
+
+class SplitTest(unittest.TestCase):
+    def test_edge_phase_with_known_offset(self):
+        tones = (55e6, 50e6, 45e6)
+        theta, offset = bench.edge_phase(delays(0.2, 0.1e-9, -0.03, tones), tones, 0.2)
+        self.assertAlmostEqual(theta, -0.03, delta=1e-9)
+        self.assertAlmostEqual(offset, 0.1e-9, delta=1e-15)
+
+    def test_fit_recovers_a_known_ring(self):
+        # K = 0.6, w0 / 2Q = 25 MHz (half-range 18.75 MHz), phase offset 0.12 cycle, edge offset -0.2 ns
+        k, coupling, phase_offset = 0.6, 25e6, 0.12
+        near_tones, wide_tones = (55e6, 50e6, 45e6), (65e6, 50e6, 35e6)
+        near = (delays(phase_offset, -0.2e-9, -bench.locked_phase(5e6, k, coupling), near_tones), near_tones)
+        wide = (delays(phase_offset, -0.2e-9, -bench.locked_phase(15e6, k, coupling), wide_tones), wide_tones)
+        found = bench.fit_ring(near, wide, bench.half_range(k, coupling))
+        self.assertAlmostEqual(found[0], phase_offset, delta=1e-4)
+        self.assertAlmostEqual(found[1], k, delta=1e-3)
+        self.assertAlmostEqual(found[2], coupling, delta=0.05e6)
+
+    def test_no_fit_fails(self):
+        tones = (55e6, 50e6, 45e6)
+        flat = ([0.0, 0.0, 0.0], tones)
+        with self.assertRaises(ValueError):
+            bench.fit_ring(flat, ([0.0, 0.0, 0.0], (65e6, 50e6, 35e6)), 20e6)
 
 
 class SearchTest(unittest.TestCase):
