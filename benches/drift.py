@@ -6,6 +6,9 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from ring_search import read_sweep, search_code, short_sweep  # noqa: E402
+
 TRIM_TEMP = 27
 TEMPERATURES = (-20, 85)
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -103,14 +106,12 @@ def run_deck(path, folder):
     return read_figures(log)
 
 
-def trim_deck(root, header, netlist):
-    text = open(os.path.join(root, "benches", "trim.spice")).read()
-    text = text.replace("$ROOT", root)
+def sweep_deck(root, header, netlist, temp):
+    text = open(os.path.join(root, "benches", "sweep.spice")).read()
     text = text.replace(".include benches/", f".include {root}/benches/")
-    text = text.replace(f".include {root}/benches/trim_logic.spice",
-                        open(os.path.join(root, "benches", "trim_logic.spice")).read().replace("$ROOT", root))
+    text = text.replace(".control\n", f".control\noption temp={temp}\n", 1)
     title, body = text.split("\n", 1)
-    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+    return short_sweep(f"{title}\n.include {header}\n.include {netlist}\n{body}")
 
 
 def main():
@@ -119,15 +120,13 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
 
-    # trim search at 27 C
-    search = os.path.join(folder, "drift_trim.sp")
+    # The code the trim logic finds at 27 C, from its own rule on a sweep at 27 C: the highest code whose
+    # 4 us count is at most 200. The trim rows run the logic itself; here it would cost twice the CPU.
+    search = os.path.join(folder, "drift_sweep.sp")
     with open(search, "w") as handle:
-        handle.write(trim_deck(root, header, netlist).replace(
-            ".control\n", f".control\noption temp={TRIM_TEMP}\n", 1))
-    found = run_deck(search, folder)
-    if "code" not in found:
-        raise RuntimeError("the trim search printed no code")
-    code = int(found["code"])
+        handle.write(sweep_deck(root, header, netlist, TRIM_TEMP))
+    run_deck(search, folder)
+    code = search_code(read_sweep(open(search + ".log").read()))
 
     # held code across temperature
     temperatures = (TRIM_TEMP,) + TEMPERATURES

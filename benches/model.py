@@ -11,11 +11,11 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
 import rx_stimulus  # noqa: E402
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-SWEEP_LINE = re.compile(r"^code (\d+): (\S+) MHz$")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from ring_search import read_sweep, search_code, short_sweep  # noqa: E402
 
-COUNT_LIMIT = 200
-COUNT_WINDOW = 4e-6
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
 OFFSET = 5e6
 SETTLE = 2e-6
 SEGMENT = 0.5e-6
@@ -39,9 +39,6 @@ LOW_LEVEL_MV = 1
 NOISE_HOLD = 4e-9
 MODEL_STEP = 0.25e-9
 MODEL_SEED = 11
-
-# The model's table needs 0.1 % rather than the sweep row's accuracy, so its sweep dwells 280 ns a code.
-SWEEP_SETTINGS = (".param settle = 120n", ".param periods = 4", ".param window = 160n")
 
 INJECTION_DECK = """* tone segments at the model's code: {title}
 .include {header}
@@ -198,17 +195,6 @@ def read_figures(text):
     return figures
 
 
-def read_sweep(text):
-    """Frequency of each code in Hz from the sweep's lines; all 32 must be there and above zero."""
-    freq = {}
-    for line in text.splitlines():
-        match = SWEEP_LINE.match(line.strip())
-        if match:
-            freq[int(match.group(1))] = float(match.group(2)) * 1e6
-    missing = [code for code in range(32) if code not in freq or freq[code] <= 0]
-    if missing:
-        raise ValueError(f"sweep gave no frequency for codes {missing}")
-    return [freq[code] for code in range(32)]
 
 
 def read_columns(path, count):
@@ -288,14 +274,6 @@ def peak(times, values, start, stop):
 
 # fits
 
-def search_code(freq):
-    """The trim logic's search on counts of 40 reference cycles; the count of a code is f times 4 us."""
-    code = 0
-    for bit in range(4, -1, -1):
-        trial = code | (1 << bit)
-        if math.floor(freq[trial] * COUNT_WINDOW) <= COUNT_LIMIT:
-            code = trial
-    return code
 
 
 def edge_phase(delays, tones, phase_offset):
@@ -664,8 +642,7 @@ class Bench:
         return figures["comparator_noise_uv"] * 1e-6, figures["limiter_noise_nv"] * 1e-9
 
     def sweep(self):
-        text = self.own_deck("sweep.spice").replace("\n.end\n", "\n" + "\n".join(SWEEP_SETTINGS) + "\n.end\n")
-        return read_sweep(self.simulate("sweep", text))
+        return read_sweep(self.simulate("sweep", short_sweep(self.own_deck("sweep.spice"))))
 
     def receiver(self, code, bits):
         stop = BIT_START + (len(bits) + 1) * BIT_PERIOD
