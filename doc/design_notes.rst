@@ -186,3 +186,21 @@ Clock coupling offsets the drawn comparator
 
 Magic ignores script errors
    Magic exits with status 0 after a Tcl error in a script given on its command line. The layout script catches its own errors and exits with status 1, and ``make layout`` also checks that every GDS was written.
+
+Chip-level model
+----------------
+
+A chirp measured the hold range, not the lock range
+   The first model bench took the half-range from a chirp at 5 mV, the tone moving away from f0 at 6 MHz/us from a locked start. At tt the ring followed it to f0 + 30 MHz, while bench ``lock`` finds lock-in only to 22.7 MHz. A ring that is already locked holds on well past the range over which it can pull in, and the model's first-order equation has no such hysteresis. The receiver needs lock-in, because every tone change starts from the other tone's lock. The bench now bisects lock-in as bench ``lock`` does, the tone switched on at a free-running ring, with one offset on each side in every run.
+
+A level step put a step on the channel
+   The first level run changed the source level at an arbitrary phase of the tone. The jump went through the channel's high-pass as a slow transient, and the pin read 23.7 mV at the 10 mV setting. Every tone segment now starts at zero phase and holds a whole number of cycles, so a level changes where the tone crosses zero.
+
+The delays 5 MHz either side hide the ring's phase offset
+   With the ring's edge placed by a time offset alone, the delays 5 MHz either side of f0 at tt gave a locked phase of 8.8 degrees, which the general equation can only meet with a half-range of at least 32.7 MHz, against the 22.7 MHz measured. The ring's edge also carries a phase offset, and a constant phase offset shifts the delays oddly about f0 just as the locked phase does, so the two cannot be told apart there. The bench also takes the delays 15 MHz off f0, where the equation is far from linear, and solves for the phase offset that makes them and the half-range agree.
+
+Noise dropped and doubled ref edges in the model
+   The model first added its noise to the tone's phase. Each new noise value could jump the phase back over a crossing or past one, and a 40 MHz bit with a missing ``ref`` edge read -570 mV instead of -345 mV. The noise now moves each ``ref`` edge in time by its own phase, so it can neither drop an edge nor add one, and it still enters the phase equation as the tone's phase.
+
+The drift bench ended CI alone
+   The drift bench ran the trim logic's search in ``d_cosim`` and then its three temperatures, one after another, and signoff started it 39 minutes into CI. It was the only run left for the last 4 minutes. It now takes the code from the logic's own rule applied to a sweep at 27 C, which the trim rows check against the logic itself, and costs about half the CPU.
