@@ -203,4 +203,4 @@ Noise dropped and doubled ref edges in the model
    The model first added its noise to the tone's phase. Each new noise value could jump the phase back over a crossing or past one, and a 40 MHz bit with a missing ``ref`` edge read -570 mV instead of -345 mV. The noise now moves each ``ref`` edge in time by its own phase, so it can neither drop an edge nor add one, and it still enters the phase equation as the tone's phase.
 
 The drift bench ended CI alone
-   The drift bench ran the trim logic's search in ``d_cosim`` and then its three temperatures, one after another, and signoff started it 39 minutes into CI. It was the only run left for the last 4 minutes. It now takes the code from the logic's own rule applied to a sweep at 27 C, which the trim rows check against the logic itself, and costs about half the CPU.
+   The drift bench ran the trim logic's search in ``d_cosim`` and then its three temperatures, one after another, and signoff started it 39 minutes into CI. It was the only run left for the last 4 minutes. It now takes the code from the logic's own rule applied to a sweep at 27 C, which the trim rows check against the logic itself. At tt it found the same code (13) and the same drift (-7.556 %) in 367 CPU s on a lightly loaded machine (``signoff sim signoff/hunil.toml drift --corner tt``), where the old bench took 1,082 CPU s in CI.
