@@ -27,6 +27,7 @@ LOCK_TONE = 0.8e-6
 LOCK_GAP = 0.2e-6
 SIDES = (1, 0, -1)
 WIDE_OFFSET = 15e6
+ADLER_K = 0.001
 TONE_LOW = 40e6
 TONE_HIGH = 60e6
 BIT_START = 2e-6
@@ -276,54 +277,9 @@ def peak(times, values, start, stop):
 
 
 
-def edge_phase(delays, tones, phase_offset):
-    """Locked phase (cycles, tone above f0, negative) and edge offset (s) from the delays above, at and below f0.
-
-    A ring edge sits at offset + (phase_offset - theta) / f after its ref edge, with theta zero at f0 and odd
-    about it.
-    """
-    (above, centre, below), (tone_above, tone_centre, tone_below) = delays, tones
-    theta = -((above - below) - phase_offset * (1 / tone_above - 1 / tone_below)) / (1 / tone_above + 1 / tone_below)
-    return theta, centre - phase_offset / tone_centre
-
-
-def fit_ring(near, wide, lock_hz, near_hz=OFFSET, wide_hz=WIDE_OFFSET, step=0.002, span=0.3):
-    """Phase offset, K and coupling that match the locked phase near f0 and far from it and the half-range.
-
-    near and wide are (delays, tones) at +/- near_hz and +/- wide_hz. A constant phase offset of the ring's edge
-    and the locked phase are both odd in the tone's offset, so the half-range and the phase far from f0, where
-    the equation is far from linear, are what tell them apart.
-    """
-    def residual(phase_offset):
-        theta_near, _ = edge_phase(*near, phase_offset)
-        theta_wide, _ = edge_phase(*wide, phase_offset)
-        if theta_near >= 0 or theta_wide >= 0:
-            return None
-        try:
-            k, coupling = fit_coupling(near_hz, theta_near, lock_hz)
-            return -theta_wide - locked_phase(wide_hz, k, coupling)
-        except ValueError:
-            return None
-
-    grid = [-span + index * step for index in range(int(2 * span / step) + 1)]
-    values = [(phase_offset, residual(phase_offset)) for phase_offset in grid]
-    for (low, low_value), (high, high_value) in zip(values, values[1:]):
-        if low_value is None or high_value is None or (low_value > 0) == (high_value > 0):
-            continue
-        for _ in range(40):
-            middle = (low + high) / 2
-            middle_value = residual(middle)
-            if middle_value is None:
-                break
-            if (middle_value > 0) == (low_value > 0):
-                low, low_value = middle, middle_value
-            else:
-                high = middle
-        phase_offset = (low + high) / 2
-        theta_near, _ = edge_phase(*near, phase_offset)
-        k, coupling = fit_coupling(near_hz, theta_near, lock_hz)
-        return phase_offset, k, coupling
-    raise ValueError("no phase offset makes the locked phases and the half-range agree with the equation")
+def side_phase(delay, centre, tone):
+    """Locked phase (cycles) from a side's delay against the delay at f0, with the edge offset a pure time."""
+    return (centre - delay) * tone
 
 
 def adler_rate(theta, k, coupling):
@@ -372,6 +328,21 @@ def locked_phase(offset_hz, k, coupling):
         else:
             high = middle
     return (low + high) / 2
+
+
+def fit_side(offset_hz, theta, lock_hz):
+    """K and coupling of one side of f0; Adler's limit when the half-range is below what the phase allows.
+
+    Returns K, the coupling and whether the half-range was met.
+    """
+    try:
+        k, coupling = fit_coupling(offset_hz, theta, lock_hz)
+        return k, coupling, True
+    except ValueError as error:
+        if "Adler" not in str(error):
+            raise
+    angle = 2 * math.pi * abs(theta)
+    return ADLER_K, offset_hz / (ADLER_K * math.sin(angle)), False
 
 
 def k_from_phase(offset_hz, theta, coupling):
@@ -704,54 +675,69 @@ def read_model_results(path, count):
     return [results[index] for index in range(count)]
 
 
-def parameter_text(code, vdd, freq, coupling, table, ref_duty, vco_duty, pd_level, pd_reset, tau,
-                   comparator_offset, comparator_noise, limiter_noise, pin_40, pin_60, sign, phase_offset):
+def parameter_text(code, vdd, freq, sides, table, ref_duty, vco_duty, pd_level, pd_reset, tau,
+                   comparator_offset, comparator_noise, limiter_noise, pin_40, pin_60):
     lines = [f"# model_code {code}", f"vdd {vdd}"]
     lines += [f"ring_freq {index} {value:.6e}" for index, value in enumerate(freq)]
-    lines.append(f"lock_coupling {coupling:.6e}")
-    lines += [f"injection {mv:.4f} {k:.5f} {offset:.4e}" for mv, k, offset in table]
+    lines.append(f"lock_coupling {sides[1][1]:.6e} {sides[-1][1]:.6e}")
+    lines += [f"injection {mv:.4f} {above:.5f} {below:.5f} {offset:.4e}" for mv, above, below, offset in table]
     lines += [f"ref_duty {ref_duty:.4f}", f"vco_duty {vco_duty:.4f}", f"pd_level {pd_level:.4f}",
               f"pd_reset {pd_reset:.4e}", f"filter_tau {tau:.4e}", f"comparator_offset {comparator_offset:.4e}",
               f"comparator_noise {comparator_noise:.4e}", f"input_noise {limiter_noise:.4e} {NOISE_HOLD}",
-              f"tone_ratio {pin_40:.5f} {pin_60:.5f}", f"phase_sign {sign:.0f}",
-              f"phase_offset {phase_offset:.5f}"]
+              f"tone_ratio {pin_40:.5f} {pin_60:.5f}", "phase_sign 1"]
     return "\n".join(lines) + "\n"
 
 
-def injection_table(results, lock_hz):
-    """K and edge offset at each level, with the ring's phase offset and coupling from the 5 mV runs."""
-    def side(level, offset=OFFSET):
-        return [results[(level, sign * offset)] for sign in SIDES]
+def injection_table(results, lock_above, lock_below):
+    """K on each side of f0 and the edge offset at each level, with each side's coupling from 5 mV.
 
-    reference = side(REFERENCE_MV)
-    wide = [results[(REFERENCE_MV, WIDE_OFFSET)], reference[1], results[(REFERENCE_MV, -WIDE_OFFSET)]]
-    for segment in reference + wide:
-        if not segment["locked"]:
-            raise ValueError(f"the ring did not lock at {REFERENCE_MV} mV, {segment['tone_hz'] / 1e6:.2f} MHz")
+    The edge offset is the delay at f0; the locked phase on a side is its delay's change times the tone.
+    """
+    centre = results[(REFERENCE_MV, 0)]
+    checks = []
+    sides = {}
+    for sign, lock_hz in ((1, lock_above), (-1, lock_below)):
+        near = results[(REFERENCE_MV, sign * OFFSET)]
+        wide = results[(REFERENCE_MV, sign * WIDE_OFFSET)]
+        for segment in (near, centre, wide):
+            if not segment["locked"]:
+                raise ValueError(f"the ring did not lock at {REFERENCE_MV} mV, {segment['tone_hz'] / 1e6:.2f} MHz")
+        theta = side_phase(near["delay"], centre["delay"], near["tone_hz"])
+        k, coupling, met = fit_side(OFFSET, theta, lock_hz)
+        sides[sign] = (k, coupling)
+        measured = abs(side_phase(wide["delay"], centre["delay"], wide["tone_hz"]))
+        try:
+            modelled = locked_phase(WIDE_OFFSET, k, coupling)
+        except ValueError:
+            modelled = float("nan")
+        checks.append((sign, k, coupling, met, lock_hz, measured, modelled))
 
-    def pairs(segments):
-        return [segment["delay"] for segment in segments], [segment["tone_hz"] for segment in segments]
-
-    phase_offset, k_reference, coupling = fit_ring(pairs(reference), pairs(wide), lock_hz)
     table = []
     for level in LEVELS_MV:
-        segments = side(level)
-        pin = max(segment["pin_mv"] for segment in segments)
-        if all(segment["locked"] for segment in segments):
-            theta, offset = edge_phase(*pairs(segments), phase_offset)
-            table.append([pin, k_from_phase(OFFSET, theta, coupling), offset])
-        else:
-            beats = [abs(segment["ring_hz"] - segment["tone_hz"]) for segment in (segments[0], segments[2])]
-            table.append([pin, k_from_beat(OFFSET, sum(beats) / 2, coupling), None])
-    # a level that does not lock takes the edge offset of the lowest one that does
-    locked = [row[2] for row in table if row[2] is not None]
+        row = [max(results[(level, sign * OFFSET)]["pin_mv"] for sign in SIDES)]
+        centre_segment = results[(level, 0)]
+        for sign in (1, -1):
+            segment = results[(level, sign * OFFSET)]
+            coupling = sides[sign][1]
+            if segment["locked"] and centre_segment["locked"]:
+                theta = side_phase(segment["delay"], centre_segment["delay"], segment["tone_hz"])
+                try:
+                    row.append(min(k_from_phase(OFFSET, theta, coupling), 0.999))
+                except ValueError:
+                    row.append(0.999)
+            else:
+                row.append(k_from_beat(OFFSET, abs(segment["ring_hz"] - segment["tone_hz"]), coupling))
+        row.append(centre_segment["delay"] if centre_segment["locked"] else None)
+        table.append(row)
+    # a level that does not lock at f0 takes the edge offset of the lowest one that does
+    locked = [row[3] for row in table if row[3] is not None]
     if not locked:
         raise ValueError("the ring locked at no level")
     for row in table:
-        if row[2] is None:
-            row[2] = locked[0]
+        if row[3] is None:
+            row[3] = locked[0]
     table.sort()
-    return table, coupling, 1.0, k_reference, phase_offset
+    return table, sides, checks
 
 
 def main():
@@ -763,8 +749,7 @@ def main():
 
     results = bench.injection(code, f0)
     lock_above, lock_below = bench.lock_range(code, f0)
-    lock_hz = (lock_above + lock_below) / 2
-    table, coupling, sign, k_reference, phase_offset = injection_table(results, lock_hz)
+    table, sides, checks = injection_table(results, lock_above, lock_below)
     reference = [results[(REFERENCE_MV, sign * OFFSET)] for sign in SIDES]
     ref_duty = sum(segment["ref_duty"] for segment in reference) / len(reference)
     vco_duty = sum(segment["vco_duty"] for segment in reference) / len(reference)
@@ -774,9 +759,8 @@ def main():
     comparator_offset = bench.comparator()
     comparator_noise, limiter_noise = bench.noise()
 
-    parameters = parameter_text(code, bench.vdd, freq, coupling, table, ref_duty, vco_duty, pd_level, pd_reset, tau,
-                                comparator_offset, comparator_noise, limiter_noise, pin_40 * 1e3, pin_60 * 1e3,
-                                sign, phase_offset)
+    parameters = parameter_text(code, bench.vdd, freq, sides, table, ref_duty, vco_duty, pd_level, pd_reset, tau,
+                                comparator_offset, comparator_noise, limiter_noise, pin_40 * 1e3, pin_60 * 1e3)
     bits = compare_bits()
     model = bench.model(parameters, code, bits)
     transistors = bench.receiver(code, bits)
@@ -790,11 +774,15 @@ def main():
     transistor_errors = sum(1 for index in low if transistors[index][0] != bits[index][0])
 
     print(f"code {code}, f0 {f0 / 1e6:.3f} MHz, lock-in to {lock_above / 1e6:.2f} MHz above and "
-          f"{lock_below / 1e6:.2f} MHz below, coupling "
-          f"{coupling / 1e6:.2f} MHz, K at {REFERENCE_MV} mV {k_reference:.3f}", file=sys.stderr)
-    print(f"ring phase offset {phase_offset:.4f} cycle", file=sys.stderr)
-    for pin, k, offset in table:
-        print(f"  {pin:.3f} mV at the pin: K {k:.3f}, edge offset {offset * 1e12:.0f} ps", file=sys.stderr)
+          f"{lock_below / 1e6:.2f} MHz below", file=sys.stderr)
+    for sign, k, coupling, met, lock_hz, measured, modelled in checks:
+        side = "above" if sign > 0 else "below"
+        print(f"  {side}: K {k:.3f}, coupling {coupling / 1e6:.1f} MHz, half-range {half_range(k, coupling) / 1e6:.2f} "
+              f"MHz against {lock_hz / 1e6:.2f} measured{'' if met else ' (not met: Adler from the 5 MHz phase)'}, "
+              f"phase 15 MHz off {360 * measured:.1f} degrees measured, {360 * modelled:.1f} modelled", file=sys.stderr)
+    for pin, above, below, offset in table:
+        print(f"  {pin:.3f} mV at the pin: K {above:.3f} above, {below:.3f} below, edge offset {offset * 1e12:.0f} ps",
+              file=sys.stderr)
     print(f"model_code = {code}")
     print(f"model_40_mv = {model_40:.2f}")
     print(f"transistor_40_mv = {transistor_40:.2f}")

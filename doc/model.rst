@@ -41,13 +41,13 @@ runs the model and the transistors on the same stimulus.
      - Source
    * - ``ring_freq`` for codes 0 to 31
      - the sweep deck with a 280 ns dwell a code; the model's search picks the code from it as the logic does
-   * - ``injection``: K and the edge offset at each pin level
+   * - ``injection``: K above and below f0 and the edge offset at each pin level
      - delay from each ``ref`` edge to the nearest ``vco_out`` edge at f0 - 5 MHz, f0 and f0 + 5 MHz, at 1, 2, 5,
-       10 and 50 mV at the source (pin levels measured), never at 40 or 60 MHz
-   * - ``lock_coupling`` (c) and ``phase_offset``
-     - at 5 mV, from the locked phase at 5 and 15 MHz off f0 and the half-range of lock-in, found by bisection
-       from 8 to 32 MHz off f0 on each side (the tone switched on at a free-running ring each time, as in bench
-       ``lock``)
+       10 and 50 mV at the source (pin levels measured), never at 40 or 60 MHz. The delay at f0 is the edge
+       offset, and a side's change of delay times its tone is the locked phase on that side
+   * - ``lock_coupling`` (c above and below f0)
+     - at 5 mV, from the locked phase 5 MHz off f0 and that side's half-range of lock-in, found by bisection
+       from 8 to 32 MHz off f0 (the tone switched on at a free-running ring each time, as in bench ``lock``)
    * - ``ref_duty``, ``vco_duty``
      - the same runs at 5 mV
    * - ``pd_level``, ``pd_reset``, ``filter_tau``
@@ -60,10 +60,11 @@ runs the model and the transistors on the same stimulus.
    * - ``tone_ratio``
      - ``.ac`` of the channel into the receiver at 40 and 60 MHz
 
-The ring's edge sits a time offset plus a phase offset after the point where the equation puts it. Both shift
-the delay oddly about f0, so the delays 5 MHz either side cannot tell the phase offset from the locked phase.
-The half-range and the phase 15 MHz off f0, where the equation is far from linear, can, and the bench solves
-for the phase offset that makes all three agree.
+The ring does not pull in the same way on both sides: at tt it locks in to 30.1 MHz above f0 and 22.6 MHz below,
+so each side has its own K and coupling, and the model takes the side of the tone it receives. Where a side's
+half-range is smaller than the general equation allows for the phase measured 5 MHz off f0, the bench keeps the
+phase and takes Adler's limit (K near zero), and says so. It also prints the phase measured 15 MHz off f0 beside
+the model's, as a check that is not fitted.
 
 Below the lowest measured level, K falls in proportion to the amplitude, because the limiter is linear there;
 between levels it is interpolated in the logarithm of the amplitude. A level at which the ring does not lock

@@ -26,10 +26,12 @@ module hunil_rx_model;
   real    vdd;
   real    ring_freq [0:31];
   bit     ring_known [0:31];
-  real    coupling;
+  real    coupling_above, coupling_below, coupling;
   int     points;
   real    point_mv [0:MaxPoints-1];
-  real    point_k [0:MaxPoints-1];
+  real    point_above [0:MaxPoints-1];
+  real    point_below [0:MaxPoints-1];
+  bit     above;
   real    point_offset [0:MaxPoints-1];
   real    ref_duty;
   real    vco_duty;
@@ -43,7 +45,6 @@ module hunil_rx_model;
   real    ratio_low;
   real    ratio_high;
   real    phase_sign;
-  real    phase_offset;
 
   // receiver state
   int     code;
@@ -88,12 +89,12 @@ module hunil_rx_model;
   task load(input string path);
     int    fd, n, index;
     string key, line;
-    real   a, b, c;
+    real   a, b, c, d;
     for (int i = 0; i < 32; i++) ring_known[i] = 0;
     points = 0;
-    vdd = -1; coupling = -1; ref_duty = -1; vco_duty = -1; pd_level = -1; pd_reset = -1; tau = -1;
+    vdd = -1; coupling_above = -1; coupling_below = -1; ref_duty = -1; vco_duty = -1; pd_level = -1; pd_reset = -1; tau = -1;
     comparator_offset = 1e9; comparator_noise = -1; noise_sigma = -1; noise_hold = -1;
-    ratio_low = -1; ratio_high = -1; phase_sign = 0; phase_offset = 2;
+    ratio_low = -1; ratio_high = -1; phase_sign = 0;
     fd = $fopen(path, "r");
     if (fd == 0) fail({"no parameter file ", path});
     while (!$feof(fd)) begin
@@ -109,14 +110,21 @@ module hunil_rx_model;
           ring_freq[index] = a * 1e-9;
           ring_known[index] = 1;
         end
-      else if (key == "lock_coupling") begin n = $fscanf(fd, "%f\n", a); coupling = a * 1e-9; end
+      else if (key == "lock_coupling") begin
+          n = $fscanf(fd, "%f %f\n", a, b);
+          if (n != 2) fail("bad lock_coupling line");
+          coupling_above = a * 1e-9;
+          coupling_below = b * 1e-9;
+        end
       else if (key == "injection") begin
-          n = $fscanf(fd, "%f %f %f\n", a, b, c);
-          if (n != 3 || points == MaxPoints) fail("bad injection line");
+          n = $fscanf(fd, "%f %f %f %f\n", a, b, c, d);
+          if (n != 4 || points == MaxPoints) fail("bad injection line");
           if (points > 0 && a <= point_mv[points-1]) fail("injection amplitudes must rise");
+          if (b < 0 || b >= 1 || c < 0 || c >= 1) fail("injection strength outside 0 to 1");
           point_mv[points] = a;
-          point_k[points] = b;
-          point_offset[points] = c * 1e9;
+          point_above[points] = b;
+          point_below[points] = c;
+          point_offset[points] = d * 1e9;
           points++;
         end
       else if (key == "ref_duty")
@@ -136,8 +144,6 @@ module hunil_rx_model;
         n = $fscanf(fd, "%f %f\n", ratio_low, ratio_high);
       else if (key == "phase_sign")
         n = $fscanf(fd, "%f\n", phase_sign);
-      else if (key == "phase_offset")
-        n = $fscanf(fd, "%f\n", phase_offset);
       else
         fail({"unknown parameter ", key});
       if (n < 1) fail({"no value for ", key});
@@ -146,10 +152,9 @@ module hunil_rx_model;
 
     for (int i = 0; i < 32; i++) if (!ring_known[i]) fail("ring_freq missing for a code");
     if (points < 2) fail("fewer than two injection points");
-    if (vdd <= 0 || coupling <= 0 || ref_duty <= 0 || vco_duty <= 0 || pd_level <= 0 || pd_reset < 0 ||
+    if (vdd <= 0 || coupling_above <= 0 || coupling_below <= 0 || ref_duty <= 0 || vco_duty <= 0 || pd_level <= 0 || pd_reset < 0 ||
         tau <= 0 || comparator_offset > 1 || comparator_noise < 0 || noise_sigma < 0 || noise_hold <= 0 ||
-        ratio_low <= 0 || ratio_high <= 0 || (phase_sign != 1 && phase_sign != -1) ||
-        phase_offset < -1 || phase_offset > 1)
+        ratio_low <= 0 || ratio_high <= 0 || (phase_sign != 1 && phase_sign != -1))
       fail("a parameter is missing or out of range");
 
     // trrandom-style noise: each value held for noise_hold, sigma set for the density at 60 MHz
@@ -157,7 +162,7 @@ module hunil_rx_model;
                 * (3.14159265 * 0.06 * noise_hold) / $sin(3.14159265 * 0.06 * noise_hold);
   endtask
 
-  // injection strength and edge offset against the tone's amplitude at the pin
+  // injection strength on the present tone's side of f0 and edge offset, against the tone's amplitude at the pin
   // Below the lowest point the limiter is linear, so K falls in proportion to the amplitude.
   task strength(input real mv, output real k, output real offset);
     real x;
@@ -165,16 +170,17 @@ module hunil_rx_model;
       k = 0;
       offset = point_offset[0];
     end else if (mv < point_mv[0]) begin
-      k = point_k[0] * mv / point_mv[0];
+      k = (above ? point_above[0] : point_below[0]) * mv / point_mv[0];
       offset = point_offset[0];
     end else if (mv >= point_mv[points-1]) begin
-      k = point_k[points-1];
+      k = above ? point_above[points-1] : point_below[points-1];
       offset = point_offset[points-1];
     end else begin
       for (int i = 1; i < points; i++)
         if (mv < point_mv[i]) begin
           x = $ln(mv / point_mv[i-1]) / $ln(point_mv[i] / point_mv[i-1]);
-          k = point_k[i-1] + x * (point_k[i] - point_k[i-1]);
+          k = above ? point_above[i-1] + x * (point_above[i] - point_above[i-1])
+                    : point_below[i-1] + x * (point_below[i] - point_below[i-1]);
           offset = point_offset[i-1] + x * (point_offset[i] - point_offset[i-1]);
           break;
         end
@@ -273,8 +279,8 @@ module hunil_rx_model;
   task align_edges();
     ref_rise_at = $floor(tone) + 1;
     ref_fall_at = $floor(tone - ref_duty) + 1 + ref_duty;
-    vco_rise_at = $floor(edge_phase - phase_offset) + 1 + phase_offset;
-    vco_fall_at = $floor(edge_phase - phase_offset - vco_duty) + 1 + phase_offset + vco_duty;
+    vco_rise_at = $floor(edge_phase) + 1;
+    vco_fall_at = $floor(edge_phase - vco_duty) + 1 + vco_duty;
   endtask
 
   // noise at the pin, as a phase and amplitude of the tone
@@ -379,7 +385,11 @@ module hunil_rx_model;
     bit_end = now + bit_ns;
     tone_freq = value ? high_ghz : low_ghz;
     jumped = $floor(tone + 0.5) + (value ? phase60_deg / 360.0 : 0);
+    // the ring responds differently to tones above and below its own frequency
+    above = tone_freq > ring_freq[code];
+    coupling = above ? coupling_above : coupling_below;
     amplitude_mv = vin_mv * (value ? ratio_high : ratio_low);
+    strength(amplitude_mv, k_now, offset_now);
     use_step(step_ns);
     if (!tone_on) begin
       tone = jumped;

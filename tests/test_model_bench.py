@@ -85,35 +85,23 @@ class BracketTest(unittest.TestCase):
         self.assertEqual(bench.level_points([(0, 1), (2e-6, 5)]), [(0, 1), (2e-6 - 1e-9, 1), (2e-6, 5)])
 
 
-def delays(phase_offset, offset, theta, tones):
-    above, centre, below = tones
-    return [offset + (phase_offset - theta) / above, offset + phase_offset / centre,
-            offset + (phase_offset + theta) / below]
+class SideTest(unittest.TestCase):
+    def test_side_phase_sign(self):
+        # a ring edge 0.5 ns later than at f0 on a 55 MHz tone lags by 0.0275 cycle
+        self.assertAlmostEqual(bench.side_phase(0.4e-9, -0.1e-9, 55e6), -0.0275, delta=1e-12)
+        self.assertAlmostEqual(bench.side_phase(-0.6e-9, -0.1e-9, 45e6), 0.0225, delta=1e-12)
 
+    def test_fit_side_meets_a_consistent_range(self):
+        theta = bench.locked_phase(5e6, 0.6, 19.2e6)
+        k, coupling, met = bench.fit_side(5e6, -theta, bench.half_range(0.6, 19.2e6))
+        self.assertTrue(met)
+        self.assertAlmostEqual(k, 0.6, delta=1e-4)
 
-class SplitTest(unittest.TestCase):
-    def test_edge_phase_with_known_offset(self):
-        tones = (55e6, 50e6, 45e6)
-        theta, offset = bench.edge_phase(delays(0.2, 0.1e-9, -0.03, tones), tones, 0.2)
-        self.assertAlmostEqual(theta, -0.03, delta=1e-9)
-        self.assertAlmostEqual(offset, 0.1e-9, delta=1e-15)
-
-    def test_fit_recovers_a_known_ring(self):
-        # K = 0.6, w0 / 2Q = 25 MHz (half-range 18.75 MHz), phase offset 0.12 cycle, edge offset -0.2 ns
-        k, coupling, phase_offset = 0.6, 25e6, 0.12
-        near_tones, wide_tones = (55e6, 50e6, 45e6), (65e6, 50e6, 35e6)
-        near = (delays(phase_offset, -0.2e-9, -bench.locked_phase(5e6, k, coupling), near_tones), near_tones)
-        wide = (delays(phase_offset, -0.2e-9, -bench.locked_phase(15e6, k, coupling), wide_tones), wide_tones)
-        found = bench.fit_ring(near, wide, bench.half_range(k, coupling))
-        self.assertAlmostEqual(found[0], phase_offset, delta=1e-4)
-        self.assertAlmostEqual(found[1], k, delta=1e-3)
-        self.assertAlmostEqual(found[2], coupling, delta=0.05e6)
-
-    def test_no_fit_fails(self):
-        tones = (55e6, 50e6, 45e6)
-        flat = ([0.0, 0.0, 0.0], tones)
-        with self.assertRaises(ValueError):
-            bench.fit_ring(flat, ([0.0, 0.0, 0.0], (65e6, 50e6, 35e6)), 20e6)
+    def test_fit_side_falls_back_to_adler(self):
+        # 8 degrees at 5 MHz asks for at least 35.9 MHz of half-range
+        k, coupling, met = bench.fit_side(5e6, 8 / 360, 22e6)
+        self.assertFalse(met)
+        self.assertAlmostEqual(bench.half_range(k, coupling), 5e6 / math.sin(math.radians(8)), delta=0.01e6)
 
 
 class SearchTest(unittest.TestCase):
