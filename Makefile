@@ -4,7 +4,7 @@ PYTHON ?= /usr/bin/python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all rtl layout stimulus rx held trim sweep crossings test signoff clean
+.PHONY: all rtl layout stimulus rx held trim sweep crossings test datasheet-plots signoff clean
 
 all: rtl
 
@@ -61,6 +61,11 @@ $(VENV)/ready:
 
 test: rtl $(VENV)/ready
 	$(VENV)/bin/python -m pytest -q tests
+
+# datasheet plots from the records in runs/; matplotlib comes into the local environment if the system lacks it
+datasheet-plots: $(VENV)/ready
+	$(VENV)/bin/python -c "import matplotlib" 2>/dev/null || $(VENV)/bin/pip install --quiet matplotlib
+	$(VENV)/bin/python scripts/datasheet_plots.py
 
 # every check of every configuration
 signoff: rtl layout
