@@ -1,0 +1,576 @@
+Hunil receiver datasheet
+========================
+
+Hunil is a hard macro that receives 40/60 MHz BFSK at 5 Mb/s from a capacitive body channel on SKY130 at 1.8 V. A three-stage limiter amplifies the received tone and injects it into a three-stage current-starved ring oscillator that free-runs near 50 MHz. The ring locks to the tone, and its phase against a squared copy of the tone lags for 40 MHz and leads for 60 MHz. A tri-state phase detector and an RC filter turn that phase into a differential voltage (``up_f - dn_f``), and a clocked comparator decides each bit on the rising edge of ``sample_clk``. A 60 MHz tone reads as 1.
+
+The macro has two parts. ``hunil_rx`` is the analog receiver, and ``hunil_trim`` is a small block of logic that trims the ring's free-running frequency to 50 MHz at production by counting ring cycles against a 10 MHz reference. The SoC stores the code that the search finds and loads it at every boot.
+
+Pins
+----
+
+Receiver ``hunil_rx``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Pin
+     - Direction
+     - Meaning and range
+   * - ``vdd``
+     - supply
+     - 1.62 to 1.98 V
+   * - ``vss``
+     - ground
+     -
+   * - ``rx_in``
+     - analog in
+     - From the receive electrode. It is AC-coupled inside the macro through 3.2 pF, which puts the input corner at 1.4 MHz at tt (1.0 to 1.8 MHz over the corners). Received with zero errors from 5 mV peak of the larger tone up to 50 mV.
+   * - ``sample_clk``
+     - in
+     - Bit clock, 0 to VDD, 5 MHz. Its rising edge must fall at the bit centre. The comparator's latch decides on the rising edge and is precharged while the clock is low. The testbenches drive it with a 50 % duty cycle through two inverters.
+   * - ``trim4`` to ``trim0``
+     - in
+     - Trim code from ``hunil_trim``, 0 or VDD. A higher code runs the ring faster.
+   * - ``vco_out``
+     - out
+     - Ring output, rail to rail, near 50 MHz once trimmed. It drives the trim logic's ``vco_clk`` through one gate, and the testbenches load it with one small inverter and 2 fF.
+   * - ``rx_data``
+     - out
+     - Decided bit, 1 for 60 MHz. It changes shortly after each rising edge of ``sample_clk`` and holds until the next. The testbenches load it with 5 fF and read it 1 ns before the next rising edge.
+
+Trim logic ``hunil_trim``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Pin
+     - Direction
+     - Meaning
+   * - ``ref_clk``
+     - in
+     - 10 MHz reference from the tester during a search. At boot any clock of 1 to 10 MHz loads a stored code.
+   * - ``vco_clk``
+     - in
+     - ``vco_out`` through one gate.
+   * - ``rst_n``
+     - in
+     - Asynchronous reset, released on the second ``ref_clk`` rising edge after it goes high. Reset sets the code to 16 (5'b10000) and clears ``trim_done`` and ``count``.
+   * - ``test_mode``
+     - in
+     - Synchronised to ``ref_clk``. A rising edge starts a search. When it falls the code holds, and a search still running stops where it is.
+   * - ``code_in[4:0]``, ``code_load``
+     - in
+     - Stored code. While ``test_mode`` is low, every ``ref_clk`` rising edge with ``code_load`` high copies ``code_in`` to ``trim``. These two pins have no synchroniser.
+   * - ``trim[4:0]``
+     - out
+     - Code to ``trim4`` to ``trim0`` of the receiver.
+   * - ``trim_done``
+     - out
+     - The search has finished and ``count`` is valid. It stays high until the next reset or search.
+   * - ``count[8:0]``
+     - out
+     - Ring cycles counted in the 4 us window of the final code. It saturates at 511.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.62 to 1.98 V, 1.8 V nominal
+   * - Temperature
+     - -20 to 85 C
+   * - Data
+     - BFSK, 40 MHz for 0 and 60 MHz for 1, 5 Mb/s
+   * - Input level at ``rx_in``
+     - 5 mV to 50 mV peak of the larger tone, through a body channel of 40 to 50 dB loss from 10 to 100 MHz
+   * - Preamble
+     - 8 alternating bits before the data in the rx and held testbenches, 4 in the level bench
+   * - Sample clock
+     - 5 MHz, rising edge at the bit centre (100 ns after each transmitted bit boundary in the testbenches)
+   * - Reference during a search
+     - 10 MHz, no signal at ``rx_in``
+
+The corners that CI runs are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). The other crossings of these ranges were run once outside CI (``runs/crossings.md``), and one of them is a known limit (see below).
+
+The macro does not recover the bit clock. The SoC must place the rising edge of ``sample_clk`` at the bit centre. There the filter (time constant about 12.5 ns) has had 100 ns to settle after a tone change, including the 180-degree phase step of ``runs/phase_step.md``. An earlier edge has not been run.
+
+Start-up from the supply
+------------------------
+
+The bias is self-biased and has its own start-up circuit. No pin has to be driven for it to start.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 35 25
+
+   * - Event after the supply ramp starts
+     - Time
+     - Source
+   * - Bias current within 0.011 % of its operating point (10 ns and 1 us ramps)
+     - read at 3.5 us, at tt, ss_cold and ff_hot
+     - ``startup`` row, CI
+   * - ``pbias`` within 20 mV of its final value (20 ns ramp)
+     - 334 ns (ff_hot), 421 ns (tt), 591 ns (ss_cold)
+     - ``runs/comparator_range.md``
+   * - Ring frequency settled at a held code
+     - within 2 us
+     - design notes, drift bench
+   * - First bit received with a held code (200 ns ramp)
+     - 3.0 us, then 4 or 8 preamble bits
+     - level and held benches
+
+So the receiver is ready 3 us after the supply starts to ramp, once its code is in place. That is the shortest time we have run, not a measured least time. The limiter's coupling capacitors are what take the ring up to 2 us to settle.
+
+The trim logic adds two ``ref_clk`` cycles for its reset release and, at boot, the few cycles of ``code_load`` (see the boot procedure below).
+
+Results
+-------
+
+Every figure below comes from one of these runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Run
+     - What it is
+   * - CI
+     - ``.ci/run`` in a fresh clone of commit 6aa9619 on 2026-12-21, recorded in ``runs/ci.md`` with its full tables in ``runs/signoff_table.md``. This is the sign-off record that the README's results table holds.
+   * - level
+     - ``signoff sim signoff/hunil.toml level`` runs on the circuits of the CI run, at the codes its rx deck searched (``runs/level.md``)
+   * - crossings
+     - each block's shortest bench, once, at the crossings outside CI (``runs/crossings.md``)
+   * - noise
+     - ``signoff sim signoff/hunil.toml noise --corner CORNER`` runs during design, before the layout and the last ring changes
+   * - sweep
+     - the sweep bench's frequency per code from the CI run at commit 7e981a4, whose ring and decision path are those of the CI run above (``runs/sweep_codes.csv``)
+
+The phase detector, filter and comparator are drawn, and every bench that holds one of them simulates its extracted layout with capacitance. The bias, limiter, regenerator and ring are simulated from their schematics with junction areas and estimated wire loads. No figure here comes from the chip-level model yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 10 10 10 16 12
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Netlists
+     - Run
+   * - ``rx``: bit errors in 32 PRBS bits at 5 mV
+     - 0
+     - 0
+     - 0
+     - 0
+     - decision path extracted
+     - CI
+   * - ``rx_input``: larger tone at ``rx_in``
+     - at most 5 mV
+     - 4.93 mV
+     - 4.94 mV
+     - 4.93 mV
+     - decision path extracted
+     - CI
+   * - ``rx_mismatch``: bit errors, 5 mismatch samples at tt
+     - 0
+     - 0 in each
+     -
+     -
+     - decision path extracted
+     - CI
+   * - ``rx_low_one``: lowest 60 MHz bit-centre level
+     - at least 20 mV
+     - 92.7 mV
+     - 101.5 mV
+     - 121.5 mV
+     - decision path extracted
+     - CI
+   * - ``rx_high_zero``: highest 40 MHz bit-centre level
+     - at most -20 mV
+     - -84.9 mV
+     - -99.9 mV
+     - -109.9 mV
+     - decision path extracted
+     - CI
+   * - ``rx_overload``: bit errors at 50 mV
+     - 0
+     - 0
+     - 0
+     - 0
+     - decision path extracted
+     - CI (tt), crossings
+   * - ``rx_phase_step``: bit errors, 60 MHz tone 180 degrees late at each tone change
+     - 0
+     - 0
+     -
+     -
+     - decision path extracted
+     - CI
+   * - ``rx_1mv``: bit errors at 1 mV (stretch)
+     - 0
+     - 0
+     - 2
+     - 2
+     - decision path extracted
+     - CI, missed
+   * - searched trim code in the rx deck
+     -
+     - 13
+     - 16
+     - 15
+     - decision path extracted
+     - CI
+   * - ``power``: supply power while receiving
+     - at most 2.0 mW at tt
+     - 0.675 mW
+     - 0.381 mW
+     - 1.14 mW
+     - decision path extracted
+     - CI
+   * - ``energy_1v62``: energy per bit at 1.62 V, tt (stretch)
+     - at most 200 pJ
+     - 96.1 pJ
+     -
+     -
+     - decision path extracted
+     - CI
+   * - ``pd_split``: 60 MHz less 40 MHz bit-centre average
+     - at least 60 mV at ss_cold
+     - 178 mV
+     - 201 mV
+     - 231 mV
+     - decision path extracted
+     - CI
+   * - ``comparator_offset``: sigma of 30 samples at tt
+     - at most 4 mV
+     - 2.78 mV
+     -
+     -
+     - comparator extracted
+     - CI
+   * - ``comparator_range``: wrong decisions, either input 0 to 0.8 V
+     - 0
+     - 0
+     - 0
+     - 0
+     - decision path extracted
+     - CI
+   * - ``pd_gain``: detector and filter against VDD x 2.9/25
+     - at most 5 %
+     - 1.39 %
+     - 2.10 %
+     - 0.96 %
+     - decision path extracted
+     - CI
+   * - ``pd_sign``: wrong signs from -150 to +150 degrees
+     - 0
+     - 0
+     - 0
+     - 0
+     - decision path extracted
+     - CI
+   * - ``trim_freq``: free-running frequency after the search
+     - 48.5 to 51.5 MHz
+     - 49.67 MHz (code 13)
+     - 50.07 MHz (code 16)
+     - 49.52 MHz (code 15)
+     - decision path extracted, as load
+     - CI
+   * - ``trim_monotonic``: falling steps, codes 0 to 31
+     - 0
+     - 0
+     - 0
+     - 0
+     - decision path extracted, as load
+     - CI, also in 10 mismatch samples
+   * - ``trim_step``: largest step
+     - at most 1.0 MHz
+     - 0.76 MHz
+     - 0.82 MHz
+     - 0.79 MHz
+     - decision path extracted, as load
+     - CI, 0.85 MHz worst of 10 samples
+   * - ``reach_high``: code 31, worst of 10 samples
+     - at least 51.5 MHz
+     -
+     - 56.3 MHz
+     - 59.0 MHz
+     - decision path extracted, as load
+     - CI
+   * - ``reach_low``: code 0, worst of 10 samples
+     - at most 48.5 MHz
+     -
+     - 40.7 MHz
+     - 38.9 MHz
+     - decision path extracted, as load
+     - CI
+   * - ``untrimmed_freq``: code 16
+     - reported
+     - 51.91 MHz
+     - 50.06 MHz
+     - 50.29 MHz
+     - decision path extracted, as load
+     - CI
+   * - ``trim_drift``: code trimmed at 27 C, held from -20 to 85 C
+     - reported
+     - -7.56 %
+     -
+     -
+     - decision path extracted, as load
+     - CI
+   * - ``limiter_gain``: lowest from 40 to 60 MHz
+     - at least 40 dB
+     - 54.9 dB
+     - 50.2 dB
+     - 54.5 dB
+     - schematic
+     - CI
+   * - ``lock_range``: half-range around the searched f0
+     - at least 11.5 MHz
+     - 22.7 MHz
+     - 18.0 MHz
+     - 20.6 MHz
+     - schematic
+     - CI
+   * - ``stability``: worst limiter stage
+     - at least 45 deg
+     - 62.5 deg
+     - 57.0 deg
+     - 69.9 deg
+     - schematic
+     - CI
+   * - ``bias_stability``: bias loop
+     - at least 45 deg
+     - 73.9 deg
+     - 73.8 deg
+     - 74.0 deg
+     - comparator extracted, as load
+     - CI
+   * - ``startup``: bias after supply ramps, against its operating point
+     - at most 5 %
+     - 0.004 %
+     - 0.001 %
+     - 0.011 %
+     - comparator extracted, as load
+     - CI
+   * - ``logic_bench``, ``logic_reset``: failures, unknown outputs
+     - 0, 0
+     - 0, 0
+     -
+     -
+     - Icarus, no corner
+     - CI
+   * - ``flow_violations``, setup and hold slack
+     - 0, at least 0 ns
+     - 0, 7.83 ns, 0.157 ns
+     -
+     -
+     - OpenROAD, slow and fast libraries with 5 % derate
+     - CI
+   * - ``model_40``, ``model_60``: model against transistors
+     - at most 15 %
+     - **not yet recorded**
+     -
+     -
+     - model
+     - comes with the chip-level model's runs
+
+The power row is the receiver alone. The trim logic's power is not in it, and no run has reported it yet.
+
+Decision threshold against input level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At large inputs the injection is strong and both locked phases shrink toward zero, so any offset of the detector at f0 decides the 40 MHz bits. The level bench holds the code that the rx deck searched at each corner and receives 16 bits at 5, 10, 20 and 50 mV. The midpoint between the mean 60 MHz and mean 40 MHz bit levels stays between -3.4 and +7.1 mV from 5 to 50 mV at the three corners, and every bit level is at least 54 mV on its own side of zero (level run, decision path extracted, no noise source).
+
+.. figure:: datasheet_level.png
+
+   Lowest 60 MHz bit level, highest 40 MHz bit level and their midpoint against input level, from the level run in ``runs/level.md``.
+
+Trim sweep
+~~~~~~~~~~
+
+.. figure:: datasheet_sweep.png
+
+   Free-running frequency against trim code at the three CI corners, from ``runs/sweep_codes.csv`` (sweep run, ring from its schematic with the extracted decision path as its load).
+
+Noise estimates
+~~~~~~~~~~~~~~~
+
+ngspice has no periodic noise analysis, and its devices are silent in a transient. The figures below are estimates from ``.noise`` (noise run, schematic). They were made before the layout and the last ring changes, and CI does not run them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Estimate
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Limiter input-referred noise, 30 to 70 MHz, with the body channel as its source
+     - 7.5 nV/rtHz
+     - 8.5 nV/rtHz
+     - 7.6 nV/rtHz
+   * - Comparator preamp input-referred noise
+     - 186 uV rms
+     - 164 uV rms
+     - 209 uV rms
+
+The rx rows carry the worst limiter figure (8.5 nV/rtHz) at every corner as a seeded random source at ``rx_in``, from 1 us before the preamble. The comparator figure is not added to any transient.
+
+Figures still to come
+~~~~~~~~~~~~~~~~~~~~~
+
+The following figures come with the chip-level model's runs and are not yet recorded:
+
+- **Not yet recorded:** ``model_40`` and ``model_60``, the model's filtered differential output against the transistors at 40 and 60 MHz.
+- **Not yet recorded:** bit error rate against input amplitude with the limiter's noise, from the model. ``make datasheet-plots`` draws it from ``runs/ber.csv`` once that file exists.
+- **Not yet recorded:** trim yield of the 48.5 to 51.5 MHz window over 1000 parts drawn from the corners and the ring's mismatch, from the model.
+
+Area
+----
+
+Only the decision path is drawn. Its areas come from the CI run (``signoff run signoff/decision_path.toml``), where each cell has no DRC violation and matches its schematic in LVS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+   * - ``hunil_phase_detector``
+     - 36.9 um x 18.6 um
+     - 684.67 um2
+   * - ``hunil_filter``
+     - 54.6 um x 39.6 um
+     - 2162.2 um2
+   * - ``hunil_comparator``
+     - 73.3 um x 24.2 um
+     - 1775.6 um2
+
+The limiter, ring, regenerator and bias are not drawn, and the trim logic's area from the flow is not recorded, so the macro's total area is not known yet. The drawn cells are shown in ``doc/layout.rst``.
+
+.. image:: layout_hunil_phase_detector.png
+.. image:: layout_hunil_filter.png
+.. image:: layout_hunil_comparator.png
+
+Trim procedure at production
+----------------------------
+
+The search is a successive approximation over the 5-bit code, MSB first, starting from code 16. For each trial the logic opens a gate of exactly 40 reference cycles (4 us) and counts ring cycles in the ring's own clock domain. A count above 200 (50 MHz) clears the trial's bit. One count is 0.25 MHz. The search ends on the highest code whose count is at most 200, and ``count`` then holds that code's own count, because the last trial that kept its bit measured exactly the final code. Only when no trial keeps its bit (code 0) does the logic open a sixth window to measure code 0.
+
+Timing of a search
+~~~~~~~~~~~~~~~~~~
+
+The timing below comes from ``rtl/hunil_trim.sv`` at 10 MHz. Cycles are counted in ``ref_clk`` rising edges, the first being the first edge after ``test_mode`` rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Cycles
+     - Last edge
+     - Time at 10 MHz
+   * - ``test_mode`` synchroniser (2 flops) and edge detector
+     - 3
+     - 3
+     - 0.3 us
+   * - Settle before the MSB trial
+     - 20
+     - 23
+     - 2.3 us
+   * - Trial 1 (bit 4): wait 2, gate 40, read 2
+     - 44
+     - 67
+     - 6.7 us
+   * - Trials 2 to 5 (bits 3 to 0), 44 each
+     - 176
+     - 243
+     - 24.3 us
+   * - Sixth window, only for code 0
+     - 44
+     - 287
+     - 28.7 us
+
+So ``trim_done`` rises on edge 243, between 24.2 and 24.3 us after ``test_mode`` rises (3 + 20 + 5 x 44 = 243 cycles). When the search ends on code 0 it rises on edge 287, between 28.6 and 28.7 us. The first gate opens on edge 25, 2.4 to 2.5 us after ``test_mode``. The trim bench raises ``test_mode`` at 0.6 us and sees ``trim_done`` at 24.85 us (``runs/crossings.md``), which agrees.
+
+The read wait of 2 cycles after each gate covers the gate's synchroniser for a ring down to 15 MHz. Since the count is the number of ring edges in a 4 us window, a count N means a frequency between (N - 1)/4 and (N + 1)/4 MHz.
+
+Steps
+~~~~~
+
+1. Apply the supply (1.8 V) with ``rst_n`` low, and let it reach its final value. Keep ``rx_in`` free of any signal for the whole search. ``sample_clk`` may run or stay low.
+2. Start the 10 MHz reference on ``ref_clk``, and keep it running to the end of the search.
+3. Release ``rst_n``. The logic leaves reset on the second ``ref_clk`` rising edge after that, with the code at 16.
+4. Raise ``test_mode`` at least 2 reference cycles after ``rst_n`` rises. Our testbenches have the supply at its final value at 0.2 us, release ``rst_n`` at 0.4 us and raise ``test_mode`` at 0.6 us, so the first gate opens near 3.05 us, after the ring has settled. These are the least times we have run.
+5. Wait at least 243 reference cycles (24.3 us) with ``test_mode`` high, then wait for ``trim_done`` to be high. It will be high by 287 cycles (28.7 us) after ``test_mode`` rose. If it is still low then, the search did not run, and the part fails. Do not lower ``test_mode`` before ``trim_done`` is high, because that stops the search on a partial code.
+6. Read ``trim[4:0]`` and ``count[8:0]``. Both hold until the next reset or search, also after ``test_mode`` falls.
+7. Check the count against the pass window below.
+8. Lower ``test_mode``. The code stays on ``trim``.
+9. Store ``trim[4:0]`` in the SoC's non-volatile storage for the boot procedure.
+
+Pass window
+~~~~~~~~~~~
+
+The specification's window is 50 MHz +/- 3 %, 48.5 to 51.5 MHz. With the one-count uncertainty above, a count from 195 to 205 keeps the frequency inside it. A search that keeps any trial reports at most 200, so a normal part reads 195 to 200.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``trim_done``
+     - ``count``
+     - ``trim``
+     - Verdict
+   * - high
+     - 195 to 200
+     - any
+     - pass, store ``trim``
+   * - high
+     - 201 to 205
+     - 0
+     - pass, store ``trim`` (the ring is at or just above 50 MHz at its lowest code)
+   * - high
+     - under 195
+     - usually 31
+     - fail, the ring is too slow for the trim's reach
+   * - high
+     - over 205
+     - 0
+     - fail, the ring is too fast for the trim's reach
+   * - low after 287 cycles
+     -
+     -
+     - fail, no search
+
+For example, the CI run's trim search at tt ended on code 13 at 49.67 MHz, which a tester would read as a count of 198 or 199.
+
+The count is taken at the tester's supply and temperature. The testbenches search at each corner's own supply and temperature. A code trimmed at 27 C moved the frequency by up to -7.56 % between -20 and 85 C at tt (``trim_drift``, reported), and reception across temperature with a code trimmed at 27 C has not been run.
+
+Boot procedure
+--------------
+
+At power-up the code is 16, which is not a trimmed code. The SoC must load the stored code at every boot, and the load is synchronous to ``ref_clk``, so the reference must be running until the load is done.
+
+1. Apply the supply with ``rst_n`` low, and keep ``test_mode`` low.
+2. Run ``ref_clk`` at any frequency from 1 to 10 MHz.
+3. Release ``rst_n``, and wait at least 2 ``ref_clk`` cycles.
+4. Drive the stored code on ``code_in[4:0]``, then hold ``code_load`` high for at least 3 ``ref_clk`` cycles, with ``code_in`` steady until ``code_load`` has fallen. ``code_load`` and ``code_in`` are sampled without a synchroniser, so they should come from logic clocked by ``ref_clk`` (the flow times them with 20 ns of input delay at 10 MHz). Holding ``code_load`` for several cycles also makes the last sample a clean one.
+5. ``ref_clk`` may stop once ``code_load`` has fallen. The code holds without it.
+6. Start receiving once the ring has settled. A code change settles within 200 ns (``runs/sweep_settle.md``), and the ring needs up to 2 us after the supply ramp.
+
+Any later reset returns the code to 16, so the load must be repeated after every ``rst_n`` pulse. ``code_load`` is ignored while ``test_mode`` is high.
+
+The boot load was run in the logic bench in Icarus only, at 10 MHz, with ``code_in`` = 5'b00101 and ``code_load`` held for 300 ns, 400 ns after reset release, and no output unknown after it. On transistors the held bench boots with the code driven straight onto ``trim4`` to ``trim0`` by buffers, without the logic, and receives from 3 us.
+
+Known limits
+------------
+
+- With resistors and capacitors against the transistors, the trim cannot reach 50 MHz. Code 0 runs at 52.06 MHz at ss, -20 C, 1.62 V with passives low, and code 31 at 46.15 MHz at ff, 85 C, 1.98 V with passives high (crossings run). A part there fails the pass window. This stays open in ``signoff/pending``.
+- The stretch row at 1 mV is missed, with 2 bit errors at ss_cold and at ff_hot.
+- The drawn comparator has +0.3 to +0.6 mV of systematic offset that its schematic lacks (``runs/comparator_range.md``). This is within the margin of the 20 mV bit-level rows.
+- The noise in the rx rows is an estimate, and the model's figures are not yet recorded.
