@@ -25,7 +25,7 @@ Receiver ``hunil_rx``:
      -
    * - ``rx_in``
      - analog in
-     - From the receive electrode. It is AC-coupled inside the macro through 3.2 pF, which puts the input corner at 1.4 MHz at tt (1.0 to 1.8 MHz over the corners). Received with zero errors from 5 mV peak of the larger tone up to 50 mV.
+     - From the receive electrode. It is AC-coupled inside the macro through 3.2 pF, which puts the input corner at 1.4 MHz at tt (1.0 to 1.8 MHz over the corners). The receiver made no bit errors from 5 mV to 50 mV peak of the larger tone (see the results).
    * - ``sample_clk``
      - in
      - Bit clock, 0 to VDD, 5 MHz. Its rising edge must fall at the bit centre. The comparator's latch decides on the rising edge and is precharged while the clock is low. The testbenches drive it with a 50 % duty cycle through two inverters.
@@ -119,7 +119,7 @@ The bias is self-biased and has its own start-up circuit. No pin has to be drive
      - 334 ns (ff_hot), 421 ns (tt), 591 ns (ss_cold)
      - ``runs/comparator_range.md``
    * - Ring frequency settled at a held code
-     - within 2 us
+     - within 2 us at tt
      - design notes, drift bench
    * - First bit received with a held code (200 ns ramp)
      - 3.0 us, then 4 or 8 preamble bits
@@ -399,6 +399,36 @@ Trim sweep
 .. figure:: datasheet_sweep.png
 
    Free-running frequency against trim code at the three CI corners, from ``runs/sweep_codes.csv`` (sweep run, ring from its schematic with the extracted decision path as its load).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 16
+     - Code 31
+     - Mean step
+     - Largest step
+   * - tt
+     - 40.01 MHz
+     - 51.91 MHz
+     - 63.18 MHz
+     - 0.747 MHz
+     - 0.760 MHz
+   * - ss_cold
+     - 40.01 MHz
+     - 50.06 MHz
+     - 59.64 MHz
+     - 0.633 MHz
+     - 0.815 MHz
+   * - ff_hot
+     - 38.21 MHz
+     - 50.29 MHz
+     - 62.03 MHz
+     - 0.768 MHz
+     - 0.793 MHz
+
+The sweep run's code 16 and largest steps are those of the CI run's rows. At ss_cold the step from code 0 to 1 is 0.18 MHz and the one from 1 to 2 is the largest, 0.815 MHz. Codes 0 and 1 are the first that the sweep measures after the supply ramp (from 2.2 us), and we have not checked whether the ring had settled there at ss_cold.
 
 Noise estimates
 ~~~~~~~~~~~~~~~

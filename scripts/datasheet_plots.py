@@ -5,6 +5,7 @@ import argparse
 import csv
 import os
 import sys
+import textwrap
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -137,8 +138,8 @@ def plot_sweep(run, sweep, output):
     axes.set_xlim(-0.5, 31.5)
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="upper left", fontsize=8)
-    axes.set_title("Trim sweep bench, ring from its schematic, extracted decision path as its load\n" + run,
-                   fontsize=8)
+    axes.set_title("Trim sweep bench, ring from its schematic, extracted decision path as its load\n"
+                   + textwrap.fill(run, 100), fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)
@@ -205,7 +206,7 @@ def plot_ber(run, records, output):
     axes.set_ylabel("bit error rate")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
-    axes.set_title("Bit error rate against amplitude, chip-level model\n" + run, fontsize=8)
+    axes.set_title("Bit error rate against amplitude, chip-level model\n" + textwrap.fill(run, 100), fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)

@@ -38,12 +38,12 @@ def read_codes(text, source="log"):
 
 
 def log_corner(path, text):
-    """The corner is the run folder's name, and the log's own circuit title must agree with it."""
+    """The corner is the run folder's name (tt, ss_cold), and the process in the log's circuit title must be its first part."""
     corner = os.path.basename(os.path.dirname(os.path.abspath(path)))
     for line in text.splitlines():
         match = CORNER_LINE.match(line.strip())
         if match:
-            if match.group(1).lower() != corner.lower():
+            if match.group(1).lower() != corner.split("_")[0].lower():
                 raise ValueError(f"{path}: the log runs at {match.group(1)}, its folder is {corner}")
             break
     return corner

@@ -73,6 +73,9 @@ def test_corner_comes_from_the_folder_and_must_match_the_log(tmp_path):
     path = copy_case(tmp_path, "ss_cold")
     with pytest.raises(ValueError, match="runs at tt"):
         sweep_record.record([path], "7e981a4", "2026-12-21")
+    slow = case_text().replace("run at tt, 1.8 v, 27 c", "run at ss, 1.62 v, -20 c, res high, cap high")
+    path = copy_case(tmp_path, "ss_hot", slow)
+    assert sweep_record.record([path], "7e981a4", "2026-12-21").splitlines()[2] == "ss_hot,0,38.8"
 
 
 def test_corner_given_twice_or_no_run_fails(tmp_path):
