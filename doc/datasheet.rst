@@ -537,7 +537,7 @@ Steps
 1. Apply the supply (1.8 V) with ``rst_n`` low, and let it reach its final value. Keep ``rx_in`` free of any signal for the whole search. ``sample_clk`` may run or stay low.
 2. Start the 10 MHz reference on ``ref_clk``, and keep it running to the end of the search.
 3. Release ``rst_n``. The logic leaves reset on the second ``ref_clk`` rising edge after that, with the code at 16.
-4. Raise ``test_mode`` at least 2 reference cycles after ``rst_n`` rises. Our testbenches have the supply at its final value at 0.2 us, release ``rst_n`` at 0.4 us and raise ``test_mode`` at 0.6 us, so the first gate opens near 3.05 us, after the ring has settled. These are the least times we have run.
+4. Raise ``test_mode`` at least 2 reference cycles after ``rst_n`` rises. Our testbenches have the supply at its final value at 0.2 us, release ``rst_n`` at 0.4 us and raise ``test_mode`` at 0.6 us, so the first gate opens near 3.05 us. The searches at the three CI corners met ``trim_freq`` with this timing. These are the least times we have run.
 5. Wait at least 243 reference cycles (24.3 us) with ``test_mode`` high, then wait for ``trim_done`` to be high. It will be high by 287 cycles (28.7 us) after ``test_mode`` rose. If it is still low then, the search did not run, and the part fails. Do not lower ``test_mode`` before ``trim_done`` is high, because that stops the search on a partial code.
 6. Read ``trim[4:0]`` and ``count[8:0]``. Both hold until the next reset or search, also after ``test_mode`` falls.
 7. Check the count against the pass window below.
@@ -591,7 +591,7 @@ At power-up the code is 16, which is not a trimmed code. The SoC must load the s
 3. Release ``rst_n``, and wait at least 2 ``ref_clk`` cycles.
 4. Drive the stored code on ``code_in[4:0]``, then hold ``code_load`` high for at least 3 ``ref_clk`` cycles, with ``code_in`` steady until ``code_load`` has fallen. ``code_load`` and ``code_in`` are sampled without a synchroniser, so they should come from logic clocked by ``ref_clk`` (the flow times them with 20 ns of input delay at 10 MHz). Holding ``code_load`` for several cycles also makes the last sample a clean one.
 5. ``ref_clk`` may stop once ``code_load`` has fallen. The code holds without it.
-6. Start receiving once the ring has settled. A code change settles within 200 ns (``runs/sweep_settle.md``), and the ring needs up to 2 us after the supply ramp.
+6. Start receiving once the ring has settled. At tt a code change settles within 200 ns (``runs/sweep_settle.md``), and the ring needs about 2 us after the supply ramp.
 
 Any later reset returns the code to 16, so the load must be repeated after every ``rst_n`` pulse. ``code_load`` is ignored while ``test_mode`` is high.
 
