@@ -41,11 +41,6 @@ let preamp_gain = abs(v(xcomparator.pre_n) - v(xcomparator.pre_p))
 let comparator_uv = noise4.onoise_total / preamp_gain * 1e6
 echo "preamp_gain = $&preamp_gain"
 echo "comparator_noise_uv = $&comparator_uv"
-
-setplot const
-op
-let tail_ua = 1e6 * @m.xcomparator.xtail.msky130_fd_pr__pfet_01v8[id]
-echo "tail_ua = $&tail_ua"
 echo "limiter_noise_nv = $&noise1.limiter_nv"
 rusage time
 .endc
