@@ -781,8 +781,9 @@ def main():
               f"MHz against {lock_hz / 1e6:.2f} measured{'' if met else ' (not met: Adler from the 5 MHz phase)'}, "
               f"phase 15 MHz off {360 * measured:.1f} degrees measured, {360 * modelled:.1f} modelled", file=sys.stderr)
     for pin, above, below, offset in table:
-        print(f"  {pin:.3f} mV at the pin: K {above:.3f} above, {below:.3f} below, edge offset {offset * 1e12:.0f} ps",
-              file=sys.stderr)
+        print(f"  {pin:.3f} mV at the pin: half-range {half_range(above, sides[1][1]) / 1e6:.2f} MHz above, "
+              f"{half_range(below, sides[-1][1]) / 1e6:.2f} MHz below (K {above:.4f}, {below:.4f}), "
+              f"edge offset {offset * 1e12:.0f} ps", file=sys.stderr)
     print(f"model_code = {code}")
     print(f"model_40_mv = {model_40:.2f}")
     print(f"transistor_40_mv = {transistor_40:.2f}")
