@@ -18,11 +18,11 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 OFFSET = 5e6
 SETTLE = 2e-6
-SEGMENT = 0.5e-6
+SEGMENT = 0.35e-6
 LEVELS_MV = (1, 2, 5, 10, 50)
 REFERENCE_MV = 5
-LOCK_BRACKET = (8e6, 32e6)
-LOCK_STEPS = 6
+LOCK_BRACKET = (12e6, 36e6)
+LOCK_STEPS = 4
 LOCK_TONE = 0.8e-6
 LOCK_GAP = 0.2e-6
 SIDES = (1, 0, -1)
@@ -558,6 +558,18 @@ class Bench:
             results[(level, offset)] = segment
         return results
 
+    def can_lock(self):
+        """A tone 5 MHz above 50 MHz at 5 mV at the power-on code, before the long runs: a ring that cannot
+        lock there gives the model nothing to fit."""
+        tone = 55e6
+        span = round(SEGMENT * tone) / tone
+        _, _, _, _, vco_rises, _ = self.tone_run("can_lock", "lock at the power-on code", 16,
+                                                [(SETTLE, SETTLE + span, tone)], [(0, REFERENCE_MV)],
+                                                SETTLE + span)
+        locked, frequency = is_locked(vco_rises, SETTLE + span / 2, SETTLE + span, tone)
+        if not locked:
+            raise ValueError(f"the ring runs at {frequency / 1e6:.2f} MHz under a 55 MHz tone at {REFERENCE_MV} mV")
+
     def lock_range(self, code, f0):
         """Half-range of lock-in at 5 mV, each side bisected; every run tests one offset a side."""
         brackets = {1: LOCK_BRACKET, -1: LOCK_BRACKET}
@@ -743,6 +755,7 @@ def injection_table(results, lock_above, lock_below):
 def main():
     bench = Bench()
 
+    bench.can_lock()
     freq = bench.sweep()
     code = search_code(freq)
     f0 = freq[code]

@@ -47,7 +47,8 @@ runs the model and the transistors on the same stimulus.
        offset, and a side's change of delay times its tone is the locked phase on that side
    * - ``lock_coupling`` (c above and below f0)
      - at 5 mV, from the locked phase 5 MHz off f0 and that side's half-range of lock-in, found by bisection
-       from 8 to 32 MHz off f0 (the tone switched on at a free-running ring each time, as in bench ``lock``)
+       in four steps from 12 to 36 MHz off f0 (the tone switched on at a free-running ring each time, as in bench
+       ``lock``)
    * - ``ref_duty``, ``vco_duty``
      - the same runs at 5 mV
    * - ``pd_level``, ``pd_reset``, ``filter_tau``

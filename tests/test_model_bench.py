@@ -70,13 +70,13 @@ class BracketTest(unittest.TestCase):
         self.assertEqual(bench.bisect_bracket((8e6, 32e6), True), (20e6, 32e6))
         self.assertEqual(bench.bisect_bracket((8e6, 32e6), False), (8e6, 20e6))
 
-    def test_six_steps_reach_a_known_edge(self):
-        bracket = (8e6, 32e6)
-        for _ in range(6):
+    def test_four_steps_reach_a_known_edge(self):
+        bracket = bench.LOCK_BRACKET
+        for _ in range(bench.LOCK_STEPS):
             bracket = bench.bisect_bracket(bracket, sum(bracket) / 2 <= 21.3e6)
         self.assertLessEqual(bracket[0], 21.3e6)
         self.assertGreater(bracket[1], 21.3e6)
-        self.assertAlmostEqual(bracket[1] - bracket[0], 24e6 / 64, delta=1)
+        self.assertAlmostEqual(bracket[1] - bracket[0], 24e6 / 2 ** bench.LOCK_STEPS, delta=1)
 
     def test_tone_segments_and_levels(self):
         text = bench.tone_expression([(2e-6, 3e-6, 55e6)])
