@@ -74,7 +74,16 @@ make test    # unit tests of the project's scripts
 
 `make test` uses the system's pytest, or installs pytest into `build/venv` when the system Python has none. `make rx` builds the logic and the layout and runs the rx deck at tt in its three cases (5 mV, 1 mV and 1.62 V). Each case simulates the 24.3 us trim search before the bits, 13 to 20 CPU minutes when eight run side by side. `make held` runs the held bench, booted with the stored tt code, in its two cases (50 mV and the phase step). `make signoff` runs `signoff run` on every configuration in `signoff/`, as CI does in `.ci/run`. `make crossings` runs each block's shortest bench once at the crossings of the supply, temperature and passive ranges (`benches/crossings.toml`) and writes `runs/crossings.md`; it is not part of CI.
 
-The trim logic's bench (`tests/logic/hunil_trim_tb.sv`) drives the logic from a behavioural ring whose frequency follows f(k) = fb (1 + r k), not from the chip-level model, which is not built yet.
+The chip-level model (`model/`, described in `doc/model.rst`) runs in Icarus. Its bench `model` makes the model's parameters from block runs at the corner it is given, runs the model and the transistors on the same bits, and prints `error_40_pct` and `error_60_pct` (`runs/model.md`). `model/parameters/` holds the parameters of the three corners, copied from model bench runs by `scripts/model_parameters.py`. The records too long for CI use them:
+
+```
+make model-ber      # bit error rate against amplitude, 1e5 bits a point, into runs/ber.csv
+make trim-yield     # trim searches over parts drawn from the corners and the ring's mismatch
+make drift-record   # drift of a code trimmed at 27 C at ss_cold and ff_hot
+make datasheet-plots
+```
+
+The datasheet for users of the macro, with the tester's trim and boot procedures, is `doc/datasheet.rst`.
 
 ## Layout of the repository
 
@@ -82,10 +91,11 @@ The trim logic's bench (`tests/logic/hunil_trim_tb.sv`) drives the logic from a 
 |---|---|
 | `ip/` | leaf cells, one hand-written SPICE subcircuit each, and the top `hunil_rx` |
 | `rtl/` | trim logic `hunil_trim` |
+| `model/` | chip-level model in real-number SystemVerilog, its run bench and its parameters at the three corners |
 | `layout/` | Magic script of the decision path and the script that draws its pictures |
 | `benches/` | ngspice decks and command benches, the body-channel model and the bench drivers |
 | `scripts/` | generators of committed bench files, the crossings run and the CPU-time table |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measuring scripts, logic testbenches and planted faults |
-| `doc/` | design review table, design notes, layout notes and layout pictures |
+| `doc/` | datasheet, model notes, design review table, design notes, layout notes and pictures |
 | `runs/` | recorded CI runs, tolerance comparison, crossings and block records |
