@@ -4,7 +4,7 @@ PYTHON ?= /usr/bin/python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all rtl layout stimulus rx held trim sweep crossings test signoff clean
+.PHONY: all rtl layout stimulus rx held trim sweep crossings trim-yield drift-record test signoff clean
 
 all: rtl
 
@@ -50,6 +50,15 @@ sweep: layout
 # each block's shortest bench at the crossings of the ranges, once, outside CI
 crossings: rtl layout
 	bash scripts/crossings.sh runs/crossings.md
+
+# trim searches through the logic over parts drawn from the model's ring tables and the ring's mismatch
+trim-yield:
+	$(PYTHON) scripts/trim_yield.py --tables model/parameters --mismatch runs/ring_mismatch_tt.txt \
+	  --parts 500 --seed 1 --work $(BUILD)/trim_yield --output runs/trim_yield.md
+
+# drift at the corners CI leaves out, one run after the other, about 15 CPU minutes each
+drift-record: rtl layout
+	$(PYTHON) scripts/drift_record.py --corners ss_cold ff_hot --output runs/drift.md
 
 # unit tests of the project's own scripts; pytest comes into a local environment if the system lacks it
 VENV := $(BUILD)/venv
