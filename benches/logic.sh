@@ -7,15 +7,24 @@ case "${1:-}" in
   *) echo "usage: logic.sh bench|reset" >&2; exit 2 ;;
 esac
 
+# ring tables of the three CI corners from the sweep
+tables=tests/cases/ring_tables
+if [ "$1" = bench ]; then
+  for corner in tt ss_cold ff_hot; do
+    test -s "$tables/$corner.txt" || { echo "logic.sh: no ring table $tables/$corner.txt" >&2; exit 1; }
+  done
+fi
+
 folder=${SIGNOFF_DIR:-build/logic/$1}
 mkdir -p "$folder"
-iverilog -g2012 -s "$top" -o "$folder/$top.vvp" "tests/logic/$top.sv" rtl/hunil_trim.sv
-vvp -n "$folder/$top.vvp" > "$folder/$top.log" 2>&1
+iverilog -g2012 -s "$top" -o "$folder/$top.vvp" "tests/logic/$top.sv" model/hunil_ring_model.sv rtl/hunil_trim.sv
+status=0
+vvp -n "$folder/$top.vvp" "+parameters=$tables" > "$folder/$top.log" 2>&1 || status=$?
 
 # the figure line must be there, else the run failed
 line=$(grep -E "^$figure = [0-9]+$" "$folder/$top.log" || true)
-if [ -z "$line" ]; then
-  echo "logic.sh: no $figure line from $top" >&2
+if [ "$status" -ne 0 ] || [ -z "$line" ]; then
+  echo "logic.sh: $top ended with status $status and no $figure line" >&2
   cat "$folder/$top.log" >&2
   exit 1
 fi
