@@ -52,8 +52,10 @@ crossings: rtl layout
 	bash scripts/crossings.sh runs/crossings.md
 
 # trim searches through the logic over parts drawn from the model's ring tables and the ring's mismatch
+TABLES ?= model/parameters
+
 trim-yield:
-	$(PYTHON) scripts/trim_yield.py --tables model/parameters --mismatch runs/ring_mismatch_tt.txt \
+	$(PYTHON) scripts/trim_yield.py --tables $(TABLES) --mismatch runs/ring_mismatch_tt.txt \
 	  --parts 500 --seed 1 --work $(BUILD)/trim_yield --output runs/trim_yield.md
 
 # drift at the corners CI leaves out, one run after the other, about 15 CPU minutes each

@@ -182,7 +182,7 @@ def report(summary, rows, context):
     lines = [
         "# Trim yield over process and mismatch",
         "",
-        "Each part is one corner's ring table from the chip-level model's parameter file, scaled by (1 + offset). "
+        "Each part is one corner's ring table (the `ring_freq` lines of the files named below), scaled by (1 + offset). "
         "The real trim logic (`rtl/hunil_trim.sv`) searches it in Icarus, with `model/hunil_ring_model.sv` "
         "as its ring and a 10 MHz reference, and the part's trimmed frequency is its table's frequency at "
         "the code found, times the same scale.",
@@ -190,6 +190,8 @@ def report(summary, rows, context):
         f"The offsets are drawn from a normal distribution with a sigma of {100 * context['sigma']:.3f} %, "
         f"which is the sample standard deviation of the code-16 frequency over the {context['samples']} "
         f"fixed-seed mismatch samples of the sweep at tt, divided by their mean. {context['source']} "
+        f"The samples' mean was {context['sample_mean']:.3f} MHz against {context['nominal_untrimmed']:.3f} MHz "
+        "in the nominal run, and the draw is centred on each corner's own table. "
         f"Python's `random.Random({context['seed']})` draws {context['per_corner']} parts for each corner, "
         "tt first, then ss_cold and ff_hot.",
         "",
@@ -296,6 +298,7 @@ def main(argv=None):
     context = {
         "sigma": sigma, "samples": len(samples), "source": source, "seed": args.seed, "per_corner": args.parts,
         "sample_step": max(step for _, step in samples), "nominal_step": nominal[1],
+        "sample_mean": statistics.mean(untrimmed for untrimmed, _ in samples), "nominal_untrimmed": nominal[0],
         "command": "python3 scripts/trim_yield.py " + " ".join(argv if argv is not None else sys.argv[1:]),
         "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
         "tables": list(table_paths.values()),
