@@ -51,7 +51,7 @@ def corner_figures(bench_log, hold_log):
 
 
 def corner_section(corner, command, started, seconds, status, figures, error):
-    lines = [f"## {corner}", "", f"Run: `{' '.join(command)}`, started {started}, {seconds / 60:.1f} minutes, "
+    lines = [f"## {corner}", "", f"Run: `{' '.join(command)}`, started {started}, {seconds / 60:.1f} minutes of wall time, "
              f"exit status {status}, schematic."]
     if figures is None:
         lines += ["", f"The run gave no figures: {error}"]
@@ -92,7 +92,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     lines = ["# Drift of a trimmed code at the slow and fast corners", "",
-             "Each run trims at 27 C with the logic in d_cosim and then holds the code at -20 and 85 C. "
+             "Made by `make drift-record`. Each run trims at 27 C with the logic in d_cosim and then holds the code at -20 and 85 C. "
+             "The corner sets the process, the supply and the passives, and the bench sets the temperature. "
              "drift_pct is the larger drift, with its sign. The tt run is in CI (`runs/drift_tt.md`)."]
     passed = True
     for corner in args.corners:
