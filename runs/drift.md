@@ -1,6 +1,6 @@
 # Drift of a trimmed code at the slow and fast corners
 
-Made by `make drift-record`. Each run trims at 27 C with the logic in d_cosim and then holds the code at -20 and 85 C. The corner sets the process, the supply and the passives, and the bench sets the temperature. drift_pct is the larger drift, with its sign. The tt run is in CI (`runs/drift_tt.md`).
+Made by `make drift-record`. Each run trims at 27 C with the logic in d_cosim and then holds the code at -20 and 85 C. The corner sets the process, the supply and the passives, and the bench sets the temperature. drift_pct is the larger drift, with its sign. The tt corner runs in CI as the `trim_drift` row, which read -7.556 % in the CI run at commit 7e981a4.
 
 ## ss_cold
 
