@@ -7,8 +7,8 @@ case "${1:-}" in
   *) echo "usage: logic.sh bench|reset" >&2; exit 2 ;;
 esac
 
-# ring tables of the three CI corners from the sweep
-tables=tests/cases/ring_tables
+# the chip-level model's parameter files, one for each CI corner
+tables=model/parameters
 if [ "$1" = bench ]; then
   for corner in tt ss_cold ff_hot; do
     test -s "$tables/$corner.txt" || { echo "logic.sh: no ring table $tables/$corner.txt" >&2; exit 1; }
