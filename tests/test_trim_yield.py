@@ -162,3 +162,10 @@ def test_logic_run_on_three_parts(tmp_path):
     # a 0.03 % sigma cannot move code 13 (49.75 MHz) past code 14 (50.5 MHz)
     assert [code for code, _, _ in results.values()] == [13, 13, 13]
     assert "| all | 3 | 3 | 100.00 % |" in output.read_text()
+
+
+@pytest.mark.parametrize("corner, code", [("tt", 13), ("ss_cold", 15), ("ff_hot", 15)])
+def test_sweep_tables_of_a_ci_run(corner, code):
+    freqs = trim_yield.read_table(os.path.join(ROOT, "tests", "cases", "ring_tables", f"{corner}.txt"))
+    assert all(high > low for low, high in zip(freqs, freqs[1:]))
+    assert trim_yield.expected_code(freqs, 1.0) == code

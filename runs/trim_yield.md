@@ -6,33 +6,33 @@ The offsets are drawn from a normal distribution with a sigma of 2.489 %, which 
 
 Note that the offset scales every code of a part alike, so mismatch between the trim units is not modelled. The largest step over the samples was 0.851 MHz against 0.760 MHz in the nominal run.
 
-Run: `python3 scripts/trim_yield.py --tables tests/cases/ring_tables --mismatch runs/ring_mismatch_tt.txt --parts 500 --seed 1 --work build/trim_yield --output runs/trim_yield.md` on 2026-12-21 12:27 UTC, with the ring tables `tests/cases/ring_tables/tt.txt`, `tests/cases/ring_tables/ss_cold.txt`, `tests/cases/ring_tables/ff_hot.txt`.
+Run: `python3 scripts/trim_yield.py --tables model/parameters --mismatch runs/ring_mismatch_tt.txt --parts 500 --seed 1 --work build/trim_yield --output runs/trim_yield.md` on 2026-12-21 13:49 UTC, with the ring tables `model/parameters/tt.txt`, `model/parameters/ss_cold.txt`, `model/parameters/ff_hot.txt`.
 
 ## Results
 
 | Corner | Parts | In 50 MHz +/- 3 % | Yield | Trimmed, least | Trimmed, greatest | Worst trimmed |
 |---|---|---|---|---|---|---|
-| all | 1500 | 1500 | 100.00 % | 49.244 MHz | 50.237 MHz | 49.244 MHz (part 1059) |
-| tt | 500 | 500 | 100.00 % | 49.290 MHz | 50.205 MHz | 49.290 MHz (part 292) |
-| ss_cold | 500 | 500 | 100.00 % | 49.352 MHz | 50.237 MHz | 49.352 MHz (part 798) |
-| ff_hot | 500 | 500 | 100.00 % | 49.244 MHz | 50.225 MHz | 49.244 MHz (part 1059) |
+| all | 1500 | 1500 | 100.00 % | 49.250 MHz | 50.241 MHz | 49.250 MHz (part 1264) |
+| tt | 500 | 500 | 100.00 % | 49.265 MHz | 50.241 MHz | 49.265 MHz (part 22) |
+| ss_cold | 500 | 500 | 100.00 % | 49.329 MHz | 50.232 MHz | 49.329 MHz (part 719) |
+| ff_hot | 500 | 500 | 100.00 % | 49.250 MHz | 50.237 MHz | 49.250 MHz (part 1264) |
 
 The untrimmed spread is the frequency at the power-on code 16 over the same parts.
 
 | Corner | Least | Greatest | Mean | Sigma |
 |---|---|---|---|---|
-| all | 46.351 MHz | 55.434 MHz | 50.763 MHz | 1.559 MHz |
-| tt | 48.168 MHz | 55.434 MHz | 52.001 MHz | 1.261 MHz |
-| ss_cold | 46.370 MHz | 53.470 MHz | 49.939 MHz | 1.277 MHz |
+| all | 46.351 MHz | 55.436 MHz | 50.766 MHz | 1.558 MHz |
+| tt | 48.170 MHz | 55.436 MHz | 52.002 MHz | 1.261 MHz |
+| ss_cold | 46.377 MHz | 53.479 MHz | 49.947 MHz | 1.277 MHz |
 | ff_hot | 46.351 MHz | 53.853 MHz | 50.350 MHz | 1.301 MHz |
 
 The expected code is the highest whose 4 us count is at most 200. A search may end one code off it where the count at the boundary lies within one count of 200, because the gate's phase against the ring moves the count by one.
 
 | Corner | Searches not finished | Ended on code 0 | Ended on code 31 | One code off, within one count | Other codes off |
 |---|---|---|---|---|---|
-| all | 0 | 0 | 0 | 258 | 0 |
-| tt | 0 | 0 | 0 | 86 | 0 |
-| ss_cold | 0 | 0 | 0 | 88 | 0 |
-| ff_hot | 0 | 0 | 0 | 84 | 0 |
+| all | 0 | 0 | 0 | 272 | 0 |
+| tt | 0 | 0 | 0 | 85 | 0 |
+| ss_cold | 0 | 0 | 0 | 100 | 0 |
+| ff_hot | 0 | 0 | 0 | 87 | 0 |
 
 Parts outside the window: 0.
