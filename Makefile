@@ -5,7 +5,7 @@ CORNER ?= tt
 JOBS ?= 4
 BUILD := build
 
-.PHONY: all rtl layout stimulus rx held trim sweep crossings model-ber test datasheet-plots signoff clean
+.PHONY: all rtl layout stimulus rx held trim sweep crossings model-ber trim-yield drift-record test datasheet-plots signoff clean
 
 all: rtl
 
@@ -55,6 +55,17 @@ crossings: rtl layout
 # bit error rate against amplitude from the chip-level model, outside CI
 model-ber:
 	$(PYTHON) scripts/model_ber.py --jobs $(JOBS)
+
+# trim searches through the logic over parts drawn from the model's ring tables and the ring's mismatch
+TABLES ?= model/parameters
+
+trim-yield:
+	$(PYTHON) scripts/trim_yield.py --tables $(TABLES) --mismatch runs/ring_mismatch_tt.txt \
+	  --parts 500 --seed 1 --work $(BUILD)/trim_yield --output runs/trim_yield.md
+
+# drift at the corners CI leaves out, one run after the other, about 15 CPU minutes each
+drift-record: rtl layout
+	$(PYTHON) scripts/drift_record.py --corners ss_cold ff_hot --output runs/drift.md
 
 # unit tests of the project's own scripts; pytest comes into a local environment if the system lacks it
 VENV := $(BUILD)/venv
