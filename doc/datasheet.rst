@@ -453,6 +453,13 @@ ngspice has no periodic noise analysis, and its devices are silent in a transien
 
 The rx rows carry the worst limiter figure (8.5 nV/rtHz) at every corner as a seeded random source at ``rx_in``, from 1 us before the preamble. The comparator figure is not added to any transient.
 
+Trim yield
+~~~~~~~~~~
+
+``make trim-yield`` runs the trim logic in Icarus on the model's ring over 1500 parts, 500 drawn around each CI corner's ring table with the ring's mismatch measured in the sweep's 10 samples at tt (sigma 2.5 % at code 16). Every part trimmed into the 48.5 to 51.5 MHz window, from 49.25 to 50.24 MHz, and the untrimmed frequency at code 16 spread from 46.4 to 55.4 MHz (``runs/trim_yield.md``). The parts scale each corner's table as a whole, so they include neither mismatch between trim units nor the crossings of passives against transistors, where the reach misses (see the limits below).
+
+A code trimmed at 27 C drifts by -7.56 % at tt (CI), -5.29 % at ss_cold and -8.15 % at ff_hot (``runs/drift.md``) over -20 to 85 C, the larger drift at 85 C.
+
 Figures still to come
 ~~~~~~~~~~~~~~~~~~~~~
 
@@ -460,7 +467,6 @@ The following figures come with the chip-level model's runs and are not yet reco
 
 - **Not yet recorded:** ``model_40`` and ``model_60``, the model's filtered differential output against the transistors at 40 and 60 MHz.
 - **Not yet recorded:** bit error rate against input amplitude with the limiter's noise, from the model. ``make datasheet-plots`` draws it from ``runs/ber.csv`` once that file exists.
-- **Not yet recorded:** trim yield of the 48.5 to 51.5 MHz window over 1000 parts drawn from the corners and the ring's mismatch, from the model.
 
 Area
 ----
