@@ -18,7 +18,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 OFFSET = 5e6
 SETTLE = 2e-6
-SEGMENT = 0.35e-6
+SEGMENT = 0.5e-6
 LEVELS_MV = (1, 2, 5, 10, 50)
 REFERENCE_MV = 5
 LOCK_BRACKET = (12e6, 36e6)

@@ -204,3 +204,6 @@ Noise dropped and doubled ref edges in the model
 
 The drift bench ended CI alone
    The drift bench ran the trim logic's search in ``d_cosim`` and then its three temperatures, one after another, and signoff started it 39 minutes into CI. It was the only run left for the last 4 minutes. It now takes the code from the logic's own rule applied to a sweep at 27 C, which the trim rows check against the logic itself. At tt it found the same code (13) and the same drift (-7.556 %) in 367 CPU s on a lightly loaded machine (``signoff sim signoff/hunil.toml drift --corner tt``), where the old bench took 1,082 CPU s in CI.
+
+Short level segments moved the model by 7 %
+   With level segments of 0.35 us, measured over their last 175 ns, the phase 5 MHz below f0 at tt read smaller than over 250 ns, and the model's 40 MHz level went from -95.5 to -102.9 mV, so ``error_40_pct`` read 17.1 against 10.2. The segments are 0.5 us again. The model's agreement rests on that one phase for every side that falls back to Adler's limit, so it must be measured over enough cycles.

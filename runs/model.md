@@ -26,6 +26,10 @@ The 16 bits that follow at 1 mV were read with 1, 3 and 1 errors by the model an
 
 The lock-in ranges come from bisection with 6 steps from 8 to 32 MHz in these runs (4 steps from 12 to 36 MHz in the bench as it now stands). "Adler" means that the half-range measured on that side was smaller than the general equation allows for the phase measured 5 MHz off f0, so the bench kept that phase and took Adler's limit. That happened on five of the six sides: the ring holds a smaller phase near f0 than the equation, fitted to its lock range, would give. The phase 15 MHz off f0 is not fitted and shows what the model misses further out: it reads 3 to 8 degrees less than the ring.
 
+## Shorter level segments
+
+A run at tt with 0.35 us level segments and four bisection steps from 12 to 36 MHz (commit 3c6f86f, same command) read `error_40_pct` 17.1 and `error_60_pct` 10.5. Its phase 5 MHz below f0 came out smaller, and Adler's limit from it gave a half-range of 32.6 MHz below f0 against 34.7 MHz from the 0.5 us segments, which moved the model's 40 MHz level from -95.5 to -102.9 mV. The segments are back at 0.5 us; the four bisection steps stay.
+
 ## CPU time
 
 Total ngspice analysis time of each run, with two to four simulations sharing the machine: 1,083 s (tt), 960 s (ss_cold) and 1,004 s (ff_hot). The six lock-in runs took 420 to 454 s of that, the sweep 180 to 208 s, the level run 214 to 251 s and the transistor run 142 to 176 s. The bench as it now stands runs four lock-in steps and shorter level segments.
