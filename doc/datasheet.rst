@@ -460,13 +460,45 @@ Trim yield
 
 A code trimmed at 27 C drifts by -7.56 % at tt (CI), -5.29 % at ss_cold and -8.15 % at ff_hot (``runs/drift.md``) over -20 to 85 C, the larger drift at 85 C.
 
+Bit error rate against amplitude
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From the chip-level model, 100,000 PRBS7 bits a point with the limiter's and the comparator's noise, both estimates (``make model-ber``, ``runs/ber.md``). The amplitude is the larger tone's peak at ``rx_in``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Amplitude
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0.5 mV
+     - 1.8e-1
+     - 3.4e-1
+     - 2.0e-1
+   * - 1 mV
+     - 4.4e-2
+     - 1.7e-1
+     - 5.9e-2
+   * - 2 mV
+     - none in 1e5
+     - 1.4e-4
+     - none in 1e5
+   * - 5 mV
+     - none in 1e5
+     - none in 1e5
+     - none in 1e5
+
+.. image:: datasheet_ber.png
+
+Below about 1 mV the ring loses lock on the weaker tone and slips, so the error rate falls off between 1 and 2 mV rather than with the noise alone.
+
 Figures still to come
 ~~~~~~~~~~~~~~~~~~~~~
 
 The following figures come with the chip-level model's runs and are not yet recorded:
 
 - **Not yet recorded:** ``model_40`` and ``model_60``, the model's filtered differential output against the transistors at 40 and 60 MHz.
-- **Not yet recorded:** bit error rate against input amplitude with the limiter's noise, from the model. ``make datasheet-plots`` draws it from ``runs/ber.csv`` once that file exists.
 
 Area
 ----

@@ -139,7 +139,7 @@ def plot_sweep(run, sweep, output):
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="upper left", fontsize=8)
     axes.set_title("Trim sweep bench, ring from its schematic, extracted decision path as its load\n"
-                   + textwrap.fill(run, 100), fontsize=8)
+                   + textwrap.fill(run, 90), fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)
@@ -206,7 +206,7 @@ def plot_ber(run, records, output):
     axes.set_ylabel("bit error rate")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
-    axes.set_title("Bit error rate against amplitude, chip-level model\n" + textwrap.fill(run, 100), fontsize=8)
+    axes.set_title("Bit error rate against amplitude, chip-level model\n" + textwrap.fill(run, 90), fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)
