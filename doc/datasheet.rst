@@ -151,7 +151,7 @@ Every figure below comes from one of these runs.
    * - sweep
      - the sweep bench's frequency per code from the CI run at commit 7e981a4, whose ring and decision path are those of the CI run above (``runs/sweep_codes.csv``)
 
-The phase detector, filter and comparator are drawn, and every bench that holds one of them simulates its extracted layout with capacitance. The bias, limiter, regenerator and ring are simulated from their schematics with junction areas and estimated wire loads. No figure here comes from the chip-level model yet.
+The phase detector, filter and comparator are drawn, and every bench that holds one of them simulates its extracted layout with capacitance. The bias, limiter, regenerator and ring are simulated from their schematics with junction areas and estimated wire loads. The model rows, the bit error rate and the trim yield come from the chip-level model (``doc/model.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -376,11 +376,11 @@ The phase detector, filter and comparator are drawn, and every bench that holds 
      - CI
    * - ``model_40``, ``model_60``: model against transistors
      - at most 15 %
-     - **not yet recorded**
-     -
-     -
-     - model
-     - comes with the chip-level model's runs
+     - 10.2 %, 10.8 %
+     - 9.1 %, 7.9 %
+     - 1.6 %, 3.6 %
+     - model against the decision path extracted
+     - model bench runs (``runs/model.md``)
 
 The power row is the receiver alone. The trim logic's power is not in it, and no run has reported it yet.
 
@@ -493,12 +493,6 @@ From the chip-level model, 100,000 PRBS7 bits a point with the limiter's and the
 
 Below about 1 mV the ring loses lock on the weaker tone and slips, so the error rate falls off between 1 and 2 mV rather than with the noise alone.
 
-Figures still to come
-~~~~~~~~~~~~~~~~~~~~~
-
-The following figures come with the chip-level model's runs and are not yet recorded:
-
-- **Not yet recorded:** ``model_40`` and ``model_60``, the model's filtered differential output against the transistors at 40 and 60 MHz.
 
 Area
 ----
@@ -641,4 +635,4 @@ Known limits
 - With resistors and capacitors against the transistors, the trim cannot reach 50 MHz. Code 0 runs at 52.06 MHz at ss, -20 C, 1.62 V with passives low, and code 31 at 46.15 MHz at ff, 85 C, 1.98 V with passives high (crossings run). A part there fails the pass window. This stays open in ``signoff/pending``.
 - The stretch row at 1 mV is missed, with 2 bit errors at ss_cold and at ff_hot.
 - The drawn comparator has +0.3 to +0.6 mV of systematic offset that its schematic lacks (``runs/comparator_range.md``). This is within the margin of the 20 mV bit-level rows.
-- The noise in the rx rows is an estimate, and the model's figures are not yet recorded.
+- The noise in the rx rows and in the model's bit error rate is an estimate.
