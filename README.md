@@ -18,7 +18,7 @@ Hunil is a capacitive human-body-communication receiver, built as a hard macro o
 
 ## Results
 
-Every figure comes from the CI runs recorded in `runs/ci.md` (`.ci/run` in fresh clones, 2026-12-21, at commits 6aa9619 and 7e981a4, which gave the same figures on every row they share), whose full tables are in `runs/signoff_table.md`, unless the row says otherwise. The phase detector, filter and comparator are drawn (`doc/layout.rst`), and every bench that holds one of them simulates its extracted layout with capacitance. The other cells are simulated from their SPICE netlists. The last column says which applies, and no figure comes from a model yet.
+Every figure comes from the CI runs recorded in `runs/ci.md` (`.ci/run` in fresh clones, 2026-12-21, at commits 6aa9619 and 7e981a4, which gave the same figures on every row they share), whose full tables are in `runs/signoff_table.md`, unless the row says otherwise. The phase detector, filter and comparator are drawn (`doc/layout.rst`), and every bench that holds one of them simulates its extracted layout with capacitance. The other cells are simulated from their SPICE netlists. The last column says which applies. Only the model rows and the records named below come from the chip-level model.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Netlists |
 |---|---|---|---|---|---|---|
@@ -51,7 +51,7 @@ Every figure comes from the CI runs recorded in `runs/ci.md` (`.ci/run` in fresh
 | `channel_loss_min`, `channel_loss_max` | 40 to 50 dB | 41.9 to 48.7 dB | | | met | schematic |
 | `logic_bench`, `logic_reset` | 0 | 0, 0 | | | met (Icarus, no corner) | |
 | `flow_violations`, setup and hold slack | 0, at least 0 | 0, 7.83 ns, 0.157 ns | | | met (OpenROAD, slow and fast libraries) | |
-| `model_40`, `model_60` | at most 15 % | | | | pending, the model is not built | |
+| `model_40`, `model_60`: model against transistors | at most 15 % | 10.2 %, 10.8 % | 9.1 %, 7.9 % | 1.6 %, 3.6 % | met (model bench runs, `runs/model.md`) | model against the decision path extracted |
 | `rx_1mv`: bit errors at 1 mV | 0 | 0 | 2 | 2 | stretch, missed | decision path extracted |
 | `energy_1v62`: energy per bit at 1.62 V | at most 200 pJ | 96.1 pJ | | | stretch, met | decision path extracted |
 | `trim_drift`: code trimmed at 27 C, -20 to 85 C | reported | -7.56 % | | | stretch | decision path extracted, as load |
