@@ -207,3 +207,6 @@ The drift bench ended CI alone
 
 Short level segments moved the model by 7 %
    With level segments of 0.35 us, measured over their last 175 ns, the phase 5 MHz below f0 at tt read smaller than over 250 ns, and the model's 40 MHz level went from -95.5 to -102.9 mV, so ``error_40_pct`` read 17.1 against 10.2. The segments are 0.5 us again. The model's agreement rests on that one phase for every side that falls back to Adler's limit, so it must be measured over enough cycles.
+
+The logic bench's one-count slack hid a wrong bound
+   The logic bench accepted a code one below the expected one when the expected code's count sat on the boundary, to allow for the gate's phase. A search that compares the count with ``>=`` instead of ``>`` ends exactly there, one code low, so the planted fault passed. A part whose 4 us gate holds a whole number of ring cycles has an exact count, so the bench now gives it no slack on the low side, and each corner has parts at exactly 200 counts on code 31 and on its nominal code. The fault now fails six cases.

@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - With no ``ref_clk`` in the field, ``code_load`` is never sampled and the ring stays at code 16.
      - moderate
      - The SoC keeps ``ref_clk`` running at boot until the load is done, and the datasheet's boot procedure says so.
-     - An Icarus boot test comes with the logic's bench and reset test, which stand in the pending list.
+     - The logic's self-checking bench loads a stored code with ``code_load`` while the reference runs after a reset, and checks that ``code_load`` is ignored during a search (row ``logic_bench``). The boot has not been run on transistors.
    * - R8
      - A search started before the bias settles keeps bit 4 wrongly and ends 13 % fast, because the MSB is never revisited.
      - moderate

@@ -5,7 +5,7 @@ current_design hunil_trim
 create_clock -name ref_clk -period 100.0 [get_ports ref_clk]
 create_clock -name vco_clk -period 12.5 [get_ports vco_clk]
 
-# The gate crosses through a two-flop synchroniser and the count is read 3 reference
+# The gate crosses through a two-flop synchroniser and the count is read 2 reference
 # cycles after the gate closes, so the two domains are not timed against each other.
 set_clock_groups -asynchronous -group ref_clk -group vco_clk
 
