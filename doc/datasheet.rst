@@ -611,7 +611,7 @@ The specification's window is 50 MHz +/- 3 %, 48.5 to 51.5 MHz. With the one-cou
 
 For example, the CI run's trim search at tt ended on code 13 at 49.67 MHz, which a tester would read as a count of 198 or 199.
 
-The count is taken at the tester's supply and temperature. The testbenches search at each corner's own supply and temperature. A code trimmed at 27 C moved the frequency by up to -7.56 % between -20 and 85 C at tt (``trim_drift``, reported), and reception across temperature with a code trimmed at 27 C has not been run.
+The count is taken at the tester's supply and temperature. The testbenches search at each corner's own supply and temperature. A code trimmed at 27 C moved the frequency by up to -7.56 % between -20 and 85 C at tt (``trim_drift``, reported), -5.29 % at ss_cold and -8.15 % at ff_hot (``runs/drift.md``), and reception across temperature with a code trimmed at 27 C has not been run.
 
 Boot procedure
 --------------
