@@ -51,7 +51,7 @@ Every figure comes from the CI runs recorded in `runs/ci.md` (`.ci/run` in fresh
 | `channel_loss_min`, `channel_loss_max` | 40 to 50 dB | 41.9 to 48.7 dB | | | met | schematic |
 | `logic_bench`, `logic_reset` | 0 | 0, 0 | | | met (Icarus, no corner) | |
 | `flow_violations`, setup and hold slack | 0, at least 0 | 0, 7.83 ns, 0.157 ns | | | met (OpenROAD, slow and fast libraries) | |
-| `model_40`, `model_60`: model against transistors | at most 15 % | 10.2 %, 10.8 % | 9.1 %, 7.9 % | 1.6 %, 3.6 % | met (model bench runs, `runs/model.md`) | model against the decision path extracted |
+| `model_40`, `model_60`: model against transistors | at most 15 % | 8.75 %, 11.03 % | 9.13 %, 7.85 % | 1.55 %, 3.86 % | met (CI run of 9f52748) | model against the decision path extracted |
 | `rx_1mv`: bit errors at 1 mV | 0 | 0 | 2 | 2 | stretch, missed | decision path extracted |
 | `energy_1v62`: energy per bit at 1.62 V | at most 200 pJ | 96.1 pJ | | | stretch, met | decision path extracted |
 | `trim_drift`: code trimmed at 27 C, -20 to 85 C | reported | -7.56 % | | | stretch | decision path extracted, as load |
@@ -60,7 +60,7 @@ The drawn cells' areas are 685 um2 (phase detector), 2162 um2 (filter) and 1776 
 
 The once-only runs at the crossings of the ranges (`runs/crossings.md`) found two misses that are not CI rows. `pd_gain` read 5.96 % at ss with passives low, and balanced detector output buffers brought it to 2.05 % (`runs/pd_gain.md`). The trim cannot reach 50 MHz with passives against transistors (code 0 at 52.06 MHz at ss with passives low, code 31 at 46.15 MHz at ff with passives high). `runs/crossings.md` shows that the 5-bit array cannot cover both while the bias current follows the resistor, and the item stands in `signoff/pending`.
 
-CI took 58.0 minutes on 8 cores in the run recorded in `runs/ci.md`, 64.6 minutes in a second run of nearly the same commit, and 58.7 minutes in a third run after the overload and phase-step rows moved to the held bench, against the 60-minute bar and the specification's aim of 30. The twelve full-chain runs with the trim logic in `d_cosim` take most of it, about 13,700 of the 24,900 CPU seconds of ngspice analysis in the third run, and the drift bench, which signoff starts late and which runs its steps one after another, ended that run alone. A 2-core machine was not tried. At the same CPU time per run it would need over three hours, beyond CI's 120-minute limit, though runs that share the machine with fewer others are faster.
+CI took 58.0 minutes on 8 cores in the run recorded in `runs/ci.md`, 64.6 minutes in a second run of nearly the same commit, 58.7 minutes in a third run after the overload and phase-step rows moved to the held bench, and 87.9 minutes in a fourth run with the chip-level model's bench (commit 9f52748), against the 60-minute bar and the specification's aim of 30. The fourth run met all 37 rows but ended with SIGNOFF FAIL, because the planted injection fault stops the model bench instead of failing its row; that fault now stands in `signoff/pending`, and that change has not been through CI. The twelve full-chain runs with the trim logic in `d_cosim` take most of it, about 13,700 of the 24,900 CPU seconds of ngspice analysis in the third run, and the drift bench, which signoff starts late and which runs its steps one after another, ended that run alone. A 2-core machine was not tried. At the same CPU time per run it would need over three hours, beyond CI's 120-minute limit, though runs that share the machine with fewer others are faster.
 
 ## Running it
 
