@@ -376,11 +376,11 @@ The phase detector, filter and comparator are drawn, and every bench that holds 
      - CI
    * - ``model_40``, ``model_60``: model against transistors
      - at most 15 %
-     - 10.2 %, 10.8 %
-     - 9.1 %, 7.9 %
-     - 1.6 %, 3.6 %
+     - 8.75 %, 11.03 %
+     - 9.13 %, 7.85 %
+     - 1.55 %, 3.86 %
      - model against the decision path extracted
-     - model bench runs (``runs/model.md``)
+     - CI run of 9f52748 (``runs/ci.md``)
 
 The power row is the receiver alone. The trim logic's power is not in it, and no run has reported it yet.
 

@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Adler's arcsin fails at the injection strength the lock range needs (K near 0.6). At 10 MHz from f0 the ring sits near 79 degrees where arcsin gives 42, so a model built on it misses the model rows by about 45 %.
      - serious
      - The model integrates the general strong-injection form with K fitted per corner from the locked phase at +/-5 MHz, and takes the detector gain and filter tau from block runs. The ring turned out less strongly injected than the plan assumed: its lock-in half-range is 18 to 30 MHz and its phase 5 MHz off f0 only 8 to 12 degrees. On five of six sides (tt, ss_cold and ff_hot, above and below f0) the half-range is smaller than the general form allows for that phase, so the model keeps the phase and takes Adler's limit there, with its own K and coupling on each side of f0 (``doc/model.rst``).
-     - Rows ``model_40`` and ``model_60`` at the three corners: 10.2 and 10.8 % at tt, 9.1 and 7.9 % at ss_cold, 1.6 and 3.6 % at ff_hot in the model bench runs of ``runs/model.md``.
+     - Rows ``model_40`` and ``model_60`` at the three corners: 8.75 and 11.03 % at tt, 9.13 and 7.85 % at ss_cold, 1.55 and 3.86 % at ff_hot in the CI run of 9f52748 (``runs/ci.md``, ``runs/model.md``).
    * - R3
      - A 40 dB limiter gives the weaker tone too little swing at ff_hot and ss_cold, K falls near 0.42 and the half-range under the 10 MHz tone offset, so ``rx`` fails at ff_hot.
      - serious

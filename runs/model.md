@@ -26,6 +26,10 @@ The 16 bits that follow at 1 mV were read with 1, 3 and 1 errors by the model an
 
 The lock-in ranges come from bisection with 6 steps from 8 to 32 MHz in these runs (4 steps from 12 to 36 MHz in the bench as it now stands). "Adler" means that the half-range measured on that side was smaller than the general equation allows for the phase measured 5 MHz off f0, so the bench kept that phase and took Adler's limit. That happened on five of the six sides: the ring holds a smaller phase near f0 than the equation, fitted to its lock range, would give. The phase 15 MHz off f0 is not fitted and shows what the model misses further out: it reads 3 to 8 degrees less than the ring.
 
+## In CI
+
+The CI run of commit 9f52748 (`runs/ci.md`) ran the bench as it now stands (0.5 us level segments, four bisection steps from 12 to 36 MHz): `model_40` 8.75, 9.13 and 1.55 % and `model_60` 11.03, 7.85 and 3.86 % at tt, ss_cold and ff_hot, with codes 13, 16 and 15. The lock-in ranges read 30.00 and 22.50 MHz at tt, 19.50 and 18.00 MHz at ss_cold, and 28.50 and 19.50 MHz at ff_hot (above and below f0). Each corner took about 1,390 CPU s beside seven other runs.
+
 ## Shorter level segments
 
 A run at tt with 0.35 us level segments and four bisection steps from 12 to 36 MHz (commit 3c6f86f, same command) read `error_40_pct` 17.1 and `error_60_pct` 10.5. Its phase 5 MHz below f0 came out smaller, and Adler's limit from it gave a half-range of 32.6 MHz below f0 against 34.7 MHz from the 0.5 us segments, which moved the model's 40 MHz level from -95.5 to -102.9 mV. The segments are back at 0.5 us; the four bisection steps stay.
