@@ -1,6 +1,6 @@
-# Sign-off table of the CI run in runs/ci.md
+# Sign-off table of the last CI run in runs/ci.md
 
-Copied from the `spec/table.md` files that `signoff run` left in that run, for `signoff/hunil.toml` and `signoff/decision_path.toml`. Where a status says "on the schematic", at least one cell of the bench had no layout: the phase detector, filter and comparator were simulated from their extracted layout (`parasitics = "c"`) in every bench that holds them, and the other cells from their SPICE netlists.
+Copied from the `spec/table.md` files that `signoff run` left in the run of commit 9f52748, for `signoff/hunil.toml` and `signoff/decision_path.toml`. Where a status says "on the schematic", at least one cell of the bench had no layout: the phase detector, filter and comparator were simulated from their extracted layout (`parasitics = "c"`) in every bench that holds them, and the other cells from their SPICE netlists.
 
 ## signoff/hunil.toml
 
@@ -29,15 +29,16 @@ Copied from the `spec/table.md` files that `signoff run` left in that run, for `
 | worst error of the self-biased currents after supply ramps, against their operating point | at most 5 | 0.010563 | % | ff_hot | 0.00069556 | 0.010563 | met on the schematic |
 | body-channel loss, least from 10 to 100 MHz, with the receiver as its load | at least 40 | 41.865 | dB | tt | 41.865 | 41.865 | met on the schematic |
 | body-channel loss, greatest from 10 to 100 MHz, with the receiver as its load | at most 50 | 48.705 | dB | tt | 48.705 | 48.705 | met on the schematic |
-| real-number model against transistors, filtered differential output at 40 MHz | at most 15 |  | % |  |  |  | not measured |
-| real-number model against transistors, filtered differential output at 60 MHz | at most 15 |  | % |  |  |  | not measured |
+| real-number model against transistors, filtered differential output at 40 MHz | at most 15 | 9.13 | % | ss_cold | 1.55 | 9.13 | met on the schematic |
+| real-number model against transistors, filtered differential output at 60 MHz | at most 15 | 11.03 | % | tt | 3.86 | 11.03 | met on the schematic |
 | failures of the trim logic's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | unknown outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and antenna violations of the trim logic in the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 7.8258 | ns | tt | 7.8258 | 7.8258 | met |
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1571 | ns | tt | 0.1571 | 0.1571 | met |
-| 32-bit PRBS at 50 mV peak, 20 dB over the sensitivity row, bit errors | at most 0 | 0 |  | tt vin_mv=50 | 0 | 0 | met on the schematic |
-| 32-bit PRBS at 5 mV peak with the 60 MHz tone 180 degrees late at every tone change, bit errors | at most 0 | 0 |  | tt phase60=180 | 0 | 0 | met on the schematic |
+| 32-bit PRBS at 50 mV peak, 20 dB over the sensitivity row, at the stored tt code, bit errors | at most 0 | 0 |  | tt phase60=0 vin_mv=50 | 0 | 0 | met on the schematic |
+| 32-bit PRBS at 5 mV peak with the 60 MHz tone 180 degrees late at every tone change, at the stored tt code, bit errors | at most 0 | 0 |  | tt phase60=180 vin_mv=5 | 0 | 0 | met on the schematic |
+| code the rx deck's search finds at tt, which the held bench stores for the two rows above | at least 13, at most 13 | 13 |  | tt | 13 | 13 | met on the schematic |
 | wrong decisions with either input anywhere from 0 to 0.8 V and the other near 0 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | filtered phase-detector output against VDD x lead / period, 2.9 ns at 40 MHz, input duty 40 and 60 % | at most 5 | 2.1026 | % | ss_cold | 0.96028 | 2.1026 | met on the schematic |
 | phase margin of the bias's Vgs-referenced loop, with its real loads | at least 45 | 73.824 | deg | ss_cold | 73.824 | 74.034 | met on the schematic |
