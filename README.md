@@ -18,7 +18,7 @@ Hunil is a capacitive human-body-communication receiver, built as a hard macro o
 
 ## Results
 
-Every figure comes from the CI runs recorded in `runs/ci.md` (`.ci/run` in fresh clones, 2026-12-21, at commits 6aa9619 and 7e981a4, which gave the same figures on every row they share), whose full tables are in `runs/signoff_table.md`, unless the row says otherwise. The phase detector, filter and comparator are drawn (`doc/layout.rst`), and every bench that holds one of them simulates its extracted layout with capacitance. The other cells are simulated from their SPICE netlists. The last column says which applies. Only the model rows and the records named below come from the chip-level model.
+Every figure comes from the CI runs recorded in `runs/ci.md` (`.ci/run` in fresh clones, 2026-12-21, at commits 6aa9619, 7e981a4 and 9f52748, which gave the same figures on every row they share), whose last full tables are in `runs/signoff_table.md`, unless the row says otherwise. The phase detector, filter and comparator are drawn (`doc/layout.rst`), and every bench that holds one of them simulates its extracted layout with capacitance. The other cells are simulated from their SPICE netlists. The last column says which applies. Only the model rows and the records named below come from the chip-level model.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Netlists |
 |---|---|---|---|---|---|---|
