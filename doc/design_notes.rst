@@ -212,4 +212,4 @@ The logic bench's one-count slack hid a wrong bound
    The logic bench accepted a code one below the expected one when the expected code's count sat on the boundary, to allow for the gate's phase. A search that compares the count with ``>=`` instead of ``>`` ends exactly there, one code low, so the planted fault passed. A part whose 4 us gate holds a whole number of ring cycles has an exact count, so the bench now gives it no slack on the low side, and each corner has parts at exactly 200 counts on code 31 and on its nominal code. The fault now fails six cases.
 
 A fault that stops the bench is not a caught fault
-   The planted injection fault (the VCO's injection pair tied off as dummies) stopped the model bench at its first lock check at every corner, so ``model_40`` gave no value. signoff counts a fault as caught only when a row goes from pass to fail with a value, and the CI run of 9f52748 failed on it. The fault stays in, listed as open. A slip that leaves the bench measuring is the next attempt, for example the phase detector's two inputs swapped at the receiver's top, which the model's block runs do not see but its transistor run does.
+   The planted injection fault (the VCO's injection pair tied off as dummies) stopped the model bench at its first lock check at every corner, so ``model_40`` gave no value. signoff counts a fault as caught only when a row goes from pass to fail with a value, and the CI run of 9f52748 failed on it. The fault stays in, listed as open. A slip that leaves the bench measuring is the next attempt. The phase detector's two inputs swapped at the receiver's top, which the model's block runs do not see but its transistor run does, read ``error_40_pct`` 208.7 and ``error_60_pct`` 197.6 at tt in a hand run on a patched copy (``signoff sim signoff/hunil.toml model --corner tt``).
