@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Drift of a code trimmed at 27 C, held across -20 and 85 C."""
 
+import math
 import os
 import re
 import subprocess
@@ -57,6 +58,8 @@ def read_figures(text):
             figures[name] = float(value)
         except ValueError as error:
             raise ValueError(f"unreadable figure {name} = {value}") from error
+        if not math.isfinite(figures[name]):
+            raise ValueError(f"unreadable figure {name} = {value}")
     return figures
 
 

@@ -12,9 +12,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import rx_stimulus  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drift import read_figures  # noqa: E402
 from ring_search import read_sweep, search_code, short_sweep  # noqa: E402
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 OFFSET = 5e6
 SETTLE = 2e-6
@@ -180,21 +180,6 @@ rusage time
 
 
 # readers
-
-def read_figures(text):
-    """Last value printed under each name; a name printed with no number is an error."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, value = match.groups()
-        try:
-            figures[name] = float(value)
-        except ValueError as error:
-            raise ValueError(f"unreadable figure {name} = {value}") from error
-    return figures
-
 
 
 

@@ -4,28 +4,14 @@
 import argparse
 import datetime
 import os
-import re
 import subprocess
 import sys
 import time
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+from drift import read_figures  # noqa: E402
+
 TEMPERATURES = (("p27", "27 C (trim)"), ("m20", "-20 C"), ("p85", "85 C"))
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-
-
-def read_figures(text):
-    """Last number printed under each name as 'name = value'; a name with no number fails."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, value = match.groups()
-        if not re.fullmatch(NUMBER, value):
-            raise ValueError(f"unreadable figure {name} = {value}")
-        figures[name] = float(value)
-    return figures
 
 
 def corner_figures(bench_log, hold_log):

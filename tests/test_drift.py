@@ -67,3 +67,10 @@ def test_a_missing_temperature_fails():
         drift.held_frequencies(figures, (27, -20, 85))
     figures["hold_f_m20"] = 51.0
     assert drift.held_frequencies(figures, (27, -20, 85)) == [50.0, 51.0, 48.0]
+
+
+def test_read_figures_rejects_a_number_that_is_not_finite():
+    with pytest.raises(ValueError):
+        drift.read_figures("pd_average = nan\n")
+    with pytest.raises(ValueError):
+        drift.read_figures("filter_tau = inf\n")

@@ -47,7 +47,7 @@ This was measured at an operating point with 10 uA through one device and its ga
 
 The first `pd_sweep` run at ff_hot started while the ss_cold one was still running, and signoff refused it ("another run is using build/signoff/hunil.sim.pd_sweep"). It was run again on its own, which gave the row above.
 
-`pd_gain` is under 4 % at every corner above, and 2.32 % at ss_cold is the worst. The lead and lag cases still differ by about 1.7 % at ss with passives low, against 0.35 % for the schematic detector. The extracted detector couples 2.7 fF from `dn` to `dn_b` against 0.4 fF on the up side, which fits a dn path about 50 ps slower.
+`pd_gain` is under 4 % at every corner above, and 2.32 % at ss_cold is the worst. The drawn detector's lead and lag cases differ by about 1.7 % at ss with passives low, against 0.35 % for its schematic. Its packed channel couples 2.7 fF from `dn` to `dn_b` against 0.4 fF on the up side, which fits a dn path about 50 ps slower.
 
 ## Layout
 
