@@ -196,8 +196,8 @@ A chirp measured the hold range, not the lock range
 A level step put a step on the channel
    The first level run changed the source level at an arbitrary phase of the tone. The jump went through the channel's high-pass as a slow transient, and the pin read 23.7 mV at the 10 mV setting. Every tone segment now starts at zero phase and holds a whole number of cycles, so a level changes where the tone crosses zero.
 
-The delays 5 MHz either side hide the ring's phase offset
-   With the ring's edge placed by a time offset alone, the delays 5 MHz either side of f0 at tt gave a locked phase of 8.8 degrees, which the general equation can only meet with a half-range of at least 32.7 MHz, against the 22.7 MHz measured. The ring's edge also carries a phase offset, and a constant phase offset shifts the delays oddly about f0 just as the locked phase does, so the two cannot be told apart there. The bench also takes the delays 15 MHz off f0, where the equation is far from linear, and solves for the phase offset that makes them and the half-range agree.
+The ring's phase near f0 does not fit its lock range
+   At tt the delays 5 MHz either side of f0 gave a locked phase of 8.8 degrees, which the general equation can only meet with a half-range of at least 32.7 MHz, against 22.6 MHz of lock-in below f0 (30.1 MHz above). A constant phase offset on the ring's edge was tried as the missing term, fitted with the delays 15 MHz off f0, but no offset from -0.3 to +0.3 cycle made the phases and the half-range agree, because such an offset shifts the delays oddly about f0 just as the locked phase does. The ring also pulls in differently above and below f0. The model now has its own K and coupling on each side, takes the edge offset as a time, and where a side's half-range is below what its 5 MHz phase allows, keeps the phase and takes Adler's limit. The phase 15 MHz off f0 is printed beside the model's as an unfitted check (``runs/model.md``).
 
 Noise dropped and doubled ref edges in the model
    The model first added its noise to the tone's phase. Each new noise value could jump the phase back over a crossing or past one, and a 40 MHz bit with a missing ``ref`` edge read -570 mV instead of -345 mV. The noise now moves each ``ref`` edge in time by its own phase, so it can neither drop an edge nor add one, and it still enters the phase equation as the tone's phase.
