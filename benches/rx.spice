@@ -21,8 +21,13 @@
 .csparam data_bits = {data_bits}
 
 * Truncation tolerance with the logic in d_cosim, chosen against xtrtol = 1 (runs/xtrtol.md)
+* The search only has to count ring cycles, so it runs at the looser search_xtrtol, and the tolerance is
+* tightened when test mode falls, before the preamble (runs/ci.md).
 .param xtrtol = 3
+.param search_xtrtol = 7
 .csparam xtrtol = {xtrtol}
+.csparam search_xtrtol = {search_xtrtol}
+.csparam test_off = {test_off}
 
 * supply
 Vramp vsupply 0 pwl(0 0 200n {vdd})
@@ -49,11 +54,14 @@ xsample vdd 0 sample_in sample_clk bench_buffer
 
 .control
 set num_threads=1
-set xtrtol = $&xtrtol
+set xtrtol = $&search_xtrtol
 * KLU took 16 % less CPU than the default solver on the first 8 us of the rx deck, with the same time points
 option klu
 save v(rx_in) v(xrx.up_f) v(xrx.dn_f) v(rx_data) v(bits) v(vdd_macro) i(vpower) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+stop when time = $&test_off
 tran 0.1n $&sim_end 0 0.3n
+set xtrtol = $&xtrtol
+resume
 let differential = v(xrx.up_f) - v(xrx.dn_f)
 let supply_draw = v(vdd_macro) * i(vpower)
 

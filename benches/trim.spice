@@ -3,7 +3,10 @@
 .param test_on = 600n
 .param test_off = {test_on + 24600n}
 .param xtrtol = 3
+.param search_xtrtol = 7
 .csparam xtrtol = {xtrtol}
+.csparam search_xtrtol = {search_xtrtol}
+.csparam test_off = {test_off}
 .param measure_from = {test_off + 200n}
 .param sim_end = {measure_from + 2000n}
 .csparam sim_end = {sim_end}
@@ -19,11 +22,15 @@
 
 .control
 set num_threads=1
-set xtrtol = $&xtrtol
+* The search only counts ring cycles, so it runs at a looser tolerance than the measurement after it
+set xtrtol = $&search_xtrtol
 * KLU took 16 % less CPU than the default solver on the first 8 us of the rx deck, with the same time points
 option klu
 save v(vco_out) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+stop when time = $&test_off
 tran 0.1n $&sim_end 0 0.3n
+set xtrtol = $&xtrtol
+resume
 
 * searched code
 let t_code = measure_from

@@ -274,3 +274,71 @@ Printed by `scripts/run_times.py` at the end of the run: the analysis time that 
 | logic | tt | 0 | 0 |
 | reset | tt | 0 | 0 |
 | all | 109 runs | 23780 | |
+
+## The rx deck's cost on one machine
+
+From here on, every time was taken on one 8-core machine on 2026-12-21 between 21:10 and 22:00 UTC, with other simulations running on the cores that these runs did not use. Each time is ngspice's own analysis time of one run with one thread.
+
+### Alone and side by side, by phase
+
+The rx deck at tt, from signoff's own run folder of `signoff sim signoff/hunil.toml rx --corner tt --samples 0` at the starting commit (trim units as 31 instances, `xtrtol = 3` throughout), was run in plain ngspice with `stop when time = ...` breakpoints at 0.6, 25.2 and 26.8 us and `rusage` at each stop. It ran once alone on core 0 (core 1 idle) and then twice side by side under `taskset -c 0,1`.
+
+| Phase | Span | Time points | CPU s, alone | CPU s, side by side (two runs) |
+|---|---|---|---|---|
+| supply ramp and reset | 0 to 0.6 us | 2,202 | 0.9 | 1.4 / 1.0 |
+| trim search | 0.6 to 25.2 us | 165,590 | 76.9 | 77.7 / 78.5 |
+| preamble, 8 bits | 25.2 to 26.8 us | 13,307 | 5.5 | 6.2 / 6.2 |
+| 32 PRBS bits and the last read | 26.8 to 33.4 us | 54,353 | 23.2 | 22.4 / 22.6 |
+| whole run | | 235,452 | 106.6 | 107.7 / 108.4 |
+
+The search takes 72 % of the deck's CPU at 134 time points a ring period, against 8,200 time points a microsecond while receiving. Two copies on two cores cost 1.01 to 1.02 times one alone on this machine, so a 2-core CI is bound by its total CPU here and not by contention. The breakpoints moved the bit levels by up to 0.4 mV against the same deck without them (code 13 and 0 errors in both).
+
+### Levers tried on the first 5 us
+
+The same deck cut at 5 us (supply ramp, reset and the first search trials), each variant against the unchanged cut deck, three pairs in turn on core 0. Medians of the whole-process CPU:
+
+| Variant | CPU ratio to the deck | Time points | Kept |
+|---|---|---|---|
+| `xtrtol = 7` (ngspice's own truncation tolerance) | 0.733 | 21,169 against 29,514 | in the search only, below |
+| largest time step 1 ns instead of 0.3 ns | 0.918 | 22,011 | no, a 0.3 ns step keeps the ring's edges to 0.35 ps (`runs/sweep_settle.md`) |
+| sample clock held low | 1.000 | 29,122 | no |
+| `option bypass=1` | 1.065 | | no |
+
+### Trim units as one instance a bit
+
+Each trim bit's units are now one instance written `w=1 l=8 m=N mult=N` (`ip/hunil_vco.spice`). The rx deck at tt from signoff's run folders of both forms, three pairs in turn on core 0: 96.8 against 110.8 CPU s, a ratio of 0.892 (0.874 to 0.915). Code 13, 0 errors and the power agree. The bit levels differ by up to 1.0 mV (`high_zero_mv` -83.89 against -84.86, `split_mv` 177.31 against 177.61), as solver noise does between two netlists of the same circuit.
+
+The sweep and reach decks of both forms ran at tt and ff_hot, nominal and with the 10 fixed-seed samples of the rows (`signoff sim signoff/hunil.toml sweep reach --corner tt,ff_hot -j 1`). Nominally every code's frequency agrees within 0.0049 MHz at tt and 0.0041 MHz at ff_hot, the searched codes are the same (13 and 15), and the largest steps read 0.7604 against 0.7561 MHz (tt) and 0.7928 against 0.7928 MHz (ff_hot). Under mismatch the samples of the two forms are not the same draws, because the merged form makes 5 draws where the separate units made 31 and every later device takes a different number from the seeded sequence. Their statistics agree (separate units first, merged second; `scripts/trim_forms.py`):
+
+| Corner | Figure | Mean | Sigma | Worst |
+|---|---|---|---|---|
+| ff_hot, 10 samples | f(16), MHz | 49.918 / 50.078 | 1.081 / 1.098 | 51.131 / 51.666 |
+| ff_hot, 10 samples | largest step, MHz | 0.820 / 0.826 | 0.018 / 0.021 | 0.860 / 0.870 |
+| ff_hot, 10 samples | f(0), MHz | 37.915 / 38.057 | 0.898 / 0.907 | 38.885 / 39.356 |
+| ff_hot, 10 samples | f(31), MHz | 61.555 / 61.735 | 1.256 / 1.298 | 58.993 / 59.599 |
+| tt, 10 samples | f(16), MHz | 51.465 / 51.705 | 1.281 / 1.311 | 52.933 / 53.643 |
+| tt, 10 samples | largest step, MHz | 0.796 / 0.802 | 0.025 / 0.024 | 0.851 / 0.849 |
+| tt, 10 samples | f(0), MHz | 39.664 / 39.878 | 1.092 / 1.116 | 40.884 / 41.514 |
+| tt, 10 samples | f(31), MHz | 62.639 / 62.907 | 1.455 / 1.508 | 59.667 / 60.493 |
+
+This saving lasts only while the ring is a schematic: a drawn array extracts as 31 units again.
+
+### The search at a looser truncation tolerance
+
+ngspice reads `xtrtol` again at every `resume`, so the rx and trim decks now run the search at `xtrtol = 7` and stop at `test_off`, when test mode falls, to resume at `xtrtol = 3` for the preamble, the bits and the trim deck's frequency measurement. The reference is the same deck at 3 throughout, the tighter tolerance, which `runs/xtrtol.md` compared with 1. Both ran at the three corners (`signoff sim signoff/hunil.toml rx --corner tt,ss_cold,ff_hot --samples 0 --at vin_mv=5`, which also ran the 1.62 V case at each corner, and `trim` at the three corners), with the trim units merged in both:
+
+| Case | Code | bit_errors | split_mv | low_one_mv | high_zero_mv | power_mw |
+|---|---|---|---|---|---|---|
+| tt | 13 / 13 | 0 / 0 | 177.31 / 178.17 | 93.42 / 94.11 | -83.89 / -84.06 | 0.67495 / 0.67493 |
+| ss_cold | 16 / 16 | 0 / 0 | 200.32 / 201.63 | 101.13 / 101.70 | -99.19 / -99.93 | 0.38089 / 0.38089 |
+| ff_hot | 15 / 15 | 0 / 0 | 232.07 / 231.13 | 122.50 / 121.57 | -109.57 / -109.57 | 1.1355 / 1.1355 |
+| tt, 1.62 V | 10 / 10 | 0 / 0 | 216.25 / 217.37 | 107.73 / 108.37 | -108.52 / -109.00 | 0.48065 / 0.48065 |
+| ff_hot, 1.62 V | 9 / 9 | 0 / 0 | 287.63 / 286.83 | 131.32 / 131.02 | -156.31 / -155.81 | 0.61637 / 0.61637 |
+
+| Trim deck | Code | f_trimmed_mhz |
+|---|---|---|
+| tt | 13 / 13 | 49.674 / 49.675 |
+| ss_cold | 16 / 16 | 50.073 / 50.073 |
+| ff_hot | 15 / 15 | 49.520 / 49.522 |
+
+The codes, errors and power agree, the bit levels move by at most 0.93 mV and the split by at most 1.31 mV, less than `runs/xtrtol.md` found between 1 and 3 (2.2 mV), and the trimmed frequencies by at most 0.002 MHz. The rx deck at tt took 73.3 against 95.3 CPU s (two pairs in turn on core 0, ratio 0.770) with 182,270 against 235,917 time points. With the units merged, the rx deck costs 0.69 times the starting commit's. ngspice prints "Too many iterations without convergence" when it stops at the breakpoint. It is the message of the pause, not a failure: the run resumes and every figure above comes from such runs.
