@@ -1,0 +1,166 @@
+Bias and the ring's reference
+=============================
+
+``hunil_bias`` gives the ring its starving current on ``nbias`` and the comparator its tail on ``pbias``. The ring's current is the sum of three terms, pulled out of one lvt PMOS diode (``sum``) and copied one to one into the unit diode on ``nbias``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Devices
+     - Share at tt
+     - How it moves
+   * - Vgs/R, three copies of the loop device
+     - ``XM1a`` to ``XM1c`` on ``gate``
+     - 6.2 uA
+     - flat in VDD, falls when hot, follows the resistor
+   * - (VDD - Vgs)/R, the supply branch, copied 1.5 times
+     - ``XRA``, ``XMA``, ``XMA2``
+     - 8.8 uA
+     - about as VDD^1.4, flat in temperature, follows the resistor
+   * - a long PFET on the full supply
+     - ``XMV`` (W = 5 um, L = 20 um) into ``XMVD``, copied by ``XMVC``
+     - 4.8 uA
+     - about as (VDD - Vt)^2, rises when hot at 1.62 V, higher at ff, no resistor
+
+Each share is the fall of the ``nbias`` current when that term's copy is removed (``bias_current`` on a copy of the cell), out of 20.1 uA in all.
+
+The Vgs-referenced loop (``XM1``, ``XM2``, ``XMP1``, ``XMP2``, ``XRB``) and its start-up are the same as before, and only the loop sets ``gate``. The supply PFET needs no start-up because its gate sits at ``vss``. The comparator's tail has its own sink on ``gate`` (``XMTP``, W = 68 um, L = 1 um), so ``pbias`` carries Vgs/R alone and no longer follows the ring's weights. It gives 15.7 uA at ss_cold as before, and one short device puts 68 um2 of gate on the loop node, where seven copies of ``XM1`` would have put 112 um2.
+
+At tt the bias draws 74.7 uA from the supply (71.2 uA before), and ``nbias`` carries 20.1 uA.
+
+The ring at a fixed current
+---------------------------
+
+The ring's loads are MOS capacitors, so a current that follows the resistor corner moves the ring by that corner. To see what the ring needs, bench ``ring_current`` drives an ideal 20 uA into a copy of the ``nbias`` diode and times codes 0 and 31, then repeats at 26 uA for the slope (``signoff sim benches/crossings.toml ring_current --corner ... --samples 0``). The ideal source lives only in that bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f(0) at 20 uA (MHz)
+     - f(31) at 20 uA (MHz)
+     - f(31)/f(0)
+     - exponent of f(0) on I
+   * - tt
+     - 39.39
+     - 62.27
+     - 1.581
+     - 1.08
+   * - ss_cold
+     - 48.36
+     - 70.77
+     - 1.463
+     - 0.91
+   * - ff_hot
+     - 29.68
+     - 49.22
+     - 1.658
+     - 1.16
+   * - ff, 85 C, 1.62 V, passives low
+     - 40.80
+     - 66.72
+     - 1.635
+     - 1.11
+   * - ss, -20 C, 1.98 V, passives high
+     - 37.11
+     - 56.76
+     - 1.530
+     - 1.05
+   * - ss, -20 C, 1.62 V, passives low
+     - 48.11
+     - 70.75
+     - 1.471
+     - 0.91
+   * - ff, 85 C, 1.98 V, passives high
+     - 29.67
+     - 49.22
+     - 1.659
+     - 1.16
+   * - ss, 85 C, 1.62 V, passives high
+     - 45.85
+     - 69.03
+     - 1.506
+     - 0.97
+   * - ff, -20 C, 1.98 V, passives low
+     - 32.63
+     - 53.05
+     - 1.626
+     - 1.11
+
+At a fixed current the ring runs 1.30 (ss, -20 C) to 1.37 (ff, 85 C) times faster at 1.62 V than at 1.98 V, because its swing and its MOS loads' charge grow with the supply. It runs 1.12 to 1.14 times faster at ss than at ff, and 1.05 (ss, 1.62 V) to 1.10 (ff, 1.98 V) times faster at -20 C than at 85 C. The passives move it by at most 0.5 %.
+
+Budget
+------
+
+For each corner we ask which currents put code 0 at most 48.5 MHz and code 31 at least 51.5 MHz with three sigma of the ring's mismatch (2.49 % a code, a factor of 1.075) kept at both ends, and an average step of at most 1.0 / 1.14 MHz, since the largest step under mismatch is about 1.14 times the average. With f taken as a power of I from the two currents above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - least current (uA)
+     - greatest current (uA)
+     - ratio
+     - old bias (uA)
+     - new bias (uA)
+   * - tt
+     - 17.7
+     - 22.7
+     - 1.28
+     - 20.3
+     - 20.1
+   * - ss_cold
+     - 14.7
+     - 18.5
+     - 1.26
+     - 16.3
+     - 14.8
+   * - ff_hot
+     - 22.3
+     - 28.7
+     - 1.29
+     - 24.9
+     - 26.3
+   * - ff, 85 C, 1.62 V, passives low
+     - 16.5
+     - 21.3 (step)
+     - 1.29
+     - 20.5
+     - 18.8
+   * - ss, -20 C, 1.98 V, passives high
+     - 19.5
+     - 24.1
+     - 1.24
+     - 20.3
+     - 22.4
+   * - ss, -20 C, 1.62 V, passives low
+     - 14.7
+     - 18.6
+     - 1.27
+     - 21.8
+     - 18.9
+   * - ff, 85 C, 1.98 V, passives high
+     - 22.3
+     - 28.7
+     - 1.29
+     - 18.8
+     - 21.7
+   * - ss, 85 C, 1.62 V, passives high
+     - 15.2
+     - 19.7
+     - 1.29
+     - 15.8
+     - 14.9
+   * - ff, -20 C, 1.98 V, passives low
+     - 20.8
+     - 26.8
+     - 1.28
+     - 26.5
+     - 27.6
+
+So the reference must follow the ring, not a resistor. Taking the middle of each window, it must grow about 1.31 to 1.35 times from 1.62 V to 1.98 V, be 1.08 to 1.09 times higher at ff than at ss, 1.05 to 1.07 times higher at 85 C than at -20 C, and not move with the passives. Each window is only 1.24 to 1.29 wide, so what is left of the reference's own error and the bias's mismatch must stay within about +/-11 % of that middle at every corner. The resistor's corner (+14 %, -15 %) alone uses more than that, which is why the old bias, 2 (VDD + Vgs) / R, fell outside at both passive crossings.
+
+No single term we tried fits. ``benches/reference_terms.spice`` prints each candidate on its own at the nine corners (``signoff sim benches/crossings.toml reference_terms``). A term with a resistor follows its corner. The terms without one grow too steeply with VDD: from 1.62 V to 1.98 V at ss and -20 C the ring wants a power of about 1.35, while a long PFET on the supply gives 4.7 (2.6 as lvt) and a PFET and NFET diode stack 5.5. A triode NFET in place of the resistor gives 1.8, but it loses 38 % from -20 C to 85 C where the ring wants 5 % more. A Vgs/R term from a regular diode near its zero-TC point (about 1.1 V) would have the right temperature slope, but the loop cannot hold that Vgs under its follower at 1.62 V. The sum above keeps the resistor in two of its three terms, with the flat Vgs/R term and the steep supply PFET averaging to a supply slope near the ring's. Its weights were chosen from these figures against the windows, then set with the reach deck at all nine corners.
+
+The result meets the windows at tt, ss_cold, ff_hot and the two supply crossings, and misses the three-sigma window by 2 to 4 % at the passive and trim crossings (ss with passives low and ff with passives high, ss hot at 1.62 V and ff cold at 1.98 V). There the nominal part still reaches with 1.5 to 2.5 sigma of the ring's mismatch to spare. Mismatch rows run only at ss_cold and ff_hot, where the margin is 2.6 sigma and more.
