@@ -136,7 +136,21 @@ Delay stages scaling against the ring
    Delay stages of regular devices slowed by 1.42 times from tt to ss_cold, against 1.29 times for the LVT ring. LVT delay stages scale by 1.30 times.
 
 Trim reach at the passive crossings
-   At ss with resistors and capacitors low, code 0 runs at 52.06 MHz, and at ff with them high, code 31 runs at 46.15 MHz, so the trim cannot reach 50 MHz there. The ring's current follows the bias resistor, and the passive corners move it more than the reach was centred for (the reach was checked at the slow-hot and fast-cold crossings only). No fix yet, and the item stands in the pending list.
+   At ss with resistors and capacitors low, code 0 runs at 52.06 MHz, and at ff with them high, code 31 runs at 46.15 MHz, so the trim cannot reach 50 MHz there. The ring's current follows the bias resistor, and the passive corners move it more than the reach was centred for (the reach was checked at the slow-hot and fast-cold crossings only).
+
+   The ring's loads are MOS, so at a fixed current the passives move it by at most 0.5 %, while the old bias, 2 (VDD + Vgs) / R, moved with the resistor's +14/-15 %. What the ring needs instead is a current that grows about 1.33 times from 1.62 V to 1.98 V, is about 1.08 times higher at ff than at ss and 1.06 times higher hot than cold, within about +/-11 % at every corner (``doc/bias.rst``). The ring's reference is now the sum of Vgs/R, 1.5 times (VDD - Vgs)/R and a long PFET on the supply, and the comparator's tail has its own sink on the loop. Code 0 now runs at 45.62 MHz at ss with passives low and code 31 at 53.65 MHz at ff with passives high, and every corner and crossing trims into 49.28 to 50.16 MHz (``runs/crossings.md``).
+
+Reference terms without a resistor
+   We first tried to drop the resistor from the ring's reference altogether. Every term without one grows far too steeply with VDD: from 1.62 V to 1.98 V at ss and -20 C, a long PFET on the supply grows as VDD to the power 4.7 and a PFET and NFET diode stack as 5.5, where the ring wants about 1.35. A triode NFET in place of the resistor grows as 1.8, but it loses 38 % from -20 C to 85 C, where the ring wants 5 % more. Such terms can only share the current with resistor terms, so the reference keeps the resistor in two of its three terms and the resistor corner still moves it by about +/-11 %.
+
+Zero-TC diode out of headroom
+   A Vgs/R term from a regular NFET diode near its zero-TC point (about 1.1 V) has the temperature slope the ring wants and no supply slope. In the Vgs-referenced loop its Vgs sits under the follower's Vgs and the PMOS copy's saturation voltage, about 1.8 V in all, so the loop cannot hold it at 1.62 V. The loop keeps its lvt device.
+
+Weights of the reference set by hand
+   Weights fitted to the ring's frequency per microamp at 20 uA, with the ring's frequency taken as a power of the current, put the supply PFET at W = 5.5 um. The reach deck then gave code 0 at 48.08 MHz at ff, -20 C, 1.98 V with passives low, only 0.9 % under the bound, because the fit read the slow and fast crossings a little differently from the real sum. Four more reach runs over the PFET's width and the supply branch's copy set W = 5 um and a copy of 1.5, which leaves that crossing at 46.72 MHz and the worst code 31 at 53.53 MHz.
+
+Comparator tail too weak on a short copy
+   The first own sink for ``pbias`` was one lvt device of W = 28 um and L = 1 um, meant to carry seven times the loop's 2.3 uA. It carried 8.2 uA at tt and 6.7 uA at ss_cold, half of what its W/L promised, since the short device carries less per unit W/L than the L = 2 um loop device. It is now W = 68 um, 15.7 uA at ss_cold as the old tail was. The loop node now carries 164 um2 of gate against 112 um2 before, and the bias loop's worst margin fell from 72.9 to 63.3 degrees.
 
 Decision path
 -------------
