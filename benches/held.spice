@@ -1,11 +1,11 @@
 * Hunil receiver booted with a stored trim code: the rx pattern, its preamble and 32 bits of PRBS7
 * This is the receiver in the field, after the production search has stored its code. The rows that vary the
 * transmitter (input level, phase step) run here, because the search does not depend on them: the transmitter
-* is silent through it. Code 13 is the one the rx deck's search finds at tt, and the row rx_held_code fails
+* is silent through it. Code 14 is the one the rx deck's search finds at tt, and the row rx_held_code fails
 * when that moves.
 
 .param vin_mv = 5
-.param code = 13
+.param code = 14
 .param phase60 = 0
 .param sample_delay = 100n
 .param sim_end = {bit_start + (preamble_bits + data_bits + 1) * bit_period}

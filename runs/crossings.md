@@ -14,6 +14,8 @@ Each block's shortest bench, run once outside CI at the crossings of the specifi
 
 So the trim reach does not hold at the crossings of passives against transistors, and it stands in the pending list with the analysis below. The detector gain missed there too, and its buffers were mended. Nothing at these crossings is a CI row.
 
+With the three-term bias the reach and the trim hold at every crossing, and the figures before it are kept below for comparison (section The ring's reference).
+
 ## Why the reach misses at the passive crossings
 
 Read from the reach lines below. With passives against transistors the ring's frequency at one code moves by a factor of 1.88 at code 0 (52.06 MHz at `ss_passives_low` against 27.64 MHz at `ff_passives_high`) and 1.64 at code 31 (75.87 against 46.15 MHz). The bias current is (VDD + Vgs) over high-po resistors (`ip/hunil_bias.spice`), so it follows the resistor's -15 % and +14 % corners on top of the transistors' own spread, and at these two crossings the two add instead of cancelling as they do at ss_cold and ff_hot.
@@ -28,6 +30,72 @@ To reach the window at both, the code-0 frequency at `ss_passives_low` must fall
 |---|---|---|---|---|---|
 | ss_cold | 0 | 95.5 | 54.2 | -41.3 | 16 |
 | ff_hot | 0 | 111.4 | 56.3 | -55.1 | 15 |
+
+## The ring's reference
+
+The bias now sums three terms for the ring (Vgs/R, 1.5 times (VDD - Vgs)/R and a long PFET on the supply) and gives the comparator's tail its own sink on the loop. The design and its budget are in the bias document (Bias and the ring's reference). Every run below was made on 2026-12-21 in the `bias` worktree, each with `taskset -c 2-4 signoff sim CONFIG BENCH --corner CORNERS --samples N -j 3 --out build/bias/FOLDER` (CONFIG is `benches/crossings.toml` unless the table says `hunil.toml`), on the schematics of the bias, limiter, regenerator and ring and the extracted decision path.
+
+### Trim at the corners and crossings
+
+Figures of the final circuit: `reach` (folder `reach`), `sweep` (folder `sweep`) and `trim` (folder `trim`), all nine corners, `--samples 0`. The average step is (f(31) - f(0)) / 31 from the sweep's own codes.
+
+| Corner | f(0) MHz | f(31) MHz | average step MHz | largest step MHz | falling steps | f(16) MHz | searched code | trimmed MHz |
+|---|---|---|---|---|---|---|---|---|
+| tt | 39.69 | 62.70 | 0.743 | 0.753 | 0 | 51.50 | 14 | 50.02 |
+| ss_cold | 36.20 | 54.84 | 0.595 | 0.767 | 0 | 45.83 | 23 | 50.06 |
+| ff_hot | 40.66 | 65.66 | 0.807 | 0.835 | 0 | 53.35 | 11 | 49.33 |
+| ff, 85 C, 1.62 V, passives low | 38.04 | 62.69 | 0.795 | 0.811 | 0 | 50.65 | 15 | 49.85 |
+| ss, -20 C, 1.98 V, passives high | 41.78 | 63.25 | 0.693 | 0.741 | 0 | 52.85 | 12 | 50.09 |
+| ss, -20 C, 1.62 V, passives low | 45.62 | 67.50 | 0.705 | 0.723 | 0 | 57.07 | 6 | 49.95 |
+| ff, 85 C, 1.98 V, passives high | 32.61 | 53.65 | 0.679 | 0.700 | 0 | 43.29 | 26 | 50.16 |
+| ss, 85 C, 1.62 V, passives high | 34.07 | 53.53 | 0.628 | 0.652 | 0 | 44.18 | 25 | 49.81 |
+| ff, -20 C, 1.98 V, passives low | 46.72 | 73.95 | 0.878 | 0.902 | 0 | 60.60 | 3 | 49.28 |
+
+So code 0 stays at most 46.72 MHz and code 31 at least 53.53 MHz everywhere, no step falls, the largest step is 0.902 MHz (ff, -20 C, 1.98 V), and every case trims into 49.28 to 50.16 MHz. Before, code 0 ran at 52.06 MHz at ss with passives low and code 31 at 46.15 MHz at ff with passives high.
+
+### Mismatch
+
+| Run | Folder | Result |
+|---|---|---|
+| `reach`, ss_cold and ff_hot, `--samples 10` | `reach_samples` | code 31 from 52.998 (ss_cold sample 8) to 67.482 MHz, code 0 from 34.852 to 41.873 MHz (ff_hot sample 1); sigma 1.03 MHz at code 31 at ss_cold, 0.626 MHz at code 0 at ff_hot; `reach_high` and `reach_low` met |
+| `sweep` on `hunil.toml`, tt, `--samples 10` | `sweep_samples` | no falling step in any sample; largest step 0.762 to 0.845 MHz (sample 3); f(16) 49.87 to 53.01 MHz, sigma 0.865 MHz; `trim_monotonic_mismatch` and `trim_step_mismatch` met |
+| `comparator` on `decision_path.toml`, tt, `--samples 30` | `comparator_offset` | offset sigma 2.914 mV (2.779 mV before), `comparator_offset` met |
+
+### The bias's own rows and the receiver
+
+| Run | Folder | Result |
+|---|---|---|
+| `bias_loop`, nine corners | `bias_loop` | margin 63.35 (ss, -20 C, 1.62 V, passives low) to 66.04 degrees; 64.87 at tt, 64.61 at ss_cold, 64.96 at ff_hot; before, 72.9 and up |
+| `startup`, nine corners | `startup` | error 0.00027 to 0.0182 % (ff_hot); nbias copy 13.77 uA expected and 13.77 uA after the slow ramp at tt |
+| `startup` with `tests/faults/startup_kick_grounded.patch` on a copy, tt, ss_cold, ff_hot | `fault_startup` | 99.993 to 99.996 %, missed as the fault wants; the nbias probe reads 8.77 against 13.77 uA at tt, carried by the two supply terms, and the pbias probe nothing |
+| `comparator_range`, tt, ss_cold, ff_hot and ss at -20 C 1.98 V, -20 C 1.62 V passives low, 85 C 1.62 V passives high | `comparator_range` | 0 wrong decisions at all six |
+| `lock` on `hunil.toml`, tt, ss_cold, ff_hot | `lock` | half-range 22.734, 18.047 and 20.391 MHz (codes 14, 23 and 12); tt and ss_cold read as in the last CI table, to the bench's 0.23 MHz bisection step |
+| `drift` on `hunil.toml`, tt | `drift_tt` | -5.718 % at code 14 (52.14 MHz at -20 C, 50.02 at 27 C, 47.16 at 85 C); -7.556 % before |
+| `drift` on `hunil.toml`, ss_cold and ff_hot, `-j 2` | `drift_corners` | -2.794 % (code 23) and -7.094 % (code 7); -8.2 % at ff_hot before |
+| `rx` on `hunil.toml`, tt, `-j 1` | `rx_tt` | 0 bit errors of 32, code 14, power 0.679 mW, split 175.2 mV, low one 88.5 mV, high zero -86.8 mV, input 4.93 mV. At 1.62 V: 0 errors, code 16, 94.9 pJ. At 1 mV (stretch): 1 bit error, code 14 (0 before at tt). `rx_held_code` missed at 14 against 13, so the held bench's code and that row now hold 14 |
+| `held` on `hunil.toml`, tt, at the stored code 14 | `held_tt` | 50 mV: 0 bit errors, low one 56.9 mV, high zero -58.0 mV; phase step at 5 mV: 0 bit errors, low one 61.4 mV, high zero -71.5 mV; `rx_overload` and `rx_phase_step` met |
+
+### Design runs
+
+| Run | Folder | Result |
+|---|---|---|
+| `bias_current`, old bias, nine corners | `current_old` | nbias 20.3 uA at tt, 16.3 at ss_cold, 24.9 at ff_hot, 21.8 at ss with passives low, 18.8 at ff with passives high |
+| `ring_current`, nine corners, first version | `ring_20ua` | every figure failed: the control block read the first transient's measures after the second had replaced the plot. The deck now names each plot |
+| `ring_current`, nine corners, 20 and 26 uA | `ring_20ua` | the ring at a fixed current, tabulated in the bias document |
+| candidate terms, first version | `explore` | failed: a PFET of L = 30 um has no model bin; L = 20 um used since |
+| candidate terms, as `reference_terms` now holds them | `explore`, `reference_terms` | tabulated in the bias document |
+| three Vgs/R terms from long diodes held at 4 uA | `explore2` | the two of W = 0.42 um, L = 20 um needed 1.8 to 2.1 V of Vgs, so their figures mean nothing for a loop; the third (W = 1 um, L = 8 um, about 1.1 V) is the zero-TC term in `reference_terms`, which the loop cannot hold at 1.62 V |
+| four loop copies and a supply PFET of W = 6, 8, 10 um, no supply branch, tail copy W = 28 um | `explore_w6`, `_w8`, `_w10` | nbias at tt 14.3, 16.1, 17.9 uA; tail 8.2 uA at tt and 6.7 at ss_cold, too weak |
+| four loop copies, PFET W = 7.5 um, supply branch 0.75, tail W = 56 um | `current_a`, `reach_a` | nbias 20.1 uA at tt; tail 13.0 uA at ss_cold; code 31 at 52.71 MHz at ss, 85 C, 1.62 V and 53.80 at ss_cold, code 0 at 47.24 MHz at ff, -20 C, 1.98 V |
+| three loop copies, PFET W = 5.5 um, supply branch 1.5, tail W = 68 um | `current_b`, `reach_b` | code 0 at 48.08 MHz at ff, -20 C, 1.98 V, too close to 48.5 |
+| the same with PFET W and supply branch copy 4.5 um and 1.625, 4.5 and 1.5, 4.0 and 1.75 | `reach_v4.5_a52`, `reach_v4.5_a48`, `reach_v4.0_a56` | least margins: code 0 at 47.20 MHz (ff, -20 C, 1.98 V); code 31 at 51.81 MHz (ff, 85 C, 1.98 V, passives high); code 0 at 47.84 MHz (ss, -20 C, 1.62 V, passives low) |
+| PFET W = 5 um, supply branch 1.5 (the final sizes) | `reach_v5.0_a48`, `current_c` | as the final reach above |
+| final circuit, `bias_current`, nine corners, on core 4 alone | `bias_current` | nbias 20.14 uA at tt (14.81 at ss_cold, 26.25 at ff_hot), pbias 19.21 uA at tt (15.68 at ss_cold); bias supply 74.7 uA at tt (71.2 before) |
+| each term's copy removed in turn, nine corners, on a copy of the cell | `split_no_loop_copies`, `split_no_supply_branch`, `split_no_pfet` | nbias at tt falls by 6.2, 8.8 and 4.8 uA |
+
+### Not run
+
+The drawn-ring form of R25, the model bench and its rows, `rx` at ss_cold and ff_hot and its mismatch samples, `trim` under mismatch, the limiter, stability, channel and detector benches (they do not hold the bias, except the channel bench as a load), and the crossings of `comparator`, `pd_filter` and `pd_sweep`. CI has not been run.
 
 ## Logs of `make crossings`
 
