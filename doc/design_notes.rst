@@ -138,7 +138,7 @@ Delay stages scaling against the ring
 Trim reach at the passive crossings
    At ss with resistors and capacitors low, code 0 runs at 52.06 MHz, and at ff with them high, code 31 runs at 46.15 MHz, so the trim cannot reach 50 MHz there. The ring's current follows the bias resistor, and the passive corners move it more than the reach was centred for (the reach was checked at the slow-hot and fast-cold crossings only).
 
-   The ring's loads are MOS, so at a fixed current the passives move it by at most 0.5 %, while the old bias, 2 (VDD + Vgs) / R, moved with the resistor's +14/-15 %. What the ring needs instead is a current that grows about 1.33 times from 1.62 V to 1.98 V, is about 1.08 times higher at ff than at ss and 1.06 times higher hot than cold, within about +/-11 % at every corner (``doc/bias.rst``). The ring's reference is now the sum of Vgs/R, 1.5 times (VDD - Vgs)/R and a long PFET on the supply, and the comparator's tail has its own sink on the loop. Code 0 now runs at 45.62 MHz at ss with passives low and code 31 at 53.65 MHz at ff with passives high, and every corner and crossing trims into 49.28 to 50.16 MHz (``runs/crossings.md``).
+   The ring's loads are MOS, so at a fixed current the passives move it by at most 0.5 %, while the old bias, 2 (VDD + Vgs) / R, moved with the resistor's +14/-15 %. What the ring needs instead is a current that grows about 1.33 times from 1.62 V to 1.98 V, is about 1.08 times higher at ff than at ss and 1.06 times higher hot than cold, within about +/-11 % at every corner (Bias and the ring's reference, section Budget). The ring's reference is now the sum of Vgs/R, 1.5 times (VDD - Vgs)/R and a long PFET on the supply, and the comparator's tail has its own sink on the loop. Code 0 now runs at 45.62 MHz at ss with passives low and code 31 at 53.65 MHz at ff with passives high, and every corner and crossing trims into 49.28 to 50.16 MHz (Crossings, section The ring's reference).
 
 Reference terms without a resistor
    We first tried to drop the resistor from the ring's reference altogether. Every term without one grows far too steeply with VDD: from 1.62 V to 1.98 V at ss and -20 C, a long PFET on the supply grows as VDD to the power 4.7 and a PFET and NFET diode stack as 5.5, where the ring wants about 1.35. A triode NFET in place of the resistor grows as 1.8, but it loses 38 % from -20 C to 85 C, where the ring wants 5 % more. Such terms can only share the current with resistor terms, so the reference keeps the resistor in two of its three terms and the resistor corner still moves it by about +/-11 %.
