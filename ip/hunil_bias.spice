@@ -23,8 +23,9 @@ XMS mirror det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4
 * ring reference, three terms summed at sum
 * The ring at a fixed current runs about 1.3 times faster at 1.62 V than at 1.98 V, 1.12 times faster at ss
 * than at ff and 1.05 to 1.10 times faster cold than hot. No single term follows that without the resistor's
-* +14/-15 % corner, so the weights below were chosen against the ring's measured frequency per microamp at
-* every corner and crossing. The sum is about 20 uA at tt.
+* +14/-15 % corner, so the weights below were fitted to the ring's frequency per microamp at every corner and
+* crossing, then set with the reach deck: three loop copies, the supply branch 1.5 times and a 5 um pfet give
+* about 6.2, 8.8 and 4.8 uA of the 20 uA at tt.
 
 * Vgs/R, three copies of M1
 * flat in VDD, falls when hot

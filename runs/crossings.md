@@ -74,6 +74,8 @@ So code 0 stays at most 46.72 MHz and code 31 at least 53.53 MHz everywhere, no 
 | `drift` on `hunil.toml`, ss_cold and ff_hot, `-j 2` | `drift_corners` | -2.794 % (code 23) and -7.094 % (code 7); -8.2 % at ff_hot before |
 | `rx` on `hunil.toml`, tt, `-j 1` | `rx_tt` | 0 bit errors of 32, code 14, power 0.679 mW, split 175.2 mV, low one 88.5 mV, high zero -86.8 mV, input 4.93 mV. At 1.62 V: 0 errors, code 16, 94.9 pJ. At 1 mV (stretch): 1 bit error, code 14 (0 before at tt). `rx_held_code` missed at 14 against 13, so the held bench's code and that row now hold 14 |
 | `held` on `hunil.toml`, tt, at the stored code 14 | `held_tt` | 50 mV: 0 bit errors, low one 56.9 mV, high zero -58.0 mV; phase step at 5 mV: 0 bit errors, low one 61.4 mV, high zero -71.5 mV; `rx_overload` and `rx_phase_step` met |
+| `rx` on `hunil.toml`, ss_cold and ff_hot | `rx_corners` | ss_cold: 0 bit errors, code 23, split 199.6 mV (`pd_split` met), low one 101.5 mV, high zero -98.2 mV, 0.373 mW. ff_hot: 0 bit errors, code 11, split 234.2 mV, low one 127.7 mV, high zero -106.5 mV, 1.154 mW. At 1 mV (stretch): 1 bit error at ss_cold (2 before) and 5 at ff_hot (at most 2 before). The run's `--corner` also judged the tt-only rows there, which is why it lists `rx_held_code` as missed |
+| `rx` on `hunil.toml`, tt, `--samples 5` | `rx_mismatch` | 0 bit errors in all five samples, codes 13 to 17, split 173.0 to 181.2 mV, power 0.666 to 0.682 mW; `rx_mismatch` met; the nominal cases as in `rx_tt` |
 
 ### Design runs
 
@@ -95,7 +97,7 @@ So code 0 stays at most 46.72 MHz and code 31 at least 53.53 MHz everywhere, no 
 
 ### Not run
 
-The drawn-ring form of R25, the model bench and its rows, `rx` at ss_cold and ff_hot and its mismatch samples, `trim` under mismatch, the limiter, stability, channel and detector benches (they do not hold the bias, except the channel bench as a load), and the crossings of `comparator`, `pd_filter` and `pd_sweep`. CI has not been run.
+The drawn-ring form of the ring's trim units, `trim` under mismatch, `drift` at the crossings, the limiter, stability, channel and detector benches (they do not hold the bias, except the channel bench as a load), and the crossings of `comparator`, `pd_filter` and `pd_sweep`. CI has not been run.
 
 ## Logs of `make crossings`
 
