@@ -76,6 +76,10 @@ So code 0 stays at most 46.72 MHz and code 31 at least 53.53 MHz everywhere, no 
 | `held` on `hunil.toml`, tt, at the stored code 14 | `held_tt` | 50 mV: 0 bit errors, low one 56.9 mV, high zero -58.0 mV; phase step at 5 mV: 0 bit errors, low one 61.4 mV, high zero -71.5 mV; `rx_overload` and `rx_phase_step` met |
 | `rx` on `hunil.toml`, ss_cold and ff_hot | `rx_corners` | ss_cold: 0 bit errors, code 23, split 199.6 mV (`pd_split` met), low one 101.5 mV, high zero -98.2 mV, 0.373 mW. ff_hot: 0 bit errors, code 11, split 234.2 mV, low one 127.7 mV, high zero -106.5 mV, 1.154 mW. At 1 mV (stretch): 1 bit error at ss_cold (2 before) and 5 at ff_hot (at most 2 before). The run's `--corner` also judged the tt-only rows there, which is why it lists `rx_held_code` as missed |
 | `rx` on `hunil.toml`, tt, `--samples 5` | `rx_mismatch` | 0 bit errors in all five samples, codes 13 to 17, split 173.0 to 181.2 mV, power 0.666 to 0.682 mW; `rx_mismatch` met; the nominal cases as in `rx_tt` |
+| `limiter`, `stability`, `channel`, `pd_filter`, `pd_sweep` on `hunil.toml`, tt, ss_cold, ff_hot | `blocks` | gain 54.92, 50.25, 54.52 dB; limiter margin 62.5, 57.0, 69.9 degrees; channel loss 41.86 to 48.71 dB; detector gain error 1.34, 3.32, 0.97 %; no wrong sign, least output 265.0 mV; every row met |
+| `model` on `hunil.toml`, tt, ss_cold, ff_hot | `model` | `error_40_pct` 25.31, 9.43, 13.43 and `error_60_pct` 11.35, 0.94, 2.12 (codes 14, 23, 12); `model_40` missed at tt against 15 % |
+| `model`, the same command on a copy of the commit before the new bias | `model_old` | `error_40_pct` 11.36, 3.38, 9.89 and `error_60_pct` 5.74, 8.01, 3.43 (codes 13, 16, 15) |
+| `model` on a copy with the supply PFET at W = 4.5 um and the supply branch 1.625 times | `model_v4.5_a52` | `error_40_pct` 16.49, 11.51, 6.83 (tt at code 13, f0 49.98 MHz); still missed at tt |
 
 ### Design runs
 
@@ -97,7 +101,7 @@ So code 0 stays at most 46.72 MHz and code 31 at least 53.53 MHz everywhere, no 
 
 ### Not run
 
-The drawn-ring form of the ring's trim units, `trim` under mismatch, `drift` at the crossings, the limiter, stability, channel and detector benches (they do not hold the bias, except the channel bench as a load), and the crossings of `comparator`, `pd_filter` and `pd_sweep`. CI has not been run.
+The drawn-ring form of the ring's trim units, `trim` under mismatch, `drift` at the crossings, `noise` and `level`, and the crossings of `limiter`, `stability`, `comparator`, `pd_filter` and `pd_sweep`. CI has not been run.
 
 ## Logs of `make crossings`
 
