@@ -153,7 +153,7 @@ Comparator tail too weak on a short copy
    The first own sink for ``pbias`` was one lvt device of W = 28 um and L = 1 um, meant to carry seven times the loop's 2.3 uA. It carried 8.2 uA at tt and 6.7 uA at ss_cold, half of what its W/L promised, since the short device carries less per unit W/L than the L = 2 um loop device. It is now W = 68 um, 15.7 uA at ss_cold as the old tail was. The loop node now carries 164 um2 of gate against 112 um2 before, and the bias loop's worst margin fell from 72.9 to 63.3 degrees.
 
 Model row moved by the new bias
-   With the three-term bias the model bench read ``error_40_pct`` 25.31 at tt, against 11.36 for the old bias in the same command on the same machine (``signoff sim signoff/hunil.toml model --corner tt,ss_cold,ff_hot``). The transistors hardly moved (-89.3 against -87.4 mV on the 40 MHz bits), but the model went from -97.3 to -111.9 mV. Its coupling below f0 comes from Adler's limit on the phase 5 MHz below f0, and that limit fell from 34.9 to 30.5 MHz, which is about 1.2 degrees, or 67 ps, more phase at that offset. A bias with code 13 at tt (f0 49.98 MHz) still read 16.5 %, so the searched code alone does not explain it. The receiver itself decides every bit at the three corners, so we take this as the model's sensitivity to its one fitted phase (the model's review item on the 60 MHz side names the same fit), and the row stays open.
+   With the three-term bias the model bench read ``error_40_pct`` 25.31 at tt, against 11.36 for the old bias in the same command on the same machine (``signoff sim signoff/hunil.toml model --corner tt,ss_cold,ff_hot``). The transistors hardly moved (-89.3 against -87.4 mV on the 40 MHz bits), but the model went from -97.3 to -111.9 mV. Its coupling below f0 comes from Adler's limit on the phase 5 MHz below f0, and that limit fell from 34.9 to 30.5 MHz, which is about 1.2 degrees, or 67 ps, more phase at that offset. A bias with code 13 at tt (f0 49.98 MHz) still read 16.5 %, so the searched code alone does not explain it. The receiver itself decides every bit at the three corners, so we take this as the model's sensitivity to its one fitted phase (R22 of the design review points at the same fit), and the row stays open.
 
 Decision path
 -------------
