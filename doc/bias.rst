@@ -163,4 +163,75 @@ So the reference must follow the ring, not a resistor. Taking the middle of each
 
 No single term we tried fits. ``benches/reference_terms.spice`` prints each candidate on its own at the nine corners (``signoff sim benches/crossings.toml reference_terms``). A term with a resistor follows its corner. The terms without one grow too steeply with VDD: from 1.62 V to 1.98 V at ss and -20 C the ring wants a power of about 1.35, while a long PFET on the supply gives 4.7 (2.6 as lvt) and a PFET and NFET diode stack 5.5. A triode NFET in place of the resistor gives 1.8, but it loses 38 % from -20 C to 85 C where the ring wants 5 % more. A Vgs/R term from a regular diode near its zero-TC point (about 1.1 V) would have the right temperature slope, but the loop cannot hold that Vgs under its follower at 1.62 V. The sum above keeps the resistor in two of its three terms, with the flat Vgs/R term and the steep supply PFET averaging to a supply slope near the ring's. Its weights were chosen from these figures against the windows, then set with the reach deck at all nine corners.
 
-The result meets the windows at tt, ss_cold, ff_hot and the two supply crossings, and misses the three-sigma window by 2 to 4 % at the passive and trim crossings (ss with passives low and ff with passives high, ss hot at 1.62 V and ff cold at 1.98 V). There the nominal part still reaches with 1.5 to 2.5 sigma of the ring's mismatch to spare. Mismatch rows run only at ss_cold and ff_hot, where the margin is 2.6 sigma and more.
+The result meets the windows at tt, ss_cold, ff_hot and the two supply crossings, and misses the three-sigma window by 1.6 to 3 % of current at the passive and trim crossings (ss with passives low and ff with passives high, ss hot at 1.62 V and ff cold at 1.98 V). There the nominal part still reaches with 1.5 to 2.5 sigma of the ring's mismatch to spare. The mismatch rows run only at ss_cold and ff_hot, where the nominal margin is 2.5 sigma and more, and the ten samples at ss_cold put code 31 at 53.0 MHz or higher.
+
+Results
+-------
+
+Figures of the reach, sweep and trim decks at the nine corners, ``signoff sim benches/crossings.toml BENCH --corner ... --samples 0``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f(0) (MHz)
+     - f(31) (MHz)
+     - largest step (MHz)
+     - code
+     - trimmed (MHz)
+   * - tt
+     - 39.69
+     - 62.70
+     - 0.753
+     - 14
+     - 50.02
+   * - ss_cold
+     - 36.20
+     - 54.84
+     - 0.767
+     - 23
+     - 50.06
+   * - ff_hot
+     - 40.66
+     - 65.66
+     - 0.835
+     - 11
+     - 49.33
+   * - ff, 85 C, 1.62 V, passives low
+     - 38.04
+     - 62.69
+     - 0.811
+     - 15
+     - 49.85
+   * - ss, -20 C, 1.98 V, passives high
+     - 41.78
+     - 63.25
+     - 0.741
+     - 12
+     - 50.09
+   * - ss, -20 C, 1.62 V, passives low
+     - 45.62
+     - 67.50
+     - 0.723
+     - 6
+     - 49.95
+   * - ff, 85 C, 1.98 V, passives high
+     - 32.61
+     - 53.65
+     - 0.700
+     - 26
+     - 50.16
+   * - ss, 85 C, 1.62 V, passives high
+     - 34.07
+     - 53.53
+     - 0.652
+     - 25
+     - 49.81
+   * - ff, -20 C, 1.98 V, passives low
+     - 46.72
+     - 73.95
+     - 0.902
+     - 3
+     - 49.28
+
+A code trimmed at 27 C now drifts by -5.7 % at tt (-7.6 % before), -2.8 % at ss_cold and -7.1 % at ff_hot (bench ``drift``).
