@@ -36,8 +36,9 @@ module hunil_model_run;
       if (read != value) errors++;
     end
     if (!quiet)
-      $fdisplay(out, "bit %0d sent %0d read %0d centre_mv %.4f edge_mv %.4f amplitude_mv %.4f",
-                index, value, read, centre_mv, edge_mv, mv);
+      $fdisplay(out, "bit %0d sent %0d read %0d centre_mv %.4f edge_mv %.4f amplitude_mv %.4f delay_ns %.4f up_ns %.4f dn_ns %.4f",
+                index, value, read, centre_mv, edge_mv, mv, receiver.window_delay, receiver.window_up,
+                receiver.window_dn);
     index++;
   endtask
 

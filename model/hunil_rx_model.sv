@@ -17,10 +17,11 @@ module hunil_rx_model;
   localparam int VcoFall  = 1;
   localparam int RefRise  = 2;
   localparam int VcoRise  = 3;
-  localparam int Reset    = 4;
-  localparam int Open     = 5;
-  localparam int Sample   = 6;
-  localparam int Close    = 7;
+  localparam int ResetUp  = 4;
+  localparam int ResetDn  = 5;
+  localparam int Open     = 6;
+  localparam int Sample   = 7;
+  localparam int Close    = 8;
 
   // block parameters, times in ns and frequencies in GHz
   real    vdd;
@@ -37,6 +38,7 @@ module hunil_rx_model;
   real    vco_duty;
   real    pd_level;
   real    pd_reset;
+  real    pd_skew;
   real    tau;
   real    comparator_offset;
   real    comparator_noise;
@@ -62,12 +64,20 @@ module hunil_rx_model;
   real    next_noise;
   int     seed;
   bit     tone_on;
-  bit     up, dn, reset_pending;
+  bit     up, dn;
+  int     resets_pending;
   real    up_f, dn_f;
   bit     window_open;
   real    window_sum;
   real    sampled;
   bit     decided;
+
+  // detector inputs and outputs over the window, for comparison with the transistors
+  real    last_ref_rise;
+  real    window_up, window_dn;
+  real    delay_sum;
+  int     delay_count;
+  real    window_delay;
 
   // next crossing levels of the tone and ring phases
   real    ref_rise_at, ref_fall_at, vco_rise_at, vco_fall_at;
@@ -92,7 +102,7 @@ module hunil_rx_model;
     real   a, b, c, d;
     for (int i = 0; i < 32; i++) ring_known[i] = 0;
     points = 0;
-    vdd = -1; coupling_above = -1; coupling_below = -1; ref_duty = -1; vco_duty = -1; pd_level = -1; pd_reset = -1; tau = -1;
+    vdd = -1; coupling_above = -1; coupling_below = -1; ref_duty = -1; vco_duty = -1; pd_level = -1; pd_reset = -1; pd_skew = 1e9; tau = -1;
     comparator_offset = 1e9; comparator_noise = -1; noise_sigma = -1; noise_hold = -1;
     ratio_low = -1; ratio_high = -1; phase_sign = 0;
     fd = $fopen(path, "r");
@@ -120,7 +130,7 @@ module hunil_rx_model;
           n = $fscanf(fd, "%f %f %f %f\n", a, b, c, d);
           if (n != 4 || points == MaxPoints) fail("bad injection line");
           if (points > 0 && a <= point_mv[points-1]) fail("injection amplitudes must rise");
-          if (b < 0 || b >= 1 || c < 0 || c >= 1) fail("injection strength outside 0 to 1");
+          if (b <= -1 || b >= 1 || c <= -1 || c >= 1) fail("injection strength outside -1 to 1");
           point_mv[points] = a;
           point_above[points] = b;
           point_below[points] = c;
@@ -134,6 +144,7 @@ module hunil_rx_model;
       else if (key == "pd_level")
         n = $fscanf(fd, "%f\n", pd_level);
       else if (key == "pd_reset") begin n = $fscanf(fd, "%f\n", a); pd_reset = a * 1e9; end
+      else if (key == "pd_skew") begin n = $fscanf(fd, "%f\n", a); pd_skew = a * 1e9; end
       else if (key == "filter_tau") begin n = $fscanf(fd, "%f\n", a); tau = a * 1e9; end
       else if (key == "comparator_offset")
         n = $fscanf(fd, "%f\n", comparator_offset);
@@ -152,7 +163,11 @@ module hunil_rx_model;
 
     for (int i = 0; i < 32; i++) if (!ring_known[i]) fail("ring_freq missing for a code");
     if (points < 2) fail("fewer than two injection points");
-    if (vdd <= 0 || coupling_above <= 0 || coupling_below <= 0 || ref_duty <= 0 || vco_duty <= 0 || pd_level <= 0 || pd_reset < 0 ||
+    for (int i = 0; i < points; i++)
+      if (point_above[i] * coupling_above < 0 || point_below[i] * coupling_below < 0)
+        fail("injection strength and coupling of opposite signs");
+    if (vdd <= 0 || coupling_above == 0 || coupling_below == 0 || ref_duty <= 0 || vco_duty <= 0 || pd_level <= 0 || pd_reset < 0 ||
+        pd_skew > 1e8 || pd_reset + pd_skew < 0 ||
         tau <= 0 || comparator_offset > 1 || comparator_noise < 0 || noise_sigma < 0 || noise_hold <= 0 ||
         ratio_low <= 0 || ratio_high <= 0 || (phase_sign != 1 && phase_sign != -1))
       fail("a parameter is missing or out of range");
@@ -216,6 +231,8 @@ module hunil_rx_model;
     up_target = up ? pd_level : 0;
     dn_target = dn ? pd_level : 0;
     if (window_open) begin
+      if (up) window_up = window_up + span;
+      if (dn) window_dn = window_dn + span;
       up_area = up_target * span + (up_f - up_target) * tau * (1 - decay);
       dn_area = dn_target * span + (dn_f - dn_target) * tau * (1 - decay);
       window_sum = window_sum + up_area - dn_area;
@@ -227,29 +244,52 @@ module hunil_rx_model;
 
   task handle(input int kind);
     case (kind)
-      RefRise: up = 1;
+      RefRise: begin
+        up = 1;
+        last_ref_rise = now;
+      end
       RefFall: up = 0;
-      VcoRise: dn = 1;
+      VcoRise: begin
+        dn = 1;
+        if (window_open) begin
+          delay_sum = delay_sum + now - last_ref_rise
+                    - (now - last_ref_rise > 0.5 / tone_freq ? 1 / tone_freq : 0);
+          delay_count++;
+        end
+      end
       VcoFall: dn = 0;
-      Reset: begin
+      ResetUp: begin
         up = 0;
+        resets_pending--;
+      end
+      ResetDn: begin
         dn = 0;
-        reset_pending = 0;
+        resets_pending--;
       end
       Open: begin
         window_open = 1;
         window_sum = 0;
+        window_up = 0;
+        window_dn = 0;
+        delay_sum = 0;
+        delay_count = 0;
       end
       Sample: begin
         sampled = up_f - dn_f;
         decided = sampled + comparator_offset + comparator_noise * gaussian() > 0;
       end
-      Close: window_open = 0;
+      Close: begin
+        window_open = 0;
+        window_delay = delay_count > 0 ? delay_sum / delay_count : 0;
+      end
       default: ;
     endcase
-    if (up && dn && !reset_pending) begin
-      reset_pending = 1;
-      post(now + pd_reset, Reset);
+    // The AND resets both flops, but the up pulse ends pd_skew later than the dn pulse. The skew is the
+    // detector's own offset, from its two averages at a lead and a lag, so it holds the filter's area too.
+    if (up && dn && resets_pending == 0) begin
+      resets_pending = 2;
+      post(now + pd_reset, ResetDn);
+      post(now + pd_reset + pd_skew, ResetUp);
     end
   endtask
 
@@ -353,7 +393,9 @@ module hunil_rx_model;
     k_now = 0;
     offset_now = point_offset[0];
     next_noise = 0;
-    up = 0; dn = 0; reset_pending = 0;
+    up = 0; dn = 0; resets_pending = 0;
+    last_ref_rise = 0;
+    window_up = 0; window_dn = 0; delay_sum = 0; delay_count = 0; window_delay = 0;
     up_f = 0; dn_f = 0;
     window_open = 0;
     window_sum = 0;

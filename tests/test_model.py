@@ -10,7 +10,7 @@ SOURCES = [os.path.join(ROOT, "model", name) for name in ("hunil_rx_model.sv", "
 
 def parameters(ring_hz=50e6, k=0.6, coupling=19.2e6, extra=None, drop=None):
     lines = {"vdd": "1.8", "lock_coupling": f"{coupling} {coupling}", "ref_duty": "0.5", "vco_duty": "0.5",
-             "pd_level": "1.8", "pd_reset": "0", "filter_tau": "12.5e-9", "comparator_offset": "0",
+             "pd_level": "1.8", "pd_reset": "0", "pd_skew": "0", "filter_tau": "12.5e-9", "comparator_offset": "0",
              "comparator_noise": "0", "input_noise": "0 4e-9", "tone_ratio": "1 1", "phase_sign": "1"}
     lines.update(extra or {})
     text = [f"{key} {value}" for key, value in lines.items() if key != drop]
