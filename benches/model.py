@@ -34,8 +34,6 @@ WINDOW = 50e-9
 PREAMBLE_BITS = 4
 COMPARED_BITS = 16
 RUN_LENGTHS = (3, 6, 1, 5, 2, 4, 1, 2)
-# 180 ns a code: the model's table needs a code to about 0.2 %, a quarter of one count of the search
-SWEEP_DWELL = (".param settle = 80n", ".param periods = 4", ".param window = 100n")
 NOISE_HOLD = 4e-9
 MODEL_STEP = 0.25e-9
 MODEL_SEED = 11
@@ -459,7 +457,7 @@ class Bench:
         return figures["comparator_noise_uv"] * 1e-6, figures["limiter_noise_nv"] * 1e-9
 
     def sweep(self):
-        return read_sweep(self.simulate("sweep", short_sweep(self.own_deck("sweep.spice"), SWEEP_DWELL)))
+        return read_sweep(self.simulate("sweep", short_sweep(self.own_deck("sweep.spice"))))
 
     def receiver(self, code, bits):
         stop = BIT_START + (len(bits) + 1) * BIT_PERIOD
