@@ -33,6 +33,8 @@ SAMPLE_DELAY = 100e-9
 WINDOW = 50e-9
 PREAMBLE_BITS = 4
 COMPARED_BITS = 16
+LOW_BITS = 16
+LOW_LEVEL_MV = 1
 RUN_LENGTHS = (3, 6, 1, 5, 2, 4, 1, 2)
 NOISE_HOLD = 4e-9
 MODEL_STEP = 0.25e-9
@@ -279,13 +281,13 @@ def centre_levels(times, up, dn, rx_data, bits, vdd):
 
 
 def compare_bits():
-    """Preamble and 16 PRBS7 bits, then a pattern with runs of up to six equal bits, all at 5 mV.
-
-    Each bit is (value, level in mV, group); the preamble is not compared.
+    """Preamble and 16 PRBS7 bits at 5 mV, the next 16 at 1 mV, then a pattern with runs of up to six equal
+    bits at 5 mV. Each bit is (value, level in mV, group); the preamble is not compared.
     """
     preamble, data = rx_stimulus.pattern()
     bits = [(value, float(REFERENCE_MV), "preamble") for value in preamble[:PREAMBLE_BITS]]
     bits += [(value, float(REFERENCE_MV), "prbs") for value in data[:COMPARED_BITS]]
+    bits += [(value, float(LOW_LEVEL_MV), "low") for value in data[COMPARED_BITS:COMPARED_BITS + LOW_BITS]]
     value = 1 - bits[-1][0]
     for length in RUN_LENGTHS:
         bits += [(value, float(REFERENCE_MV), "runs")] * length
@@ -324,8 +326,11 @@ def centre_pulses(times, columns, bits, vdd):
     for index, (value, _, _) in enumerate(bits):
         edge = BIT_START + index * BIT_PERIOD + SAMPLE_DELAY
         start, stop = edge - WINDOW / 2, edge + WINDOW / 2
-        period = 1 / (TONE_HIGH if value else TONE_LOW)
-        delay = edge_delay(edges["ref"][0], edges["vco"][0], start, stop, period)
+        references = inside(edges["ref"][0], start, stop)
+        rings = inside(edges["vco"][0], start - WINDOW, stop + WINDOW)
+        if not references or not rings:
+            raise ValueError(f"no ref or ring edge at bit {index}")
+        delay = sum(min((ring - ref for ring in rings), key=abs) for ref in references) / len(references)
         widths = [high_time(*edges[name], start, stop, value_at(times, wave, start) > half)
                   for name, wave in (("up", up), ("dn", dn))]
         results.append((delay * 1e9, widths[0] * 1e9, widths[1] * 1e9))
@@ -644,11 +649,17 @@ def main():
         print(f"  {tone} MHz: " + ", ".join(f"{a:.3f} against {b:.3f}" for a, b in zip(row[::2], row[1::2])),
               file=sys.stderr)
 
+    low = [index for index, (_, _, group) in enumerate(bits) if group == "low"]
+    model_errors = sum(1 for index in low if model[index][0] != bits[index][0])
+    transistor_errors = sum(1 for index in low if transistor_levels[index][0] != bits[index][0])
+
     print(f"model_code = {code}")
     for name in ("model_40_mv", "transistor_40_mv", "model_60_mv", "transistor_60_mv", "runs_model_40_mv",
                  "runs_transistor_40_mv", "runs_model_60_mv", "runs_transistor_60_mv", "runs_error_40_pct",
                  "runs_error_60_pct", "error_40_pct", "error_60_pct"):
         print(f"{name} = {figures[name]:.2f}")
+    print(f"low_errors_model = {model_errors}")
+    print(f"low_errors_transistors = {transistor_errors}")
     return 0
 
 
