@@ -158,9 +158,9 @@ def fit_two_offsets(near_hz, theta_near, far_hz, theta_far):
     """
     near = 2 * math.pi * abs(theta_near)
     far = 2 * math.pi * abs(theta_far)
-    if not 0 < near < far < math.pi / 2:
+    if not 0 < near < far < math.pi:
         raise ValueError(f"locked phases {math.degrees(near):.1f} and {math.degrees(far):.1f} degrees "
-                         "do not rise within 0 to 90 degrees")
+                         "do not rise within 0 to 180 degrees")
     ratio = near_hz / far_hz
     denominator = ratio * math.sin(far) * math.cos(near) - math.sin(near) * math.cos(far)
     k = (math.sin(near) - ratio * math.sin(far)) / denominator
@@ -380,7 +380,8 @@ class Bench:
     def own_deck(self, name, stimulus=None):
         """A project deck with the header and netlist after its title, its includes made absolute, its
         generated stimulus written beside it in the run folder and its data file placed there too."""
-        text = open(os.path.join(self.root, "benches", name)).read()
+        with open(os.path.join(self.root, "benches", name)) as handle:
+            text = handle.read()
         text = RELATIVE_INCLUDE.sub(lambda match: f".include {self.root}/{match.group(1)}", text)
         wanted = STIMULUS_INCLUDE.findall(text)
         if wanted:

@@ -79,6 +79,31 @@ class ClosedFormTest(unittest.TestCase):
             self.assertEqual(read, 0)
             self.assertAlmostEqual(centre, -expected, delta=0.01 * expected)
 
+    def test_locked_levels_at_a_negative_k(self):
+        # a phase that grows faster than Adler's sine, as fitted at tt above f0
+        theta = locked_phase(10e6, -0.36, -51e6)
+        levels, log = run_model(parameters(k=-0.36, coupling=-51e6), stimulus([1] * 6 + [0] * 6))
+        self.assertIsNotNone(levels, log)
+        expected = 1.8 * theta * 1e3
+        for _, centre in levels[3:6]:
+            self.assertAlmostEqual(centre, expected, delta=0.01 * expected)
+        for _, centre in levels[9:12]:
+            self.assertAlmostEqual(centre, -expected, delta=0.01 * expected)
+
+    def test_detector_skew_lengthens_the_up_pulse(self):
+        # 0.5 ns more of up in every cycle: +54 mV at 60 MHz and +36 mV at 40 MHz
+        bits = [1] * 6 + [0] * 6
+        plain, log = run_model(parameters(extra={"pd_reset": "1e-9"}), stimulus(bits))
+        self.assertIsNotNone(plain, log)
+        skewed, log = run_model(parameters(extra={"pd_reset": "1e-9", "pd_skew": "0.5e-9"}), stimulus(bits))
+        self.assertIsNotNone(skewed, log)
+        for index, expected in ((4, 54.0), (5, 54.0), (10, 36.0), (11, 36.0)):
+            self.assertAlmostEqual(skewed[index][1] - plain[index][1], expected, delta=2.0)
+
+    def test_opposite_signs_of_k_and_coupling_fail(self):
+        levels, log = run_model(parameters(k=-0.36, coupling=51e6), stimulus([1, 0]))
+        self.assertIsNone(levels)
+
     def test_free_ring_keeps_its_phase_at_k_0(self):
         # tone at f0 and no injection: the ring stays 0.24 cycle ahead, so dn carries 0.24 of each period
         bit_start = 3e-6 + 0.24 / 60e6

@@ -49,34 +49,43 @@ class PhaseEquationTest(unittest.TestCase):
 
 
 class FitTest(unittest.TestCase):
-    def test_coupling_from_phase_and_half_range(self):
-        theta = bench.locked_phase(5e6, 0.6, 19.2e6)
-        k, coupling = bench.fit_coupling(5e6, theta, bench.half_range(0.6, 19.2e6))
+    def test_two_offsets_give_back_a_positive_k(self):
+        near = bench.locked_phase(5e6, 0.6, 19.2e6)
+        far = bench.locked_phase(12e6, 0.6, 19.2e6)
+        k, coupling = bench.fit_two_offsets(5e6, near, 12e6, far)
         self.assertAlmostEqual(k, 0.6, delta=1e-4)
-        self.assertAlmostEqual(coupling, 19.2e6, delta=1e3)
+        self.assertAlmostEqual(coupling, 19.2e6, delta=2e3)
 
-    def test_half_range_below_adler_fails(self):
-        theta = bench.locked_phase(5e6, 0.6, 19.2e6)
+    def test_two_offsets_give_back_a_negative_k(self):
+        # a phase that grows faster than Adler's sine: 10.14 and 35.29 degrees at 5 and 15 MHz (tt, above f0)
+        k, coupling = bench.fit_two_offsets(5e6, -10.14 / 360, 15e6, -35.29 / 360)
+        self.assertLess(k, 0)
+        self.assertLess(coupling, 0)
+        for offset, degrees in ((5e6, 10.14), (15e6, 35.29)):
+            self.assertAlmostEqual(360 * bench.locked_phase(offset, k, coupling), degrees, delta=0.01)
+
+    def test_adler_phases_give_a_small_k(self):
+        amplitude = 30e6
+        near = math.asin(5e6 / amplitude) / (2 * math.pi)
+        far = math.asin(15e6 / amplitude) / (2 * math.pi)
+        k, coupling = bench.fit_two_offsets(5e6, near, 15e6, far)
+        self.assertLessEqual(abs(k), 2 * bench.SMALL_K)
+        self.assertAlmostEqual(k * coupling, amplitude, delta=0.01 * amplitude)
+
+    def test_phases_in_the_wrong_order_fail(self):
         with self.assertRaises(ValueError):
-            bench.fit_coupling(5e6, theta, 5e6)
-
-    def test_phase_beyond_90_degrees_fails(self):
+            bench.fit_two_offsets(5e6, 30 / 360, 15e6, 10 / 360)
         with self.assertRaises(ValueError):
-            bench.fit_coupling(5e6, 0.3, 20e6)
+            bench.fit_two_offsets(5e6, 10 / 360, 15e6, 185 / 360)
 
+    def test_k_from_phase_keeps_the_coupling_sign(self):
+        for k, coupling in ((0.4, 19.2e6), (-0.4, -45e6)):
+            theta = bench.locked_phase(5e6, k, coupling)
+            self.assertAlmostEqual(bench.k_from_phase(5e6, theta, coupling), k, delta=1e-4)
 
-class BracketTest(unittest.TestCase):
-    def test_locked_middle_moves_the_inside(self):
-        self.assertEqual(bench.bisect_bracket((8e6, 32e6), True), (20e6, 32e6))
-        self.assertEqual(bench.bisect_bracket((8e6, 32e6), False), (8e6, 20e6))
-
-    def test_four_steps_reach_a_known_edge(self):
-        bracket = bench.LOCK_BRACKET
-        for _ in range(bench.LOCK_STEPS):
-            bracket = bench.bisect_bracket(bracket, sum(bracket) / 2 <= 21.3e6)
-        self.assertLessEqual(bracket[0], 21.3e6)
-        self.assertGreater(bracket[1], 21.3e6)
-        self.assertAlmostEqual(bracket[1] - bracket[0], 24e6 / 2 ** bench.LOCK_STEPS, delta=1)
+    def test_k_from_beat_keeps_the_coupling_sign(self):
+        beat = bench.beat_rate(-0.3, -10e6, 5e6)
+        self.assertAlmostEqual(bench.k_from_beat(5e6, beat, -10e6), -0.3, delta=1e-3)
 
     def test_tone_segments_and_levels(self):
         text = bench.tone_expression([(2e-6, 3e-6, 55e6)])
@@ -91,17 +100,28 @@ class SideTest(unittest.TestCase):
         self.assertAlmostEqual(bench.side_phase(0.4e-9, -0.1e-9, 55e6), -0.0275, delta=1e-12)
         self.assertAlmostEqual(bench.side_phase(-0.6e-9, -0.1e-9, 45e6), 0.0225, delta=1e-12)
 
-    def test_fit_side_meets_a_consistent_range(self):
-        theta = bench.locked_phase(5e6, 0.6, 19.2e6)
-        k, coupling, met = bench.fit_side(5e6, -theta, bench.half_range(0.6, 19.2e6))
-        self.assertTrue(met)
-        self.assertAlmostEqual(k, 0.6, delta=1e-4)
-
-    def test_fit_side_falls_back_to_adler(self):
-        # 8 degrees at 5 MHz asks for at least 35.9 MHz of half-range
-        k, coupling, met = bench.fit_side(5e6, 8 / 360, 22e6)
-        self.assertFalse(met)
-        self.assertAlmostEqual(bench.half_range(k, coupling), 5e6 / math.sin(math.radians(8)), delta=0.01e6)
+    def test_table_fits_each_side_from_its_own_phases(self):
+        f0 = 50e6
+        sides = {1: (-0.36, -51e6), -1: (0.5, 30e6)}
+        results = {}
+        for level in bench.LEVELS_MV:
+            results[(level, 0)] = {"locked": True, "delay": -150e-12, "pin_mv": level * 0.98, "tone_hz": f0}
+            for sign in (1, -1):
+                for offset in (bench.OFFSET, bench.WIDE_OFFSET):
+                    if offset == bench.WIDE_OFFSET and level != bench.REFERENCE_MV:
+                        continue
+                    tone = f0 + sign * offset
+                    theta = -sign * bench.locked_phase(offset, *sides[sign])
+                    results[(level, sign * offset)] = {"locked": True, "delay": -150e-12 - theta / tone,
+                                                       "pin_mv": level, "tone_hz": tone}
+        table, fitted = bench.injection_table(results)
+        for sign in (1, -1):
+            self.assertAlmostEqual(fitted[sign][0], sides[sign][0], delta=1e-3)
+            self.assertAlmostEqual(fitted[sign][1], sides[sign][1], delta=0.002 * abs(sides[sign][1]))
+        for pin, above, below, offset in table:
+            self.assertAlmostEqual(above, -0.36, delta=1e-3)
+            self.assertAlmostEqual(below, 0.5, delta=1e-3)
+            self.assertAlmostEqual(offset, -150e-12, delta=1e-15)
 
 
 class SearchTest(unittest.TestCase):
@@ -150,10 +170,48 @@ class ReaderTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "results.txt")
             with open(path, "w") as handle:
-                handle.write("bit 0 sent 1 read 1 centre_mv 90.0 edge_mv 80.0 amplitude_mv 5.0\n")
-            self.assertEqual(bench.read_model_results(path, 1), [(True, 90.0)])
+                handle.write("bit 0 sent 1 read 1 centre_mv 90.0 edge_mv 80.0 amplitude_mv 5.0 delay_ns 0.85 "
+                             "up_ns 4.6 dn_ns 1.9\n")
+            self.assertEqual(bench.read_model_results(path, 1), [(True, 90.0, (0.85, 4.6, 1.9))])
             with self.assertRaises(ValueError):
                 bench.read_model_results(path, 2)
+
+    def test_model_results_without_pulses_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "results.txt")
+            for line in ("bit 0 sent 1 read 1 centre_mv 90.0 edge_mv 80.0 amplitude_mv 5.0\n",
+                         "bit 0 sent 1 read 1 centre_mv 90.0 edge_mv 80.0 amplitude_mv 5.0 delay_ns x "
+                         "up_ns 4.6 dn_ns 1.9\n"):
+                with open(path, "w") as handle:
+                    handle.write(line)
+                with self.assertRaises(ValueError):
+                    bench.read_model_results(path, 1)
+
+    def test_deck_takes_its_stimulus_and_data_in_the_run_folder(self):
+        with tempfile.TemporaryDirectory() as folder:
+            environment = {"SIGNOFF_DIR": folder, "SIGNOFF_HEADER": "/kit/header.spice",
+                           "SIGNOFF_NETLIST": "/run/cells.spice", "SIGNOFF_VDD": "1.8"}
+            saved = {name: os.environ.get(name) for name in environment}
+            os.environ.update(environment)
+            try:
+                runner = bench.Bench()
+                runner.root = os.path.join(os.path.dirname(__file__), "..")
+                text = runner.own_deck("model_receiver.spice", ".param code = 13\n")
+                with self.assertRaises(ValueError):
+                    runner.own_deck("model_tones.spice")
+            finally:
+                for name, value in saved.items():
+                    if value is None:
+                        os.environ.pop(name, None)
+                    else:
+                        os.environ[name] = value
+            lines = text.splitlines()
+            self.assertEqual(lines[1:3], [".include /kit/header.spice", ".include /run/cells.spice"])
+            self.assertIn(f".include {folder}/model_receiver_stimulus.spice", lines)
+            self.assertTrue(any(line.startswith(f"wrdata {folder}/model_receiver.data ") for line in lines))
+            self.assertFalse(any(line.startswith(".include benches/") for line in lines))
+            with open(os.path.join(folder, "model_receiver_stimulus.spice")) as handle:
+                self.assertEqual(handle.read(), ".param code = 13\n")
 
 
 class WaveformTest(unittest.TestCase):
@@ -172,7 +230,7 @@ class WaveformTest(unittest.TestCase):
                                -3e-9, delta=1e-15)
 
     def test_centre_levels_average_over_the_window(self):
-        bits = [(1, 5.0, 1), (0, 5.0, 1)]
+        bits = [(1, 5.0, "prbs"), (0, 5.0, "prbs")]
         times, up, dn, data = [], [], [], []
         step = 1e-9
         stop = bench.BIT_START + 3 * bench.BIT_PERIOD
@@ -192,9 +250,69 @@ class WaveformTest(unittest.TestCase):
         self.assertAlmostEqual(levels[1][1], -200.0, delta=0.5)
 
 
+    def test_high_time_from_crossings(self):
+        rises = [10e-9, 30e-9]
+        falls = [12e-9, 33e-9]
+        self.assertAlmostEqual(bench.high_time(rises, falls, 0, 40e-9, False), 5e-9, delta=1e-18)
+        self.assertAlmostEqual(bench.high_time(rises, falls, 11e-9, 31e-9, True), 2e-9, delta=1e-18)
+        self.assertAlmostEqual(bench.high_time([], [], 0, 40e-9, True), 40e-9, delta=1e-18)
+
+    def test_centre_pulses_read_delay_and_widths(self):
+        # 60 MHz: ring 0.8 ns after ref, up high 1.4 ns and dn 0.6 ns a cycle; 40 MHz: ring 1.2 ns ahead
+        bits = [(1, 5.0, "prbs"), (0, 5.0, "prbs")]
+        step = 0.01e-9
+        count = int((bench.BIT_START + 3 * bench.BIT_PERIOD) / step)
+        times = [index * step for index in range(count)]
+        ref, vco, up, dn = [], [], [], []
+        for time in times:
+            high = time >= bench.BIT_START + bench.BIT_PERIOD
+            period = 1 / (bench.TONE_LOW if high else bench.TONE_HIGH)
+            phase = time % period
+            ring = (time - (-1.2e-9 if high else 0.8e-9)) % period
+            ref.append(1.8 if phase < period / 2 else 0.0)
+            vco.append(1.8 if ring < period / 2 else 0.0)
+            up.append(1.8 if phase < (0.6e-9 if high else 1.4e-9) else 0.0)
+            dn.append(1.8 if ring < (1.8e-9 if high else 0.6e-9) else 0.0)
+        pulses = bench.centre_pulses(times, (ref, vco, up, dn), bits, 1.8)
+        cycles = [bench.WINDOW * bench.TONE_HIGH, bench.WINDOW * bench.TONE_LOW]
+        for (delay, up_ns, dn_ns), expected, count_ in zip(pulses, ((0.8, 1.4, 0.6), (-1.2, 0.6, 1.8)), cycles):
+            self.assertAlmostEqual(delay, expected[0], delta=0.02)
+            self.assertAlmostEqual(up_ns, expected[1] * count_, delta=0.25 * expected[1])
+            self.assertAlmostEqual(dn_ns, expected[2] * count_, delta=0.25 * expected[2])
+
+    def test_centre_pulses_without_edges_fail(self):
+        bits = [(1, 5.0, "prbs")]
+        times = [index * 1e-9 for index in range(3000)]
+        flat = [0.0] * len(times)
+        with self.assertRaises(ValueError):
+            bench.centre_pulses(times, (flat, flat, flat, flat), bits, 1.8)
+
+
+class PatternTest(unittest.TestCase):
+    def test_runs_reach_six_and_groups_are_kept(self):
+        bits = bench.compare_bits()
+        groups = [group for _, _, group in bits]
+        self.assertEqual(groups.count("preamble"), bench.PREAMBLE_BITS)
+        self.assertEqual(groups.count("prbs"), bench.COMPARED_BITS)
+        self.assertEqual(groups.count("low"), bench.LOW_BITS)
+        runs = [value for value, _, group in bits if group == "runs"]
+        lengths, length = [], 1
+        for before, after in zip(runs, runs[1:]):
+            if after == before:
+                length += 1
+            else:
+                lengths.append(length)
+                length = 1
+        lengths.append(length)
+        self.assertEqual(max(lengths), 6)
+        self.assertIn(0, runs)
+        self.assertIn(1, runs)
+        self.assertTrue(all(level == 1.0 for _, level, group in bits if group == "low"))
+
+
 class ErrorTest(unittest.TestCase):
     def test_error_in_both_orders(self):
-        bits = [(0, 5.0, 1), (0, 5.0, 1), (1, 5.0, 1), (0, 1.0, 1)]
+        bits = [(0, 5.0, "prbs"), (0, 5.0, "prbs"), (1, 5.0, "prbs"), (0, 1.0, "low")]
         model = [-90.0, -110.0, 50.0, 0.0]
         transistors = [-100.0, -100.0, 40.0, -300.0]
         error, model_mean, transistor_mean = bench.tone_error_pct(model, transistors, bits, 0)
@@ -202,9 +320,15 @@ class ErrorTest(unittest.TestCase):
         self.assertAlmostEqual(bench.tone_error_pct(model, transistors, bits, 1)[0], 25.0, delta=1e-9)
         self.assertAlmostEqual(bench.tone_error_pct(transistors, model, bits, 1)[0], 20.0, delta=1e-9)
 
+    def test_groups_are_kept_apart(self):
+        bits = [(1, 5.0, "prbs"), (1, 5.0, "runs")]
+        self.assertAlmostEqual(bench.tone_error_pct([90.0, 80.0], [100.0, 100.0], bits, 1, "runs")[0], 20.0,
+                               delta=1e-9)
+        self.assertAlmostEqual(bench.tone_error_pct([90.0, 80.0], [100.0, 100.0], bits, 1)[0], 10.0, delta=1e-9)
+
     def test_no_bits_of_a_tone_fails(self):
         with self.assertRaises(ValueError):
-            bench.tone_error_pct([1.0], [1.0], [(1, 5.0, 1)], 0)
+            bench.tone_error_pct([1.0], [1.0], [(1, 5.0, "prbs")], 0)
 
 
 if __name__ == "__main__":
