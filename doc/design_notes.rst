@@ -206,10 +206,13 @@ The drift bench ended CI alone
    The drift bench ran the trim logic's search in ``d_cosim`` and then its three temperatures, one after another, and signoff started it 39 minutes into CI. It was the only run left for the last 4 minutes. It now takes the code from the logic's own rule applied to a sweep at 27 C, which the trim rows check against the logic itself. At tt it found the same code (13) and the same drift (-7.556 %) in 367 CPU s on a lightly loaded machine (``signoff sim signoff/hunil.toml drift --corner tt``), where the old bench took 1,082 CPU s in CI.
 
 Short level segments moved the model by 7 %
-   With level segments of 0.35 us, measured over their last 175 ns, the phase 5 MHz below f0 at tt read smaller than over 250 ns, and the model's 40 MHz level went from -95.5 to -102.9 mV, so ``error_40_pct`` read 17.1 against 10.2. The segments are 0.5 us again. The model's agreement rests on that one phase for every side that falls back to Adler's limit, so it must be measured over enough cycles.
+   With level segments of 0.35 us, measured over their last 175 ns, the phase 5 MHz below f0 at tt read smaller than over 250 ns, and the model's 40 MHz level went from -95.5 to -102.9 mV, so ``error_40_pct`` read 17.1 against 10.2. The segments are 0.5 us again. The model's agreement then rested on that one phase for every side that fell back to Adler's limit, so it had to be measured over enough cycles.
 
 The logic bench's one-count slack hid a wrong bound
    The logic bench accepted a code one below the expected one when the expected code's count sat on the boundary, to allow for the gate's phase. A search that compares the count with ``>=`` instead of ``>`` ends exactly there, one code low, so the planted fault passed. A part whose 4 us gate holds a whole number of ring cycles has an exact count, so the bench now gives it no slack on the low side, and each corner has parts at exactly 200 counts on code 31 and on its nominal code. The fault now fails six cases.
+
+The model read the 60 MHz side low
+   On a pattern with runs of up to six equal bits at tt, the model as it stood read the 60 MHz bits 7 % low and the 40 MHz bits 10 % high in magnitude (89.53 against 96.61 mV and -95.96 against -86.92 mV, on today's ring with its trim units merged). We compared the ring's edge delay and the detector's pulse widths over the same 50 ns windows. Two causes showed. The transistors' ``up`` pulse was longer than the model's in every cycle on both tones (56 ps at 40 MHz, where ``up`` is the lagging pulse), because the drawn detector's ``dn`` path is slower. The detector bench measured only a lead, so the model had folded this skew into a level 2 % high, where it acts as an offset that grows with the tone. Above f0 the ring's edge also came 56 ps later than the model's at 60 MHz, because the K fitted there from the lock-in range (+0.07) bends the phase the wrong way. The detector bench now measures a lead and a lag, and the model carries the skew as a later end of the ``up`` pulse. Each side's K and c now come from its phases 5 and 15 MHz off f0, which bracket the tones, and K is negative on both sides. The 60 MHz bits then read 96.71 against 96.61 mV. The 40 MHz bits read 7.7 % high, because the two-point fit puts the ring 64 ps early there (177 ps at ss_cold), so that side now carries the larger error.
 
 A fault that stops the bench is not a caught fault
    The planted injection fault (the VCO's injection pair tied off as dummies) stopped the model bench at its first lock check at every corner, so ``model_40`` gave no value. signoff counts a fault as caught only when a row goes from pass to fail with a value, and the CI run of 9f52748 failed on it. The fault stays in, listed as open. A slip that leaves the bench measuring is the next attempt. The phase detector's two inputs swapped at the receiver's top, which the model's block runs do not see but its transistor run does, read ``error_40_pct`` 208.7 and ``error_60_pct`` 197.6 at tt in a hand run on a patched copy (``signoff sim signoff/hunil.toml model --corner tt``).

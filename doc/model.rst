@@ -9,13 +9,15 @@ follows the ring's phase against the injected tone in time with the general inje
    d(theta)/dt = (f0 - f_tone) - c K sin(2 pi theta) / (1 + K cos(2 pi theta))
 
 where theta is in cycles, f0 is the free-running frequency of the trim code, c is w0 / 2Q expressed in Hz and K is
-the injection strength at the tone's present amplitude. We integrate it with a fixed step (classical
+the injection strength at the tone's present amplitude. Each side of f0 has its own c and K. We integrate it with a fixed step (classical
 Runge-Kutta), so a tone change, a phase step, a slip or a loss of lock at low input comes out of the same
 equation. Adler's relation is its limit for small K.
 
 The tone's rising and falling crossings and the ring's make the edges of ``ref`` and ``vco``. They drive the
-phase detector as a state machine: ``up`` is set by a ``ref`` edge and ``dn`` by a ring edge, both are cleared a
-reset width after they are both high, and each is also cleared while its own clock is low. Each output drives a
+phase detector as a state machine: ``up`` is set by a ``ref`` edge and ``dn`` by a ring edge, ``dn`` is cleared a
+reset width after both are high and ``up`` a skew later, and each is also cleared while its own clock is low. The
+skew is the detector's own offset in time. It adds the same area to every cycle, so its share of the filter's
+level grows with the tone (about 3 mV at 40 MHz and 5 mV at 60 MHz at tt). Each output drives a
 first-order RC section, and a comparator with its offset and noise decides on the sampling edge. The bit-centre
 level is the 50 ns average of ``up_f - dn_f`` around that edge, as in the transistor decks.
 
@@ -46,14 +48,13 @@ runs the model and the transistors on the same stimulus.
        10 and 50 mV at the source (pin levels measured), never at 40 or 60 MHz. The delay at f0 is the edge
        offset, and a side's change of delay times its tone is the locked phase on that side
    * - ``lock_coupling`` (c above and below f0)
-     - at 5 mV, from the locked phase 5 MHz off f0 and that side's half-range of lock-in, found by bisection
-       in four steps from 12 to 36 MHz off f0 (the tone switched on at a free-running ring each time, as in bench
-       ``lock``)
+     - at 5 mV, from the locked phases 5 and 15 MHz off f0 on that side, which bracket the two tones
    * - ``ref_duty``, ``vco_duty``
      - the same runs at 5 mV
-   * - ``pd_level``, ``pd_reset``, ``filter_tau``
-     - the drawn detector and filter: the average for a 2 ns lead at 50 MHz, the width of the lagging pulse, and
-       the 63 % time of a step through the detector's own buffer
+   * - ``pd_level``, ``pd_skew``, ``pd_reset``, ``filter_tau``
+     - the drawn detector and filter at 50 MHz, ``ref`` 2 ns ahead of the ring and 2 ns behind it: the level from
+       the difference of the two averages, the skew from their sum, the width of the lagging ``dn`` pulse, and the
+       63 % time of a step through the detector's own buffer
    * - ``comparator_offset``
      - the comparator deck at the corner, no mismatch
    * - ``comparator_noise``, ``input_noise``
@@ -61,15 +62,43 @@ runs the model and the transistors on the same stimulus.
    * - ``tone_ratio``
      - ``.ac`` of the channel into the receiver at 40 and 60 MHz
 
-The ring does not pull in the same way on both sides: at tt it locks in to 30.1 MHz above f0 and 22.6 MHz below,
-so each side has its own K and coupling, and the model takes the side of the tone it receives. Where a side's
-half-range is smaller than the general equation allows for the phase measured 5 MHz off f0, the bench keeps the
-phase and takes Adler's limit (K near zero), and says so. It also prints the phase measured 15 MHz off f0 beside
-the model's, as a check that is not fitted.
+The ring does not pull in the same way on both sides of f0, and on neither side does its phase follow the
+general equation with a positive K. The phase grows faster than Adler's sine as the tone moves away: at tt it is
+10.1 degrees 5 MHz above f0 and 35.3 degrees 15 MHz above, where Adler's sine through the first point gives 31.9.
+The two phases of a side fix its c and K, and K then comes out negative (-0.36 above and -0.58 below at tt). We
+keep the equation and let K take either sign. A negative K bends the phase up toward an edge of lock below 90
+degrees. The half-range it gives is shorter than the ring's lock-in (19.7 against 30.0 MHz above f0 and 18.4
+against 22.5 MHz below at tt), so the model loses lock sooner than the ring far from f0. The 40 and 60 MHz tones
+sit within 11 MHz of f0 at every corner, between the two fitted points, and are never fitted themselves.
 
 Below the lowest measured level, K falls in proportion to the amplitude, because the limiter is linear there;
 between levels it is interpolated in the logarithm of the amplitude. A level at which the ring does not lock
 5 MHz off f0 takes K from its measured slip rate.
+
+Comparison with the transistors
+-------------------------------
+
+The bench runs the model and the receiver at the model's own code on one stimulus: four preamble bits, 16 PRBS7
+bits at 5 mV, the next 16 at 1 mV, and 24 bits at 5 mV in runs of 3, 6, 1, 5, 2, 4, 1 and 2 equal bits. Its
+figures are below. Each level is the mean over one tone's bits of the 50 ns average of ``up_f - dn_f`` centred
+on the sampling edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``error_40_pct``, ``error_60_pct``
+     - the model's level against the transistors' over the 5 mV PRBS7 bits of each tone (rows ``model_40`` and
+       ``model_60``, at most 15 %)
+   * - ``runs_error_40_pct``, ``runs_error_60_pct``
+     - the same over the bits with long runs
+   * - ``low_errors_model``, ``low_errors_transistors``
+     - decisions that differ from the sent bit over the 1 mV bits
+
+Over the bits with long runs the bench also prints, per tone, the mean delay from each ``ref`` edge to the
+nearest ring edge and the time ``up`` and ``dn`` spend high in the same 50 ns window, for the model and the
+transistors. A level that disagrees can then be traced to the ring's phase or to the detector's pulses.
 
 Running it
 ----------
