@@ -30,34 +30,34 @@ cnbias nbias 0 20f
 Vclk clk 0 0
 
 * a: ref ahead
-Vref_a ref_a 0 pulse(0 {vdd} 100n 0.2n 0.2n {period / 2 - 0.2n} {period})
-Vvco_a vco_a 0 pulse(0 {vdd} {100n + lead} 0.2n 0.2n {period / 2 - 0.2n} {period})
+Vref_a ref_a 0 pulse(0 {vdd} 40n 0.2n 0.2n {period / 2 - 0.2n} {period})
+Vvco_a vco_a 0 pulse(0 {vdd} {40n + lead} 0.2n 0.2n {period / 2 - 0.2n} {period})
 xlead vdd 0 ref_a vco_a clk pbias up_a dn_a up_fa dn_fa pd_case
 
 * b: ring ahead
-Vref_b ref_b 0 pulse(0 {vdd} {100n + lead} 0.2n 0.2n {period / 2 - 0.2n} {period})
-Vvco_b vco_b 0 pulse(0 {vdd} 100n 0.2n 0.2n {period / 2 - 0.2n} {period})
+Vref_b ref_b 0 pulse(0 {vdd} {40n + lead} 0.2n 0.2n {period / 2 - 0.2n} {period})
+Vvco_b vco_b 0 pulse(0 {vdd} 40n 0.2n 0.2n {period / 2 - 0.2n} {period})
 xlag vdd 0 ref_b vco_b clk pbias up_b dn_b up_fb dn_fb pd_case
 
 * c: step
-Vref_c ref_c 0 pulse(0 {vdd} 300n 0.2n 0.2n 300n 1)
+Vref_c ref_c 0 pulse(0 {vdd} 120n 0.2n 0.2n 300n 1)
 Vvco_c vco_c 0 0
 xstep vdd 0 ref_c vco_c clk pbias up_c dn_c up_fc dn_fc pd_case
 
 .control
 set num_threads=1
-tran 0.02n 620n 0 0.05n
+tran 0.02n 300n 0 0.05n
 let diff_a = v(up_fa) - v(dn_fa)
 let diff_b = v(up_fb) - v(dn_fb)
-meas tran average_a avg diff_a from=400n to=600n
-meas tran average_b avg diff_b from=400n to=600n
+meas tran average_a avg diff_a from=180n to=280n
+meas tran average_b avg diff_b from=180n to=280n
 meas tran reset_dn trig v(dn_a) val=$&half rise=10 targ v(dn_a) val=$&half fall=10
 meas tran reset_up trig v(up_b) val=$&half rise=10 targ v(up_b) val=$&half fall=10
-meas tran top find v(up_fc) at=600n
-meas tran base find v(up_fc) at=299n
+meas tran top find v(up_fc) at=299n
+meas tran base find v(up_fc) at=119n
 let mark = base + 0.632 * (top - base)
-meas tran t_step when v(up_c)=$&half rise=1 from=290n
-meas tran t_mark when v(up_fc)=$&mark rise=1 from=290n
+meas tran t_step when v(up_c)=$&half rise=1 from=110n
+meas tran t_mark when v(up_fc)=$&mark rise=1 from=110n
 let level = (average_a - average_b) * period / (2 * lead)
 let skew = (average_a + average_b) * period / (2 * level)
 let tau = t_mark - t_step
