@@ -294,7 +294,6 @@ class PatternTest(unittest.TestCase):
         groups = [group for _, _, group in bits]
         self.assertEqual(groups.count("preamble"), bench.PREAMBLE_BITS)
         self.assertEqual(groups.count("prbs"), bench.COMPARED_BITS)
-        self.assertEqual(groups.count("low"), bench.LOW_BITS)
         runs = [value for value, _, group in bits if group == "runs"]
         lengths, length = [], 1
         for before, after in zip(runs, runs[1:]):
@@ -307,12 +306,12 @@ class PatternTest(unittest.TestCase):
         self.assertEqual(max(lengths), 6)
         self.assertIn(0, runs)
         self.assertIn(1, runs)
-        self.assertTrue(all(level == 1.0 for _, level, group in bits if group == "low"))
+        self.assertTrue(all(level == bench.REFERENCE_MV for _, level, _ in bits))
 
 
 class ErrorTest(unittest.TestCase):
     def test_error_in_both_orders(self):
-        bits = [(0, 5.0, "prbs"), (0, 5.0, "prbs"), (1, 5.0, "prbs"), (0, 1.0, "low")]
+        bits = [(0, 5.0, "prbs"), (0, 5.0, "prbs"), (1, 5.0, "prbs"), (0, 5.0, "runs")]
         model = [-90.0, -110.0, 50.0, 0.0]
         transistors = [-100.0, -100.0, 40.0, -300.0]
         error, model_mean, transistor_mean = bench.tone_error_pct(model, transistors, bits, 0)
