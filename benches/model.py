@@ -18,7 +18,7 @@ from ring_search import read_sweep, search_code, short_sweep  # noqa: E402
 
 OFFSET = 5e6
 WIDE_OFFSET = 15e6
-SETTLE = 1e-6
+SETTLE = 2e-6
 SEGMENT = 0.5e-6
 LEVELS_MV = (1, 2, 5, 50)
 REFERENCE_MV = 5
@@ -27,7 +27,7 @@ SMALL_K = 1e-3
 LARGE_K = 0.999
 TONE_LOW = 40e6
 TONE_HIGH = 60e6
-BIT_START = 1e-6
+BIT_START = 2e-6
 BIT_PERIOD = 200e-9
 SAMPLE_DELAY = 100e-9
 WINDOW = 50e-9
@@ -349,9 +349,6 @@ def tone_error_pct(model, transistors, bits, value, group="prbs"):
     return 100 * abs(model_mean - transistor_mean) / abs(transistor_mean), model_mean, transistor_mean
 
 
-# 210 ns a code after a 1 us start: three periods time a code to better than 0.1 %
-SWEEP_DWELL = (".param start = 1u", ".param settle = 80n", ".param periods = 3", ".param window = 130n")
-
 
 # runs
 
@@ -465,7 +462,7 @@ class Bench:
         return figures["comparator_noise_uv"] * 1e-6, figures["limiter_noise_nv"] * 1e-9
 
     def sweep(self):
-        return read_sweep(self.simulate("sweep", short_sweep(self.own_deck("sweep.spice"), SWEEP_DWELL)))
+        return read_sweep(self.simulate("sweep", short_sweep(self.own_deck("sweep.spice"))))
 
     def receiver(self, code, bits):
         stop = BIT_START + (len(bits) + 1) * BIT_PERIOD

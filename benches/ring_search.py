@@ -34,8 +34,8 @@ def search_code(freq):
     return code
 
 
-def short_sweep(deck_text, settings=SWEEP_SETTINGS):
-    """The sweep deck with a short dwell, or the given settings."""
+def short_sweep(deck_text):
+    """The sweep deck with the short dwell."""
     if "\n.end\n" not in deck_text:
         raise ValueError("the sweep deck has no .end line")
-    return deck_text.replace("\n.end\n", "\n" + "\n".join(settings) + "\n.end\n")
+    return deck_text.replace("\n.end\n", "\n" + "\n".join(SWEEP_SETTINGS) + "\n.end\n")

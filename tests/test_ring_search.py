@@ -25,9 +25,3 @@ def test_search_keeps_a_count_of_exactly_200():
 
 def test_search_on_a_rising_table():
     assert ring_search.search_code([40e6 + 0.7e6 * code for code in range(32)]) == 14
-
-
-def test_short_sweep_takes_other_settings():
-    text = ring_search.short_sweep("* sweep\n.param start = 2u\n.end\n", (".param start = 1u",))
-    assert text.index(".param start = 1u") > text.index(".param start = 2u")
-    assert text.endswith(".param start = 1u\n.end\n")
