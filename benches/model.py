@@ -104,6 +104,46 @@ def edge_delay(ref_rises, vco_rises, start, stop, period):
     return sum(delays) / len(delays)
 
 
+def causal_edges(effects, causes, limit):
+    """For each effect edge, the latest cause edge before it within limit; None where there is none."""
+    found = []
+    for effect in effects:
+        index = bisect.bisect_left(causes, effect) - 1
+        found.append(causes[index] if index >= 0 and effect - causes[index] <= limit else None)
+    return found
+
+
+def polarity(effects, rises, falls, limit):
+    """The cause edges (rising or falling) that lead the effect edges by the shorter mean delay."""
+    best = None
+    for edges in (rises, falls):
+        pairs = [(effect, cause) for effect, cause in zip(effects, causal_edges(effects, edges, limit)) if cause]
+        if len(pairs) >= len(effects) // 2 and pairs:
+            mean = sum(effect - cause for effect, cause in pairs) / len(pairs)
+            if best is None or mean < best[0]:
+                best = (mean, edges)
+    if best is None:
+        raise ValueError("no edge leads the buffered edges")
+    return best[1]
+
+
+def smooth_delay(ref_rises, vco_rises, lim_edges, ring_edges, start, stop, period):
+    """Mean delay from the limiter's edge behind each ref edge to the ring edge behind the nearest vco edge.
+
+    The buffered edges only pair the slow ones up, so their coarse timing does not enter the delay."""
+    vco = inside(vco_rises, start - period, stop + period)
+    delays = []
+    for ref in inside(ref_rises, start, stop):
+        ring_out = min(vco, key=lambda edge: abs(edge - ref))
+        lim = causal_edges([ref], lim_edges, period / 2)[0]
+        ring = causal_edges([ring_out], ring_edges, period / 2)[0]
+        if lim is not None and ring is not None:
+            delays.append(ring - lim)
+    if len(delays) < 3:
+        raise ValueError("too few edges for a delay")
+    return sum(delays) / len(delays)
+
+
 def is_locked(vco_rises, start, stop, tone, tolerance=0.002):
     edges = inside(vco_rises, start, stop)
     if len(edges) < 3:
@@ -399,10 +439,7 @@ class Bench:
                               f"Vlevel level 0 pwl({pwl(level_points(levels))})",
                               f"Btone tone 0 V = {tone_expression(segments)}"]) + "\n"
         self.simulate("tones", self.own_deck("model_tones.spice", stimulus))
-        times, rx_in, ref, vco = read_columns(self.path("model_tones.data"), 3)
-        half = self.vdd / 2
-        return (times, rx_in, crossings(times, ref, half), crossings(times, ref, half, rising=False),
-                crossings(times, vco, half), crossings(times, vco, half, rising=False))
+        return read_columns(self.path("model_tones.data"), 5)
 
     def injection(self, code, f0):
         """Ring edge against ref edge, duty cycles and pin level at f0 + 5, f0 and f0 - 5 MHz at each level,
@@ -418,19 +455,7 @@ class Bench:
             levels.append((at, level))
             windows.append((level, sign * offset, at + span / 2, at + span, tone))
             at += span
-        times, rx_in, ref_rises, ref_falls, vco_rises, vco_falls = self.tone_run(code, segments, levels, at)
-
-        results = {}
-        for level, offset, begin, end, tone in windows:
-            locked, frequency = is_locked(vco_rises, begin, end, tone)
-            segment = {"pin_mv": peak(times, rx_in, begin, end) * 1e3, "locked": locked, "ring_hz": frequency,
-                       "tone_hz": tone}
-            if locked:
-                segment["delay"] = edge_delay(ref_rises, vco_rises, begin, end, 1 / tone)
-                segment["ref_duty"] = duty_cycle(ref_rises, ref_falls, begin, end)
-                segment["vco_duty"] = duty_cycle(vco_rises, vco_falls, begin, end)
-            results[(level, offset)] = segment
-        return results
+        return tone_results(self.tone_run(code, segments, levels, at), windows, self.vdd)
 
     def detector(self):
         figures = read_figures(self.simulate("detector", self.own_deck("model_detector.spice")))
@@ -482,6 +507,35 @@ class Bench:
         with open(parameter_file, "w") as handle:
             handle.write(parameters)
         return run_model(self.root, build, parameter_file, code, bits)
+
+
+def tone_results(columns, windows, vdd):
+    """Per tone segment: the pin level, lock, duty cycles, the delay between the slow edges behind ref and
+    vco_out (for the phase) and the delay between ref and vco_out themselves less it (for the edge offset)."""
+    times, rx_in, ref, vco, lim, ring = columns
+    half = vdd / 2
+    ref_rises, ref_falls = crossings(times, ref, half), crossings(times, ref, half, rising=False)
+    vco_rises, vco_falls = crossings(times, vco, half), crossings(times, vco, half, rising=False)
+    slow = {}
+    for name, wave in (("lim", lim), ("ring", ring)):
+        middle = sum(wave) / len(wave)
+        slow[name] = (crossings(times, wave, middle), crossings(times, wave, middle, rising=False))
+    limit = 0.5 / max(tone for *_, tone in windows)
+    lim_edges = polarity(ref_rises, *slow["lim"], limit)
+    ring_edges = polarity(vco_rises, *slow["ring"], limit)
+
+    results = {}
+    for level, offset, begin, end, tone in windows:
+        locked, frequency = is_locked(vco_rises, begin, end, tone)
+        segment = {"pin_mv": peak(times, rx_in, begin, end) * 1e3, "locked": locked, "ring_hz": frequency,
+                   "tone_hz": tone}
+        if locked:
+            segment["delay"] = smooth_delay(ref_rises, vco_rises, lim_edges, ring_edges, begin, end, 1 / tone)
+            segment["edge"] = edge_delay(ref_rises, vco_rises, begin, end, 1 / tone) - segment["delay"]
+            segment["ref_duty"] = duty_cycle(ref_rises, ref_falls, begin, end)
+            segment["vco_duty"] = duty_cycle(vco_rises, vco_falls, begin, end)
+        results[(level, offset)] = segment
+    return results
 
 
 def run_model(root, build, parameter_file, code, bits):
@@ -553,7 +607,9 @@ def injection_table(results):
     """K and coupling of each side of f0 from its phases 5 and 15 MHz off at 5 mV, then K on each side and the
     edge offset at every level with that side's coupling.
 
-    The edge offset is the delay at f0; the locked phase on a side is its delay's change times the tone.
+    The edge offset is the delay from ref to vco_out at f0, taken as the slow edges' delay at f0 plus the
+    buffered edges' own delay averaged over the level's locked segments. The locked phase on a side is the
+    change of the slow edges' delay times the tone.
     """
     centre = results[(REFERENCE_MV, 0)]
     sides = {}
@@ -580,7 +636,8 @@ def injection_table(results):
                 row.append(k_from_phase(OFFSET, theta, coupling))
             else:
                 row.append(k_from_beat(OFFSET, abs(segment["ring_hz"] - segment["tone_hz"]), coupling))
-        row.append(centre_segment["delay"] if centre_segment["locked"] else None)
+        edges = [results[(level, sign * OFFSET)]["edge"] for sign in SIDES if results[(level, sign * OFFSET)]["locked"]]
+        row.append(centre_segment["delay"] + sum(edges) / len(edges) if centre_segment["locked"] else None)
         table.append(row)
     # a level that does not lock at f0 takes the edge offset of the lowest one that does
     locked = [row[3] for row in table if row[3] is not None]

@@ -2,6 +2,8 @@
 * The bench writes model_tones_stimulus.spice with the code, the stop time, the source level in mV (Vlevel)
 * and the tone segments (Btone, unit amplitude). Each segment holds a whole number of tone cycles and starts
 * at zero phase, so a level step never puts a voltage step on the channel.
+* The limiter's output and the ring's first node are kept beside ref and vco_out. Their edges are slow enough to
+* be timed between time points, where the buffered edges cross the whole supply within one 0.3 ns step.
 
 .include benches/body_channel.spice
 .include benches/drivers.spice
@@ -50,9 +52,9 @@ xcode0 vdd 0 code0_in trim0 bench_buffer
 .control
 set num_threads=1
 option klu
-save v(rx_in) v(xrx.ref) v(vco_out)
+save v(rx_in) v(xrx.ref) v(vco_out) v(xrx.lim) v(xrx.xvco.ring1)
 tran 0.1n $&stop 0 0.3n
-wrdata model_tones.data v(rx_in) v(xrx.ref) v(vco_out)
+wrdata model_tones.data v(rx_in) v(xrx.ref) v(vco_out) v(xrx.lim) v(xrx.xvco.ring1)
 rusage time
 .endc
 .end
