@@ -105,15 +105,17 @@ class SideTest(unittest.TestCase):
         sides = {1: (-0.36, -51e6), -1: (0.5, 30e6)}
         results = {}
         for level in bench.LEVELS_MV:
-            results[(level, 0)] = {"locked": True, "delay": -150e-12, "pin_mv": level * 0.98, "tone_hz": f0}
+            results[(level, 0)] = {"locked": True, "delay": 1.0e-9, "edge": -1.15e-9, "pin_mv": level * 0.98,
+                                   "tone_hz": f0}
             for sign in (1, -1):
                 for offset in (bench.OFFSET, bench.WIDE_OFFSET):
                     if offset == bench.WIDE_OFFSET and level != bench.REFERENCE_MV:
                         continue
                     tone = f0 + sign * offset
                     theta = -sign * bench.locked_phase(offset, *sides[sign])
-                    results[(level, sign * offset)] = {"locked": True, "delay": -150e-12 - theta / tone,
-                                                       "pin_mv": level, "tone_hz": tone}
+                    results[(level, sign * offset)] = {"locked": True, "delay": 1.0e-9 - theta / tone,
+                                                       "edge": -1.15e-9 - sign * 0.05e-9, "pin_mv": level,
+                                                       "tone_hz": tone}
         table, fitted = bench.injection_table(results)
         for sign in (1, -1):
             self.assertAlmostEqual(fitted[sign][0], sides[sign][0], delta=1e-3)
@@ -121,7 +123,8 @@ class SideTest(unittest.TestCase):
         for pin, above, below, offset in table:
             self.assertAlmostEqual(above, -0.36, delta=1e-3)
             self.assertAlmostEqual(below, 0.5, delta=1e-3)
-            self.assertAlmostEqual(offset, -150e-12, delta=1e-15)
+            # slow edges' delay at f0 plus the buffered edges' own delay averaged over the three segments
+            self.assertAlmostEqual(offset, 1.0e-9 - 1.15e-9, delta=1e-15)
 
 
 class SearchTest(unittest.TestCase):
@@ -228,6 +231,30 @@ class WaveformTest(unittest.TestCase):
                                3e-9, delta=1e-15)
         self.assertAlmostEqual(bench.edge_delay(ref, [edge - 3e-9 for edge in ref], 40e-9, 300e-9, period),
                                -3e-9, delta=1e-15)
+
+    def test_causal_edges_take_the_latest_before(self):
+        self.assertEqual(bench.causal_edges([10.0, 20.0, 3.0], [1.0, 8.0, 9.5, 19.0], 1.5), [9.5, 19.0, None])
+
+    def test_polarity_picks_the_shorter_lead(self):
+        period = 20e-9
+        effects = [index * period + 1e-9 for index in range(10)]
+        rises = [index * period for index in range(10)]
+        falls = [index * period - period / 2 for index in range(10)]
+        self.assertIs(bench.polarity(effects, rises, falls, period / 2), rises)
+        self.assertIs(bench.polarity(effects, falls, rises, period / 2), rises)
+
+    def test_smooth_delay_ignores_the_buffered_edges_scatter(self):
+        period = 20e-9
+        lim = [index * period for index in range(30)]
+        ring = [edge + 2.5e-9 for edge in lim]
+        ref = [edge + 0.8e-9 + (0.1e-9 if index % 2 else -0.1e-9) for index, edge in enumerate(lim)]
+        vco = [edge + 0.6e-9 + (-0.1e-9 if index % 3 else 0.1e-9) for index, edge in enumerate(ring)]
+        self.assertAlmostEqual(bench.smooth_delay(ref, vco, lim, ring, 100e-9, 400e-9, period), 2.5e-9,
+                               delta=1e-15)
+        self.assertAlmostEqual(bench.smooth_delay(ref, vco, lim, [edge - 5e-9 for edge in ring], 100e-9, 400e-9,
+                                                  period), -2.5e-9, delta=1e-15)
+        with self.assertRaises(ValueError):
+            bench.smooth_delay(ref, vco, [], ring, 100e-9, 400e-9, period)
 
     def test_centre_levels_average_over_the_window(self):
         bits = [(1, 5.0, "prbs"), (0, 5.0, "prbs")]
