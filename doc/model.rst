@@ -44,9 +44,10 @@ runs the model and the transistors on the same stimulus.
    * - ``ring_freq`` for codes 0 to 31
      - the sweep deck with a 280 ns dwell a code; the model's search picks the code from it as the logic does
    * - ``injection``: K above and below f0 and the edge offset at each pin level
-     - delay from each ``ref`` edge to the nearest ``vco_out`` edge at f0 - 5 MHz, f0 and f0 + 5 MHz, at 1, 2, 5,
-       10 and 50 mV at the source (pin levels measured), never at 40 or 60 MHz. The delay at f0 is the edge
-       offset, and a side's change of delay times its tone is the locked phase on that side
+     - one run of tone segments at f0 - 5 MHz, f0 and f0 + 5 MHz, at 1, 2, 5 and 50 mV at the source (pin levels
+       measured), never at 40 or 60 MHz. A side's locked phase is its change of delay against f0 times its tone,
+       timed on the limiter's output and the ring's first node. The edge offset is the delay from ``ref`` to
+       ``vco_out`` at f0, with the buffered edges' part averaged over the level's three segments
    * - ``lock_coupling`` (c above and below f0)
      - at 5 mV, from the locked phases 5 and 15 MHz off f0 on that side, which bracket the two tones
    * - ``ref_duty``, ``vco_duty``
@@ -64,10 +65,10 @@ runs the model and the transistors on the same stimulus.
 
 The ring does not pull in the same way on both sides of f0, and on neither side does its phase follow the
 general equation with a positive K. The phase grows faster than Adler's sine as the tone moves away: at tt it is
-10.1 degrees 5 MHz above f0 and 35.3 degrees 15 MHz above, where Adler's sine through the first point gives 31.9.
-The two phases of a side fix its c and K, and K then comes out negative (-0.36 above and -0.58 below at tt). We
+9.5 degrees 5 MHz above f0 and 35.4 degrees 15 MHz above, where Adler's sine through the first point gives 29.7.
+The two phases of a side fix its c and K, and K then comes out negative (-0.50 above and -0.48 below at tt). We
 keep the equation and let K take either sign. A negative K bends the phase up toward an edge of lock below 90
-degrees. The half-range it gives is shorter than the ring's lock-in (19.7 against 30.0 MHz above f0 and 18.4
+degrees. The half-range it gives is shorter than the ring's lock-in (17.7 against 30.0 MHz above f0 and 20.0
 against 22.5 MHz below at tt), so the model loses lock sooner than the ring far from f0. The 40 and 60 MHz tones
 sit within 11 MHz of f0 at every corner, between the two fitted points, and are never fitted themselves.
 
@@ -99,6 +100,16 @@ on the sampling edge.
 Over the bits with long runs the bench also prints, per tone, the mean delay from each ``ref`` edge to the
 nearest ring edge and the time ``up`` and ``dn`` spend high in the same 50 ns window, for the model and the
 transistors. A level that disagrees can then be traced to the ring's phase or to the detector's pulses.
+
+Timing the edges
+----------------
+
+The buffered edges of ``ref`` and ``vco_out`` cross the whole supply within one 0.3 ns time step, so a
+crossing found by interpolation scatters by about 100 ps from edge to edge. A 5 MHz phase near 9 degrees is
+only 0.5 ns, and the scatter moved it by up to 1 degree between two runs whose segments were the same up to
+that point. The bench therefore times each phase on the slow edges behind them (the limiter's output
+``lim`` and the ring's first node ``ring1``), using the buffered edges only to pair them up. The receiver run
+keeps its 0.3 ns step: with 0.5 ns its own 60 MHz level moved by 5 to 6 %.
 
 Running it
 ----------

@@ -1,39 +1,83 @@
 # Chip-level model against the transistors
 
-The model bench (`benches/model.py`, `doc/model.rst`) at the three CI corners, run with `signoff sim signoff/hunil.toml model --corner CORNER --samples 0` on 2026-12-21, at commit 806ba65 for ss_cold and ff_hot. The tt run stopped at its noise deck, which printed a device current that the extracted comparator does not have. That print was removed (commit 806ba65), and the tt run was finished from its own folder with the same script: its block runs were kept and its noise deck, model and transistor run were made then. The decision path is extracted in every run, and the other cells are schematic. The parameters of these runs are in `model/parameters/`.
+The model bench (`benches/model.py` with its decks `benches/model_*.spice`, `doc/model.rst`) at the three CI corners, each run with `taskset -c 5-7 signoff sim signoff/hunil.toml model --corner CORNER --samples 0 -j 3 --out build/model/NAME` on 2026-12-21 at commit 287aa7a, the three corners side by side on cores 5 to 7. The decision path is extracted and the other cells are schematic. The parameters of these runs are in `model/parameters/`.
 
 ## Agreement
 
-The figures are the mean bit-centre level (50 ns average of `up_f - dn_f` around the sampling edge) over the 5 mV bits of each tone, 16 PRBS7 bits after 4 preamble bits, with the code the model's own search picks from the sweep.
+Each level is the mean over one tone's bits of the 50 ns average of `up_f - dn_f` centred on the sampling edge, at the code the model's own search picks from the sweep. The PRBS columns are the 16 PRBS7 bits after four preamble bits (rows `model_40` and `model_60`, limit 15 %). The runs columns are the 24 bits that follow, in runs of 3, 6, 1, 5, 2, 4, 1 and 2 equal bits, all at 5 mV.
 
-| Corner | Code | 40 MHz, model | 40 MHz, transistors | `error_40_pct` | 60 MHz, model | 60 MHz, transistors | `error_60_pct` |
+| Corner | Code | 40 MHz, model / transistors | `error_40_pct` | 60 MHz, model / transistors | `error_60_pct` | `runs_error_40_pct` | `runs_error_60_pct` |
 |---|---|---|---|---|---|---|---|
-| tt | 13 | -95.5 mV | -86.7 mV | 10.2 | 85.0 mV | 95.2 mV | 10.8 |
-| ss_cold | 16 | -117.7 mV | -107.8 mV | 9.1 | 110.3 mV | 102.3 mV | 7.9 |
-| ff_hot | 15 | -117.2 mV | -115.4 mV | 1.6 | 127.6 mV | 123.2 mV | 3.6 |
+| tt | 13 | -96.68 / -87.39 mV | 10.62 | 94.90 / 95.55 mV | 0.67 | 9.66 | 2.21 |
+| ss_cold | 16 | -122.05 / -107.99 mV | 13.03 | 112.41 / 102.86 mV | 9.28 | 13.29 | 9.87 |
+| ff_hot | 15 | -116.37 / -113.97 mV | 2.11 | 128.09 / 122.72 mV | 4.38 | 0.03 | 4.10 |
 
-The limit is 15 %. At tt the model reads both tones about 10 mV low, as if its offset sat 10 mV below the transistors'.
+Over the bits with long runs the bench also prints the ring's edge delay and the detector's pulses in the same windows (model against transistors):
 
-The 16 bits that follow at 1 mV were read with 1, 3 and 1 errors by the model and 0, 2 and 1 by the transistors (tt, ss_cold, ff_hot). The model slips about as often as the ring does there.
+| Corner | Tone | `ref` to `vco_out` delay | `up` high in 50 ns | `dn` high in 50 ns |
+|---|---|---|---|---|
+| tt | 40 MHz | -1.352 / -1.283 ns | 1.374 / 1.410 ns | 3.995 / 3.853 ns |
+| tt | 60 MHz | 0.828 / 0.864 ns | 4.544 / 4.697 ns | 1.936 / 1.984 ns |
+| ss_cold | 40 MHz | -1.916 / -1.763 ns | 2.160 / 2.106 ns | 5.891 / 5.460 ns |
+| ss_cold | 60 MHz | 1.104 / 1.052 ns | 6.552 / 6.301 ns | 3.088 / 3.153 ns |
+| ff_hot | 40 MHz | -1.477 / -1.476 ns | 1.028 / 1.050 ns | 3.919 / 3.938 ns |
+| ff_hot | 60 MHz | 1.043 / 1.019 ns | 4.671 / 4.594 ns | 1.447 / 1.544 ns |
 
-## Fitted ring
+The largest remaining error is the ring's phase on the 40 MHz side at tt and ss_cold, where the model's edge comes 69 and 153 ps early. Its detector pulses follow its phase to within about 20 ps a cycle.
 
-| Corner | Lock-in above f0 | Lock-in below f0 | Above: K, half-range | Below: K, half-range | Phase 15 MHz off, above (measured, model) | Below (measured, model) |
-|---|---|---|---|---|---|---|
-| tt | 30.12 MHz | 22.62 MHz | Adler, 30.39 MHz | Adler, 34.72 MHz | 35.9, 29.6 deg | 30.2, 25.6 deg |
-| ss_cold | 20.38 MHz | 18.12 MHz | Adler, 22.04 MHz | Adler, 25.28 MHz | 46.3, 42.9 deg | 44.7, 36.4 deg |
-| ff_hot | 29.75 MHz | 20.38 MHz | 0.217, 29.75 MHz | Adler, 29.70 MHz | 40.4, 37.3 deg | 36.1, 30.4 deg |
+## Fitted ring and detector
 
-The lock-in ranges come from bisection with 6 steps from 8 to 32 MHz in these runs (4 steps from 12 to 36 MHz in the bench as it now stands). "Adler" means that the half-range measured on that side was smaller than the general equation allows for the phase measured 5 MHz off f0, so the bench kept that phase and took Adler's limit. That happened on five of the six sides: the ring holds a smaller phase near f0 than the equation, fitted to its lock range, would give. The phase 15 MHz off f0 is not fitted and shows what the model misses further out: it reads 3 to 8 degrees less than the ring.
+| Corner | Above f0: K, c, half-range | Phases 5 and 15 MHz above | Below f0: K, c, half-range | Phases 5 and 15 MHz below | `pd_level` | `pd_skew` | `pd_reset` |
+|---|---|---|---|---|---|---|---|
+| tt | -0.498, -30.8 MHz, 17.72 MHz | 9.52, 35.44 deg | -0.479, -36.7 MHz, 20.02 MHz | 8.62, 29.98 deg | 1.7970 V | 42 ps | 645 ps |
+| ss_cold | -0.263, -65.5 MHz, 17.86 MHz | 12.45, 45.15 deg | -0.439, -32.3 MHz, 15.76 MHz | 11.61, 48.93 deg | 1.6148 V | 51 ps | 1029 ps |
+| ff_hot | -0.434, -35.8 MHz, 17.27 MHz | 10.61, 40.06 deg | -0.371, -48.7 MHz, 19.44 MHz | 10.13, 35.45 deg | 1.9664 V | 32 ps | 482 ps |
 
-## In CI
+## The 60 MHz side
 
-The CI run of commit 9f52748 (`runs/ci.md`) ran the bench as it now stands (0.5 us level segments, four bisection steps from 12 to 36 MHz): `model_40` 8.75, 9.13 and 1.55 % and `model_60` 11.03, 7.85 and 3.86 % at tt, ss_cold and ff_hot, with codes 13, 16 and 15. The lock-in ranges read 30.00 and 22.50 MHz at tt, 19.50 and 18.00 MHz at ss_cold, and 28.50 and 19.50 MHz at ff_hot (above and below f0). Each corner took about 1,390 CPU s beside seven other runs.
+The bench as it was at the branch's starting commit 9d85451, run beside the others below (`build/model/cpu2/old_9d85451_tt`), read `error_40_pct` 11.36 and `error_60_pct` 5.74 at tt, code 13. The tt run above kept the transistors' waveforms, so the model was run again on that stimulus with other parameter files, and its levels and pulses compared with the same transistor run:
 
-## Shorter level segments
+| Model and parameters | 40 MHz runs, level | 60 MHz runs, level | 60 MHz runs, delay | `up` high at 40 / 60 MHz |
+|---|---|---|---|---|
+| transistors | -86.42 mV | 95.87 mV | 0.864 ns | 1.410 / 4.697 ns |
+| starting commit's parameters (lock-in fit, no skew) | -95.20 mV | 88.96 mV | 0.809 ns | 1.290 / 4.361 ns |
+| the same with this bench's detector level and skew | -90.17 mV | 91.68 mV | 0.809 ns | 1.375 / 4.489 ns |
+| two-offset fit, starting commit's detector figures | -97.83 mV | 93.50 mV | 0.850 ns | 1.291 / 4.486 ns |
+| this bench (two-offset fit and skew) | -94.77 mV | 93.75 mV | 0.828 ns | 1.374 / 4.544 ns |
 
-A run at tt with 0.35 us level segments and four bisection steps from 12 to 36 MHz (commit 3c6f86f, same command) read `error_40_pct` 17.1 and `error_60_pct` 10.5. Its phase 5 MHz below f0 came out smaller, and Adler's limit from it gave a half-range of 32.6 MHz below f0 against 34.7 MHz from the 0.5 us segments, which moved the model's 40 MHz level from -95.5 to -102.9 mV. The segments are back at 0.5 us; the four bisection steps stay.
+The third and fourth rows take their parameters from the first new-bench run at tt (commit 86e42a5, before the phases were timed on the slow edges), whose phases 5 MHz off f0 differ from those above by +0.6 degree above f0 and -0.4 degree below.
+
+## Timing the phases
+
+Three runs at tt whose tone segments were the same up to the 5 mV segments gave these phases 5 MHz off f0 when they were timed on `ref` and `vco_out` (above, below): 10.14 and 8.20 degrees (commit 86e42a5), 10.61 and 7.16 degrees (the 10 mV level dropped after them), and 9.79 and 8.84 degrees (the same with a 0.5 ns step). Timed on `lim` and `ring1` (commit 60a71ad), 0.3 and 0.5 ns steps gave 9.52 and 8.62 against 9.61 and 8.69 degrees. The 0.5 ns step moved the transistors' own 60 MHz level from 95.55 to 100.80 mV (commit e222beb), so the receiver and tone runs keep 0.3 ns.
+
+## Planted fault
+
+`tests/faults/detector_inputs_swapped.patch` applied with `patch -p1` to a detached worktree at commit 287aa7a, then the same command at each corner (`build/model/fault_CORNER`):
+
+| Corner | `error_40_pct` | `error_60_pct` | `runs_error_40_pct` | `runs_error_60_pct` |
+|---|---|---|---|---|
+| tt | 205.16 | 209.96 | 203.05 | 207.49 |
+| ss_cold | 207.23 | 220.45 | 206.91 | 221.73 |
+| ff_hot | 198.23 | 208.16 | 196.47 | 208.03 |
+
+The model's block runs do not see the swap, and the transistors' levels change sign (91.95 and -86.39 mV at tt), so `model_40` and `model_60` fail with a value at every corner.
 
 ## CPU time
 
-Total ngspice analysis time of each run, with two to four simulations sharing the machine: 1,083 s (tt), 960 s (ss_cold) and 1,004 s (ff_hot). The six lock-in runs took 420 to 454 s of that, the sweep 180 to 208 s, the level run 214 to 251 s and the transistor run 142 to 176 s. The bench as it now stands runs four lock-in steps and shorter level segments.
+ngspice's analysis time from each deck's log. Three tt runs were started together on cores 5 to 7 (`build/model/cpu2`): the bench at commit 75e9401 (the ring's trim units as 31 instances), at commit 9d85451 (units merged per bit, this branch's start) and at commit 287aa7a.
+
+| Run | 75e9401 | 9d85451 | 287aa7a |
+|---|---|---|---|
+| sweep | 19.4 s | 17.1 s | 17.6 s |
+| lock check at 55 MHz | 3.8 s | 3.4 s | |
+| tone segments | 20.3 s | 18.5 s | 15.1 s |
+| lock-in bisection, four runs | 25.8 s | 23.8 s | |
+| detector and filter | 3.1 s | 3.0 s | 2.4 s |
+| comparator | 3.2 s | 3.0 s | 3.1 s |
+| noise | 0.3 s | 0.2 s | 0.2 s |
+| channel (`.ac`, prints no time) | | | |
+| receiver | 19.9 s | 18.4 s | 21.2 s |
+| total | 95.9 s | 87.6 s | 59.7 s |
+
+The new bench takes 0.62 of the old one's CPU at commit 75e9401 and 0.68 at 9d85451. The corner runs above took 65.1, 62.4 and 60.9 s (tt, ss_cold, ff_hot). The CI run of 9f52748 spent 1,377 to 1,396 s a corner on the old bench, on a slower and fuller machine. Scaled by 0.62 that is about 860 s, so the bench is not yet within 400 s a corner on such a machine. The receiver run, which holds the 40 compared bits, and the sweep of 32 codes are two thirds of what is left. A shorter settle was tried and does not hold: with a 1 us start and 210 ns a code, the sweep read code 0 as 0 MHz and code 1 0.8 MHz low. Fitting the 32 codes from 5 or 9 measured ones would miss the ss_cold sweep by up to 0.6 %, so the sweep stays whole.
