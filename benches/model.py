@@ -20,7 +20,7 @@ OFFSET = 5e6
 WIDE_OFFSET = 15e6
 SETTLE = 2e-6
 SEGMENT = 0.5e-6
-LEVELS_MV = (1, 2, 5, 50)
+LEVELS_MV = (1, 2, 5, 10, 50)
 REFERENCE_MV = 5
 SIDES = (1, 0, -1)
 SMALL_K = 1e-3
@@ -33,6 +33,8 @@ SAMPLE_DELAY = 100e-9
 WINDOW = 50e-9
 PREAMBLE_BITS = 4
 COMPARED_BITS = 16
+LOW_BITS = 16
+LOW_LEVEL_MV = 1
 RUN_LENGTHS = (3, 6, 1, 5, 2, 4, 1, 2)
 NOISE_HOLD = 4e-9
 MODEL_STEP = 0.25e-9
@@ -319,13 +321,13 @@ def centre_levels(times, up, dn, rx_data, bits, vdd):
 
 
 def compare_bits():
-    """Preamble and 16 PRBS7 bits, then a pattern with runs of up to six equal bits, all at 5 mV.
-
-    Each bit is (value, level in mV, group); the preamble is not compared.
+    """Preamble and 16 PRBS7 bits at 5 mV, the next 16 at 1 mV, then a pattern with runs of up to six equal
+    bits at 5 mV. Each bit is (value, level in mV, group); the preamble is not compared.
     """
     preamble, data = rx_stimulus.pattern()
     bits = [(value, float(REFERENCE_MV), "preamble") for value in preamble[:PREAMBLE_BITS]]
     bits += [(value, float(REFERENCE_MV), "prbs") for value in data[:COMPARED_BITS]]
+    bits += [(value, float(LOW_LEVEL_MV), "low") for value in data[COMPARED_BITS:COMPARED_BITS + LOW_BITS]]
     value = 1 - bits[-1][0]
     for length in RUN_LENGTHS:
         bits += [(value, float(REFERENCE_MV), "runs")] * length
@@ -706,11 +708,17 @@ def main():
         print(f"  {tone} MHz: " + ", ".join(f"{a:.3f} against {b:.3f}" for a, b in zip(row[::2], row[1::2])),
               file=sys.stderr)
 
+    low = [index for index, (_, _, group) in enumerate(bits) if group == "low"]
+    model_errors = sum(1 for index in low if model[index][0] != bits[index][0])
+    transistor_errors = sum(1 for index in low if transistor_levels[index][0] != bits[index][0])
+
     print(f"model_code = {code}")
     for name in ("model_40_mv", "transistor_40_mv", "model_60_mv", "transistor_60_mv", "runs_model_40_mv",
                  "runs_transistor_40_mv", "runs_model_60_mv", "runs_transistor_60_mv", "runs_error_40_pct",
                  "runs_error_60_pct", "error_40_pct", "error_60_pct"):
         print(f"{name} = {figures[name]:.2f}")
+    print(f"low_errors_model = {model_errors}")
+    print(f"low_errors_transistors = {transistor_errors}")
     return 0
 
 

@@ -321,6 +321,7 @@ class PatternTest(unittest.TestCase):
         groups = [group for _, _, group in bits]
         self.assertEqual(groups.count("preamble"), bench.PREAMBLE_BITS)
         self.assertEqual(groups.count("prbs"), bench.COMPARED_BITS)
+        self.assertEqual(groups.count("low"), bench.LOW_BITS)
         runs = [value for value, _, group in bits if group == "runs"]
         lengths, length = [], 1
         for before, after in zip(runs, runs[1:]):
@@ -333,7 +334,8 @@ class PatternTest(unittest.TestCase):
         self.assertEqual(max(lengths), 6)
         self.assertIn(0, runs)
         self.assertIn(1, runs)
-        self.assertTrue(all(level == bench.REFERENCE_MV for _, level, _ in bits))
+        self.assertTrue(all(level == (bench.LOW_LEVEL_MV if group == "low" else bench.REFERENCE_MV)
+                            for _, level, group in bits))
 
 
 class ErrorTest(unittest.TestCase):
