@@ -44,10 +44,11 @@ runs the model and the transistors on the same stimulus.
    * - ``ring_freq`` for codes 0 to 31
      - the sweep deck with a 280 ns dwell a code; the model's search picks the code from it as the logic does
    * - ``injection``: K above and below f0 and the edge offset at each pin level
-     - one run of tone segments at f0 - 5 MHz, f0 and f0 + 5 MHz, at 1, 2, 5 and 50 mV at the source (pin levels
-       measured), never at 40 or 60 MHz. A side's locked phase is its change of delay against f0 times its tone,
-       timed on the limiter's output and the ring's first node. The edge offset is the delay from ``ref`` to
-       ``vco_out`` at f0, with the buffered edges' part averaged over the level's three segments
+     - one run of tone segments at f0 - 5 MHz, f0 and f0 + 5 MHz, at 1, 2, 5, 10 and 50 mV at the source (pin
+       levels measured), and at f0 +/- 15 MHz at 5 mV, never at 40 or 60 MHz. A side's locked phase is its
+       change of delay against f0 times its tone, timed on the limiter's output and the ring's first node. The
+       edge offset is the delay from ``ref`` to ``vco_out`` at f0, with the buffered edges' part averaged over
+       the level's three segments
    * - ``lock_coupling`` (c above and below f0)
      - at 5 mV, from the locked phases 5 and 15 MHz off f0 on that side, which bracket the two tones
    * - ``ref_duty``, ``vco_duty``
