@@ -212,10 +212,10 @@ The logic bench's one-count slack hid a wrong bound
    The logic bench accepted a code one below the expected one when the expected code's count sat on the boundary, to allow for the gate's phase. A search that compares the count with ``>=`` instead of ``>`` ends exactly there, one code low, so the planted fault passed. A part whose 4 us gate holds a whole number of ring cycles has an exact count, so the bench now gives it no slack on the low side, and each corner has parts at exactly 200 counts on code 31 and on its nominal code. The fault now fails six cases.
 
 The model read the 60 MHz side low
-   On a pattern with runs of up to six equal bits at tt, the model as it stood read the 60 MHz bits 7 % low and the 40 MHz bits 10 % high in magnitude (88.96 against 95.87 mV and -95.20 against -86.42 mV, on today's ring with its trim units merged). We compared the ring's edge delay and the detector's pulse widths over the same 50 ns windows. Two causes showed. The transistors' ``up`` pulse was longer than the model's in every cycle on both tones (60 ps at 40 MHz, where ``up`` is the lagging pulse), because the drawn detector's ``dn`` path is slower. The detector bench measured only a lead, so the model had folded this skew into a level 2 % high, where it acts as an offset that grows with the tone. Above f0 the ring's edge also came 55 ps later than the model's at 60 MHz, because the K fitted there from the lock-in range (+0.07) bends the phase the wrong way. The detector bench now measures a lead and a lag, and the model carries the skew as a later end of the ``up`` pulse. Each side's K and c now come from its phases 5 and 15 MHz off f0, which bracket the tones, and K is negative on both sides. The 60 MHz bits then read 93.75 against 95.87 mV. The 40 MHz bits read 9.7 % high, because the two-point fit puts the ring 69 ps early there (153 ps at ss_cold), so that side now carries the larger error.
+   On a pattern with runs of up to six equal bits at tt, the model as it stood read the 60 MHz bits 7 % low and the 40 MHz bits 10 % high in magnitude (89.53 against 96.62 mV and -95.96 against -86.91 mV, on today's ring with its trim units merged). We compared the ring's edge delay and the detector's pulse widths over the same 50 ns windows. Two causes showed. The transistors' ``up`` pulse was longer than the model's in every cycle on both tones (56 ps at 40 MHz, where ``up`` is the lagging pulse), because the drawn detector's ``dn`` path is slower. The detector bench measured only a lead, so the model had folded this skew into a level 2 % high, where it acts as an offset that grows with the tone. Above f0 the ring's edge also came 58 ps later than the model's at 60 MHz, because the K fitted there from the lock-in range (+0.07) bends the phase the wrong way. The detector bench now measures a lead and a lag, and the model carries the skew as a later end of the ``up`` pulse. Each side's K and c now come from its phases 5 and 15 MHz off f0, which bracket the tones, and K is negative on both sides. The 60 MHz bits then read 93.87 against 96.62 mV. The 40 MHz bits read 10.2 % high, because the two-point fit puts the ring 92 ps early there (203 ps at ss_cold), so that side now carries the larger error.
 
 Buffered edges timed between time points
    The phases 5 MHz off f0 were first timed on ``ref`` and ``vco_out``. Their edges cross the whole supply within one 0.3 ns time step, so each interpolated crossing scattered by about 100 ps, and two tt runs whose segments were the same up to that point gave 10.61 and 10.14 degrees above f0 and 7.16 and 8.20 degrees below. Through the two-offset fit the bench read ``error_40_pct`` 8.3 in one and 1.5 in the other. The phases are now timed on the limiter's output and the ring's first node, whose edges span several time points, and the buffered edges only pair them up. A 0.5 ns step then moved the 5 MHz phases by less than 0.1 degree and the 15 MHz ones by up to 0.4 degree. The step stays at 0.3 ns, because at 0.5 ns the transistors' own 60 MHz level moved by 5.5 %.
 
 A fault that stops the bench is not a caught fault
-   The planted injection fault (the VCO's injection pair tied off as dummies) stopped the model bench at its first lock check at every corner, so ``model_40`` gave no value. signoff counts a fault as caught only when a row goes from pass to fail with a value, and the CI run of 9f52748 failed on it. The planted fault is now the phase detector's two inputs swapped at the receiver's top, which the model's block runs do not see but its transistor run does. On a patched copy it read ``error_40_pct`` 205.16, 207.23 and 198.23 at tt, ss_cold and ff_hot, with ``error_60_pct`` above 200 at each (``runs/model.md``).
+   The planted injection fault (the VCO's injection pair tied off as dummies) stopped the model bench at its first lock check at every corner, so ``model_40`` gave no value. signoff counts a fault as caught only when a row goes from pass to fail with a value, and the CI run of 9f52748 failed on it. The planted fault is now the phase detector's two inputs swapped at the receiver's top, which the model's block runs do not see but its transistor run does. On a patched copy it read ``error_40_pct`` 205.27, 207.35 and 198.39 at tt, ss_cold and ff_hot, with ``error_60_pct`` above 200 at each (``runs/model.md``).

@@ -1,37 +1,39 @@
 # Chip-level model against the transistors
 
-The model bench (`benches/model.py` with its decks `benches/model_*.spice`, `doc/model.rst`) at the three CI corners, each run with `taskset -c 5-7 signoff sim signoff/hunil.toml model --corner CORNER --samples 0 -j 3 --out build/model/NAME` on 2026-12-21 at commit 287aa7a, the three corners side by side on cores 5 to 7. The decision path is extracted and the other cells are schematic. The parameters of these runs are in `model/parameters/`.
+The model bench (`benches/model.py` with its decks `benches/model_*.spice`, `doc/model.rst`) at the three CI corners, each run with `taskset -c 5-7 signoff sim signoff/hunil.toml model --corner CORNER --samples 0 -j 3 --out build/model/NAME` on 2026-12-21 at commit 14f45f7, the three corners side by side on cores 5 to 7. The decision path is extracted and the other cells are schematic. The parameters of these runs are in `model/parameters/`.
 
 ## Agreement
 
-Each level is the mean over one tone's bits of the 50 ns average of `up_f - dn_f` centred on the sampling edge, at the code the model's own search picks from the sweep. The PRBS columns are the 16 PRBS7 bits after four preamble bits (rows `model_40` and `model_60`, limit 15 %). The runs columns are the 24 bits that follow, in runs of 3, 6, 1, 5, 2, 4, 1 and 2 equal bits, all at 5 mV.
+Each level is the mean over one tone's bits of the 50 ns average of `up_f - dn_f` centred on the sampling edge, at the code the model's own search picks from the sweep. The PRBS columns are the 16 PRBS7 bits at 5 mV after four preamble bits (rows `model_40` and `model_60`, limit 15 %). The next 16 PRBS7 bits run at 1 mV. The runs columns are the 24 bits that follow at 5 mV, in runs of 3, 6, 1, 5, 2, 4, 1 and 2 equal bits.
 
 | Corner | Code | 40 MHz, model / transistors | `error_40_pct` | 60 MHz, model / transistors | `error_60_pct` | `runs_error_40_pct` | `runs_error_60_pct` |
 |---|---|---|---|---|---|---|---|
-| tt | 13 | -96.68 / -87.39 mV | 10.62 | 94.90 / 95.55 mV | 0.67 | 9.66 | 2.21 |
-| ss_cold | 16 | -122.05 / -107.99 mV | 13.03 | 112.41 / 102.86 mV | 9.28 | 13.29 | 9.87 |
-| ff_hot | 15 | -116.37 / -113.97 mV | 2.11 | 128.09 / 122.72 mV | 4.38 | 0.03 | 4.10 |
+| tt | 13 | -96.78 / -87.39 mV | 10.75 | 94.37 / 95.55 mV | 1.23 | 10.23 | 2.85 |
+| ss_cold | 16 | -122.17 / -107.99 mV | 13.14 | 112.04 / 102.86 mV | 8.92 | 19.16 | 8.00 |
+| ff_hot | 15 | -116.55 / -113.97 mV | 2.26 | 127.13 / 122.72 mV | 3.59 | 0.79 | 1.90 |
+
+The 16 bits at 1 mV were read with 1, 3 and 2 errors by the model and 0, 4 and 0 by the transistors (tt, ss_cold, ff_hot).
 
 Over the bits with long runs the bench also prints the ring's edge delay and the detector's pulses in the same windows (model against transistors):
 
 | Corner | Tone | `ref` to `vco_out` delay | `up` high in 50 ns | `dn` high in 50 ns |
 |---|---|---|---|---|
-| tt | 40 MHz | -1.352 / -1.283 ns | 1.374 / 1.410 ns | 3.995 / 3.853 ns |
-| tt | 60 MHz | 0.828 / 0.864 ns | 4.544 / 4.697 ns | 1.936 / 1.984 ns |
-| ss_cold | 40 MHz | -1.916 / -1.763 ns | 2.160 / 2.106 ns | 5.891 / 5.460 ns |
-| ss_cold | 60 MHz | 1.104 / 1.052 ns | 6.552 / 6.301 ns | 3.088 / 3.153 ns |
-| ff_hot | 40 MHz | -1.477 / -1.476 ns | 1.028 / 1.050 ns | 3.919 / 3.938 ns |
-| ff_hot | 60 MHz | 1.043 / 1.019 ns | 4.671 / 4.594 ns | 1.447 / 1.544 ns |
+| tt | 40 MHz | -1.372 / -1.280 ns | 1.374 / 1.402 ns | 4.035 / 3.870 ns |
+| tt | 60 MHz | 0.829 / 0.872 ns | 4.549 / 4.683 ns | 1.936 / 1.985 ns |
+| ss_cold | 40 MHz | -1.948 / -1.745 ns | 2.160 / 2.115 ns | 5.954 / 5.425 ns |
+| ss_cold | 60 MHz | 1.106 / 1.059 ns | 6.559 / 6.313 ns | 3.088 / 3.143 ns |
+| ff_hot | 40 MHz | -1.501 / -1.479 ns | 1.028 / 1.035 ns | 3.967 / 3.957 ns |
+| ff_hot | 60 MHz | 1.041 / 1.042 ns | 4.666 / 4.649 ns | 1.447 / 1.557 ns |
 
-The largest remaining error is the ring's phase on the 40 MHz side at tt and ss_cold, where the model's edge comes 69 and 153 ps early. Its detector pulses follow its phase to within about 20 ps a cycle.
+The largest remaining error is the ring's phase on the 40 MHz side at tt and ss_cold, where the model's edge comes 92 and 203 ps early. Taking that phase into account, the model's `up` and `dn` times agree with the transistors' to within 50 ps a window at tt and ff_hot, except `dn` at 60 MHz at ff_hot (110 ps short). At ss_cold the model's leading pulse is 100 to 120 ps a window longer still on both tones.
 
 ## Fitted ring and detector
 
 | Corner | Above f0: K, c, half-range | Phases 5 and 15 MHz above | Below f0: K, c, half-range | Phases 5 and 15 MHz below | `pd_level` | `pd_skew` | `pd_reset` |
 |---|---|---|---|---|---|---|---|
-| tt | -0.498, -30.8 MHz, 17.72 MHz | 9.52, 35.44 deg | -0.479, -36.7 MHz, 20.02 MHz | 8.62, 29.98 deg | 1.7970 V | 42 ps | 645 ps |
-| ss_cold | -0.263, -65.5 MHz, 17.86 MHz | 12.45, 45.15 deg | -0.439, -32.3 MHz, 15.76 MHz | 11.61, 48.93 deg | 1.6148 V | 51 ps | 1029 ps |
-| ff_hot | -0.434, -35.8 MHz, 17.27 MHz | 10.61, 40.06 deg | -0.371, -48.7 MHz, 19.44 MHz | 10.13, 35.45 deg | 1.9664 V | 32 ps | 482 ps |
+| tt | -0.497, -31.0 MHz, 17.74 MHz | 9.53, 35.43 deg | -0.481, -36.3 MHz, 19.94 MHz | 8.63, 30.06 deg | 1.7970 V | 42 ps | 645 ps |
+| ss_cold | -0.263, -65.3 MHz, 17.85 MHz | 12.46, 45.20 deg | -0.438, -32.3 MHz, 15.75 MHz | 11.63, 49.00 deg | 1.6148 V | 51 ps | 1029 ps |
+| ff_hot | -0.434, -35.8 MHz, 17.27 MHz | 10.61, 40.07 deg | -0.375, -47.8 MHz, 19.33 MHz | 10.14, 35.58 deg | 1.9664 V | 32 ps | 482 ps |
 
 ## The 60 MHz side
 
@@ -39,11 +41,11 @@ The bench as it was at the branch's starting commit 9d85451, run beside the othe
 
 | Model and parameters | 40 MHz runs, level | 60 MHz runs, level | 60 MHz runs, delay | `up` high at 40 / 60 MHz |
 |---|---|---|---|---|
-| transistors | -86.42 mV | 95.87 mV | 0.864 ns | 1.410 / 4.697 ns |
-| starting commit's parameters (lock-in fit, no skew) | -95.20 mV | 88.96 mV | 0.809 ns | 1.290 / 4.361 ns |
-| the same with this bench's detector level and skew | -90.17 mV | 91.68 mV | 0.809 ns | 1.375 / 4.489 ns |
-| two-offset fit, starting commit's detector figures | -97.83 mV | 93.50 mV | 0.850 ns | 1.291 / 4.486 ns |
-| this bench (two-offset fit and skew) | -94.77 mV | 93.75 mV | 0.828 ns | 1.374 / 4.544 ns |
+| transistors | -86.91 mV | 96.62 mV | 0.872 ns | 1.402 / 4.683 ns |
+| starting commit's parameters (lock-in fit, no skew) | -95.96 mV | 89.53 mV | 0.814 ns | 1.290 / 4.378 ns |
+| the same with this bench's detector level and skew | -90.90 mV | 92.24 mV | 0.814 ns | 1.375 / 4.505 ns |
+| two-offset fit, starting commit's detector figures | -98.75 mV | 94.09 mV | 0.856 ns | 1.290 / 4.502 ns |
+| this bench (two-offset fit and skew) | -95.80 mV | 93.87 mV | 0.829 ns | 1.374 / 4.549 ns |
 
 The third and fourth rows take their parameters from the first new-bench run at tt (commit 86e42a5, before the phases were timed on the slow edges), whose phases 5 MHz off f0 differ from those above by +0.6 degree above f0 and -0.4 degree below.
 
@@ -53,15 +55,15 @@ Three runs at tt whose tone segments were the same up to the 5 mV segments gave 
 
 ## Planted fault
 
-`tests/faults/detector_inputs_swapped.patch` applied with `patch -p1` to a detached worktree at commit 287aa7a, then the same command at each corner (`build/model/fault_CORNER`):
+`tests/faults/detector_inputs_swapped.patch` applied with `patch -p1` to a detached worktree at commit 475fb2c (the bench of 14f45f7), then the same command at each corner (`build/model/fault_final_CORNER`):
 
-| Corner | `error_40_pct` | `error_60_pct` | `runs_error_40_pct` | `runs_error_60_pct` |
-|---|---|---|---|---|
-| tt | 205.16 | 209.96 | 203.05 | 207.49 |
-| ss_cold | 207.23 | 220.45 | 206.91 | 221.73 |
-| ff_hot | 198.23 | 208.16 | 196.47 | 208.03 |
+| Corner | `error_40_pct` | `error_60_pct` | `runs_error_40_pct` | `runs_error_60_pct` | transistors, 40 / 60 MHz |
+|---|---|---|---|---|---|
+| tt | 205.27 | 209.38 | 203.52 | 207.91 | 91.95 / -86.39 mV |
+| ss_cold | 207.35 | 220.04 | 213.08 | 219.45 | 113.90 / -93.28 mV |
+| ff_hot | 198.39 | 207.39 | 197.47 | 206.01 | 119.32 / -116.67 mV |
 
-The model's block runs do not see the swap, and the transistors' levels change sign (91.95 and -86.39 mV at tt), so `model_40` and `model_60` fail with a value at every corner.
+The model's block runs do not see the swap, and the transistors' levels change sign, so `model_40` and `model_60` fail with a value at every corner.
 
 ## CPU time
 
