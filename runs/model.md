@@ -67,19 +67,19 @@ The model's block runs do not see the swap, and the transistors' levels change s
 
 ## CPU time
 
-ngspice's analysis time from each deck's log. Three tt runs were started together on cores 5 to 7 (`build/model/cpu2`): the bench at commit 75e9401 (the ring's trim units as 31 instances), at commit 9d85451 (units merged per bit, this branch's start) and at commit 287aa7a.
+ngspice's analysis time from each deck's log. Three tt runs were started together on cores 5 to 7 (`build/model/cpu4`): the bench at commit 75e9401 (the ring's trim units as 31 instances, the checkout in `/work/wt_base`), at commit 9d85451 (units merged per bit, this branch's start) and at commit 14f45f7. Nothing else of ours ran on those cores meanwhile; the other five cores were busy with other work.
 
-| Run | 75e9401 | 9d85451 | 287aa7a |
+| Run | 75e9401 | 9d85451 | 14f45f7 |
 |---|---|---|---|
-| sweep | 19.4 s | 17.1 s | 17.6 s |
-| lock check at 55 MHz | 3.8 s | 3.4 s | |
-| tone segments | 20.3 s | 18.5 s | 15.1 s |
-| lock-in bisection, four runs | 25.8 s | 23.8 s | |
-| detector and filter | 3.1 s | 3.0 s | 2.4 s |
-| comparator | 3.2 s | 3.0 s | 3.1 s |
-| noise | 0.3 s | 0.2 s | 0.2 s |
+| sweep | 21.4 s | 19.8 s | 19.4 s |
+| lock check at 55 MHz | 3.8 s | 3.7 s | |
+| tone segments | 21.9 s | 20.4 s | 21.2 s |
+| lock-in bisection, four runs | 28.5 s | 25.8 s | |
+| detector and filter | 3.3 s | 3.1 s | 2.4 s |
+| comparator | 3.1 s | 3.3 s | 3.2 s |
+| noise | 0.3 s | 0.3 s | 0.3 s |
 | channel (`.ac`, prints no time) | | | |
-| receiver | 19.9 s | 18.4 s | 21.2 s |
-| total | 95.9 s | 87.6 s | 59.7 s |
+| receiver | 20.1 s | 17.8 s | 30.4 s |
+| total | 102.3 s | 94.3 s | 76.9 s |
 
-The new bench takes 0.62 of the old one's CPU at commit 75e9401 and 0.68 at 9d85451. The corner runs above took 65.1, 62.4 and 60.9 s (tt, ss_cold, ff_hot). The CI run of 9f52748 spent 1,377 to 1,396 s a corner on the old bench, on a slower and fuller machine. Scaled by 0.62 that is about 860 s, so the bench is not yet within 400 s a corner on such a machine. The receiver run, which holds the 40 compared bits, and the sweep of 32 codes are two thirds of what is left. A shorter settle was tried and does not hold: with a 1 us start and 210 ns a code, the sweep read code 0 as 0 MHz and code 1 0.8 MHz low. Fitting the 32 codes from 5 or 9 measured ones would miss the ss_cold sweep by up to 0.6 %, so the sweep stays whole.
+The new bench takes 0.75 of the old one's CPU at commit 75e9401 and 0.82 at 9d85451. The lock runs are gone, and the receiver run grew by the 24 bits with long runs. An earlier trio the same way (`build/model/cpu3`) read 106.7, 97.3 and 118.4 s, but the new bench's sweep alone took 61.1 s there against 17 to 19 s in every other run of it, so the machine was busier then. The corner runs above took 72.1, 71.3 and 67.4 s (tt, ss_cold, ff_hot). The CI run of 9f52748 spent 1,377 to 1,396 s a corner on the old bench, on a slower and fuller machine. Scaled by 0.75 that is about 1,040 s, so the bench does not come within 400 s a corner on such a machine. The receiver run, which holds the 56 compared bits, and the sweep of 32 codes are two thirds of what is left. A shorter settle was tried and does not hold: with a 1 us start and 210 ns a code, the sweep read code 0 as 0 MHz and code 1 0.8 MHz low. Fitting the 32 codes from 5 or 9 measured ones would miss the ss_cold sweep by up to 0.6 %, so the sweep stays whole. A tt run with 0.3 us tone segments and 200 ns a code (`build/model/v5_tt`, made while the bit error rate record ran on the same cores) took 17.4 s for the tones and 17.6 s for the sweep against 21.2 and 19.4 s, moved the phases 15 MHz off f0 by 1.0 and 0.6 degree and the ring table by at most 0.07 %, and was not kept.
