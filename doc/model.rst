@@ -9,17 +9,17 @@ follows the ring's phase against the injected tone in time with the general inje
    d(theta)/dt = (f0 - f_tone) - c K sin(2 pi theta) / (1 + K cos(2 pi theta))
 
 where theta is in cycles, f0 is the free-running frequency of the trim code, c is w0 / 2Q expressed in Hz and K is
-the injection strength at the tone's present amplitude. Each side of f0 has its own c and K. We integrate it with a fixed step (classical
-Runge-Kutta), so a tone change, a phase step, a slip or a loss of lock at low input comes out of the same
-equation. Adler's relation is its limit for small K.
+the injection strength at the tone's present amplitude. Each side of f0 has its own c and K. We integrate it with
+a fixed step (classical Runge-Kutta), so a tone change, a phase step, a slip or a loss of lock at low input comes
+out of the same equation. Adler's relation is its limit for small K.
 
 The tone's rising and falling crossings and the ring's make the edges of ``ref`` and ``vco``. They drive the
 phase detector as a state machine: ``up`` is set by a ``ref`` edge and ``dn`` by a ring edge, ``dn`` is cleared a
 reset width after both are high and ``up`` a skew later, and each is also cleared while its own clock is low. The
 skew is the detector's own offset in time. It adds the same area to every cycle, so its share of the filter's
-level grows with the tone (about 3 mV at 40 MHz and 5 mV at 60 MHz at tt). Each output drives a
-first-order RC section, and a comparator with its offset and noise decides on the sampling edge. The bit-centre
-level is the 50 ns average of ``up_f - dn_f`` around that edge, as in the transistor decks.
+level grows with the tone (about 3 mV at 40 MHz and 5 mV at 60 MHz at tt). Each output drives a first-order RC
+section, and a comparator with its offset and noise decides on the sampling edge. The bit-centre level is the
+50 ns average of ``up_f - dn_f`` around that edge, as in the transistor decks.
 
 Noise
 -----
@@ -66,10 +66,10 @@ runs the model and the transistors on the same stimulus.
 
 The ring does not pull in the same way on both sides of f0, and on neither side does its phase follow the
 general equation with a positive K. The phase grows faster than Adler's sine as the tone moves away: at tt it is
-9.5 degrees 5 MHz above f0 and 35.4 degrees 15 MHz above, where Adler's sine through the first point gives 29.7.
+9.5 degrees 5 MHz above f0 and 35.4 degrees 15 MHz above, where Adler's sine through the first point gives 29.8.
 The two phases of a side fix its c and K, and K then comes out negative (-0.50 above and -0.48 below at tt). We
 keep the equation and let K take either sign. A negative K bends the phase up toward an edge of lock below 90
-degrees. The half-range it gives is shorter than the ring's lock-in (17.7 against 30.0 MHz above f0 and 20.0
+degrees. The half-range it gives is shorter than the ring's lock-in (17.7 against 30.0 MHz above f0 and 19.9
 against 22.5 MHz below at tt), so the model loses lock sooner than the ring far from f0. The 40 and 60 MHz tones
 sit within 11 MHz of f0 at every corner, between the two fitted points, and are never fitted themselves.
 
@@ -116,5 +116,6 @@ Running it
 ----------
 
 ``model/hunil_model_run.sv`` reads a parameter file and a stimulus file (bits with their levels, or a PRBS7 count
-for long records) and writes each bit's decision and bit-centre level. ``make model-ber`` runs the bit error rate
+for long records) and writes each bit's decision and bit-centre level, with the ring's edge delay and the
+detector's high times over the same window. ``make model-ber`` runs the bit error rate
 records from ``model/parameters/*.txt``.
