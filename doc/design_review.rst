@@ -20,8 +20,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R2
      - Adler's arcsin fails at the injection strength the lock range needs (K near 0.6). At 10 MHz from f0 the ring sits near 79 degrees where arcsin gives 42, so a model built on it misses the model rows by about 45 %.
      - serious
-     - The model integrates the general strong-injection form with K fitted per corner from the locked phase at +/-5 MHz, and takes the detector gain and filter tau from block runs. The ring turned out less strongly injected than the plan assumed: its lock-in half-range is 18 to 30 MHz and its phase 5 MHz off f0 only 8 to 12 degrees. On five of six sides (tt, ss_cold and ff_hot, above and below f0) the half-range is smaller than the general form allows for that phase, so the model keeps the phase and takes Adler's limit there, with its own K and coupling on each side of f0 (``doc/model.rst``).
-     - Rows ``model_40`` and ``model_60`` at the three corners: 8.75 and 11.03 % at tt, 9.13 and 7.85 % at ss_cold, 1.55 and 3.86 % at ff_hot in the CI run of 9f52748 (``runs/ci.md``, ``runs/model.md``).
+     - The model integrates the general strong-injection form, and takes the detector's level, skew and reset and the filter's tau from block runs. The ring turned out less strongly injected than the plan assumed: its lock-in half-range is 18 to 30 MHz and its phase 5 MHz off f0 only 8 to 12 degrees, and the phase grows faster than Adler's sine away from f0. Each side of f0 has its own K and coupling, fitted from the locked phases 5 and 15 MHz off f0, which bracket the tones, and K comes out negative (``doc/model.rst``).
+     - Rows ``model_40`` and ``model_60`` at the three corners: 10.75 and 1.23 % at tt, 13.14 and 8.92 % at ss_cold, 2.26 and 3.59 % at ff_hot, with the errors over bits with long runs printed beside them (``runs/model.md``).
    * - R3
      - A 40 dB limiter gives the weaker tone too little swing at ff_hot and ss_cold, K falls near 0.42 and the half-range under the 10 MHz tone offset, so ``rx`` fails at ff_hot.
      - serious
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The model keeps full lock strength at low input. At 1 mV the injection swing falls, K drops near 0.15 and the real ring slips on both tones while the model still reports good reception.
      - serious
      - The model takes K at 1, 2, 5, 10 and 50 mV at the source (0.98 to 49 mV at the pin) and interpolates it in the logarithm of the amplitude, and models the detector as its edge-driven state machine with the clears.
-     - The model bench runs 16 bits at 1 mV after the 5 mV bits and prints the errors of each: 1, 3 and 1 for the model against 0, 2 and 1 for the transistors at tt, ss_cold and ff_hot (``runs/model.md``).
+     - The model bench runs 16 bits at 1 mV after the 5 mV bits and prints the errors of each: 1, 3 and 2 for the model against 0, 4 and 0 for the transistors at tt, ss_cold and ff_hot (``runs/model.md``).
    * - R12
      - The locked phase at f0 grew with the input level. With code 17 held at tt the midpoint of the 60 and 40 MHz bit-centre levels was +35 mV at 5 mV and +70 mV at 50 mV, so at large inputs the 40 MHz bits sat near the comparator's offset.
      - serious
