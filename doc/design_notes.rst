@@ -191,7 +191,7 @@ Chip-level model
 ----------------
 
 A chirp measured the hold range, not the lock range
-   The first model bench took the half-range from a chirp at 5 mV, the tone moving away from f0 at 6 MHz/us from a locked start. At tt the ring followed it to f0 + 30 MHz, while bench ``lock`` finds lock-in only to 22.7 MHz. A ring that is already locked holds on well past the range over which it can pull in, and the model's first-order equation has no such hysteresis. The receiver needs lock-in, because every tone change starts from the other tone's lock. The bench now bisects lock-in as bench ``lock`` does, the tone switched on at a free-running ring, with one offset on each side in every run.
+   The first model bench took the half-range from a chirp at 5 mV, the tone moving away from f0 at 6 MHz/us from a locked start. At tt the ring followed it to f0 + 30 MHz, while bench ``lock`` finds lock-in only to 22.7 MHz. A ring that is already locked holds on well past the range over which it can pull in, and the model's first-order equation has no such hysteresis. The receiver needs lock-in, because every tone change starts from the other tone's lock. The bench then bisected lock-in as bench ``lock`` does, the tone switched on at a free-running ring, with one offset on each side in every run, until the fit moved to the phases 5 and 15 MHz off f0.
 
 A level step put a step on the channel
    The first level run changed the source level at an arbitrary phase of the tone. The jump went through the channel's high-pass as a slow transient, and the pin read 23.7 mV at the 10 mV setting. Every tone segment now starts at zero phase and holds a whole number of cycles, so a level changes where the tone crosses zero.
