@@ -73,6 +73,13 @@ degrees. The half-range it gives is shorter than the ring's lock-in (17.7 agains
 against 22.5 MHz below at tt), so the model loses lock sooner than the ring far from f0. The 40 and 60 MHz tones
 sit within 11 MHz of f0 at every corner, between the two fitted points, and are never fitted themselves.
 
+Both changes came from comparing the model's ring phase and detector pulses with the transistors' over the same
+windows, on a pattern with long runs at tt. With K fitted from the lock-in range and no skew, the model read the
+60 MHz bits 7 % low: its ``up`` pulse was about 100 ps a cycle short, of which the skew was half and a phase
+under-read above f0 (the ring's edge 58 ps late) the rest. At 40 MHz only the skew was missing, so that side read
+10 % high in magnitude. With the two-offset fit and the skew, the 60 MHz side agrees within 3 %, and the 40 MHz
+side now carries the larger error (the model's ring edge 92 ps early at tt and 203 ps at ss_cold).
+
 Below the lowest measured level, K falls in proportion to the amplitude, because the limiter is linear there;
 between levels it is interpolated in the logarithm of the amplitude. A level at which the ring does not lock
 5 MHz off f0 takes K from its measured slip rate.
