@@ -75,10 +75,11 @@ sit within 11 MHz of f0 at every corner, between the two fitted points, and are 
 
 Both changes came from comparing the model's ring phase and detector pulses with the transistors' over the same
 windows, on a pattern with long runs at tt. With K fitted from the lock-in range and no skew, the model read the
-60 MHz bits 7 % low: its ``up`` pulse was about 100 ps a cycle short, of which the skew was half and a phase
-under-read above f0 (the ring's edge 58 ps late) the rest. At 40 MHz only the skew was missing, so that side read
-10 % high in magnitude. With the two-offset fit and the skew, the 60 MHz side agrees within 3 %, and the 40 MHz
-side now carries the larger error (the model's ring edge 92 ps early at tt and 203 ps at ss_cold).
+60 MHz bits 7 % low. Its ``up`` pulse was about 100 ps a cycle short there, 42 ps of it the detector's skew and
+the rest a phase under-read above f0 (the ring's edge 58 ps later than the model's). At 40 MHz the phase was
+within 28 ps, and the missing skew and a level 2 % high made that side read 10 % high in magnitude. With the
+two-offset fit and the skew, the 60 MHz side agrees within 3 % at tt, and the 40 MHz side now carries the larger
+error (the model's ring edge 92 ps early at tt and 203 ps at ss_cold).
 
 Below the lowest measured level, K falls in proportion to the amplitude, because the limiter is linear there;
 between levels it is interpolated in the logarithm of the amplitude. A level at which the ring does not lock
