@@ -78,7 +78,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     lines = ["# Drift of a trimmed code at the slow and fast corners", "",
-             "Made by `make drift-record`. Each run trims at 27 C with the logic in d_cosim and then holds the code at -20 and 85 C. "
+             "Made by `make drift-record`. Each run sweeps the codes at 27 C, takes the code the trim logic would find on that sweep, and then holds it at -20 and 85 C. "
              "The corner sets the process, the supply and the passives, and the bench sets the temperature. "
              "drift_pct is the larger drift, with its sign. The tt corner runs in CI as the `trim_drift` row."]
     passed = True
