@@ -99,9 +99,19 @@ So code 0 stays at most 46.72 MHz and code 31 at least 53.53 MHz everywhere, no 
 | final circuit, `bias_current`, nine corners, on core 4 alone | `bias_current` | nbias 20.14 uA at tt (14.81 at ss_cold, 26.25 at ff_hot), pbias 19.21 uA at tt (15.68 at ss_cold); bias supply 74.7 uA at tt (71.2 before) |
 | each term's copy removed in turn, nine corners, on a copy of the cell | `split_no_loop_copies`, `split_no_supply_branch`, `split_no_pfet` | nbias at tt falls by 6.2, 8.8 and 4.8 uA |
 
+### After the merge with the shorter search and the new model bench
+
+On main after both were merged (commit a0ddd53), with `taskset` on three free cores:
+
+| Run | Folder | Result |
+|---|---|---|
+| `comparator` on `benches/crossings.toml`, the four crossings, `--samples 0` | `build/cross_comparator` | offset 0.462 mV (ff, 85 C, 1.62 V), 0.390 mV (ss, -20 C, 1.98 V), 0.468 mV (ss, passives low) and 0.378 mV (ff, passives high) on the extracted comparator, with the tail from its own branch |
+| `rx` on `hunil.toml`, tt, `--samples 0` | `build/merged_rx_tt` | 0 bit errors, code 14, split 174.6 mV, 0.679 mW; at 1.62 V 0 errors at code 16; at 1 mV (stretch) 1 error |
+| `model` on `hunil.toml`, tt, ss_cold, ff_hot | `build/merged_model` | `error_40_pct` 13.74, 14.53 and 6.48, `error_60_pct` 3.07, 7.62 and 1.26 (codes 14, 23 and 12); both rows met, `model_40` with 0.5 % to spare at ss_cold |
+
 ### Not run
 
-The drawn-ring form of the ring's trim units, `trim` under mismatch, `drift` at the crossings, `noise` and `level`, and the crossings of `limiter`, `stability`, `comparator`, `pd_filter` and `pd_sweep`. CI has not been run.
+The drawn-ring form of the ring's trim units, `trim` under mismatch, `drift` at the crossings, `noise` and `level`, and the crossings of `limiter`, `stability`, `pd_filter` and `pd_sweep`, whose blocks the bias does not feed. The ring's three-sigma mismatch budget is short by 1.6 to 3 % at the passive and trim crossings (Bias and the ring's reference, Budget), and no sampled run was made there.
 
 ## Logs of `make crossings`
 
