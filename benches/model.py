@@ -25,6 +25,10 @@ REFERENCE_MV = 5
 SIDES = (1, 0, -1)
 SMALL_K = 1e-3
 LARGE_K = 0.999
+TRIP_RANGE = (0.3, 0.7)
+TRIP_COARSE = 0.02
+TRIP_FINE = 0.002
+COUPLING_STEPS = 40
 TONE_LOW = 40e6
 TONE_HIGH = 60e6
 BIT_START = 2e-6
@@ -144,6 +148,47 @@ def smooth_delay(ref_rises, vco_rises, lim_edges, ring_edges, start, stop, perio
     if len(delays) < 3:
         raise ValueError("too few edges for a delay")
     return sum(delays) / len(delays)
+
+
+def buffer_delay(vco_rises, ring_edges, start, stop, period):
+    """Mean delay from the ring node's edge behind each vco_out edge to that edge."""
+    delays = []
+    for edge in inside(vco_rises, start, stop):
+        cause = causal_edges([edge], ring_edges, period / 2)[0]
+        if cause is not None:
+            delays.append(edge - cause)
+    if len(delays) < 3:
+        raise ValueError("too few edges for a buffer delay")
+    return sum(delays) / len(delays)
+
+
+def trip_level(times, wave, vco_rises, rising, windows, vdd):
+    """Level of the ring node at which its crossings predict vco_out's edges best, as a fraction of vdd.
+
+    The ring's output buffer switches below the node's mean at some corners, and the pull of the tone changes
+    the node's slope, so a crossing at the mean moves against vco_out from segment to segment. windows holds
+    (start, stop, period); the level is the one with the least spread of the buffer delay over them.
+    """
+    def spread(fraction):
+        edges = crossings(times, wave, fraction * vdd, rising)
+        try:
+            delays = [buffer_delay(vco_rises, edges, start, stop, period) for start, stop, period in windows]
+        except ValueError:
+            return None
+        mean = sum(delays) / len(delays)
+        return math.sqrt(sum((delay - mean) ** 2 for delay in delays) / len(delays))
+
+    def best(fractions):
+        scored = [(spread(fraction), fraction) for fraction in fractions]
+        scored = [item for item in scored if item[0] is not None]
+        if not scored:
+            raise ValueError("no level of the ring node pairs with every vco_out edge")
+        return min(scored)[1]
+
+    low, high = TRIP_RANGE
+    coarse = best([low + index * TRIP_COARSE for index in range(round((high - low) / TRIP_COARSE) + 1)])
+    count = round(TRIP_COARSE / TRIP_FINE)
+    return best([coarse + index * TRIP_FINE for index in range(-count, count + 1)])
 
 
 def is_locked(vco_rises, start, stop, tone, tolerance=0.002):
@@ -513,7 +558,8 @@ class Bench:
 
 def tone_results(columns, windows, vdd):
     """Per tone segment: the pin level, lock, duty cycles, the delay between the slow edges behind ref and
-    vco_out (for the phase) and the delay between ref and vco_out themselves less it (for the edge offset)."""
+    vco_out (for the phase) and the delay between ref and vco_out themselves less it (for the edge offset);
+    and the ring node's trip level as a fraction of vdd."""
     times, rx_in, ref, vco, lim, ring = columns
     half = vdd / 2
     ref_rises, ref_falls = crossings(times, ref, half), crossings(times, ref, half, rising=False)
@@ -526,6 +572,12 @@ def tone_results(columns, windows, vdd):
     lim_edges = polarity(ref_rises, *slow["lim"], limit)
     ring_edges = polarity(vco_rises, *slow["ring"], limit)
 
+    # the ring node timed where the output buffer switches, found on the reference level's segments
+    rising = ring_edges is slow["ring"][0]
+    reference = [(begin, end, 1 / tone) for level, _, begin, end, tone in windows if level == REFERENCE_MV]
+    trip = trip_level(times, ring, vco_rises, rising, reference, vdd)
+    ring_edges = crossings(times, ring, trip * vdd, rising)
+
     results = {}
     for level, offset, begin, end, tone in windows:
         locked, frequency = is_locked(vco_rises, begin, end, tone)
@@ -537,7 +589,7 @@ def tone_results(columns, windows, vdd):
             segment["ref_duty"] = duty_cycle(ref_rises, ref_falls, begin, end)
             segment["vco_duty"] = duty_cycle(vco_rises, vco_falls, begin, end)
         results[(level, offset)] = segment
-    return results
+    return results, trip
 
 
 def run_model(root, build, parameter_file, code, bits):
@@ -596,7 +648,8 @@ def parameter_text(code, vdd, freq, sides, table, ref_duty, vco_duty, detector, 
     lines = [f"# model_code {code}", f"vdd {vdd}"]
     lines += [f"ring_freq {index} {value:.6e}" for index, value in enumerate(freq)]
     lines.append(f"lock_coupling {sides[1][1]:.6e} {sides[-1][1]:.6e}")
-    lines += [f"injection {mv:.4f} {above:.5f} {below:.5f} {offset:.4e}" for mv, above, below, offset in table]
+    lines += [f"injection {above_mv:.4f} {above:.5f} {below_mv:.4f} {below:.5f} {offset:.4e}"
+              for above_mv, above, below_mv, below, offset in table]
     lines += [f"ref_duty {ref_duty:.4f}", f"vco_duty {vco_duty:.4f}", f"pd_level {detector['pd_level']:.4f}",
               f"pd_reset {detector['pd_reset_dn']:.4e}", f"pd_skew {detector['pd_skew']:.4e}",
               f"filter_tau {detector['filter_tau']:.4e}", f"comparator_offset {comparator_offset:.4e}",
@@ -605,50 +658,102 @@ def parameter_text(code, vdd, freq, sides, table, ref_duty, vco_duty, detector, 
     return "\n".join(lines) + "\n"
 
 
-def injection_table(results):
-    """K and coupling of each side of f0 from its phases 5 and 15 MHz off at 5 mV, then K on each side and the
-    edge offset at every level with that side's coupling.
+def interpolate_k(points, pin_mv):
+    """K at a pin level from one side's (pin, K) points, as the model reads them: in the logarithm of the level
+    between points, in proportion to the level below the lowest and held above the highest."""
+    points = sorted(points)
+    if pin_mv <= points[0][0]:
+        return points[0][1] * pin_mv / points[0][0]
+    for (low_mv, low_k), (high_mv, high_k) in zip(points, points[1:]):
+        if pin_mv < high_mv:
+            return low_k + math.log(pin_mv / low_mv) / math.log(high_mv / low_mv) * (high_k - low_k)
+    return points[-1][1]
 
-    The edge offset is the delay from ref to vco_out at f0, taken as the slow edges' delay at f0 plus the
-    buffered edges' own delay averaged over the level's locked segments. The locked phase on a side is the
-    change of the slow edges' delay times the tone.
+
+def side_strengths(near, centres, coupling):
+    """(pin, K) of one side at every level from its segment 5 MHz off f0, for one coupling."""
+    points = []
+    for segment, centre in zip(near, centres):
+        if segment["locked"] and centre["locked"]:
+            theta = side_phase(segment["delay"], centre["delay"], segment["tone_hz"])
+            k = k_from_phase(OFFSET, theta, coupling)
+        else:
+            k = k_from_beat(OFFSET, abs(segment["ring_hz"] - segment["tone_hz"]), coupling)
+        points.append((segment["pin_mv"], k))
+    return points
+
+
+def fit_side(near, centres, wide, wide_centre):
+    """Coupling of one side and its (pin, K) at every level.
+
+    The channel passes less at 35 MHz than at 45 MHz, so the segment 15 MHz off f0 sees a lower pin level than
+    the one 5 MHz off. Each phase is held at its own level: the coupling is the one at which the side's K,
+    read at the wide segment's pin, gives that segment's phase. The two-offset fit at one K starts the search.
     """
-    centre = results[(REFERENCE_MV, 0)]
-    sides = {}
+    reference = near[LEVELS_MV.index(REFERENCE_MV)]
+    theta_near = side_phase(reference["delay"], centres[LEVELS_MV.index(REFERENCE_MV)]["delay"],
+                            reference["tone_hz"])
+    theta_far = side_phase(wide["delay"], wide_centre["delay"], wide["tone_hz"])
+    _, start = fit_two_offsets(OFFSET, theta_near, WIDE_OFFSET, theta_far)
+
+    def mismatch(coupling):
+        k = interpolate_k(side_strengths(near, centres, coupling), wide["pin_mv"])
+        return k - k_from_phase(WIDE_OFFSET, theta_far, coupling)
+
+    # secant steps from the two-offset fit, a fixed number at most
+    before, after = start, 1.02 * start
+    error_before, error_after = mismatch(before), mismatch(after)
+    for _ in range(COUPLING_STEPS):
+        if error_after == error_before:
+            break
+        before, after = after, after - error_after * (after - before) / (error_after - error_before)
+        error_before, error_after = error_after, mismatch(after)
+        if abs(after - before) < 1e-6 * abs(after):
+            break
+    if abs(error_after) > 1e-4 or after * start <= 0:
+        raise ValueError(f"no coupling holds both phases at their own levels ({after / 1e6:.1f} MHz)")
+    points = side_strengths(near, centres, after)
+    return after, points, theta_near, theta_far
+
+
+def injection_table(results):
+    """Each side's coupling and its K at every level, and the edge offset at every level.
+
+    A side's K and coupling come from its phases 5 and 15 MHz off f0 at 5 mV, each at its own pin level, and
+    its K at the other levels from the phase 5 MHz off with that coupling. The edge offset is the delay from
+    ref to vco_out at f0, taken as the slow edges' delay at f0 plus the buffered edges' own delay averaged over
+    the level's locked segments. The locked phase on a side is the change of the slow edges' delay times the
+    tone.
+    """
+    centres = [results[(level, 0)] for level in LEVELS_MV]
+    wide_centre = results[(REFERENCE_MV, 0)]
+    sides, points = {}, {}
     for sign in (1, -1):
-        near = results[(REFERENCE_MV, sign * OFFSET)]
+        near = [results[(level, sign * OFFSET)] for level in LEVELS_MV]
         wide = results[(REFERENCE_MV, sign * WIDE_OFFSET)]
-        for segment in (near, centre, wide):
+        for segment in (near[LEVELS_MV.index(REFERENCE_MV)], wide_centre, wide):
             if not segment["locked"]:
                 raise ValueError(f"the ring did not lock at {REFERENCE_MV} mV, {segment['tone_hz'] / 1e6:.2f} MHz")
-        theta_near = side_phase(near["delay"], centre["delay"], near["tone_hz"])
-        theta_far = side_phase(wide["delay"], centre["delay"], wide["tone_hz"])
-        k, coupling = fit_two_offsets(OFFSET, theta_near, WIDE_OFFSET, theta_far)
-        sides[sign] = (k, coupling, theta_near, theta_far)
+        coupling, points[sign], theta_near, theta_far = fit_side(near, centres, wide, wide_centre)
+        sides[sign] = (points[sign][LEVELS_MV.index(REFERENCE_MV)][1], coupling, theta_near, theta_far)
 
     table = []
-    for level in LEVELS_MV:
-        row = [max(results[(level, sign * OFFSET)]["pin_mv"] for sign in SIDES)]
-        centre_segment = results[(level, 0)]
-        for sign in (1, -1):
-            segment = results[(level, sign * OFFSET)]
-            coupling = sides[sign][1]
-            if segment["locked"] and centre_segment["locked"]:
-                theta = side_phase(segment["delay"], centre_segment["delay"], segment["tone_hz"])
-                row.append(k_from_phase(OFFSET, theta, coupling))
-            else:
-                row.append(k_from_beat(OFFSET, abs(segment["ring_hz"] - segment["tone_hz"]), coupling))
+    for index, level in enumerate(LEVELS_MV):
+        centre = centres[index]
         edges = [results[(level, sign * OFFSET)]["edge"] for sign in SIDES if results[(level, sign * OFFSET)]["locked"]]
-        row.append(centre_segment["delay"] + sum(edges) / len(edges) if centre_segment["locked"] else None)
-        table.append(row)
+        offset = centre["delay"] + sum(edges) / len(edges) if centre["locked"] else None
+        table.append([*points[1][index], *points[-1][index], offset])
     # a level that does not lock at f0 takes the edge offset of the lowest one that does
-    locked = [row[3] for row in table if row[3] is not None]
+    locked = [row[4] for row in table if row[4] is not None]
     if not locked:
         raise ValueError("the ring locked at no level")
     for row in table:
-        if row[3] is None:
-            row[3] = locked[0]
-    table.sort()
+        if row[4] is None:
+            row[4] = locked[0]
+    for column in (0, 2):
+        pins = [row[column] for row in table]
+        if pins != sorted(pins) or len(set(pins)) != len(pins):
+            raise ValueError("the pin levels of a side do not rise with the source level")
     return table, sides
 
 
@@ -663,7 +768,7 @@ def main():
     code = search_code(freq)
     f0 = freq[code]
 
-    results = bench.injection(code, f0)
+    results, trip = bench.injection(code, f0)
     table, sides = injection_table(results)
     reference = [results[(REFERENCE_MV, sign * OFFSET)] for sign in SIDES]
     ref_duty = sum(segment["ref_duty"] for segment in reference) / len(reference)
@@ -695,9 +800,10 @@ def main():
         print(f"  {'above' if sign > 0 else 'below'}: K {k:.3f}, coupling {coupling / 1e6:.1f} MHz, half-range "
               f"{half_range(k, coupling) / 1e6:.2f} MHz, phase {360 * abs(theta_near):.2f} degrees 5 MHz off and "
               f"{360 * abs(theta_far):.2f} degrees 15 MHz off", file=sys.stderr)
-    for pin, above, below, offset in table:
-        print(f"  {pin:.3f} mV at the pin: K {above:.4f} above, {below:.4f} below, edge offset "
-              f"{offset * 1e12:.0f} ps", file=sys.stderr)
+    print(f"  ring node timed at {trip:.3f} of vdd", file=sys.stderr)
+    for above_mv, above, below_mv, below, offset in table:
+        print(f"  K {above:.4f} above at {above_mv:.3f} mV, {below:.4f} below at {below_mv:.3f} mV at the pin, "
+              f"edge offset {offset * 1e12:.0f} ps", file=sys.stderr)
     print("  runs pattern, per tone, model against transistors: level mV, ref-to-ring delay ns, up and dn high "
           "ns in the 50 ns window", file=sys.stderr)
     for value, tone in ((0, "40"), (1, "60")):

@@ -29,8 +29,9 @@ module hunil_rx_model;
   bit     ring_known [0:31];
   real    coupling_above, coupling_below, coupling;
   int     points;
-  real    point_mv [0:MaxPoints-1];
+  real    point_above_mv [0:MaxPoints-1];
   real    point_above [0:MaxPoints-1];
+  real    point_below_mv [0:MaxPoints-1];
   real    point_below [0:MaxPoints-1];
   bit     above;
   real    point_offset [0:MaxPoints-1];
@@ -99,7 +100,7 @@ module hunil_rx_model;
   task load(input string path);
     int    fd, n, index;
     string key, line;
-    real   a, b, c, d;
+    real   a, b, c, d, e;
     for (int i = 0; i < 32; i++) ring_known[i] = 0;
     points = 0;
     vdd = -1; coupling_above = -1; coupling_below = -1; ref_duty = -1; vco_duty = -1; pd_level = -1; pd_reset = -1; pd_skew = 1e9; tau = -1;
@@ -127,14 +128,17 @@ module hunil_rx_model;
           coupling_below = b * 1e-9;
         end
       else if (key == "injection") begin
-          n = $fscanf(fd, "%f %f %f %f\n", a, b, c, d);
-          if (n != 4 || points == MaxPoints) fail("bad injection line");
-          if (points > 0 && a <= point_mv[points-1]) fail("injection amplitudes must rise");
-          if (b <= -1 || b >= 1 || c <= -1 || c >= 1) fail("injection strength outside -1 to 1");
-          point_mv[points] = a;
+          n = $fscanf(fd, "%f %f %f %f %f\n", a, b, c, d, e);
+          if (n != 5 || points == MaxPoints) fail("bad injection line");
+          if (a <= 0 || c <= 0) fail("injection amplitudes must be positive");
+          if (points > 0 && (a <= point_above_mv[points-1] || c <= point_below_mv[points-1]))
+            fail("injection amplitudes must rise");
+          if (b <= -1 || b >= 1 || d <= -1 || d >= 1) fail("injection strength outside -1 to 1");
+          point_above_mv[points] = a;
           point_above[points] = b;
-          point_below[points] = c;
-          point_offset[points] = d * 1e9;
+          point_below_mv[points] = c;
+          point_below[points] = d;
+          point_offset[points] = e * 1e9;
           points++;
         end
       else if (key == "ref_duty")
@@ -178,27 +182,35 @@ module hunil_rx_model;
   endtask
 
   // injection strength on the present tone's side of f0 and edge offset, against the tone's amplitude at the pin
-  // Below the lowest point the limiter is linear, so K falls in proportion to the amplitude.
+  // Each side's points sit at the pin levels its own segments saw. Below the lowest point the limiter is
+  // linear, so K falls in proportion to the amplitude.
   task strength(input real mv, output real k, output real offset);
-    real x;
+    real x, low_mv, high_mv;
     if (mv <= 0) begin
       k = 0;
       offset = point_offset[0];
-    end else if (mv < point_mv[0]) begin
-      k = (above ? point_above[0] : point_below[0]) * mv / point_mv[0];
+      return;
+    end
+    low_mv = above ? point_above_mv[0] : point_below_mv[0];
+    high_mv = above ? point_above_mv[points-1] : point_below_mv[points-1];
+    if (mv < low_mv) begin
+      k = (above ? point_above[0] : point_below[0]) * mv / low_mv;
       offset = point_offset[0];
-    end else if (mv >= point_mv[points-1]) begin
+    end else if (mv >= high_mv) begin
       k = above ? point_above[points-1] : point_below[points-1];
       offset = point_offset[points-1];
     end else begin
-      for (int i = 1; i < points; i++)
-        if (mv < point_mv[i]) begin
-          x = $ln(mv / point_mv[i-1]) / $ln(point_mv[i] / point_mv[i-1]);
+      for (int i = 1; i < points; i++) begin
+        low_mv = above ? point_above_mv[i-1] : point_below_mv[i-1];
+        high_mv = above ? point_above_mv[i] : point_below_mv[i];
+        if (mv < high_mv) begin
+          x = $ln(mv / low_mv) / $ln(high_mv / low_mv);
           k = above ? point_above[i-1] + x * (point_above[i] - point_above[i-1])
                     : point_below[i-1] + x * (point_below[i] - point_below[i-1]);
           offset = point_offset[i-1] + x * (point_offset[i] - point_offset[i-1]);
           break;
         end
+      end
     end
   endtask
 

@@ -15,7 +15,7 @@ def parameters(ring_hz=50e6, k=0.6, coupling=19.2e6, extra=None, drop=None):
     lines.update(extra or {})
     text = [f"{key} {value}" for key, value in lines.items() if key != drop]
     text += [f"ring_freq {code} {ring_hz}" for code in range(32)]
-    text += [f"injection {mv} {k} {k} 0" for mv in (1, 50)]
+    text += [f"injection {mv} {k} {mv} {k} 0" for mv in (1, 50)]
     return "\n".join(text) + "\n"
 
 
