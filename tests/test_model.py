@@ -8,14 +8,14 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 SOURCES = [os.path.join(ROOT, "model", name) for name in ("hunil_rx_model.sv", "hunil_model_run.sv")]
 
 
-def parameters(ring_hz=50e6, k=0.6, coupling=19.2e6, extra=None, drop=None):
+def parameters(ring_hz=50e6, k=0.6, coupling=19.2e6, extra=None, drop=None, below_mv=(1, 50)):
     lines = {"vdd": "1.8", "lock_coupling": f"{coupling} {coupling}", "ref_duty": "0.5", "vco_duty": "0.5",
              "pd_level": "1.8", "pd_reset": "0", "pd_skew": "0", "filter_tau": "12.5e-9", "comparator_offset": "0",
              "comparator_noise": "0", "input_noise": "0 4e-9", "tone_ratio": "1 1", "phase_sign": "1"}
     lines.update(extra or {})
     text = [f"{key} {value}" for key, value in lines.items() if key != drop]
     text += [f"ring_freq {code} {ring_hz}" for code in range(32)]
-    text += [f"injection {mv} {k} {mv} {k} 0" for mv in (1, 50)]
+    text += [f"injection {mv} {k} {low} {k} 0" for mv, low in zip((1, 50), below_mv)]
     return "\n".join(text) + "\n"
 
 
@@ -124,6 +124,23 @@ class ClosedFormTest(unittest.TestCase):
         self.assertIsNotNone(levels, log)
         spread = max(centre for _, centre in levels[2:]) - min(centre for _, centre in levels[2:])
         self.assertGreater(spread, 100.0)
+
+    def test_each_side_reads_k_at_its_own_pins(self):
+        # below f0 the points sit at 10 and 500 mV, so a 5 mV tone there has K = 0.3 and a half-range of
+        # 6 MHz, and the 40 MHz bits slip while the 60 MHz ones hold
+        for below_mv, slips in (((1, 50), False), ((10, 500), True)):
+            levels, log = run_model(parameters(below_mv=below_mv), stimulus([0] * 10 + [1] * 10))
+            self.assertIsNotNone(levels, log)
+            low = [centre for _, centre in levels[2:10]]
+            high = [centre for _, centre in levels[12:]]
+            self.assertEqual(max(low) - min(low) > 100.0, slips)
+            self.assertLess(max(high) - min(high), 20.0)
+
+    def test_injection_line_without_both_pins_fails(self):
+        text = parameters().replace("injection 50 0.6 50 0.6 0", "injection 50 0.6 0.6 0")
+        levels, log = run_model(text, stimulus([1, 0]))
+        self.assertIsNone(levels)
+        self.assertIn("injection", log)
 
     def test_missing_parameter_fails(self):
         levels, log = run_model(parameters(drop="filter_tau"), stimulus([1, 0]))

@@ -120,11 +120,65 @@ class SideTest(unittest.TestCase):
         for sign in (1, -1):
             self.assertAlmostEqual(fitted[sign][0], sides[sign][0], delta=1e-3)
             self.assertAlmostEqual(fitted[sign][1], sides[sign][1], delta=0.002 * abs(sides[sign][1]))
-        for pin, above, below, offset in table:
+        for level, (above_mv, above, below_mv, below, offset) in zip(bench.LEVELS_MV, table):
+            self.assertEqual((above_mv, below_mv), (level, level))
             self.assertAlmostEqual(above, -0.36, delta=1e-3)
             self.assertAlmostEqual(below, 0.5, delta=1e-3)
             # slow edges' delay at f0 plus the buffered edges' own delay averaged over the three segments
             self.assertAlmostEqual(offset, 1.0e-9 - 1.15e-9, delta=1e-15)
+
+    def test_each_phase_is_held_at_its_own_pin_level(self):
+        # K grows with the pin level; the 15 MHz segment sees 0.95 of the 5 MHz one's level
+        f0, coupling = 50e6, -40e6
+        strengths = [(1.0, -0.2), (2.0, -0.35), (5.0, -0.48), (10.0, -0.53), (50.0, -0.55)]
+        results = {}
+        for level in bench.LEVELS_MV:
+            results[(level, 0)] = {"locked": True, "delay": 1.0e-9, "edge": -1.0e-9, "pin_mv": level,
+                                   "tone_hz": f0}
+            for sign in (1, -1):
+                for offset, share in ((bench.OFFSET, 0.98), (bench.WIDE_OFFSET, 0.93)):
+                    if offset == bench.WIDE_OFFSET and level != bench.REFERENCE_MV:
+                        continue
+                    tone = f0 + sign * offset
+                    pin = level * (share if sign < 0 else 2 - share)
+                    theta = -sign * bench.locked_phase(offset, bench.interpolate_k(strengths, pin), coupling)
+                    results[(level, sign * offset)] = {"locked": True, "delay": 1.0e-9 - theta / tone,
+                                                       "edge": -1.0e-9, "pin_mv": pin, "tone_hz": tone}
+        table, fitted = bench.injection_table(results)
+        # the table's knots sit at the segments' pins, not at the points above, hence 0.5 %
+        for sign in (1, -1):
+            self.assertAlmostEqual(fitted[sign][1], coupling, delta=0.005 * abs(coupling))
+        for above_mv, above, below_mv, below, _ in table:
+            self.assertAlmostEqual(above, bench.interpolate_k(strengths, above_mv), delta=3e-3)
+            self.assertAlmostEqual(below, bench.interpolate_k(strengths, below_mv), delta=3e-3)
+        # one K for both offsets reads the coupling below f0 more than 10 % off
+        near = results[(bench.REFERENCE_MV, -bench.OFFSET)]
+        wide = results[(bench.REFERENCE_MV, -bench.WIDE_OFFSET)]
+        _, single = bench.fit_two_offsets(bench.OFFSET, bench.side_phase(near["delay"], 1.0e-9, near["tone_hz"]),
+                                          bench.WIDE_OFFSET, bench.side_phase(wide["delay"], 1.0e-9, wide["tone_hz"]))
+        self.assertGreater(abs(single / coupling - 1), 0.1)
+
+    def test_interpolated_k(self):
+        points = [(4.0, -0.4), (1.0, -0.2)]
+        self.assertAlmostEqual(bench.interpolate_k(points, 2.0), -0.3, delta=1e-12)
+        self.assertAlmostEqual(bench.interpolate_k(points, 0.5), -0.1, delta=1e-12)
+        self.assertAlmostEqual(bench.interpolate_k(points, 8.0), -0.4, delta=1e-12)
+
+    def test_pins_that_do_not_rise_fail(self):
+        f0 = 50e6
+        results = {}
+        for level in bench.LEVELS_MV:
+            results[(level, 0)] = {"locked": True, "delay": 1.0e-9, "edge": -1.0e-9, "pin_mv": level,
+                                   "tone_hz": f0}
+            for sign in (1, -1):
+                for offset in (bench.OFFSET, bench.WIDE_OFFSET):
+                    tone = f0 + sign * offset
+                    theta = -sign * bench.locked_phase(offset, 0.5, 30e6)
+                    results[(level, sign * offset)] = {"locked": True, "delay": 1.0e-9 - theta / tone,
+                                                       "edge": -1.0e-9, "pin_mv": 3.0 if level == 10 else level,
+                                                       "tone_hz": tone}
+        with self.assertRaises(ValueError):
+            bench.injection_table(results)
 
 
 class SearchTest(unittest.TestCase):
@@ -255,6 +309,30 @@ class WaveformTest(unittest.TestCase):
                                                   period), -2.5e-9, delta=1e-15)
         with self.assertRaises(ValueError):
             bench.smooth_delay(ref, vco, [], ring, 100e-9, 400e-9, period)
+
+    def test_buffer_delay_from_the_edge_behind(self):
+        period = 20e-9
+        ring = [index * period for index in range(20)]
+        vco = [edge + 0.4e-9 for edge in ring]
+        self.assertAlmostEqual(bench.buffer_delay(vco, ring, 40e-9, 300e-9, period), 0.4e-9, delta=1e-15)
+        with self.assertRaises(ValueError):
+            bench.buffer_delay(vco, [edge + 1e-9 for edge in ring], 40e-9, 300e-9, period)
+
+    def test_trip_level_of_edges_with_three_slopes(self):
+        # falling ramps of 0.2, 0.4 and 0.8 V/ns; vco_out rises 0.3 ns after each ramp crosses 0.72 V (0.4 of 1.8)
+        vdd, period = 1.8, 20e-9
+        times, wave, vco, windows = [0.0], [vdd], [], []
+        for window, slope in enumerate((0.2e9, 0.4e9, 0.8e9)):
+            start = window * 10 * period
+            windows.append((start + period, start + 9 * period, period))
+            for cycle in range(10):
+                fall = start + cycle * period + 1e-9
+                times += [fall, fall + vdd / slope, fall + period / 2, fall + period / 2 + 1e-9]
+                wave += [vdd, 0.0, 0.0, vdd]
+                vco.append(fall + (vdd - 0.72) / slope + 0.3e-9)
+        self.assertAlmostEqual(bench.trip_level(times, wave, vco, False, windows, vdd), 0.4, delta=0.003)
+        with self.assertRaises(ValueError):
+            bench.trip_level(times, [vdd] * len(times), vco, False, windows, vdd)
 
     def test_centre_levels_average_over_the_window(self):
         bits = [(1, 5.0, "prbs"), (0, 5.0, "prbs")]
