@@ -20,8 +20,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R2
      - Adler's arcsin fails at the injection strength the lock range needs (K near 0.6). At 10 MHz from f0 the ring sits near 79 degrees where arcsin gives 42, so a model built on it misses the model rows by about 45 %.
      - serious
-     - The model integrates the general strong-injection form, and takes the detector's level, skew and reset and the filter's tau from block runs. The ring turned out less strongly injected than the plan assumed: its lock-in half-range is 18 to 30 MHz and its phase 5 MHz off f0 only 8 to 12 degrees, and the phase grows faster than Adler's sine away from f0. Each side of f0 has its own K and coupling, fitted from the locked phases 5 and 15 MHz off f0, which bracket the tones, and K comes out negative (``doc/model.rst``).
-     - Rows ``model_40`` and ``model_60`` at the three corners: 10.75 and 1.23 % at tt, 13.14 and 8.92 % at ss_cold, 2.26 and 3.59 % at ff_hot, with the errors over bits with long runs printed beside them (``runs/model.md``).
+     - The model integrates the general strong-injection form, and takes the detector's level, skew and reset and the filter's tau from block runs. The ring turned out less strongly injected than the plan assumed: its lock-in half-range is 18 to 30 MHz and its phase 5 MHz off f0 only 8 to 12 degrees, and the phase grows faster than Adler's sine away from f0. Each side of f0 has its own K and coupling, fitted from the locked phases 5 and 15 MHz off f0, which bracket the tones, each at its own pin level, and K comes out negative. The ring's node is timed at its output buffer's trip level (``doc/model.rst``).
+     - Rows ``model_40`` and ``model_60`` at the three corners: 11.19 and 2.98 % at tt, 5.94 and 6.10 % at ss_cold, 4.61 and 1.57 % at ff_hot, with the errors over bits with long runs printed beside them (``runs/model.md``).
    * - R3
      - A 40 dB limiter gives the weaker tone too little swing at ff_hot and ss_cold, K falls near 0.42 and the half-range under the 10 MHz tone offset, so ``rx`` fails at ff_hot.
      - serious

@@ -43,14 +43,15 @@ runs the model and the transistors on the same stimulus.
      - Source
    * - ``ring_freq`` for codes 0 to 31
      - the sweep deck with a 280 ns dwell a code; the model's search picks the code from it as the logic does
-   * - ``injection``: K above and below f0 and the edge offset at each pin level
+   * - ``injection``: K above and below f0, each at the pin level of its own segment, and the edge offset
      - one run of tone segments at f0 - 5 MHz, f0 and f0 + 5 MHz, at 1, 2, 5, 10 and 50 mV at the source (pin
        levels measured), and at f0 +/- 15 MHz at 5 mV, never at 40 or 60 MHz. A side's locked phase is its
-       change of delay against f0 times its tone, timed on the limiter's output and the ring's first node. The
-       edge offset is the delay from ``ref`` to ``vco_out`` at f0, with the buffered edges' part averaged over
-       the level's three segments
+       change of delay against f0 times its tone, timed on the limiter's output and on the ring's first node at
+       the output buffer's trip level. The edge offset is the delay from ``ref`` to ``vco_out`` at f0, with the
+       buffered edges' part averaged over the level's three segments
    * - ``lock_coupling`` (c above and below f0)
-     - at 5 mV, from the locked phases 5 and 15 MHz off f0 on that side, which bracket the two tones
+     - at 5 mV, from the locked phases 5 and 15 MHz off f0 on that side, each held at its own pin level; the two
+       offsets bracket the tones
    * - ``ref_duty``, ``vco_duty``
      - the same runs at 5 mV
    * - ``pd_level``, ``pd_skew``, ``pd_reset``, ``filter_tau``
@@ -67,23 +68,56 @@ runs the model and the transistors on the same stimulus.
 The ring does not pull in the same way on both sides of f0, and on neither side does its phase follow the
 general equation with a positive K. The phase grows faster than Adler's sine as the tone moves away: at tt it is
 9.5 degrees 5 MHz above f0 and 35.4 degrees 15 MHz above, where Adler's sine through the first point gives 29.8.
-The two phases of a side fix its c and K, and K then comes out negative (-0.50 above and -0.48 below at tt). We
+The two phases of a side fix its c and K, and K then comes out negative (-0.50 above and -0.41 below at tt). We
 keep the equation and let K take either sign. A negative K bends the phase up toward an edge of lock below 90
-degrees. The half-range it gives is shorter than the ring's lock-in (17.7 against 30.0 MHz above f0 and 19.9
-against 22.5 MHz below at tt), so the model loses lock sooner than the ring far from f0. The 40 and 60 MHz tones
-sit within 11 MHz of f0 at every corner, between the two fitted points, and are never fitted themselves.
+degrees. The half-range it gives (17.6 MHz above f0 and 21.9 MHz below at tt) is shorter than the ring's lock-in
+on the old bias, so the model can lose lock sooner than the ring far from f0. The 40 and 60 MHz tones sit within
+11 MHz of f0 at every corner, between the two fitted points, and are never fitted themselves.
 
 Both changes came from comparing the model's ring phase and detector pulses with the transistors' over the same
 windows, on a pattern with long runs at tt. With K fitted from the lock-in range and no skew, the model read the
 60 MHz bits 7 % low. Its ``up`` pulse was about 100 ps a cycle short there, 42 ps of it the detector's skew and
 the rest a phase under-read above f0 (the ring's edge 58 ps later than the model's). At 40 MHz the phase was
 within 28 ps, and the missing skew and a level 2 % high made that side read 10 % high in magnitude. With the
-two-offset fit and the skew, the 60 MHz side agrees within 3 % at tt, and the 40 MHz side now carries the larger
-error (the model's ring edge 92 ps early at tt and 203 ps at ss_cold).
+two-offset fit and the skew, the 60 MHz side agreed within 3 % at tt, and the 40 MHz side then carried the
+larger error.
+
+The channel does not pass the tones equally. For 5 mV at the source the pin sees 4.52 mV at 35 MHz, 4.75 mV at
+45 MHz, 4.89 mV at 55 MHz and 4.97 mV at 65 MHz (tt), and 4.67 and 4.95 mV at 40 and 60 MHz. Each side's K is
+therefore kept at the pin levels of its own segments, and the model interpolates it on that side's levels. The
+phase 15 MHz off f0 sees a lower level than the phase 5 MHz off on the low side and a higher one on the high
+side, so a side's coupling is the one at which its K, read at the wide segment's pin level, gives the wide
+segment's phase. The bench finds it by secant steps from the two-offset fit at one K.
 
 Below the lowest measured level, K falls in proportion to the amplitude, because the limiter is linear there;
 between levels it is interpolated in the logarithm of the amplitude. A level at which the ring does not lock
 5 MHz off f0 takes K from its measured slip rate.
+
+The 40 MHz side
+~~~~~~~~~~~~~~~
+
+On the three-term bias the two-offset fit read the 40 MHz bits 6 to 15 % high in magnitude, with the model's
+ring edge early by 126, 198 and 47 ps over the bits with long runs (tt, ss_cold, ff_hot). We traced it with a
+copy of the bench that added a 40 MHz and a 60 MHz segment at 5 mV after the fitted ones, read but never
+fitted. Two causes showed, and both are now in the bench.
+
+The first is where the ring's edge is timed. ``ring1`` is a slow node, and the ring's output buffer does not
+switch at its mean. At ss_cold it switches near 0.70 V against a mean of 0.78 V. The tone's pull changes the
+node's falling slope (0.36 V/ns at f0 and 0.14 V/ns 15 MHz below f0 at ss_cold), so the delay from the mean
+crossing to ``vco_out`` moved with the tone, and at 40 MHz it was 193 ps longer than the average the edge offset
+took. The bench now times ``ring1`` at the level whose crossings predict the edges of ``vco_out`` with the least
+spread over the five segments at 5 mV (f0, +/- 5 and +/- 15 MHz), searched from 0.3 to 0.7 of the supply in
+steps of 0.02 and then 0.002. At ss_cold that level is 0.432 of the supply, and the 40 MHz segment's buffer
+delay then lies 9 ps from the average.
+
+The second is the pin level above. One K per side at the level's highest pin read K below f0 at 4.89 mV from a
+phase taken at 4.75 mV, then lowered it again for the 40 MHz tone at 4.67 mV. That put about 30 ps too much
+delay on the 40 MHz side at tt and ff_hot.
+
+What remains on the 40 MHz side is the equation. At tt the ring's phase below f0 is 8.6, 17.1 and 29.9 degrees
+5, 10 and 15 MHz off f0, nearly linear up to 10 MHz, while the equation through the outer two points gives
+18.1 degrees at 10 MHz. One K per side cannot bend that late, and the only point that would pin it down is
+where the tone itself sits.
 
 Comparison with the transistors
 -------------------------------
@@ -117,7 +151,8 @@ The buffered edges of ``ref`` and ``vco_out`` cross the whole supply within one 
 crossing found by interpolation scatters by about 100 ps from edge to edge. A 5 MHz phase near 9 degrees is
 only 0.5 ns, and the scatter moved it by up to 1 degree between two runs whose segments were the same up to
 that point. The bench therefore times each phase on the slow edges behind them (the limiter's output
-``lim`` and the ring's first node ``ring1``), using the buffered edges only to pair them up. The receiver run
+``lim`` at its mean and the ring's first node ``ring1`` at the output buffer's trip level), using the buffered
+edges only to pair them up and, averaged over a segment, to find that trip level. The receiver run
 keeps its 0.3 ns step: with 0.5 ns its own 60 MHz level moved by 5 to 6 %.
 
 Running it

@@ -1,6 +1,6 @@
 # Chip-level model against the transistors
 
-The model bench (`benches/model.py` with its decks `benches/model_*.spice`, `doc/model.rst`) at the three CI corners, each run with `taskset -c 5-7 signoff sim signoff/hunil.toml model --corner CORNER --samples 0 -j 3 --out build/model/NAME` on 2026-12-21 at commit 14f45f7, the three corners side by side on cores 5 to 7. The decision path is extracted and the other cells are schematic. The parameters of these runs are in `model/parameters/`.
+The model bench (`benches/model.py` with its decks `benches/model_*.spice`, `doc/model.rst`) at the three CI corners, run with `taskset -c 5-7 signoff sim signoff/hunil.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/m40/trip_pins` on 2026-12-21 on the tree of commit dd6b66e, on the three-term bias. The decision path is extracted and the other cells are schematic. The parameters of these runs are in `model/parameters/`.
 
 ## Agreement
 
@@ -8,32 +8,62 @@ Each level is the mean over one tone's bits of the 50 ns average of `up_f - dn_f
 
 | Corner | Code | 40 MHz, model / transistors | `error_40_pct` | 60 MHz, model / transistors | `error_60_pct` | `runs_error_40_pct` | `runs_error_60_pct` |
 |---|---|---|---|---|---|---|---|
-| tt | 13 | -96.78 / -87.39 mV | 10.75 | 94.37 / 95.55 mV | 1.23 | 10.23 | 2.85 |
-| ss_cold | 16 | -122.17 / -107.99 mV | 13.14 | 112.04 / 102.86 mV | 8.92 | 19.16 | 8.00 |
-| ff_hot | 15 | -116.55 / -113.97 mV | 2.26 | 127.13 / 122.72 mV | 3.59 | 0.79 | 1.90 |
+| tt | 14 | -99.25 / -89.26 mV | 11.19 | 88.34 / 91.06 mV | 2.98 | 12.50 | 5.41 |
+| ss_cold | 23 | -113.20 / -106.85 mV | 5.94 | 109.43 / 103.14 mV | 6.10 | 10.13 | 5.29 |
+| ff_hot | 12 | -125.66 / -120.13 mV | 4.61 | 112.99 / 111.25 mV | 1.57 | 2.44 | 1.09 |
 
-The 16 bits at 1 mV were read with 1, 3 and 2 errors by the model and 0, 4 and 0 by the transistors (tt, ss_cold, ff_hot).
+The 16 bits at 1 mV were read with 2, 2 and 2 errors by the model and 2, 2 and 0 by the transistors (tt, ss_cold, ff_hot).
 
 Over the bits with long runs the bench also prints the ring's edge delay and the detector's pulses in the same windows (model against transistors):
 
 | Corner | Tone | `ref` to `vco_out` delay | `up` high in 50 ns | `dn` high in 50 ns |
 |---|---|---|---|---|
-| tt | 40 MHz | -1.372 / -1.280 ns | 1.374 / 1.402 ns | 4.035 / 3.870 ns |
-| tt | 60 MHz | 0.829 / 0.872 ns | 4.549 / 4.683 ns | 1.936 / 1.985 ns |
-| ss_cold | 40 MHz | -1.948 / -1.745 ns | 2.160 / 2.115 ns | 5.954 / 5.425 ns |
-| ss_cold | 60 MHz | 1.106 / 1.059 ns | 6.559 / 6.313 ns | 3.088 / 3.143 ns |
-| ff_hot | 40 MHz | -1.501 / -1.479 ns | 1.028 / 1.035 ns | 3.967 / 3.957 ns |
-| ff_hot | 60 MHz | 1.041 / 1.042 ns | 4.666 / 4.649 ns | 1.447 / 1.557 ns |
+| tt | 40 MHz | -1.405 / -1.313 ns | 1.374 / 1.433 ns | 4.101 / 3.928 ns |
+| tt | 60 MHz | 0.773 / 0.826 ns | 4.380 / 4.584 ns | 1.936 / 1.978 ns |
+| ss_cold | 40 MHz | -1.801 / -1.752 ns | 2.160 / 2.130 ns | 5.660 / 5.472 ns |
+| ss_cold | 60 MHz | 1.079 / 1.064 ns | 6.477 / 6.305 ns | 3.088 / 3.137 ns |
+| ff_hot | 40 MHz | -1.614 / -1.597 ns | 1.029 / 1.055 ns | 4.193 / 4.184 ns |
+| ff_hot | 60 MHz | 0.921 / 0.943 ns | 4.306 / 4.351 ns | 1.447 / 1.536 ns |
 
-The largest remaining error is the ring's phase on the 40 MHz side at tt and ss_cold, where the model's edge comes 92 and 203 ps early. Taking that phase into account, the model's `up` and `dn` times agree with the transistors' to within 50 ps a window at tt and ff_hot, except `dn` at 60 MHz at ff_hot (110 ps short). At ss_cold the model's leading pulse is 100 to 120 ps a window longer still on both tones.
+The largest remaining error is the 40 MHz side at tt, where the model's ring edge comes 92 ps early. The model's level follows its own pulses within 1 % (the high times' difference times `pd_level` over 50 ns). The transistors' 40 MHz level is 2.6, 5.8 and 1.0 % smaller in magnitude than their pulses give in the same way (tt, ss_cold, ff_hot), and their 60 MHz level 0.9 % smaller, 1.3 % larger and 2.7 % larger. That part is not traced.
 
 ## Fitted ring and detector
 
-| Corner | Above f0: K, c, half-range | Phases 5 and 15 MHz above | Below f0: K, c, half-range | Phases 5 and 15 MHz below | `pd_level` | `pd_skew` | `pd_reset` |
-|---|---|---|---|---|---|---|---|
-| tt | -0.497, -31.0 MHz, 17.74 MHz | 9.53, 35.43 deg | -0.481, -36.3 MHz, 19.94 MHz | 8.63, 30.06 deg | 1.7970 V | 42 ps | 645 ps |
-| ss_cold | -0.263, -65.3 MHz, 17.85 MHz | 12.46, 45.20 deg | -0.438, -32.3 MHz, 15.75 MHz | 11.63, 49.00 deg | 1.6148 V | 51 ps | 1029 ps |
-| ff_hot | -0.434, -35.8 MHz, 17.27 MHz | 10.61, 40.07 deg | -0.375, -47.8 MHz, 19.33 MHz | 10.14, 35.58 deg | 1.9664 V | 32 ps | 482 ps |
+The phases are timed on `lim` at its mean and on `ring1` at the trip level below. K is printed at the 5 mV level's pin on its own side (4.89 mV above f0 and 4.75 to 4.76 mV below).
+
+| Corner | `ring1` trip level | Above f0: K, c, half-range | Phases 5 and 15 MHz above | Below f0: K, c, half-range | Phases 5 and 15 MHz below | `pd_level` | `pd_skew` | `pd_reset` |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.480 of vdd | -0.502, -30.4 MHz, 17.62 MHz | 9.54, 35.43 deg | -0.409, -48.8 MHz, 21.88 MHz | 8.57, 29.90 deg | 1.7976 V | 42 ps | 645 ps |
+| ss_cold | 0.432 of vdd | -0.290, -57.9 MHz, 17.56 MHz | 12.31, 44.99 deg | -0.390, -41.0 MHz, 17.38 MHz | 11.12, 44.95 deg | 1.6146 V | 51 ps | 1029 ps |
+| ff_hot | 0.488 of vdd | -0.440, -35.0 MHz, 17.13 MHz | 10.63, 39.95 deg | -0.326, -59.0 MHz, 20.37 MHz | 10.16, 36.06 deg | 1.9670 V | 32 ps | 482 ps |
+
+## The 40 MHz side
+
+The same command on the merged tree before this change (commit a0ddd53, whose bench is that of 2603ca5) read the figures below. The transistors' levels are the same as above, since neither their decks nor the stimulus changed.
+
+| Corner | `error_40_pct` | `error_60_pct` | `runs_error_40_pct` | `runs_error_60_pct` | 40 MHz runs delay, model / transistors |
+|---|---|---|---|---|---|
+| tt | 13.74 | 3.07 | 15.17 | 5.50 | -1.439 / -1.313 ns |
+| ss_cold | 14.53 | 7.62 | 19.40 | 6.83 | -1.950 / -1.752 ns |
+| ff_hot | 6.48 | 1.26 | 4.33 | 1.40 | -1.644 / -1.597 ns |
+
+To trace it, the bench at commit 2603ca5 was changed in the working tree only (`build/m40/diag`, the same command at the three corners): the tone run got a 40 MHz and a 60 MHz segment at 5 mV after the fitted ones and kept the ring buffer's first output `buf1`, and the receiver run kept `lim` and `ring1`. These segments were read and never fitted, and the bench's own figures came out within 0.12 mV of the run before. The first table is the buffer delay from `ring1` to `vco_out` in the tone run, timed at the node's mean and at the trip level the new bench finds. The spread is over the five segments at 5 mV, and the 40 MHz column is the 40 MHz segment's buffered-minus-slow delay against the average over f0 and f0 +/- 5 MHz that the edge offset takes.
+
+| Corner | `ring1` mean | Spread, 40 MHz at the mean | Trip level | Spread, 40 MHz at the trip level |
+|---|---|---|---|---|
+| tt | 0.869 V | 16 ps, +9 ps | 0.864 V | 15 ps, +4 ps |
+| ss_cold | 0.783 V | 131 ps, +193 ps | 0.700 V | 14 ps, +9 ps |
+| ff_hot | 0.956 V | 33 ps, -7 ps | 0.966 V | 31 ps, +3 ps |
+
+At ss_cold the node's falling slope at the mean is 0.36 V/ns at f0 and 0.14 V/ns 15 MHz below f0. The second table is the `ref` to `vco_out` delay in the added segments, against the model's locked delay from its parameters at that segment's pin level (4.65 to 4.66 mV at 40 MHz and 4.93 to 4.94 mV at 60 MHz): the parameters of the run before this change, and those of `build/m40/trip_pins`.
+
+| Corner | 40 MHz: transistors, before, now | 60 MHz: transistors, before, now |
+|---|---|---|
+| tt | -1.346, -1.441, -1.408 ns | 0.777, 0.776, 0.777 ns |
+| ss_cold | -1.774, -1.941, -1.797 ns | 1.055, 1.096, 1.079 ns |
+| ff_hot | -1.571, -1.642, -1.613 ns | 0.945, 0.922, 0.925 ns |
+
+Timed at the trip level, the ring's phase in the tone run at tt is 8.6, 17.1 and 29.9 degrees 5, 10 and 15 MHz below f0, while the fitted equation gives 18.1 degrees at 10 MHz. In the receiver run the transistors' 40 MHz edge is 33 ps later than in the tone run at tt, 22 ps later at ss_cold and 26 ps earlier at ff_hot, in the bench's own windows.
 
 ## The 60 MHz side
 
@@ -54,6 +84,8 @@ The third and fourth rows take their parameters from the first new-bench run at 
 Three runs at tt whose tone segments were the same up to the 5 mV segments gave these phases 5 MHz off f0 when they were timed on `ref` and `vco_out` (above, below): 10.14 and 8.20 degrees (commit 86e42a5), 10.61 and 7.16 degrees (the 10 mV level dropped after them), and 9.79 and 8.84 degrees (the same with a 0.5 ns step). Timed on `lim` and `ring1` (commit 60a71ad), 0.3 and 0.5 ns steps gave 9.52 and 8.62 against 9.61 and 8.69 degrees. The 0.5 ns step moved the transistors' own 60 MHz level from 95.55 to 100.80 mV (commit e222beb), so the receiver and tone runs keep 0.3 ns.
 
 ## Planted fault
+
+This fault was not run again after the trip level and the per-side pin levels.
 
 `tests/faults/detector_inputs_swapped.patch` applied with `patch -p1` to a detached worktree at commit 475fb2c (the bench of 14f45f7), then the same command at each corner (`build/model/fault_final_CORNER`):
 
@@ -81,5 +113,7 @@ ngspice's analysis time from each deck's log. Three tt runs were started togethe
 | channel (`.ac`, prints no time) | | | |
 | receiver | 20.1 s | 17.8 s | 30.4 s |
 | total | 102.3 s | 94.3 s | 76.9 s |
+
+The runs of commit dd6b66e above took 71.6, 68.6 and 67.9 s (tt, ss_cold, ff_hot) with the same decks. The trip level adds about 0.2 s of Python to the bench and no ngspice run.
 
 The new bench takes 0.75 of the old one's CPU at commit 75e9401 and 0.82 at 9d85451. The lock runs are gone, and the receiver run grew by the 24 bits with long runs. An earlier trio the same way (`build/model/cpu3`) read 106.7, 97.3 and 118.4 s, but the new bench's sweep alone took 61.1 s there against 17 to 19 s in every other run of it, so the machine was busier then. The corner runs above took 72.1, 71.3 and 67.4 s (tt, ss_cold, ff_hot). The CI run of 9f52748 spent 1,377 to 1,396 s a corner on the old bench, on a slower and fuller machine. Scaled by 0.75 that is about 1,040 s, so the bench does not come within 400 s a corner on such a machine. The receiver run, which holds the 56 compared bits, and the sweep of 32 codes are two thirds of what is left. A shorter settle was tried and does not hold: with a 1 us start and 210 ns a code, the sweep read code 0 as 0 MHz and code 1 0.8 MHz low. Fitting the 32 codes from 5 or 9 measured ones would miss the ss_cold sweep by up to 0.6 %, so the sweep stays whole. A tt run with 0.3 us tone segments and 200 ns a code (`build/model/v5_tt`, made while the bit error rate record ran on the same cores) took 17.4 s for the tones and 17.6 s for the sweep against 21.2 and 19.4 s, moved the phases 15 MHz off f0 by 1.0 and 0.6 degree and the ring table by at most 0.07 %, and was not kept.
