@@ -187,6 +187,8 @@ def trip_level(times, wave, vco_rises, rising, windows, vdd):
 
     low, high = TRIP_RANGE
     coarse = best([low + index * TRIP_COARSE for index in range(round((high - low) / TRIP_COARSE) + 1)])
+    if not low < coarse < high:
+        raise ValueError(f"the ring node's trip level sits at the edge of the search ({coarse:.2f} of vdd)")
     count = round(TRIP_COARSE / TRIP_FINE)
     return best([coarse + index * TRIP_FINE for index in range(-count, count + 1)])
 

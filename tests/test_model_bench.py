@@ -333,6 +333,11 @@ class WaveformTest(unittest.TestCase):
         self.assertAlmostEqual(bench.trip_level(times, wave, vco, False, windows, vdd), 0.4, delta=0.003)
         with self.assertRaises(ValueError):
             bench.trip_level(times, [vdd] * len(times), vco, False, windows, vdd)
+        # a buffer that switches at 0.25 of vdd lies below the search
+        late = [edge + (0.72 - 0.25 * vdd) / slope for edge, slope in
+                zip(vco, [0.2e9] * 10 + [0.4e9] * 10 + [0.8e9] * 10)]
+        with self.assertRaisesRegex(ValueError, "edge of the search"):
+            bench.trip_level(times, wave, late, False, windows, vdd)
 
     def test_centre_levels_average_over_the_window(self):
         bits = [(1, 5.0, "prbs"), (0, 5.0, "prbs")]
