@@ -1,6 +1,6 @@
 # Chip-level model against the transistors
 
-The model bench (`benches/model.py` with its decks `benches/model_*.spice`, `doc/model.rst`) at the three CI corners, run with `taskset -c 5-7 signoff sim signoff/hunil.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/m40/trip_pins` on 2026-12-21 on the tree of commit dd6b66e, on the three-term bias. The decision path is extracted and the other cells are schematic. The parameters of these runs are in `model/parameters/`.
+The model bench (`benches/model.py` with its decks `benches/model_*.spice`, `doc/model.rst`) at the three CI corners, run with `taskset -c 5-7 signoff sim signoff/hunil.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/m40/trip_pins` on 2026-12-21 on the tree of commit dd6b66e, on the three-term bias. The decision path is extracted and the other cells are schematic. The parameters of these runs are in `model/parameters/`. A model-only rerun from these run folders' saved logs and data at commit 32a5536, which only adds a check on the trip level's search, gave the same figures.
 
 ## Agreement
 
