@@ -63,6 +63,8 @@ At ss_cold the node's falling slope at the mean is 0.36 V/ns at f0 and 0.14 V/ns
 | ss_cold | -1.774, -1.941, -1.797 ns | 1.055, 1.096, 1.079 ns |
 | ff_hot | -1.571, -1.642, -1.613 ns | 0.945, 0.922, 0.925 ns |
 
+To split the two causes, the model was run again from the saved data of `build/m40/trip_pins` at commit 3f2b6f7 with the ring node timed at its mean and the per-side pin levels kept. That read `error_40_pct` 11.42, 10.59 and 4.10 and `runs_error_40_pct` 12.72, 15.09 and 1.93 (tt, ss_cold, ff_hot), against 11.19, 5.94 and 4.61 and 12.50, 10.13 and 2.44 with both. The pin levels carry most of the change at tt and ff_hot, and the trip level most of it at ss_cold.
+
 Timed at the trip level, the ring's phase in the tone run at tt is 8.6, 17.1 and 29.9 degrees 5, 10 and 15 MHz below f0, while the fitted equation gives 18.1 degrees at 10 MHz. In the receiver run the transistors' 40 MHz edge is 33 ps later than in the tone run at tt, 22 ps later at ss_cold and 26 ps earlier at ff_hot, in the bench's own windows.
 
 ## The 60 MHz side
