@@ -235,7 +235,7 @@ Buffered edges timed between time points
    The phases 5 MHz off f0 were first timed on ``ref`` and ``vco_out``. Their edges cross the whole supply within one 0.3 ns time step, so each interpolated crossing scattered by about 100 ps, and two tt runs whose segments were the same up to that point gave 10.61 and 10.14 degrees above f0 and 7.16 and 8.20 degrees below. Through the two-offset fit the bench read ``error_40_pct`` 8.3 in one and 1.5 in the other. The phases are now timed on the limiter's output and the ring's first node, whose edges span several time points, and the buffered edges only pair them up. A 0.5 ns step then moved the 5 MHz phases by less than 0.1 degree and the 15 MHz ones by up to 0.4 degree. The step stays at 0.3 ns, because at 0.5 ns the transistors' own 60 MHz level moved by 5.5 %.
 
 The ring node timed at its mean read the 40 MHz side high
-   On the three-term bias the model read the 40 MHz bits 6.5 to 14.5 % high in magnitude at the three corners, within 0.5 % of the row's limit at ss_cold, with its ring edge 126 ps early at tt and 198 ps at ss_cold over the bits with long runs. A copy of the bench with a 40 MHz and a 60 MHz segment added after the fitted ones, read but not fitted, showed two causes. The ring's output buffer switches ``ring1`` near 0.70 V at ss_cold, below the node's mean of 0.78 V where the phases were timed, and the tone's pull slows the node's falling edge below f0 (0.14 V/ns 15 MHz below f0 against 0.36 V/ns at f0). The delay from the mean crossing to ``vco_out`` was therefore 193 ps longer at 40 MHz than the average the edge offset took. The channel also passes 4.52 mV at 35 MHz and 4.75 mV at 45 MHz for 5 mV at the source, but the fit held both phases below f0 at one K and read it at the level's highest pin, 4.89 mV, which put about 30 ps too much delay on the 40 MHz tone at tt and ff_hot. The bench now times ``ring1`` at the level whose crossings predict ``vco_out`` with the least spread over the five 5 mV segments, and keeps each side's K at its own segments' pin levels, with the coupling that holds the wide segment's phase at its own level. ``error_40_pct`` went from 13.74, 14.53 and 6.48 to 11.19, 5.94 and 4.61 (tt, ss_cold, ff_hot). At tt the equation's shape still leaves the ring edge 62 ps early in the 40 MHz segment, because the phase below f0 is nearly linear out to 10 MHz and one K per side cannot bend that late (Chip-level model against the transistors, section The 40 MHz side).
+   On the three-term bias the model read the 40 MHz bits 6.5 to 14.5 % high in magnitude at the three corners, within 0.5 % of the row's limit at ss_cold, with its ring edge 126 ps early at tt and 198 ps at ss_cold over the bits with long runs. A copy of the bench with a 40 MHz and a 60 MHz segment added after the fitted ones, read but not fitted, showed two causes. The ring's output buffer switches ``ring1`` near 0.70 V at ss_cold, below the node's mean of 0.78 V where the phases were timed, and the tone's pull slows the node's falling edge below f0 (0.14 V/ns at mid-supply 15 MHz below f0 against 0.36 V/ns at f0). The delay from the mean crossing to ``vco_out`` was therefore 193 ps longer at 40 MHz than the average the edge offset took. The channel also passes 4.52 mV at 35 MHz and 4.75 mV at 45 MHz for 5 mV at the source, but the fit held both phases below f0 at one K and read it at the level's highest pin, 4.89 mV, which put about 30 ps too much delay on the 40 MHz tone at tt and ff_hot. The bench now times ``ring1`` at the level whose crossings predict ``vco_out`` with the least spread over the five 5 mV segments, and keeps each side's K at its own segments' pin levels, with the coupling that holds the wide segment's phase at its own level. ``error_40_pct`` went from 13.74, 14.53 and 6.48 to 11.19, 5.94 and 4.61 (tt, ss_cold, ff_hot). At tt the equation's shape still leaves the ring edge 62 ps early in the 40 MHz segment, because the phase below f0 is nearly linear out to 10 MHz and one K per side cannot bend that late (Chip-level model against the transistors, section The 40 MHz side).
 
 A fault that stops the bench is not a caught fault
    The planted injection fault (the VCO's injection pair tied off as dummies) stopped the model bench at its first lock check at every corner, so ``model_40`` gave no value. signoff counts a fault as caught only when a row goes from pass to fail with a value, and the CI run of 9f52748 failed on it. The planted fault is now the phase detector's two inputs swapped at the receiver's top, which the model's block runs do not see but its transistor run does. On a patched copy it read ``error_40_pct`` 205.27, 207.35 and 198.39 at tt, ss_cold and ff_hot, with ``error_60_pct`` above 200 at each (``runs/model.md``).

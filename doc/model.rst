@@ -103,7 +103,7 @@ fitted. Two causes showed, and both are now in the bench.
 
 The first is where the ring's edge is timed. ``ring1`` is a slow node, and the ring's output buffer does not
 switch at its mean. At ss_cold it switches near 0.70 V against a mean of 0.78 V. The tone's pull changes the
-node's falling slope (0.36 V/ns at f0 and 0.14 V/ns 15 MHz below f0 at ss_cold), so the delay from the mean
+node's falling slope at mid-supply (0.36 V/ns at f0 and 0.14 V/ns 15 MHz below f0 at ss_cold), so the delay from the mean
 crossing to ``vco_out`` moved with the tone, and at 40 MHz it was 193 ps longer than the average the edge offset
 took. The bench now times ``ring1`` at the level whose crossings predict the edges of ``vco_out`` with the least
 spread over the five segments at 5 mV (f0, +/- 5 and +/- 15 MHz), searched from 0.3 to 0.7 of the supply in

@@ -55,7 +55,7 @@ To trace it, the bench at commit 2603ca5 was changed in the working tree only (`
 | ss_cold | 0.783 V | 131 ps, +193 ps | 0.700 V | 14 ps, +9 ps |
 | ff_hot | 0.956 V | 33 ps, -7 ps | 0.966 V | 31 ps, +3 ps |
 
-At ss_cold the node's falling slope at the mean is 0.36 V/ns at f0 and 0.14 V/ns 15 MHz below f0. The second table is the `ref` to `vco_out` delay in the added segments, against the model's locked delay from its parameters at that segment's pin level (4.65 to 4.66 mV at 40 MHz and 4.93 to 4.94 mV at 60 MHz): the parameters of the run before this change, and those of `build/m40/trip_pins`.
+At ss_cold the node's falling slope at mid-supply is 0.36 V/ns at f0 and 0.14 V/ns 15 MHz below f0. The second table is the `ref` to `vco_out` delay in the added segments, against the model's locked delay from its parameters at that segment's pin level (4.65 to 4.66 mV at 40 MHz and 4.93 to 4.94 mV at 60 MHz): the parameters of the run before this change, and those of `build/m40/trip_pins`.
 
 | Corner | 40 MHz: transistors, before, now | 60 MHz: transistors, before, now |
 |---|---|---|
