@@ -688,9 +688,10 @@ def side_strengths(near, centres, coupling):
 def fit_side(near, centres, wide, wide_centre):
     """Coupling of one side and its (pin, K) at every level.
 
-    The channel passes less at 35 MHz than at 45 MHz, so the segment 15 MHz off f0 sees a lower pin level than
-    the one 5 MHz off. Each phase is held at its own level: the coupling is the one at which the side's K,
-    read at the wide segment's pin, gives that segment's phase. The two-offset fit at one K starts the search.
+    The channel's gain rises with frequency, so the segment 15 MHz off f0 sees another pin level than the one
+    5 MHz off (lower below f0, higher above). Each phase is held at its own level: the coupling is the one at
+    which the side's K, read at the wide segment's pin, gives that segment's phase. The two-offset fit at one K
+    starts the search.
     """
     reference = near[LEVELS_MV.index(REFERENCE_MV)]
     theta_near = side_phase(reference["delay"], centres[LEVELS_MV.index(REFERENCE_MV)]["delay"],
