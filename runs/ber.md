@@ -10,4 +10,4 @@
 | 2 mV | 0 in 1e5 | 1.8e-2 | 0 in 1e5 |
 | 5 mV | 0 in 1e5 | 0 in 1e5 | 0 in 1e5 |
 
-Below about 2 mV the ring no longer holds lock on the weaker tone between bits, and the errors come from slips more than from noise. At 0.3 mV the tone hardly pulls the ring at tt, and the count of errors there (1.4e-1) is lower than at 0.5 mV, where the ring is pulled part of the way and slips. The record before the three-term bias, on the ring with the old bias and the model before its edge timing and input levels were mended, read 9.4e-2, 1.8e-1 and 1.2e-1 at 1 mV and 1.8e-2 at 2 mV at ss_cold. At 1 mV the model bench's 16-bit comparison read 2, 2 and 2 model errors against 2, 2 and 0 for the transistors. The model agrees with the transistors on its main figure within 12 % at 5 mV, and at 1 mV and below it has only those few bits to be checked against.
+Below about 2 mV the ring no longer holds lock on the weaker tone between bits, and the errors come from slips more than from noise. At tt the rate at 0.3 mV (1.4e-1) is lower than at 0.5 mV (1.9e-1), which was not traced. The record before the three-term bias, on the ring with the old bias and the model before its edge timing and input levels were mended, read 9.4e-2, 1.8e-1 and 1.2e-1 at 1 mV and 1.8e-2 at 2 mV at ss_cold. At 1 mV the model bench's 16-bit comparison read 2, 2 and 2 model errors against 2, 2 and 0 for the transistors. The model agrees with the transistors on its main figure within 12 % at 5 mV, and at 1 mV and below it has only those few bits to be checked against.
