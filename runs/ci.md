@@ -342,3 +342,48 @@ ngspice reads `xtrtol` again at every `resume`, so the rx and trim decks now run
 | ff_hot | 15 / 15 | 49.520 / 49.522 |
 
 The codes, errors and power agree, the bit levels move by at most 0.93 mV and the split by at most 1.31 mV, less than `runs/xtrtol.md` found between 1 and 3 (2.2 mV), and the trimmed frequencies by at most 0.002 MHz. The rx deck at tt took 73.3 against 95.3 CPU s (two pairs in turn on core 0, ratio 0.770) with 182,270 against 235,917 time points. With the units merged, the rx deck costs 0.69 times the starting commit's. ngspice prints "Too many iterations without convergence" when it stops at the breakpoint. It is the message of the pause, not a failure: the run resumes and every figure above comes from such runs.
+
+## Two-core CI of the starting commit and of this round's end
+
+Both ran as `CI=true taskset -c 0,1 bash .ci/run` in fresh clones on the same 8-core machine on 2026-12-21, while other simulations of this round used cores 2 to 7.
+
+- Starting commit: 75e9401, the starting commit 8049ec4 with the locked limits copied, so the comparator's offset row runs once, in the decision path's configuration. The two configurations still ran side by side, as `.ci/run` then did. Started 21:56 UTC, ended green in 1429 s (23.8 minutes): SIGNOFF PASS for the decision path, SIGNOFF OPEN for the receiver with 36 of 36 spec items met and the injection fault open, as listed.
+- End: 5b0b0ed, with the merged trim units, the search at `xtrtol = 7`, the model bench cut down, the three-term bias, the detector fault and the configurations one after the other. Started 22:28 UTC with HOME set to an empty folder, ended green in 1346 s (22.4 minutes): SIGNOFF PASS for both configurations, 36 of 36 spec items met, 3 of 3 faults caught (the detector fault failed `model_40` at the three corners). The decision path took 59 s and the receiver 1277 s.
+
+CPU of each bench, ngspice's analysis time summed over its runs (`scripts/run_times.py`, printed by both runs):
+
+| Bench | Runs | Starting commit, CPU s | End, CPU s | Ratio |
+|---|---|---|---|---|
+| rx | 12 | 1,294 | 805 | 0.62 |
+| sweep | 13 | 354 | 324 | 0.92 |
+| model | 3 | 329 | 216 | 0.66 |
+| trim | 3 | 203 | 134 | 0.66 |
+| reach | 20 | 113 | 103 | 0.91 |
+| lock | 3 | 108 | 97 | 0.90 |
+| held | 2 | 48 | 94 | 1.96 |
+| drift | 1 | 39 | 37 | 0.95 |
+| pd_filter, comparator_range, startup, pd_sweep | 12 | 37 | 38 | |
+| comparator (decision path) | 30 | 257 | 98 | 0.38 |
+| faults (ngspice runs of the planted faults) | | 15 | 216 | |
+| all | | 2,801 | 2,157 | 0.77 |
+
+The starting commit's injection fault stopped its model bench within seconds, so its 15 s do not count the model fault's reruns. Counted as a model bench at three corners (329 s), as they would be once that fault fails with a value, its total is 3,115 CPU s, and the end's 2,157 s is 0.69 of that. The aim was half.
+
+The comparator's 30 samples cost 2.6 times as much at the starting commit because both configurations then ran side by side, four ngspice runs on two cores: each sample took 8.6 s there against 3.3 s at the end on the same deck. The held bench's 50 mV case took 72 s at the end against 24 s at the start with the same time points (59,889 against 59,324). Run again alone on one core with `rusage everything`, the two took 22.0 and 24.9 s with 235,910 and 232,530 iterations, so the 72 s was the machine, not the deck.
+
+At the end, the receiver configuration's spec took 1049 s of wall time on two cores and its faults 228 s. With the same CPU on a host three times slower, the 2-core CI would take about 65 minutes.
+
+## Further levers
+
+What is left is mostly the search, which the 12 rx cases and 3 trim cases each simulate for 24.6 us because the specification has every corner and sample use the code its own search finds. Each lever below was measured or estimated on this machine against the end's 2-core figures (2,157 CPU s).
+
+| Lever | Saving | Needs |
+|---|---|---|
+| Run the 1 mV case of each corner in the same deck as the 5 mV case, after its bits, so that one search serves both levels | about 120 CPU s (3 searches of about 40 s), 6 % | a change of the locked `rx_1mv` row, whose figure would be printed under another name |
+| Take `trim_freq` from the rx deck, timing 60 ring cycles between the end of the search and the preamble, and drop the trim deck | about 100 CPU s net (134 s of trim runs, less about 3 s more in each of the 12 rx cases), 5 % | a change of the locked `trim_freq` row's figure |
+| The comparator's offset ramp over 80 clock cycles instead of 160 (0.5 mV a cycle) | 38 CPU s, 2 %: 30 samples took 65 against 103 s on three cores; per-sample offsets moved by up to 0.43 mV and the sigma read 2.887 against 2.914 mV | no change of the lock; not kept, because the resolution halves for 2 % |
+| The sweep's settle per code at 100 ns instead of 200 ns | about 58 CPU s, 3 % (estimated from the dwell, 14.2 against 17.4 us) | a record at the three corners; a 1 us start in place of 2 us misread codes 0 and 1 in the model bench's short sweep, so the start stays |
+| The largest time step at 1 ns instead of 0.3 ns | 8 % of the rx deck's first 5 us (ratio 0.918) | not taken, because 0.5 ns steps already scattered the ring's edges by 8 ps against 0.35 ps (`runs/sweep_settle.md`) |
+| `option bypass=1` | none (ratio 1.065 on the first 5 us) | |
+
+Even with the first four, the total would be about 1,840 CPU s, 0.59 of the starting commit's 3,115. Drawing the ring brings its 31 trim units back, about 12 % more on every deck that holds the ring, so that cost belongs in the plan for the drawn ring.
