@@ -371,7 +371,7 @@ The starting commit's injection fault stopped its model bench within seconds, so
 
 The comparator's 30 samples cost 2.6 times as much at the starting commit because both configurations then ran side by side, four ngspice runs on two cores: each sample took 8.6 s there against 3.3 s at the end on the same deck. The held bench's 50 mV case took 72 s at the end against 24 s at the start with the same time points (59,889 against 59,324). Run again alone on one core with `rusage everything`, the two took 22.0 and 24.9 s with 235,910 and 232,530 iterations, so the 72 s was the machine, not the deck.
 
-At the end, the receiver configuration's spec took 1049 s of wall time on two cores and its faults 228 s. With the same CPU on a host three times slower, the 2-core CI would take about 65 minutes.
+At the end, the receiver configuration's spec took 1049 s of wall time on two cores and its faults 228 s. With the same CPU on a host three times slower, the 2-core CI would take about 67 minutes.
 
 ## Further levers
 
