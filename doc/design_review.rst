@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and against the PDK's model files, with no simulation, and reported only faults they could show. Every finding was checked against the PDK or the plan, and the plan was fixed. No limit of the specification was eased. A second reading of the plan, also without simulation, added the cases D1 and D2. A review of the first receiver on transistors ran it outside CI at other levels, parts and corners, and added R12 to R19.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and against the PDK's model files, with no simulation, and reported only faults they could show. Every finding was checked against the PDK or the plan, and the plan was fixed. No limit of the specification was eased. A second reading of the plan, also without simulation, added the cases D1 and D2. A review of the first receiver on transistors ran it outside CI at other levels, parts and corners, and added R12 to R19. A review of the receiver held over corners, with the model and the drawn decision path, added R20 to R25.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The model keeps full lock strength at low input. At 1 mV the injection swing falls, K drops near 0.15 and the real ring slips on both tones while the model still reports good reception.
      - serious
      - The model takes K at 1, 2, 5, 10 and 50 mV at the source (0.98 to 49 mV at the pin) and interpolates it in the logarithm of the amplitude, and models the detector as its edge-driven state machine with the clears.
-     - The model bench runs 16 bits at 1 mV after the 5 mV bits and prints the errors of each: 1, 3 and 2 for the model against 0, 4 and 0 for the transistors at tt, ss_cold and ff_hot (``runs/model.md``).
+     - The model bench runs 16 bits at 1 mV after the 5 mV bits and prints the errors of each: 2, 2 and 2 for the model against 2, 2 and 0 for the transistors at tt, ss_cold and ff_hot (``runs/model.md``).
    * - R12
      - The locked phase at f0 grew with the input level. With code 17 held at tt the midpoint of the 60 and 40 MHz bit-centre levels was +35 mV at 5 mV and +70 mV at 50 mV, so at large inputs the 40 MHz bits sat near the comparator's offset.
      - serious
@@ -117,3 +117,33 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - minor
      - The trim fixture now instantiates the receiver top itself.
      - ``runs/r5_crosscheck.md``: the sweep and the trim deck agree within 0.005 MHz at ss_cold and ff_hot.
+   * - R20
+     - CI cost more than a 2-core machine can give: 37,394 CPU s of ngspice analysis and 87.9 minutes on 8 cores in the fourth CI run, 116.2 minutes on 2 cores at review, and the model fault would rerun its bench at every corner once it failed with a value.
+     - serious
+     - Every row keeps running. Each trim bit's units are one instance written ``m=N mult=N`` in the schematic, the search of the rx and trim decks runs at ``xtrtol = 7`` and the rest at 3, the model bench keeps only the block runs its fit uses, the comparator's offset row runs in the decision path's configuration only, and ``.ci/run`` signs the configurations off one after the other, so no more ngspice runs start than there are cores.
+     - ``runs/ci.md``: the rx deck timed alone and two side by side by phase, each lever against the deck it replaced, and 2-core CI runs of the starting commit (23.8 minutes, 2,801 CPU s) and of the end (22.4 minutes, 2,157 CPU s, green). The end is 0.69 of the starting commit once its model fault's reruns are counted, not the half that was aimed at, and the further levers are listed there with their savings.
+   * - R21
+     - The trim could not reach 50 MHz where passives and transistors sit at opposite corners: code 0 at 52.06 MHz at ss with passives low, code 31 at 46.15 MHz at ff with passives high.
+     - serious
+     - The ring's reference sums Vgs/R, 1.5 times (VDD - Vgs)/R and a long PFET on the supply, weighted against the ring's frequency per microamp at every corner and crossing, and the comparator's tail has its own branch on the loop (Bias and the ring's reference).
+     - ``runs/crossings.md`` (The ring's reference): at the three corners and six crossings code 0 is at most 46.72 MHz, code 31 at least 53.53 MHz, the largest step 0.902 MHz and every trim lands in 49.28 to 50.16 MHz. Rows ``reach_high`` and ``reach_low`` with their 10 samples: code 31 at least 53.00 MHz at ss_cold and code 0 at most 41.87 MHz at ff_hot.
+   * - R22
+     - The model read the 60 MHz side low, 11.03 % at tt against 8.75 % at 40 MHz, and -18 % on a pattern with long runs.
+     - moderate
+     - The detector's skew is a parameter of its own, each side's K is fitted from the phases 5 and 15 MHz off f0 at their own pin levels, and the ring's edge is timed at the level that predicts ``vco_out`` (``doc/model.rst``). The 60 MHz side now agrees within 6.1 %. The 40 MHz side at tt keeps an 11 % error that one K per side cannot follow.
+     - Rows ``model_40`` and ``model_60`` (11.19 and 2.98 % at tt, 5.94 and 6.10 % at ss_cold, 4.61 and 1.57 % at ff_hot), with ``runs_error_40_pct`` and ``runs_error_60_pct`` printed beside them (``runs/model.md``).
+   * - R23
+     - The 2-core budget did not close with the levers first named, and today's rx deck had never been timed alone.
+     - serious
+     - As R20. The rx deck was timed alone and side by side before any lever was chosen.
+     - ``runs/ci.md``: on this machine two rx decks side by side cost 1.01 to 1.02 times one alone, and the search is 72 % of the deck. The 2-core CI of the end took 22.4 minutes, inside the 110-minute budget, and would take about 67 minutes on a host three times slower.
+   * - R24
+     - A reference that merely drops the resistor cannot bring the trim into reach, because the array's ratio, the mismatch and the temperature each take their share of the window.
+     - serious
+     - The reference was budgeted in numbers first: at a fixed current the ring runs 1.30 to 1.37 times faster at 1.62 V than at 1.98 V, 1.12 to 1.14 times faster at ss than at ff, and 1.05 to 1.10 times faster cold than hot, which leaves each corner a current window 1.24 to 1.29 wide. The three-term sum meets it at the CI corners and the supply crossings and misses the three-sigma window by 1.6 to 3 % at the passive and trim crossings, where the nominal part still reaches with 1.5 to 2.5 sigma of ring mismatch to spare.
+     - The reach, sweep and trim decks at nine corners, a sweep at ff, 85 C, 1.62 V (largest step 0.811 MHz), ``comparator_range`` at ss_cold and the ss crossings, ``bias_stability`` and ``startup`` at nine corners (``runs/crossings.md``), and the drift of a code trimmed at 27 C: -5.72 % at tt (``trim_drift``), -2.79 % at ss_cold and -7.09 % at ff_hot (``runs/drift.md``).
+   * - R25
+     - Merged trim units in the schematic save CPU only until the ring is drawn, and ``m`` alone would share one unscaled mismatch draw.
+     - moderate
+     - Each bit is written ``w=1 l=8 m=N mult=N``. The saving is counted as temporary.
+     - ``runs/ci.md`` (Trim units as one instance a bit): nominal sweeps at tt and ff_hot agree within 0.005 MHz on every code with the same searched codes, and the 10-sample statistics of sweep and reach at tt and ff_hot agree (the draws themselves differ between the forms). The rx deck costs 0.89 times as much.
