@@ -60,6 +60,12 @@ Device bypass moved the ring's frequency
 Phase step at the bit centre
    With the sample edge moved from 140 ns to the bit centre, 100 ns after each transmitted boundary, the phase-step case (the 60 MHz tone 180 degrees late at every tone change) read five 40 MHz bits as ones at tt, at +14 to +19 mV. The ring was not slow to relock there. The step shortens one ``ref`` cycle to 9.9 ns, so that edge has no ring edge to pair with, and ``up`` stays high for 13.9 ns until ``ref`` falls. That one wrong-sign pulse took ``up_f - dn_f`` to +408 mV, and the 30 ns filter still held +14 to +23 mV of it at 90 ns. At ss_cold the slow ring sat near its unstable point for about 56 ns after the opposite change, and two 60 MHz bits read -10 and -14 mV. The filter capacitors went from 22 to 14 um square, which brings tau to about 12.5 ns and keeps the 30 kOhm resistor, so the detector's output resistance keeps its share. Every bit of the held-code bench is now at least 38 mV on its own side at the three corners (``runs/phase_step.md``). A lower resistor alone (15 and 20 kOhm) still left one bit wrong at ss_cold, and a two-section filter did worse than one, because its slow pole sets how fast a single wrong pulse decays.
 
+Two sign-off runs sharing two cores
+   ``.ci/run`` started both configurations at once, and each ``signoff run`` starts one ngspice run per core it may use, so a 2-core CI ran four at a time. In the 2-core CI of the starting commit the comparator's 30 offset samples took 257 CPU s, against 98 s on the same deck once the configurations ran one after the other (``runs/ci.md``). ``.ci/run`` now signs them off in turn.
+
+The search simulated at the receiver's tolerance
+   The rx and trim decks ran their 24.6 us search at ``xtrtol = 3``, the tolerance chosen for the bit levels, although the search only counts ring cycles. It was 72 % of the rx deck's CPU. ngspice reads ``xtrtol`` again at every ``resume``, so both decks now stop when test mode falls and resume at 3, with the search at 7. At the three corners the codes and errors were the same, the bit levels moved by at most 0.93 mV and the rx deck took 0.77 times the CPU.
+
 Limiter
 -------
 
@@ -154,6 +160,9 @@ Comparator tail too weak on a short copy
 
 Model row moved by the new bias
    With the three-term bias the model bench read ``error_40_pct`` 25.31 at tt, against 11.36 for the old bias in the same command on the same machine (``signoff sim signoff/hunil.toml model --corner tt,ss_cold,ff_hot``). The transistors hardly moved (-89.3 against -87.4 mV on the 40 MHz bits), but the model went from -97.3 to -111.9 mV. Its coupling below f0 comes from Adler's limit on the phase 5 MHz below f0, and that limit fell from 34.9 to 30.5 MHz, which is about 1.2 degrees, or 67 ps, more phase at that offset. A bias with code 13 at tt (f0 49.98 MHz) still read 16.5 %, so the searched code alone does not explain it. The receiver itself decides every bit at the three corners, so we take this as the model's sensitivity to its one fitted phase (R22 of the design review points at the same fit), and the row stays open.
+
+Stretch row at 1 mV worse at ff_hot
+   With the three-term bias, the rx deck at 1 mV read 7 bit errors at ff_hot in the 2-core CI run of commit 5b0b0ed, against at most 2 with the old bias, and 1 and 2 at tt and ss_cold. The searched code at ff_hot moved from 15 to 11, and the ring there runs on more of the supply PFET's current. The cause was not traced. The row is a stretch row and gates nothing, and the 5 mV rows hold at every corner.
 
 Decision path
 -------------
