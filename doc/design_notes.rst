@@ -162,7 +162,7 @@ Model row moved by the new bias
    With the three-term bias the model bench read ``error_40_pct`` 25.31 at tt, against 11.36 for the old bias in the same command on the same machine (``signoff sim signoff/hunil.toml model --corner tt,ss_cold,ff_hot``). The transistors hardly moved (-89.3 against -87.4 mV on the 40 MHz bits), but the model went from -97.3 to -111.9 mV. Its coupling below f0 comes from Adler's limit on the phase 5 MHz below f0, and that limit fell from 34.9 to 30.5 MHz, which is about 1.2 degrees, or 67 ps, more phase at that offset. A bias with code 13 at tt (f0 49.98 MHz) still read 16.5 %, so the searched code alone does not explain it. The receiver itself decides every bit at the three corners, so we take this as the model's sensitivity to its one fitted phase (R22 of the design review points at the same fit), and the row stays open.
 
 Stretch row at 1 mV worse at ff_hot
-   With the three-term bias, the rx deck at 1 mV read 7 bit errors at ff_hot in the 2-core CI run of commit 5b0b0ed, against at most 2 with the old bias, and 1 and 2 at tt and ss_cold. The searched code at ff_hot moved from 15 to 11, and the ring there runs on more of the supply PFET's current. The cause was not traced. The row is a stretch row and gates nothing, and the 5 mV rows hold at every corner.
+   With the three-term bias, the rx deck at 1 mV read 7 bit errors at ff_hot in the 2-core CI run of commit 5b0b0ed, against at most 2 with the old bias, and 1 and 2 at tt and ss_cold. The searched code at ff_hot moved from 15 to 11. The cause was not traced. The row is a stretch row and gates nothing, and the 5 mV rows hold at every corner.
 
 Decision path
 -------------
