@@ -58,6 +58,27 @@ At 5 mV and ss_cold the least 60 MHz level less the greatest 40 MHz level is 162
 
 ## On the present circuits
 
+Run on 2026-12-21 at commit 5011532 (the circuits and benches of 5b0b0ed), with the three-term bias, the merged trim units, the drawn decision path extracted and the seeded limiter noise of `benches/input_noise.spice`, at the code each corner's rx deck searched in the CI run of commit 5b0b0ed (`runs/ci.md`). Each corner ran as `signoff sim signoff/hunil.toml level --corner CORNER --samples 0 --at code=CODE --at vin_mv=5,10,20,50`.
+
+| Corner | Code | Level (mV) | midpoint_mv | low_one_mv | high_zero_mv | bit_errors |
+|---|---|---|---|---|---|---|
+| tt | 14 | 5 | 0.9 | 88.5 | -87.4 | 0 |
+| tt | 14 | 10 | -3.1 | 64.7 | -70.4 | 0 |
+| tt | 14 | 20 | -0.8 | 59.4 | -63.8 | 0 |
+| tt | 14 | 50 | 1.3 | 60.5 | -58.4 | 0 |
+| ss_cold | 23 | 5 | -0.1 | 98.2 | -100.5 | 0 |
+| ss_cold | 23 | 10 | -0.6 | 77.2 | -75.7 | 0 |
+| ss_cold | 23 | 20 | 1.7 | 67.5 | -63.9 | 0 |
+| ss_cold | 23 | 50 | 5.5 | 70.7 | -59.7 | 0 |
+| ff_hot | 11 | 5 | 8.6 | 123.0 | -106.0 | 0 |
+| ff_hot | 11 | 10 | -0.2 | 78.7 | -80.7 | 0 |
+| ff_hot | 11 | 20 | -1.8 | 65.8 | -70.2 | 0 |
+| ff_hot | 11 | 50 | 3.1 | 70.2 | -64.3 | 0 |
+
+The midpoint stays within -3.1 and +8.6 mV from 5 to 50 mV at the three corners, and every bit level is at least 58 mV on its own side of zero.
+
+## On the circuits before the three-term bias
+
 Run again on 2026-12-21 at commit "CI record: 58.0 minutes, every row met but the model's; README results, review and notes follow it; CI time off the pending list", with the later ring and bias, the drawn decision path extracted, the 12.5 ns filter and the balanced detector buffers. Each corner runs at the code that the rx deck's search finds there in the CI run of `runs/ci.md`. Every row was made by `signoff sim signoff/hunil.toml level --corner CORNER --samples 0 --at code=CODE --at vin_mv=5,10,20,50`.
 
 | Corner | Code | Level (mV) | midpoint_mv | low_one_mv | high_zero_mv | bit_errors |
