@@ -112,11 +112,11 @@ The bias is self-biased and has its own start-up circuit. No pin has to be drive
    * - Event after the supply ramp starts
      - Time
      - Source
-   * - Bias current within 0.011 % of its operating point (10 ns and 1 us ramps)
+   * - Bias current within 0.018 % of its operating point (10 ns and 1 us ramps)
      - read at 3.5 us, at tt, ss_cold and ff_hot
      - ``startup`` row, CI
    * - ``pbias`` within 20 mV of its final value (20 ns ramp)
-     - 334 ns (ff_hot), 421 ns (tt), 591 ns (ss_cold)
+     - 334 ns (ff_hot), 421 ns (tt), 591 ns (ss_cold), with the comparator's tail on the bias before the three-term reference
      - ``runs/comparator_range.md``
    * - Ring frequency settled at a held code
      - within 2 us at tt
@@ -141,15 +141,15 @@ Every figure below comes from one of these runs.
    * - Run
      - What it is
    * - CI
-     - ``.ci/run`` in a fresh clone of commit 6aa9619 on 2026-12-21, recorded in ``runs/ci.md`` with its full tables in ``runs/signoff_table.md``. This is the sign-off record that the README's results table holds.
+     - ``.ci/run`` in fresh clones of commit 5b0b0ed on 2026-12-21, once on 8 cores and once on 2, which gave the same figures, recorded in ``runs/ci.md`` with their full tables in ``runs/signoff_table.md``. This is the sign-off record that the README's results table holds.
    * - level
-     - ``signoff sim signoff/hunil.toml level`` runs on the circuits of the CI run, at the codes its rx deck searched (``runs/level.md``)
+     - ``signoff sim signoff/hunil.toml level`` runs on the circuits of the CI run, at the codes its rx deck searched, with the seeded limiter noise (``runs/level.md``)
    * - crossings
      - each block's shortest bench, once, at the crossings outside CI (``runs/crossings.md``)
    * - noise
      - ``signoff sim signoff/hunil.toml noise --corner CORNER`` runs during design, before the layout and the last ring changes
    * - sweep
-     - the sweep bench's frequency per code from the CI run at commit 7e981a4, whose ring and decision path are those of the CI run above (``runs/sweep_codes.csv``)
+     - the sweep bench's frequency per code from the CI run above (``runs/sweep_codes.csv``)
 
 The phase detector, filter and comparator are drawn, and every bench that holds one of them simulates its extracted layout with capacitance. The bias, limiter, regenerator and ring are simulated from their schematics with junction areas and estimated wire loads. The model rows, the bit error rate and the trim yield come from the chip-level model (``doc/model.rst``).
 
@@ -187,16 +187,16 @@ The phase detector, filter and comparator are drawn, and every bench that holds 
      - CI
    * - ``rx_low_one``: lowest 60 MHz bit-centre level
      - at least 20 mV
-     - 92.7 mV
-     - 101.5 mV
-     - 121.5 mV
+     - 88.4 mV
+     - 101.0 mV
+     - 127.3 mV
      - decision path extracted
      - CI
    * - ``rx_high_zero``: highest 40 MHz bit-centre level
      - at most -20 mV
-     - -84.9 mV
-     - -99.9 mV
-     - -109.9 mV
+     - -86.1 mV
+     - -98.4 mV
+     - -106.4 mV
      - decision path extracted
      - CI
    * - ``rx_overload``: bit errors at 50 mV
@@ -205,7 +205,7 @@ The phase detector, filter and comparator are drawn, and every bench that holds 
      - 0
      - 0
      - decision path extracted
-     - CI (tt), crossings
+     - CI (tt); ss_cold and ff_hot on the circuits before the three-term bias, crossings
    * - ``rx_phase_step``: bit errors, 60 MHz tone 180 degrees late at each tone change
      - 0
      - 0
@@ -215,42 +215,42 @@ The phase detector, filter and comparator are drawn, and every bench that holds 
      - CI
    * - ``rx_1mv``: bit errors at 1 mV (stretch)
      - 0
-     - 0
+     - 1
      - 2
-     - 2
+     - 7
      - decision path extracted
      - CI, missed
    * - searched trim code in the rx deck
      -
-     - 13
-     - 16
-     - 15
+     - 14
+     - 23
+     - 11
      - decision path extracted
      - CI
    * - ``power``: supply power while receiving
      - at most 2.0 mW at tt
-     - 0.675 mW
-     - 0.381 mW
-     - 1.14 mW
+     - 0.679 mW
+     - 0.373 mW
+     - 1.154 mW
      - decision path extracted
      - CI
    * - ``energy_1v62``: energy per bit at 1.62 V, tt (stretch)
      - at most 200 pJ
-     - 96.1 pJ
+     - 94.8 pJ
      -
      -
      - decision path extracted
      - CI
    * - ``pd_split``: 60 MHz less 40 MHz bit-centre average
      - at least 60 mV at ss_cold
-     - 178 mV
-     - 201 mV
-     - 231 mV
+     - 175 mV
+     - 199 mV
+     - 234 mV
      - decision path extracted
      - CI
    * - ``comparator_offset``: sigma of 30 samples at tt
      - at most 4 mV
-     - 2.78 mV
+     - 2.91 mV
      -
      -
      - comparator extracted
@@ -264,9 +264,9 @@ The phase detector, filter and comparator are drawn, and every bench that holds 
      - CI
    * - ``pd_gain``: detector and filter against VDD x 2.9/25
      - at most 5 %
-     - 1.39 %
-     - 2.10 %
-     - 0.96 %
+     - 1.34 %
+     - 3.32 %
+     - 0.97 %
      - decision path extracted
      - CI
    * - ``pd_sign``: wrong signs from -150 to +150 degrees
@@ -278,9 +278,9 @@ The phase detector, filter and comparator are drawn, and every bench that holds 
      - CI
    * - ``trim_freq``: free-running frequency after the search
      - 48.5 to 51.5 MHz
-     - 49.67 MHz (code 13)
-     - 50.07 MHz (code 16)
-     - 49.52 MHz (code 15)
+     - 50.02 MHz (code 14)
+     - 50.06 MHz (code 23)
+     - 49.33 MHz (code 11)
      - decision path extracted, as load
      - CI
    * - ``trim_monotonic``: falling steps, codes 0 to 31
@@ -292,39 +292,39 @@ The phase detector, filter and comparator are drawn, and every bench that holds 
      - CI, also in 10 mismatch samples
    * - ``trim_step``: largest step
      - at most 1.0 MHz
-     - 0.76 MHz
-     - 0.82 MHz
-     - 0.79 MHz
+     - 0.75 MHz
+     - 0.77 MHz
+     - 0.84 MHz
      - decision path extracted, as load
-     - CI, 0.85 MHz worst of 10 samples
+     - CI, 0.84 MHz worst of 10 samples
    * - ``reach_high``: code 31, worst of 10 samples
      - at least 51.5 MHz
      -
-     - 56.3 MHz
-     - 59.0 MHz
+     - 53.0 MHz
+     - 63.9 MHz
      - decision path extracted, as load
      - CI
    * - ``reach_low``: code 0, worst of 10 samples
      - at most 48.5 MHz
      -
-     - 40.7 MHz
-     - 38.9 MHz
+     - 37.3 MHz
+     - 41.9 MHz
      - decision path extracted, as load
      - CI
    * - ``untrimmed_freq``: code 16
      - reported
-     - 51.91 MHz
-     - 50.06 MHz
-     - 50.29 MHz
+     - 51.50 MHz
+     - 45.83 MHz
+     - 53.35 MHz
      - decision path extracted, as load
      - CI
    * - ``trim_drift``: code trimmed at 27 C, held from -20 to 85 C
      - reported
-     - -7.56 %
-     -
-     -
+     - -5.72 %
+     - -2.79 %
+     - -7.09 %
      - decision path extracted, as load
-     - CI
+     - CI (tt), ``make drift-record`` (``runs/drift.md``)
    * - ``limiter_gain``: lowest from 40 to 60 MHz
      - at least 40 dB
      - 54.9 dB
@@ -336,7 +336,7 @@ The phase detector, filter and comparator are drawn, and every bench that holds 
      - at least 11.5 MHz
      - 22.7 MHz
      - 18.0 MHz
-     - 20.6 MHz
+     - 20.4 MHz
      - schematic
      - CI
    * - ``stability``: worst limiter stage
@@ -348,16 +348,16 @@ The phase detector, filter and comparator are drawn, and every bench that holds 
      - CI
    * - ``bias_stability``: bias loop
      - at least 45 deg
-     - 73.9 deg
-     - 73.8 deg
-     - 74.0 deg
+     - 64.9 deg
+     - 64.6 deg
+     - 65.0 deg
      - comparator extracted, as load
      - CI
    * - ``startup``: bias after supply ramps, against its operating point
      - at most 5 %
-     - 0.004 %
+     - 0.006 %
      - 0.001 %
-     - 0.011 %
+     - 0.018 %
      - comparator extracted, as load
      - CI
    * - ``logic_bench``, ``logic_reset``: failures, unknown outputs
@@ -376,18 +376,18 @@ The phase detector, filter and comparator are drawn, and every bench that holds 
      - CI
    * - ``model_40``, ``model_60``: model against transistors
      - at most 15 %
-     - 8.75 %, 11.03 %
-     - 9.13 %, 7.85 %
-     - 1.55 %, 3.86 %
+     - 11.19 %, 2.98 %
+     - 5.94 %, 6.10 %
+     - 4.61 %, 1.57 %
      - model against the decision path extracted
-     - CI run of 9f52748 (``runs/ci.md``)
+     - CI
 
 The power row is the receiver alone. The trim logic's power is not in it, and no run has reported it yet.
 
 Decision threshold against input level
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At large inputs the injection is strong and both locked phases shrink toward zero, so any offset of the detector at f0 decides the 40 MHz bits. The level bench holds the code that the rx deck searched at each corner and receives 16 bits at 5, 10, 20 and 50 mV. The midpoint between the mean 60 MHz and mean 40 MHz bit levels stays between -3.4 and +7.1 mV from 5 to 50 mV at the three corners, and every bit level is at least 54 mV on its own side of zero (level run, decision path extracted, no noise source).
+At large inputs the injection is strong and both locked phases shrink toward zero, so any offset of the detector at f0 decides the 40 MHz bits. The level bench holds the code that the rx deck searched at each corner and receives 16 bits at 5, 10, 20 and 50 mV. The midpoint between the mean 60 MHz and mean 40 MHz bit levels stays between -3.1 and +8.6 mV from 5 to 50 mV at the three corners, and every bit level is at least 58 mV on its own side of zero (level run, decision path extracted, with the seeded limiter noise).
 
 .. figure:: datasheet_level.png
 
@@ -410,25 +410,25 @@ Trim sweep
      - Mean step
      - Largest step
    * - tt
-     - 40.01 MHz
-     - 51.91 MHz
-     - 63.18 MHz
-     - 0.747 MHz
-     - 0.760 MHz
+     - 39.68 MHz
+     - 51.50 MHz
+     - 62.70 MHz
+     - 0.743 MHz
+     - 0.753 MHz
    * - ss_cold
-     - 40.01 MHz
-     - 50.06 MHz
-     - 59.64 MHz
-     - 0.633 MHz
-     - 0.815 MHz
+     - 36.40 MHz
+     - 45.83 MHz
+     - 54.84 MHz
+     - 0.595 MHz
+     - 0.767 MHz
    * - ff_hot
-     - 38.21 MHz
-     - 50.29 MHz
-     - 62.03 MHz
-     - 0.768 MHz
-     - 0.793 MHz
+     - 40.66 MHz
+     - 53.35 MHz
+     - 65.67 MHz
+     - 0.807 MHz
+     - 0.835 MHz
 
-The sweep run's code 16 and largest steps are those of the CI run's rows. At ss_cold the step from code 0 to 1 is 0.18 MHz and the one from 1 to 2 is the largest, 0.815 MHz. Codes 0 and 1 are the first that the sweep measures after the supply ramp (from 2.2 us), and we have not checked whether the ring had settled there at ss_cold.
+The sweep run's code 16 and largest steps are those of the CI run's rows. At ss_cold the step from code 0 to 1 is 0.16 MHz and the one from 1 to 2 is the largest, 0.767 MHz. Codes 0 and 1 are the first that the sweep measures after the supply ramp (from 2.2 us), and we have not checked whether the ring had settled there at ss_cold.
 
 Noise estimates
 ~~~~~~~~~~~~~~~
@@ -456,9 +456,9 @@ The rx rows carry the worst limiter figure (8.5 nV/rtHz) at every corner as a se
 Trim yield
 ~~~~~~~~~~
 
-``make trim-yield`` runs the trim logic in Icarus on the model's ring over 1500 parts, 500 drawn around each CI corner's ring table with the ring's mismatch measured in the sweep's 10 samples at tt (sigma 2.5 % at code 16). Every part trimmed into the 48.5 to 51.5 MHz window, from 49.25 to 50.24 MHz, and the untrimmed frequency at code 16 spread from 46.4 to 55.4 MHz (``runs/trim_yield.md``). The parts scale each corner's table as a whole, so they include neither mismatch between trim units nor the crossings of passives against transistors, where the reach misses (see the limits below).
+``make trim-yield`` runs the trim logic in Icarus on the model's ring over 1500 parts, 500 drawn around each CI corner's ring table with the ring's mismatch measured in the sweep's 10 samples at tt on the three-term bias (sigma 1.67 % at code 16, against 2.49 % on the bias before it). Every part trimmed into the 48.5 to 51.5 MHz window, from 49.22 to 50.24 MHz, and the untrimmed frequency at code 16 spread from 43.6 to 55.9 MHz (``runs/trim_yield.md``). The parts scale each corner's table as a whole, so they include neither mismatch between trim units nor the crossings of passives against transistors, which the crossings run covers for the nominal part.
 
-A code trimmed at 27 C drifts by -7.56 % at tt (CI), -5.29 % at ss_cold and -8.15 % at ff_hot (``runs/drift.md``) over -20 to 85 C, the larger drift at 85 C.
+A code trimmed at 27 C drifts by -5.72 % at tt (CI), -2.79 % at ss_cold and -7.09 % at ff_hot (``runs/drift.md``) over -20 to 85 C, the larger drift at 85 C.
 
 Bit error rate against amplitude
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -472,17 +472,21 @@ From the chip-level model, 100,000 PRBS7 bits a point with the limiter's and the
      - tt
      - ss_cold
      - ff_hot
+   * - 0.3 mV
+     - 1.4e-1
+     - 3.7e-1
+     - 3.2e-1
    * - 0.5 mV
-     - 1.8e-1
+     - 1.9e-1
      - 3.4e-1
-     - 2.0e-1
-   * - 1 mV
-     - 4.4e-2
      - 1.7e-1
-     - 5.9e-2
+   * - 1 mV
+     - 7.5e-2
+     - 1.3e-1
+     - 7.8e-2
    * - 2 mV
      - none in 1e5
-     - 1.4e-4
+     - 1.8e-2
      - none in 1e5
    * - 5 mV
      - none in 1e5
@@ -491,7 +495,7 @@ From the chip-level model, 100,000 PRBS7 bits a point with the limiter's and the
 
 .. image:: datasheet_ber.png
 
-Below about 1 mV the ring loses lock on the weaker tone and slips, so the error rate falls off between 1 and 2 mV rather than with the noise alone.
+Below about 2 mV the ring slips on the weaker tone, so the error rate falls off between 1 and 2 mV at tt and ff_hot and between 2 and 5 mV at ss_cold, rather than with the noise alone. The model's half-range is shorter than the transistors' lock-in, so it slips more at low input than the ring does (``runs/ber.md``).
 
 
 Area
@@ -609,9 +613,9 @@ The specification's window is 50 MHz +/- 3 %, 48.5 to 51.5 MHz. With the one-cou
      -
      - fail, no search
 
-For example, the CI run's trim search at tt ended on code 13 at 49.67 MHz, which a tester would read as a count of 198 or 199.
+For example, the CI run's trim search at tt ended on code 14 at 50.02 MHz, which a tester would read as a count of 199 or 200.
 
-The count is taken at the tester's supply and temperature. The testbenches search at each corner's own supply and temperature. A code trimmed at 27 C moved the frequency by up to -7.56 % between -20 and 85 C at tt (``trim_drift``, reported), -5.29 % at ss_cold and -8.15 % at ff_hot (``runs/drift.md``), and reception across temperature with a code trimmed at 27 C has not been run.
+The count is taken at the tester's supply and temperature. The testbenches search at each corner's own supply and temperature. A code trimmed at 27 C moved the frequency by up to -5.72 % between -20 and 85 C at tt (``trim_drift``, reported), -2.79 % at ss_cold and -7.09 % at ff_hot (``runs/drift.md``), and reception across temperature with a code trimmed at 27 C has not been run.
 
 Boot procedure
 --------------
@@ -632,7 +636,7 @@ The boot load was run in the logic bench in Icarus only, at 10 MHz, with ``code_
 Known limits
 ------------
 
-- With resistors and capacitors against the transistors, the trim cannot reach 50 MHz. Code 0 runs at 52.06 MHz at ss, -20 C, 1.62 V with passives low, and code 31 at 46.15 MHz at ff, 85 C, 1.98 V with passives high (crossings run). A part there fails the pass window. This stays open in ``signoff/pending``.
-- The stretch row at 1 mV is missed, with 2 bit errors at ss_cold and at ff_hot.
+- At the crossings of passives against transistors, and at ss, 85 C, 1.62 V and ff, -20 C, 1.98 V, the nominal part reaches 50 MHz with 1.5 to 2.5 sigma of the ring's mismatch in reserve, against three sigma at the CI corners (crossings run). No sampled run was made there.
+- The stretch row at 1 mV is missed, with 1, 2 and 7 bit errors at tt, ss_cold and ff_hot.
 - The drawn comparator has +0.3 to +0.6 mV of systematic offset that its schematic lacks (``runs/comparator_range.md``). This is within the margin of the 20 mV bit-level rows.
 - The noise in the rx rows and in the model's bit error rate is an estimate.
