@@ -205,7 +205,7 @@ The phase detector, filter and comparator are drawn, and every bench that holds 
      - 0
      - 0
      - decision path extracted
-     - CI (tt); ss_cold and ff_hot on the circuits before the three-term bias, crossings
+     - CI (tt); ss_cold and ff_hot in held runs at their searched codes (``runs/crossings.md``)
    * - ``rx_phase_step``: bit errors, 60 MHz tone 180 degrees late at each tone change
      - 0
      - 0

@@ -108,6 +108,8 @@ On main after both were merged (commit a0ddd53), with `taskset` on three free co
 | `comparator` on `benches/crossings.toml`, the four crossings, `--samples 0` | `build/cross_comparator` | offset 0.462 mV (ff, 85 C, 1.62 V), 0.390 mV (ss, -20 C, 1.98 V), 0.468 mV (ss, passives low) and 0.378 mV (ff, passives high) on the extracted comparator, with the tail from its own branch |
 | `rx` on `hunil.toml`, tt, `--samples 0` | `build/merged_rx_tt` | 0 bit errors, code 14, split 174.6 mV, 0.679 mW; at 1.62 V 0 errors at code 16; at 1 mV (stretch) 1 error |
 | `model` on `hunil.toml`, tt, ss_cold, ff_hot | `build/merged_model` | `error_40_pct` 13.74, 14.53 and 6.48, `error_60_pct` 3.07, 7.62 and 1.26 (codes 14, 23 and 12); both rows met, `model_40` with 0.5 % to spare at ss_cold |
+| `lock` on `benches/crossings.toml`, the four crossings and the two trim crossings, `--samples 0` | `build/cross_lock` | half-range 14.30 MHz (ff, 85 C, 1.62 V), at least 30 MHz (ss, -20 C, 1.98 V; the bench's span), 15.23 MHz (ss, passives low), 22.97 MHz (ff, passives high), 12.89 MHz (ss, 85 C, 1.62 V, passives high) and at least 30 MHz (ff, -20 C, 1.98 V, passives low); `lock_range` met at all six, with 1.4 MHz to spare at ss, 85 C, 1.62 V |
+| `held` on `hunil.toml`, ss_cold at code 23 and ff_hot at code 11 (each corner's searched code in CI), `--samples 0` | `build/held_ss`, `build/held_ff` | 50 mV: 0 bit errors at both; 5 mV with the 60 MHz tone 180 degrees late: 0 bit errors at both; `rx_overload` and `rx_phase_step` met there too |
 
 ### Not run
 
