@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and against the PDK's model files, with no simulation, and reported only faults they could show. Every finding was checked against the PDK or the plan, and the plan was fixed. No limit of the specification was eased. A second reading of the plan, also without simulation, added the cases D1 and D2. A review of the first receiver on transistors ran it outside CI at other levels, parts and corners, and added R12 to R19. A review of the receiver held over corners, with the model and the drawn decision path, added R20 to R25.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and against the PDK's model files, with no simulation, and reported only faults they could show. Every finding was checked against the PDK or the plan, and the plan was fixed. No limit of the specification was eased. A second reading of the plan, also without simulation, added the cases D1 and D2. A review of the first receiver on transistors ran it outside CI at other levels, parts and corners, and added R12 to R19. A review of the receiver held over corners, with the model and the drawn decision path, added R20 to R27.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,13 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - moderate
      - Each bit is written ``w=1 l=8 m=N mult=N``. The saving is counted as temporary.
      - ``runs/ci.md`` (Trim units as one instance a bit): nominal sweeps at tt and ff_hot agree within 0.005 MHz on every code with the same searched codes, and the 10-sample statistics of sweep and reach at tt and ff_hot agree (the draws themselves differ between the forms). The rx deck costs 0.89 times as much.
+   * - R26
+     - The top's estimated wire loads are ideal capacitors, which a drawn top's LVS refuses.
+     - moderate
+     - None yet. It applies once the rest of the receiver and its top are drawn: the macro's configuration will use a top of devices only, and the other configurations a bench-side top with the loads from the drawn top's extraction.
+     - Nothing yet. The top is not drawn.
+   * - R27
+     - A drawn block's row needs every drawn cell its bench holds, and a row belongs to one configuration.
+     - moderate
+     - The comparator's offset row now runs in the decision path's configuration only. The rest applies once more cells are drawn.
+     - ``signoff/hunil.limits.toml`` and ``signoff/decision_path.limits.toml`` share no row name.
