@@ -141,7 +141,7 @@ Every figure below comes from one of these runs.
    * - Run
      - What it is
    * - CI
-     - ``.ci/run`` in fresh clones of commit 5b0b0ed on 2026-12-21, once on 8 cores and once on 2, which gave the same figures, recorded in ``runs/ci.md`` with their full tables in ``runs/signoff_table.md``. This is the sign-off record that the README's results table holds.
+     - ``.ci/run`` in fresh clones on 2026-12-21, on 2 cores at commit 5b0b0ed and on 8 cores at commit 3c456e2 (the same circuits and benches), which gave the same figures, recorded in ``runs/ci.md`` with their full tables in ``runs/signoff_table.md``. This is the sign-off record that the README's results table holds.
    * - level
      - ``signoff sim signoff/hunil.toml level`` runs on the circuits of the CI run, at the codes its rx deck searched, with the seeded limiter noise (``runs/level.md``)
    * - crossings

@@ -18,7 +18,7 @@ Hunil is a capacitive human-body-communication receiver, built as a hard macro o
 
 ## Results
 
-Every figure comes from the CI run of commit 5b0b0ed recorded in `runs/ci.md` (`.ci/run` in fresh clones on 2026-12-21, once on 2 cores and once on 8, which gave the same figure on every row), whose full tables are in `runs/signoff_table.md`, unless the row says otherwise. The phase detector, filter and comparator are drawn (`doc/layout.rst`), and every bench that holds one of them simulates its extracted layout with capacitance. The other cells are simulated from their SPICE netlists. The last column says which applies. Only the model rows and the records named below come from the chip-level model.
+Every figure comes from the CI runs recorded in `runs/ci.md` (`.ci/run` in fresh clones on 2026-12-21, on 2 cores at commit 5b0b0ed and on 8 cores at commit 3c456e2, which holds the same circuits and benches and gave the same figure on every row), whose full tables are in `runs/signoff_table.md`, unless the row says otherwise. The phase detector, filter and comparator are drawn (`doc/layout.rst`), and every bench that holds one of them simulates its extracted layout with capacitance. The other cells are simulated from their SPICE netlists. The last column says which applies. Only the model rows and the records named below come from the chip-level model.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Netlists |
 |---|---|---|---|---|---|---|
@@ -60,7 +60,7 @@ The drawn cells' areas are 685 um2 (phase detector), 2162 um2 (filter) and 1776 
 
 The ring's reference sums three terms (Vgs/R, 1.5 times (VDD - Vgs)/R and a long PFET on the supply), weighted against what the ring needs at every corner and crossing (`doc/bias.rst`). At the three corners and the six crossings of `benches/crossings.toml`, code 0 runs at most at 46.72 MHz, code 31 at least at 53.53 MHz, the largest step is 0.902 MHz and every trim lands in 49.28 to 50.16 MHz (`runs/crossings.md`). There the nominal part keeps 1.5 to 2.5 sigma of the ring's mismatch in reserve at the passive and trim crossings, against three sigma at the CI corners, and no sampled run was made at the crossings.
 
-CI took 7.3 minutes on 8 cores and 22.4 minutes on 2 cores (`taskset -c 0,1`) for commit 5b0b0ed, both green, with 2,124 and 2,157 CPU seconds of ngspice analysis, the planted faults' runs included. The 2-core CI of the starting commit of that round took 23.8 minutes and 2,801 CPU seconds on the same machine, or 3,115 once its model fault would rerun the model bench at three corners. The round's changes (merged trim units in the schematic, the search at a looser tolerance, a smaller model bench and the configurations one after the other) bring that to 0.69, short of the half aimed at. `runs/ci.md` lists the further levers and their savings. Host speed moves these figures about three times, and a host three times slower would take about 67 minutes on 2 cores.
+CI took 7.3 minutes on 8 cores (commit 3c456e2) and 22.4 minutes on 2 cores (`taskset -c 0,1`, commit 5b0b0ed), both green, with 2,124 and 2,157 CPU seconds of ngspice analysis, the planted faults' runs included. The 2-core CI of the starting commit of that round took 23.8 minutes and 2,801 CPU seconds on the same machine, or 3,115 once its model fault would rerun the model bench at three corners. The round's changes (merged trim units in the schematic, the search at a looser tolerance, a smaller model bench and the configurations one after the other) bring that to 0.69, short of the half aimed at. `runs/ci.md` lists the further levers and their savings. Host speed moves these figures about three times, and a host three times slower would take about 67 minutes on 2 cores.
 
 ## Running it
 

@@ -1,6 +1,6 @@
 # Sign-off table of the last CI run in runs/ci.md
 
-Copied from the `spec/table.md` files that `signoff run` left in the 8-core run of commit 5b0b0ed, for `signoff/hunil.toml` and `signoff/decision_path.toml`. The 2-core run of the same commit left the same figures. Where a status says "on the schematic", at least one cell of the bench had no layout: the phase detector, filter and comparator were simulated from their extracted layout (`parasitics = "c"`) in every bench that holds them, and the other cells from their SPICE netlists.
+Copied from the `spec/table.md` files that `signoff run` left in the 8-core run of commit 3c456e2 (the circuits and benches of 5b0b0ed), for `signoff/hunil.toml` and `signoff/decision_path.toml`. The 2-core run of the same commit left the same figures. Where a status says "on the schematic", at least one cell of the bench had no layout: the phase detector, filter and comparator were simulated from their extracted layout (`parasitics = "c"`) in every bench that holds them, and the other cells from their SPICE netlists.
 
 ## signoff/hunil.toml
 
