@@ -190,7 +190,7 @@ Detector gain at ss with passives low
 
    The buffers are now an 8 um PFET and a 2 um NFET. Both are between 0.35 and 0.58 kOhm from ss at -20 C to ff at 85 C, and they differ by at most 95 Ohm, about 0.4 % of the filter resistor. ``pd_gain`` is now 2.05 % at ss with passives low and 1.43 % at tt (``runs/pd_gain.md``). The phase detector grew from 464 um2 to 685 um2.
 
-   The drawn detector keeps an asymmetry of about +/-1.7 % between lead and lag, against 0.35 % for its schematic with the same buffers. It comes from the packed tracks of the detector's channel. The dn buffer's output runs next to its own input (2.7 fF from ``dn`` to ``dn_b``, against 0.4 fF on the up side), and ``dn_b`` sits next to ``dn_x`` (2.9 fF against 0.65 fF). The lead and lag values fit a dn path about 50 ps slower than the up path.
+   The drawn detector keeps an asymmetry of about +/-1.7 % between lead and lag, against 0.35 % for its schematic with the same buffers. It comes from the packed tracks of the detector's channel. The dn buffer's output runs next to its own input (2.7 fF from ``dn`` to ``dn_b``, against 0.4 fF on the up side), and ``dn_b`` sits next to ``dn_x`` (2.9 fF against 0.65 fF). The values at lead and at lag fit a dn path about 50 ps slower than the up path.
 
 Layout
 ------
