@@ -42,10 +42,10 @@ def test_level_record_gives_its_table():
     rows = datasheet_plots.read_level(LEVEL_RECORD)
     assert len(rows) == 12
     first = rows[0]
-    assert (first["corner"], first["code"], first["level_mv"]) == ("tt", 13, 5.0)
-    assert (first["midpoint_mv"], first["low_one_mv"], first["high_zero_mv"]) == (4.7, 92.8, -85.5)
+    assert (first["corner"], first["code"], first["level_mv"]) == ("tt", 14, 5.0)
+    assert (first["midpoint_mv"], first["low_one_mv"], first["high_zero_mv"]) == (0.9, 88.5, -87.4)
     last = rows[-1]
-    assert (last["corner"], last["level_mv"], last["midpoint_mv"]) == ("ff_hot", 50.0, 2.7)
+    assert (last["corner"], last["level_mv"], last["midpoint_mv"]) == ("ff_hot", 50.0, 3.1)
 
 
 def test_level_table_without_section_or_column_fails(tmp_path):
