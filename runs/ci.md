@@ -391,3 +391,7 @@ Even with the first four, the total would be about 1,840 CPU s, 0.59 of the star
 ## Eight-core CI of the end
 
 `CI=true bash .ci/run` with HOME set to an empty folder, in a fresh clone of commit 3c456e2 (the circuits, benches and configurations of 5b0b0ed, with the bit error rate record added), on the same machine from 22:56 UTC on 2026-12-21, with nothing else running. It ended green in 440 s (7.3 minutes): SIGNOFF PASS for the decision path (18 s) and for the receiver (412 s, spec 266 s and faults 146 s), 36 of 36 spec items met and 3 of 3 faults caught. Every figure equals the 2-core run's. The ngspice analysis took 1,813 CPU s in the receiver's spec runs, 100 s in the decision path's and 211 s in the faults', 2,124 s in all, against 2,157 s on two cores. Eight runs side by side cost about what they cost alone on this machine (the rx deck at tt 73 CPU s in both).
+
+## CI of the final commit
+
+`CI=true bash .ci/run` in a fresh clone of commit dbc5b43 (the records and documents above, and the datasheet plot test reading the new level record), on the same machine from 23:24 UTC on 2026-12-21, with nothing else running: green in 449 s (7.5 minutes), SIGNOFF PASS for both configurations, 171 unit tests passed, and every figure equal to the runs above. An earlier attempt on commit 45a3d29 stopped at the unit tests, because the datasheet plot test still expected the level record's old first row (code 13).
