@@ -395,3 +395,5 @@ Even with the first four, the total would be about 1,840 CPU s, 0.59 of the star
 ## CI of the final commit
 
 `CI=true bash .ci/run` in a fresh clone of commit dbc5b43 (the records and documents above, and the datasheet plot test reading the new level record), on the same machine from 23:24 UTC on 2026-12-21, with nothing else running: green in 449 s (7.5 minutes), SIGNOFF PASS for both configurations, 171 unit tests passed, and every figure equal to the runs above. An earlier attempt on commit 45a3d29 stopped at the unit tests, because the datasheet plot test still expected the level record's old first row (code 13).
+
+The same commit under `CI=true taskset -c 0,1 bash .ci/run`, in another fresh clone with an empty HOME, from 23:33 UTC with nothing else running: green in 1306 s (21.8 minutes), SIGNOFF PASS for both configurations (59 s and 1237 s), the same figures, and 2,091 CPU s of ngspice analysis (1,775 in the receiver's spec runs, 95 in the decision path's and 221 in the faults').
