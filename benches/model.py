@@ -224,20 +224,6 @@ def half_range(k, coupling):
     return coupling * k / math.sqrt(1 - k * k)
 
 
-def locked_phase(offset_hz, k, coupling):
-    """Phase (cycles) at which the equation holds still for a tone offset_hz from f0, on the stable branch."""
-    if offset_hz >= half_range(k, coupling):
-        raise ValueError("the offset is beyond the lock range")
-    low, high = 0.0, 0.5
-    for _ in range(60):
-        middle = (low + high) / 2
-        if adler_rate(middle, k, coupling) < offset_hz and math.cos(2 * math.pi * middle) > -k:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
-
-
 def fit_two_offsets(near_hz, theta_near, far_hz, theta_far):
     """K and coupling (w0 / 2Q, in Hz) of one side from its locked phases at two offsets.
 

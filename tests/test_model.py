@@ -1,8 +1,12 @@
 import math
 import os
 import subprocess
+import sys
 import tempfile
 import unittest
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from phase_equation import locked_phase  # noqa: E402
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 SOURCES = [os.path.join(ROOT, "model", name) for name in ("hunil_rx_model.sv", "hunil_model_run.sv")]
@@ -51,18 +55,6 @@ def run_model(parameter_text, stimulus_text):
                 if fields and fields[0] == "bit":
                     levels.append((int(fields[5]), float(fields[7])))
         return levels, result.stdout
-
-
-def locked_phase(offset_hz, k, coupling):
-    low, high = 0.0, 0.5
-    for _ in range(60):
-        middle = (low + high) / 2
-        angle = 2 * math.pi * middle
-        if coupling * k * math.sin(angle) / (1 + k * math.cos(angle)) < offset_hz and math.cos(angle) > -k:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
 
 
 class ClosedFormTest(unittest.TestCase):

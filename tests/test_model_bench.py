@@ -2,6 +2,7 @@ import importlib.util
 import math
 import os
 import tempfile
+import sys
 import unittest
 
 _path = os.path.join(os.path.dirname(__file__), "..", "benches", "model.py")
@@ -9,16 +10,19 @@ _spec = importlib.util.spec_from_file_location("model_bench", _path)
 bench = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(bench)
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from phase_equation import locked_phase  # noqa: E402
+
 
 class PhaseEquationTest(unittest.TestCase):
     def test_locked_phase_solves_the_general_form(self):
         # K = 0.6 and w0 / 2Q = 19.2 MHz: 10 MHz off f0 sits near 79 degrees
-        theta = bench.locked_phase(10e6, 0.6, 19.2e6)
+        theta = locked_phase(10e6, 0.6, 19.2e6)
         self.assertAlmostEqual(bench.adler_rate(theta, 0.6, 19.2e6), 10e6, delta=1e3)
         self.assertAlmostEqual(math.degrees(2 * math.pi * theta), 78.8, delta=1.0)
 
     def test_small_k_gives_adler(self):
-        theta = bench.locked_phase(1e6, 0.01, 200e6)
+        theta = locked_phase(1e6, 0.01, 200e6)
         self.assertAlmostEqual(math.sin(2 * math.pi * theta), 1e6 / (200e6 * 0.01), delta=0.01)
 
     def test_half_range_closed_form(self):
@@ -26,12 +30,12 @@ class PhaseEquationTest(unittest.TestCase):
 
     def test_k_from_phase_inverts_locked_phase(self):
         for k in (0.3, 0.6, 0.85):
-            theta = bench.locked_phase(5e6, k, 19.2e6)
+            theta = locked_phase(5e6, k, 19.2e6)
             self.assertAlmostEqual(bench.k_from_phase(5e6, theta, 19.2e6), k, delta=1e-4)
 
     def test_no_locked_phase_beyond_the_range(self):
         with self.assertRaises(ValueError):
-            bench.locked_phase(5e6, 0.15, 19.2e6)
+            locked_phase(5e6, 0.15, 19.2e6)
 
     def test_beat_without_injection_is_the_offset(self):
         self.assertAlmostEqual(bench.beat_rate(0.0, 19.2e6, 5e6), 5e6, delta=1e3)
@@ -50,8 +54,8 @@ class PhaseEquationTest(unittest.TestCase):
 
 class FitTest(unittest.TestCase):
     def test_two_offsets_give_back_a_positive_k(self):
-        near = bench.locked_phase(5e6, 0.6, 19.2e6)
-        far = bench.locked_phase(12e6, 0.6, 19.2e6)
+        near = locked_phase(5e6, 0.6, 19.2e6)
+        far = locked_phase(12e6, 0.6, 19.2e6)
         k, coupling = bench.fit_two_offsets(5e6, near, 12e6, far)
         self.assertAlmostEqual(k, 0.6, delta=1e-4)
         self.assertAlmostEqual(coupling, 19.2e6, delta=2e3)
@@ -62,7 +66,7 @@ class FitTest(unittest.TestCase):
         self.assertLess(k, 0)
         self.assertLess(coupling, 0)
         for offset, degrees in ((5e6, 10.14), (15e6, 35.29)):
-            self.assertAlmostEqual(360 * bench.locked_phase(offset, k, coupling), degrees, delta=0.01)
+            self.assertAlmostEqual(360 * locked_phase(offset, k, coupling), degrees, delta=0.01)
 
     def test_adler_phases_give_a_small_k(self):
         amplitude = 30e6
@@ -80,7 +84,7 @@ class FitTest(unittest.TestCase):
 
     def test_k_from_phase_keeps_the_coupling_sign(self):
         for k, coupling in ((0.4, 19.2e6), (-0.4, -45e6)):
-            theta = bench.locked_phase(5e6, k, coupling)
+            theta = locked_phase(5e6, k, coupling)
             self.assertAlmostEqual(bench.k_from_phase(5e6, theta, coupling), k, delta=1e-4)
 
     def test_k_from_beat_keeps_the_coupling_sign(self):
@@ -112,7 +116,7 @@ class SideTest(unittest.TestCase):
                     if offset == bench.WIDE_OFFSET and level != bench.REFERENCE_MV:
                         continue
                     tone = f0 + sign * offset
-                    theta = -sign * bench.locked_phase(offset, *sides[sign])
+                    theta = -sign * locked_phase(offset, *sides[sign])
                     results[(level, sign * offset)] = {"locked": True, "delay": 1.0e-9 - theta / tone,
                                                        "edge": -1.15e-9 - sign * 0.05e-9, "pin_mv": level,
                                                        "tone_hz": tone}
@@ -141,7 +145,7 @@ class SideTest(unittest.TestCase):
                         continue
                     tone = f0 + sign * offset
                     pin = level * (share if sign < 0 else 2 - share)
-                    theta = -sign * bench.locked_phase(offset, bench.interpolate_k(strengths, pin), coupling)
+                    theta = -sign * locked_phase(offset, bench.interpolate_k(strengths, pin), coupling)
                     results[(level, sign * offset)] = {"locked": True, "delay": 1.0e-9 - theta / tone,
                                                        "edge": -1.0e-9, "pin_mv": pin, "tone_hz": tone}
         table, fitted = bench.injection_table(results)
@@ -173,7 +177,7 @@ class SideTest(unittest.TestCase):
             for sign in (1, -1):
                 for offset in (bench.OFFSET, bench.WIDE_OFFSET):
                     tone = f0 + sign * offset
-                    theta = -sign * bench.locked_phase(offset, 0.5, 30e6)
+                    theta = -sign * locked_phase(offset, 0.5, 30e6)
                     results[(level, sign * offset)] = {"locked": True, "delay": 1.0e-9 - theta / tone,
                                                        "edge": -1.0e-9, "pin_mv": 3.0 if level == 10 else level,
                                                        "tone_hz": tone}
