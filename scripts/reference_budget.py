@@ -3,8 +3,12 @@
 
 import argparse
 import math
-import re
+import os
+import sys
 from pathlib import Path
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+from drift import read_figures  # noqa: E402
 
 REACH_LOW_MHZ = 48.5
 REACH_HIGH_MHZ = 51.5
@@ -16,20 +20,21 @@ SECOND_CURRENT = 1.3
 CODES = 31
 
 
-def figures(path):
+RING_FIGURES = ("iref_ua", "f_code0_mhz", "f_code31_mhz", "f_code0_high_mhz", "f_code31_high_mhz")
+
+
+def runs(folder, bench, names):
+    """Figures of each corner's run of a bench; a run that lacks one of names fails."""
     found = {}
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
+    for log in sorted(Path(folder).glob(f"spec/{bench}/*/run.log")):
+        figures = read_figures(log.read_text(errors="replace"))
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise ValueError(f"{log}: no {', '.join(missing)}")
+        found[log.parent.name] = figures
+    if not found:
+        raise ValueError(f"no {bench} runs under {folder}")
     return found
-
-
-def runs(folder, bench):
-    return {log.parent.name: figures(log) for log in sorted(Path(folder).glob(f"spec/{bench}/*/run.log"))}
 
 
 def window(ring):
@@ -63,8 +68,8 @@ def main():
     parser.add_argument("bias", nargs="*", help="run folders of bias_current to place in the windows")
     arguments = parser.parse_args()
 
-    rings = runs(arguments.ring, "ring_current")
-    biases = [runs(folder, "bias_current") for folder in arguments.bias]
+    rings = runs(arguments.ring, "ring_current", RING_FIGURES)
+    biases = [runs(folder, "bias_current", ("nbias_ua",)) for folder in arguments.bias]
     header = "| Corner | f(0) | f(31) | f(31)/f(0) | least uA | greatest uA | width |"
     header += "".join(f" {Path(folder).name} uA |" for folder in arguments.bias)
     print(header)
@@ -75,12 +80,14 @@ def main():
                f"{ring['f_code31_mhz'] / ring['f_code0_mhz']:.3f} | {least:.1f} | "
                f"{greatest:.1f}{' (step)' if by_step else ''} | {greatest / least:.2f} |")
         for bias in biases:
-            if corner in bias and "nbias_ua" in bias[corner]:
-                row += f" {bias[corner]['nbias_ua']:.1f} |"
-            else:
-                row += " - |"
+            # a corner the bias folder did not run
+            row += f" {bias[corner]['nbias_ua']:.1f} |" if corner in bias else " not run |"
         print(row)
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (OSError, ValueError) as error:
+        print(f"reference_budget: {error}", file=sys.stderr)
+        sys.exit(1)
