@@ -5,15 +5,15 @@
 
 Vdd vdd 0 {vdd}
 Vsense vdd vdd_bias 0
-Xbias vdd_bias 0 nbias pbias hunil_bias
+Xbias vdd_bias 0 vdd nbias pbias hunil_bias
 cw_nbias nbias 0 10f
 cw_pbias pbias 0 20f
 
 * real loads at code 0
 Vsource tx 0 dc 0
 Xchannel tx rx_in 0 body_channel
-Xlimiter vdd 0 rx_in lim hunil_limiter
-Xregen vdd 0 lim ref hunil_regenerator
+Xlimiter vdd 0 vdd rx_in lim hunil_limiter
+Xregen vdd 0 vdd lim ref hunil_regenerator
 Xvco vdd 0 lim nbias 0 0 0 0 0 vco hunil_vco
 Vlevel level 0 dc 0.3
 Rinp level inp 1k

@@ -42,8 +42,8 @@ V_inject loop_gate loop dc 0 ac 1
 * real loads: the limiter at rest, the VCO's mirrors and the comparator's tail
 Vsource tx 0 dc 0
 Xchannel tx rx_in 0 body_channel
-Xlimiter vdd 0 rx_in lim hunil_limiter
-Xregen vdd 0 lim ref hunil_regenerator
+Xlimiter vdd 0 vdd rx_in lim hunil_limiter
+Xregen vdd 0 vdd lim ref hunil_regenerator
 Xvco vdd 0 lim nbias 0 0 0 0 0 vco hunil_vco
 Xvco_load vdd 0 vco vco_b bench_inverter
 Vlevel level 0 dc 0.3

@@ -21,7 +21,7 @@
 * supply ramp
 Vdd vdd_src 0 pwl(0 0 20n {vdd})
 Rdd vdd_src vdd 0.2
-xbias vdd 0 nbias pbias hunil_bias
+xbias vdd 0 vdd nbias pbias hunil_bias
 cnbias nbias 0 20f
 
 * Each level is held for two bits, first on inp, then on inn, so the expected output alternates 1, 0.

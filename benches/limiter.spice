@@ -7,11 +7,11 @@ Vdd vdd 0 {vdd}
 Vsource tx 0 dc 0 ac 1
 Xchannel tx rx_in 0 body_channel
 
-Xlimiter vdd 0 rx_in lim hunil_limiter
+Xlimiter vdd 0 vdd rx_in lim hunil_limiter
 
 * next stages
-Xbias vdd 0 nbias pbias hunil_bias
-Xregen vdd 0 lim ref hunil_regenerator
+Xbias vdd 0 vdd nbias pbias hunil_bias
+Xregen vdd 0 vdd lim ref hunil_regenerator
 Xvco vdd 0 lim nbias trim4 trim3 trim2 trim1 trim0 vco hunil_vco
 
 * trim code 16 through inverters

@@ -24,9 +24,9 @@ DECK = """* lock bench run
 Vdd vdd 0 pwl(0 0 200n {{vdd}})
 Vsource tx 0 {source}
 Xchannel tx rx_in 0 body_channel
-Xlimiter vdd 0 rx_in lim hunil_limiter
-Xbias vdd 0 nbias pbias hunil_bias
-Xregen vdd 0 lim ref hunil_regenerator
+Xlimiter vdd 0 vdd rx_in lim hunil_limiter
+Xbias vdd 0 vdd nbias pbias hunil_bias
+Xregen vdd 0 vdd lim ref hunil_regenerator
 Xvco vdd 0 lim nbias trim4 trim3 trim2 trim1 trim0 vco hunil_vco
 Xref_load vdd 0 ref ref_b bench_inverter
 Xvco_load vdd 0 vco vco_b bench_inverter

@@ -10,7 +10,7 @@ Vdd vdd 0 {vdd}
 Vsource tx 0 dc 0 ac 1
 xchannel tx rx_in 0 body_channel
 Vsample_idle sample_clk 0 0
-xrx vdd 0 rx_in sample_clk trim4 trim3 trim2 trim1 trim0 vco_out rx_data hunil_rx
+xrx vdd 0 vdd rx_in sample_clk trim4 trim3 trim2 trim1 trim0 vco_out rx_data hunil_rx
 
 .param bit4 = {floor(code / 16) - 2 * floor(code / 32)}
 .param bit3 = {floor(code / 8) - 2 * floor(code / 16)}

@@ -14,6 +14,11 @@
 Vramp vsupply 0 pwl(0 0 200n {vdd})
 Rsupply vsupply vdd 0.2
 
+* enable from the SoC's always-on domain, high with the supply
+Ven en_src 0 pwl(0 0 200n {vdd})
+Ren en_src en 100
+cen en 0 2f
+
 * transmitter and channel
 Btx tx 0 V = {chan_src_5mv / 5} * v(level) * v(tone)
 xchannel tx rx_in 0 body_channel
@@ -21,7 +26,7 @@ xchannel tx rx_in 0 body_channel
 * receiver, sample clock held low
 Vsample_idle sample_idle 0 0
 xsample vdd 0 sample_idle sample_clk bench_buffer
-xrx vdd 0 rx_in sample_clk trim4 trim3 trim2 trim1 trim0 vco_out rx_data hunil_rx
+xrx vdd 0 en rx_in sample_clk trim4 trim3 trim2 trim1 trim0 vco_out rx_data hunil_rx
 crx_data rx_data 0 5f
 xvco_gate vdd 0 vco_out vco_clk bench_inverter
 cvco_gate vco_clk 0 2f

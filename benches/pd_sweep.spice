@@ -18,7 +18,7 @@
 * supply ramp
 Vdd vdd_src 0 pwl(0 0 20n {vdd})
 Rdd vdd_src vdd 0.2
-xbias vdd 0 nbias pbias hunil_bias
+xbias vdd 0 vdd nbias pbias hunil_bias
 cnbias nbias 0 20f
 
 * leading and lagging edges

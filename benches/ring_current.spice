@@ -25,8 +25,8 @@ cw_nbias nbias 0 10f
 * the receiver's blocks around the ring, on a silent channel
 Vtx tx 0 0
 xchannel tx rx_in 0 body_channel
-xlimiter vdd 0 rx_in lim hunil_limiter
-xregen vdd 0 lim ref hunil_regenerator
+xlimiter vdd 0 vdd rx_in lim hunil_limiter
+xregen vdd 0 vdd lim ref hunil_regenerator
 xvco vdd 0 lim nbias trim4 trim3 trim2 trim1 trim0 vco_out hunil_vco
 xpd vdd 0 vco_out ref up dn hunil_phase_detector
 xfilter 0 up dn up_f dn_f hunil_filter

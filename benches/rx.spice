@@ -34,9 +34,14 @@ Vramp vsupply 0 pwl(0 0 200n {vdd})
 Rsupply vsupply vdd 0.2
 Vpower vdd vdd_macro 0
 
+* enable from the SoC's always-on domain, high with the supply
+Ven en_src 0 pwl(0 0 200n {vdd})
+Ren en_src en 100
+cen en 0 2f
+
 * receiver under test, its own noise referred to its input
 .include benches/input_noise.spice
-xrx vdd_macro 0 amp_in sample_clk trim4 trim3 trim2 trim1 trim0 vco_out rx_data hunil_rx
+xrx vdd_macro 0 en amp_in sample_clk trim4 trim3 trim2 trim1 trim0 vco_out rx_data hunil_rx
 crx_data rx_data 0 5f
 
 * transmitter: continuous-phase BFSK, both tones at zero phase on every bit boundary

@@ -42,8 +42,8 @@ V_inject3 g3 r3 dc 0 ac {inject_v3}
 I_inject3 0 g3 dc 0 ac {inject_i3}
 
 * next stages
-Xbias vdd 0 nbias pbias hunil_bias
-Xregen vdd 0 lim ref hunil_regenerator
+Xbias vdd 0 vdd nbias pbias hunil_bias
+Xregen vdd 0 vdd lim ref hunil_regenerator
 Xvco vdd 0 lim nbias trim4 trim3 trim2 trim1 trim0 vco hunil_vco
 
 * trim code 16 through inverters

@@ -10,14 +10,14 @@ Rsupply supply vdd 1
 * the limiter at rest, AC-coupled to a silent channel
 Vsource tx 0 dc 0
 Xchannel tx rx_in 0 body_channel
-Xlimiter vdd 0 rx_in lim hunil_limiter
+Xlimiter vdd 0 vdd rx_in lim hunil_limiter
 
 * bias under test, its supply current sensed on its own pin
 Vsense vdd vdd_bias 0
-Xbias vdd_bias 0 nbias pbias hunil_bias
+Xbias vdd_bias 0 vdd nbias pbias hunil_bias
 
 * real loads: the VCO's reference and trim mirrors, and the comparator's tail
-Xregen vdd 0 lim ref hunil_regenerator
+Xregen vdd 0 vdd lim ref hunil_regenerator
 Xvco vdd 0 lim nbias 0 0 0 0 0 vco hunil_vco
 Xvco_load vdd 0 vco vco_b bench_inverter
 Vlevel level 0 dc 0.3

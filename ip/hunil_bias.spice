@@ -1,5 +1,5 @@
 * hunil_bias: reference current for the ring, and the comparator's tail
-.subckt hunil_bias vdd vss nbias pbias
+.subckt hunil_bias vdd vss en nbias pbias
 
 * Vgs-referenced loop, Vgs/R
 XRB gate vss vss sky130_fd_pr__res_high_po w=0.69 l=490

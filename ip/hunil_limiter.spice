@@ -1,5 +1,5 @@
 * hunil_limiter: three self-biased inverters with resistive feedback, AC-coupled
-.subckt hunil_limiter vdd vss in out
+.subckt hunil_limiter vdd vss en in out
 
 * input coupling
 * 3.2 pF puts the input corner at 1.4 MHz at tt (1.0 to 1.8 MHz over the corners).

@@ -1,5 +1,5 @@
 * hunil_regenerator: squares the limiter output for the phase detector
-.subckt hunil_regenerator vdd vss in out
+.subckt hunil_regenerator vdd vss en in out
 
 * input coupling and replica bias
 * The squarer's gate is biased at a replica's trip point, so it switches at the average of the limiter output

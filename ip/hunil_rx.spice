@@ -1,12 +1,12 @@
 * Hunil receiver top: leaf cells wired as the block diagram
-.subckt hunil_rx vdd vss rx_in sample_clk trim4 trim3 trim2 trim1 trim0 vco_out rx_data
+.subckt hunil_rx vdd vss en rx_in sample_clk trim4 trim3 trim2 trim1 trim0 vco_out rx_data
 
 * bias
-xbias vdd vss nbias pbias hunil_bias
+xbias vdd vss en nbias pbias hunil_bias
 
 * front end
-xlimiter vdd vss rx_in lim hunil_limiter
-xregen vdd vss lim ref hunil_regenerator
+xlimiter vdd vss en rx_in lim hunil_limiter
+xregen vdd vss en lim ref hunil_regenerator
 
 * ring
 xvco vdd vss lim nbias trim4 trim3 trim2 trim1 trim0 vco_out hunil_vco
