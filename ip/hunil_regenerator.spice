@@ -7,8 +7,18 @@
 XCC in gate sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * about 0.4 MOhm, so the coupling's time constant is near 150 ns at tt
 XRB replica gate vss sky130_fd_pr__res_high_po w=0.35 l=400
-XPR replica replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.98 l=0.5 ad=0.28 as=0.28 pd=2.54 ps=2.54
+XPR replica replica replica_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.98 l=0.5 ad=0.28 as=0.28 pd=2.54 ps=2.54
 XNR replica replica vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* power-down
+* The replica is cut at its header, and the squarer's input is held at vss, which leaves the squarer's nfet off,
+* square high and out low. A low ref keeps the detector's ref flop in its static clear.
+XEP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XEN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* wide, so its drop at the replica's current moves the replica's trip point by only a few mV
+XHR replica_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* minimum size, so it adds little capacitance to the squarer's input
+XHG gate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * squarer
 * The limiter stage's devices and ratio at reduced width, so the trip point tracks the replica and the limiter
