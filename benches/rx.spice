@@ -1,4 +1,4 @@
-* Hunil receiver: supply ramp, trim search, BFSK preamble and 32 bits of PRBS7 through the body channel
+* Hunil receiver: supply ramp, trim search, standby, wake-up, BFSK preamble and 32 bits of PRBS7 through the body channel
 
 .include benches/body_channel.spice
 .include benches/drivers.spice
@@ -9,7 +9,12 @@
 .param phase60 = 0
 .param sample_delay = 100n
 .param test_on = 600n
-.param test_off = {bit_start - 100n}
+.param test_off = {test_on + 24500n}
+
+* power-down after the search, and wake-up wake_us before the preamble
+.param en_off = {test_off + 100n}
+.param wake_us = 2
+.param en_on = {bit_start - wake_us * 1u}
 * one bit more, so that the last bit's decision is read before the next sampling edge
 .param sim_end = {bit_start + (preamble_bits + data_bits + 1) * bit_period}
 .csparam sim_end = {sim_end}
@@ -34,8 +39,8 @@ Vramp vsupply 0 pwl(0 0 200n {vdd})
 Rsupply vsupply vdd 0.2
 Vpower vdd vdd_macro 0
 
-* enable from the SoC's always-on domain, high with the supply
-Ven en_src 0 pwl(0 0 200n {vdd})
+* enable from the SoC's always-on domain: up with the supply, down after the search, up again before the preamble
+Ven en_src 0 pwl(0 0 200n {vdd} {en_off} {vdd} {en_off + 1n} 0 {en_on} 0 {en_on + 1n} {vdd})
 Ren en_src en 100
 cen en 0 2f
 

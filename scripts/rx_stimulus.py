@@ -61,7 +61,7 @@ def deck_text(start_ns):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--start-ns", type=float, default=25200.0)
+    parser.add_argument("--start-ns", type=float, default=29200.0)
     parser.add_argument("--output", default="benches/rx_stimulus.spice")
     args = parser.parse_args(argv)
     if args.start_ns <= 0:

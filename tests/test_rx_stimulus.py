@@ -53,7 +53,7 @@ def test_written_deck_matches_pattern():
 def test_committed_deck_is_current():
     root = os.path.join(os.path.dirname(__file__), "..")
     committed = open(os.path.join(root, "benches", "rx_stimulus.spice")).read()
-    assert committed == rx_stimulus.deck_text(25200.0)
+    assert committed == rx_stimulus.deck_text(29200.0)
 
 
 def test_bad_start_fails():
