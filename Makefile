@@ -5,7 +5,7 @@ CORNER ?= tt
 JOBS ?= 4
 BUILD := build
 
-.PHONY: all rtl layout stimulus rx held trim sweep crossings model-ber trim-yield drift-record test datasheet-plots signoff clean
+.PHONY: all rtl layout stimulus rx held trim sweep crossings model-ber trim-yield drift-record wake-record trace-1mv test datasheet-plots signoff clean
 
 all: rtl
 
@@ -66,6 +66,18 @@ trim-yield:
 # drift at the corners CI leaves out, one run after the other, about 15 CPU minutes each
 drift-record: rtl layout
 	$(PYTHON) scripts/drift_record.py --corners ss_cold ff_hot --output runs/drift.md
+
+# shortest wake-up that still receives the PRBS at 5 mV, each corner at its own searched code, outside CI
+wake-record: rtl layout
+	$(PYTHON) scripts/error_sweep.py --bench rx --parameter wake_us --values 2 1.5 1 0.75 0.5 --unit us \
+	  --corners tt ss_cold ff_hot --holds smallest --jobs $(JOBS) --work $(BUILD)/wake \
+	  --title "Shortest wake-up" \
+	  --about "Each run is the rx deck at 5 mV: the trim search, 2 us or more of standby, en up wake_us before the preamble, then 32 bits of PRBS7." \
+	  --output runs/wake.md
+
+# the 1 mV receive runs traced bit by bit: limiter swing, ring lock and filter level, outside CI
+trace-1mv: rtl layout
+	bash scripts/trace_1mv.sh runs/trace_1mv.md
 
 # unit tests of the project's own scripts; pytest comes into a local environment if the system lacks it
 VENV := $(BUILD)/venv
