@@ -81,7 +81,6 @@ set num_threads=1
 * The ring runs only until t_off, and nothing switches in standby, so the step is left to the truncation error.
 tran 0.1n $&sim_end
 let total = i(vs_bias) + i(vs_limiter) + i(vs_regen) + i(vs_vco) + i(vs_pd) + i(vs_comp)
-let half = supply / 2
 
 * receiving, just before en falls
 let t_from = t_off - 500n
@@ -90,25 +89,35 @@ let active_ua = active * 1e6
 echo "active_ua = $&active_ua"
 
 * standby, 2 and 50 us after en falls
+let t_read = t_off + 2u
+let t_from = t_read - 100n
+let t_to = t_read + 100n
+meas tran standby_2us avg total from=$&t_from to=$&t_to
+let t_read = t_off + 50u
+let t_from = t_read - 100n
+let t_to = t_read + 100n
+meas tran standby_50us avg total from=$&t_from to=$&t_to
+let standby_2us_ua = standby_2us * 1e6
+let standby_50us_ua = standby_50us * 1e6
+echo "standby_2us_ua = $&standby_2us_ua"
+echo "standby_50us_ua = $&standby_50us_ua"
+let worst = standby_2us_ua
+if standby_50us_ua gt worst
+  let worst = standby_50us_ua
+end
+
+* each block, and every node that drives a gate, at both readings
+* A node counts as held when it sits within a tenth of the supply of a rail.
 let mid_nodes = 0
-let worst = 0
 foreach after 2 50
   let t_read = t_off + $after * 1u
   let t_from = t_read - 100n
   let t_to = t_read + 100n
-  meas tran standby avg total from=$&t_from to=$&t_to
-  let standby_ua = standby * 1e6
-  echo "standby_$after""us_ua = $&standby_ua"
-  if standby_ua gt worst
-    let worst = standby_ua
-  end
   foreach block bias limiter regen vco pd comp
     meas tran branch avg i(vs_$block) from=$&t_from to=$&t_to
     let branch_na = branch * 1e9
     echo "$after us: $block $&branch_na nA"
   end
-
-  * Every node below drives a gate. Each must sit within a tenth of the supply of a rail.
   foreach node lim ref vco_out up dn up_f dn_f nbias pbias rx_data xpd.up_x xpd.up_b xpd.dn_x xpd.dn_b xpd.rst xregen.gate
     meas tran level find v($node) at=$&t_read
     let level_mv = level * 1000
