@@ -8,6 +8,7 @@ module hunil_ring_model (
 
   real ring_hz [0:31];
   real scale = 1.0;
+  bit  running = 1'b1;
   real slow_share = 0.0;
   real slow_until = 0.0;
   bit  loaded = 1'b0;
@@ -57,7 +58,8 @@ module hunil_ring_model (
   endfunction
 
   // Edges are placed on an absolute time line, so the 1 ps rounding of each delay never adds up
-  // over a 4 us gate.
+  // over a 4 us gate. A stopped ring holds its output low, as the powered-down receiver does, and
+  // a half cycle under way when it stops makes no edge.
   real next_edge;
 
   initial begin
@@ -65,12 +67,15 @@ module hunil_ring_model (
     wait (loaded);
     next_edge = $realtime;
     forever begin
-      if ($isunknown(trim)) begin
-        @(trim);
+      if ($isunknown(trim) || !running) begin
+        vco_clk = 1'b0;
+        @(trim or running);
         next_edge = $realtime;
       end else begin
         next_edge = next_edge + 0.5e9 / frequency_hz(trim);
-        #(next_edge - $realtime) vco_clk = ~vco_clk;
+        #(next_edge - $realtime);
+        if (running)
+          vco_clk = ~vco_clk;
       end
     end
   end

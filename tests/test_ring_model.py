@@ -7,7 +7,7 @@ import pytest
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 RING = os.path.join(ROOT, "model", "hunil_ring_model.sv")
 
-# counts rising edges over 4 us windows at two codes, scaled, and with a slow start
+# counts rising edges over 4 us windows at two codes, scaled, with a slow start, stopped and restarted
 PROBE = """`timescale 1ns / 1ps
 module probe;
   logic [4:0] trim = 5'd3;
@@ -35,6 +35,11 @@ module probe;
     ring.scale = 1.0;
     ring.slow_start(0.5, 2000.0);
     window("slow");
+    ring.running = 1'b0;
+    window("stopped");
+    $display("stopped_level = %0d", vco_clk);
+    ring.running = 1'b1;
+    window("restarted");
     $finish;
   end
 endmodule
@@ -79,6 +84,14 @@ def test_known_frequencies_scale_and_slow_start():
     assert counts["half"] in (120, 121)
     # half speed for 2 us, then full: 60 + 120 cycles
     assert 179 <= counts["slow"] <= 181
+
+
+def test_stopped_ring_makes_no_edge_and_restarts():
+    status, counts, output = run(table(base()))
+    assert status == 0, output
+    assert counts["stopped"] == 0
+    assert counts["stopped_level"] == 0
+    assert counts["restarted"] in (240, 241)
 
 
 def test_missing_code_fails():
