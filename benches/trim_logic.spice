@@ -1,5 +1,5 @@
 * Tester and trim logic around the macro: reference, reset, test mode, the logic in Icarus and its drivers
-* The including deck sets test_on and test_off and holds vco_out and trim4 to trim0.
+* The including deck sets test_on and test_off, drives en and holds vco_out and trim4 to trim0.
 
 * tester: reference, reset and test mode
 Vref ref_src 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
@@ -21,11 +21,12 @@ cvco_gate vco_clk 0 2f
 .model from_logic dac_bridge(out_low = 0 out_high = {vdd} t_rise = 0.2n t_fall = 0.2n)
 .model trim_logic d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/rtl/hunil_trim_cosim.vvp"]
 Vzero zero 0 0
-ato_logic [ref_clk vco_clk rst_n test_mode zero zero zero zero zero zero]
-+ [d_ref d_vco d_rst d_test d_code4 d_code3 d_code2 d_code1 d_code0 d_load] to_logic
-alogic [d_ref d_vco d_rst d_test d_code4 d_code3 d_code2 d_code1 d_code0 d_load]
-+ [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_done] trim_logic
-afrom_logic [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_done] [logic_trim4 logic_trim3 logic_trim2 logic_trim1 logic_trim0 done] from_logic
+ato_logic [ref_clk vco_clk rst_n en test_mode zero zero zero zero zero zero]
++ [d_ref d_vco d_rst d_en d_test d_code4 d_code3 d_code2 d_code1 d_code0 d_load] to_logic
+alogic [d_ref d_vco d_rst d_en d_test d_code4 d_code3 d_code2 d_code1 d_code0 d_load]
++ [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_done d_error] trim_logic
+afrom_logic [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_done d_error]
++ [logic_trim4 logic_trim3 logic_trim2 logic_trim1 logic_trim0 done trim_error] from_logic
 
 * trim code drivers, about a small standard cell's output resistance
 Rtrim4 logic_trim4 trim4 1k

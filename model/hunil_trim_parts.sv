@@ -6,11 +6,13 @@ module hunil_trim_parts;
   logic       ref_clk = 1'b0;
   logic       vco_clk;
   logic       rst_n = 1'b0;
+  logic       en = 1'b1;
   logic       test_mode = 1'b0;
   logic [4:0] code_in = '0;
   logic       code_load = 1'b0;
   logic [4:0] trim;
   logic       trim_done;
+  logic       trim_error;
   logic [8:0] count;
 
   hunil_trim dut (.*);
@@ -18,7 +20,7 @@ module hunil_trim_parts;
 
   always #50 ref_clk = ~ref_clk;
 
-  // the longest search takes 287 reference cycles
+  // the longest search takes 288 reference cycles
   localparam int MaxCycles = 400;
 
   string parts, results, key, path;
@@ -48,7 +50,7 @@ module hunil_trim_parts;
         #400;
         test_mode = 1'b1;
         cycles = 0;
-        while (!trim_done && cycles < MaxCycles) begin
+        while (!trim_done && !trim_error && cycles < MaxCycles) begin
           @(posedge ref_clk);
           cycles++;
         end

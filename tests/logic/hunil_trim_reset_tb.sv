@@ -6,11 +6,13 @@ module hunil_trim_reset_tb;
   logic       ref_clk = 1'b0;
   logic       vco_clk = 1'b0;
   logic       rst_n = 1'b1;
+  logic       en = 1'b1;
   logic       test_mode = 1'b0;
   logic [4:0] code_in = '0;
   logic       code_load = 1'b0;
   logic [4:0] trim;
   logic       trim_done;
+  logic       trim_error;
   logic [8:0] count;
 
   hunil_trim dut (.*);
@@ -21,9 +23,9 @@ module hunil_trim_reset_tb;
   int unknown = 0;
 
   task automatic sample(input string when);
-    logic [14:0] outputs;
-    outputs = {trim, trim_done, count};
-    for (int bit_index = 0; bit_index < 15; bit_index++)
+    logic [15:0] outputs;
+    outputs = {trim, trim_done, trim_error, count};
+    for (int bit_index = 0; bit_index < 16; bit_index++)
       if ($isunknown(outputs[bit_index])) begin
         unknown++;
         $display("unknown output bit %0d %s", bit_index, when);
