@@ -121,6 +121,7 @@ module hunil_trim (
       if (code_load)
         trim <= code_in;
     end else if (ring_lost) begin
+      // search void: back to code 16 with an error
       state      <= Idle;
       gate       <= 1'b0;
       trim       <= ResetCode;
