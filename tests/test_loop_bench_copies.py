@@ -50,6 +50,6 @@ def test_size_change_is_caught():
 def test_bias_loop_copy_matches_cell():
     cell = devices(cell_body((ROOT / "ip/hunil_bias.spice").read_text(), "hunil_bias"))
     bench = devices((ROOT / "benches/bias_loop.spice").read_text())
-    assert {"XM2", "XRA", "XRB", "XCLOOP", "XMS"} <= cell.keys()
+    assert {"XM2", "XRA", "XRB", "XCLOOP", "XMS", "XSW_A", "XOFF_SUM", "XOFF_NBIAS", "XEN1N"} <= cell.keys()
     for name, device in cell.items():
         assert bench.get(name) == device, name
