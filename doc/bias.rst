@@ -25,7 +25,7 @@ Bias and the ring's reference
 
 Each share is the fall of the ``nbias`` current when that term's copy is removed (``bias_current`` on a copy of the cell), out of 20.1 uA in all.
 
-The Vgs-referenced loop (``XM1``, ``XM2``, ``XMP1``, ``XMP2``, ``XRB``) and its start-up are the same as before, and only the loop sets ``gate``. The supply PFET needs no start-up because its gate sits at ``vss``. The comparator's tail has its own sink on ``gate`` (``XMTP``, W = 68 um, L = 1 um), so ``pbias`` carries Vgs/R alone and no longer follows the ring's weights. It gives 15.7 uA at ss_cold as before, and one short device puts 68 um2 of gate on the loop node, where seven copies of ``XM1`` would have put 112 um2.
+The Vgs-referenced loop (``XM1``, ``XM2``, ``XMP1``, ``XMP2``, ``XRB``) and its start-up are the same as before, and only the loop sets ``gate``. The supply PFET needs no start-up because its gate sits at ``vss`` while the bias runs. The comparator's tail has its own sink on ``gate`` (``XMTP``, W = 68 um, L = 1 um), so ``pbias`` carries Vgs/R alone and no longer follows the ring's weights. It gives 15.7 uA at ss_cold as before, and one short device puts 68 um2 of gate on the loop node, where seven copies of ``XM1`` would have put 112 um2.
 
 At tt the bias draws 74.7 uA from the supply (71.2 uA before), and ``nbias`` carries 20.1 uA.
 
@@ -235,3 +235,68 @@ Figures of the reach, sweep and trim decks at the nine corners, ``signoff sim be
      - 49.28
 
 A code trimmed at 27 C now drifts by -5.7 % at tt (-7.6 % before), -2.8 % at ss_cold and -7.1 % at ff_hot (bench ``drift``).
+
+Power-down
+----------
+
+``en`` powers the receiver down (1.8 V CMOS from the SoC's always-on domain, high to receive). With ``en`` low every path from ``vdd`` in the bias is open, not only the loop. Holding the loop off alone would leave the supply branch and the supply PFET running, and ``XMA2`` and ``XMVC`` would keep ``sum`` low, so ``XMS1`` would drive a clamped ``nbias``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Opened by
+     - Standby level
+   * - Vgs-referenced loop
+     - ``XOFF_LOOP``, ``XOFF_MIRROR``
+     - ``loop`` and ``gate`` at ``vss``, ``mirror`` at ``vdd``
+   * - start-up
+     - ``XMSU`` gate on ``en_b``, ``XOFF_DET``
+     - ``det`` at ``vss``
+   * - supply branch
+     - ``XSW_A`` in series below ``XRA``, ``XOFF_DROP``
+     - ``drop`` at ``vss``
+   * - supply PFET
+     - ``XMV`` gate on ``en_b``, ``XOFF_VTERM``
+     - ``vterm`` at ``vss``
+   * - sum
+     - ``XOFF_SUM``
+     - ``vdd``
+   * - ring reference
+     - ``XOFF_NBIAS``
+     - ``nbias`` at ``vss``, so the ring's reference and starving devices are off
+   * - comparator tail
+     - ``XOFF_PBIAS``
+     - ``pbias`` at ``vdd``, so the preamp's tail is off
+
+Three inverters in the cell make ``en_b``, ``en_buf`` and ``clamp`` from ``en``, so the clamps act in a fixed order. When ``en`` falls, ``en_b`` cuts the loop, the start-up and the supply PFET and holds ``drop`` and ``vterm`` at ``vss``. ``en_buf`` then opens the supply branch and pulls ``sum``, ``mirror`` and ``pbias`` to ``vdd``, and ``clamp`` pulls ``nbias`` to ``vss`` last, once ``sum`` is being pulled up. When ``en`` rises the order is reversed. ``det`` then charges through ``XMSU`` and kicks the loop as it does after a supply ramp.
+
+The switches hardly touch the reference. ``XSW_A`` takes 0.064 % of the branch voltage at tt, 0.104 % at ss_cold and 0.063 % at ff_hot, and the ``nbias`` current moves by -0.03 % (tt and ff_hot) and -0.05 % (ss_cold) in bench ``bias_current``, so the weights stay as they are. The loop's phase margin moves by under 0.01 degree at every corner, and the start-up error stays under 0.02 %. A minimum-length PFET leaks about 44 nA per um of width at ff_hot, which is why the switch is an NFET below the resistor and the small PFETs use L = 0.5 um.
+
+Bench ``bias_enable`` holds the bias with its real loads (the limiter at rest, the regenerator, the ring at code 0 and the comparator). It ramps the supply, drops ``en`` at 10 us through a gate and a 2 kOhm wire, holds it low for 50 us and raises it again. The currents come from the transient on the bias's own supply pin (``signoff sim signoff/hunil.toml bias_enable --corner ...``). The wake-up time is the last moment the ``nbias`` copy, averaged over 100 ns to remove the ring's ripple, is more than 0.5 % away from its running value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - running (uA)
+     - standby, 2 us after ``en`` falls (nA)
+     - standby, 50 us after (nA)
+     - wake-up to 0.5 % (ns)
+   * - tt
+     - 74.6
+     - 0.133
+     - 0.122
+     - 600
+   * - ss_cold
+     - 56.6
+     - 0.039
+     - 0.027
+     - 760
+   * - ff_hot
+     - 95.0
+     - 9.13
+     - 9.12
+     - 520
+
+In standby every internal node is within 0.1 mV of its rail at all three corners. Single devices at their standby voltages put most of the ff_hot figure in the subthreshold leakage of the lvt devices that see the full supply (``XMS1``, ``XMP1``, ``XMTP`` and the sinks on ``sum``). Most of the wake-up time is the start-up. The loop capacitor charges for 0.3 to 0.5 us and the current overshoots by about 10 % before it settles.
