@@ -163,7 +163,7 @@ So the reference must follow the ring, not a resistor. Taking the middle of each
 
 No single term we tried fits. ``benches/reference_terms.spice`` prints each candidate on its own at the nine corners (``signoff sim benches/crossings.toml reference_terms``). A term with a resistor follows its corner. The terms without one grow too steeply with VDD: from 1.62 V to 1.98 V at ss and -20 C the ring wants a power of about 1.35, while a long PFET on the supply gives 4.7 (2.6 as lvt) and a PFET and NFET diode stack 5.5. A triode NFET in place of the resistor gives 1.8, but it loses 38 % from -20 C to 85 C where the ring wants 5 % more. A Vgs/R term from a regular diode near its zero-TC point (about 1.1 V) would have the right temperature slope, but the loop cannot hold that Vgs under its follower at 1.62 V. The sum above keeps the resistor in two of its three terms, with the flat Vgs/R term and the steep supply PFET averaging to a supply slope near the ring's. Its weights were chosen from these figures against the windows, then set with the reach deck at all nine corners.
 
-The result meets the windows at tt, ss_cold, ff_hot and the two supply crossings, and misses the three-sigma window by 1.6 to 3 % of current at the passive and trim crossings (ss with passives low and ff with passives high, ss hot at 1.62 V and ff cold at 1.98 V). There the nominal part still reaches with 1.5 to 2.5 sigma of the ring's mismatch to spare. The mismatch rows run only at ss_cold and ff_hot, where the nominal margin is 2.5 sigma and more, and the ten samples at ss_cold put code 31 at 53.0 MHz or higher.
+The result meets the windows at tt, ss_cold, ff_hot and the two supply crossings, and misses the three-sigma window by 1.6 to 3 % of current at the passive and trim crossings (ss with passives low and ff with passives high, ss hot at 1.62 V and ff cold at 1.98 V). There the nominal part still reaches with 1.5 to 2.5 sigma of the ring's mismatch to spare. The mismatch rows run only at ss_cold and ff_hot, where the nominal margin is 2.5 sigma and more, and the ten samples at ss_cold put code 31 at 52.8 MHz or higher. The power-down devices shifted the kit's mismatch draws from one device to the next, so these ten samples are other parts than before (53.0 MHz or higher then). The old circuit with inert copies of the new devices gives the same figures to within 0.04 %, so the change is in the draws and not in the circuit.
 
 Results
 -------
