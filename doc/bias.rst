@@ -25,7 +25,7 @@ Bias and the ring's reference
 
 Each share is the fall of the ``nbias`` current when that term's copy is removed (``bias_current`` on a copy of the cell), out of 20.1 uA in all.
 
-The Vgs-referenced loop (``XM1``, ``XM2``, ``XMP1``, ``XMP2``, ``XRB``) and its start-up are the same as before, and only the loop sets ``gate``. The supply PFET needs no start-up because its gate sits at ``vss``. The comparator's tail has its own sink on ``gate`` (``XMTP``, W = 68 um, L = 1 um), so ``pbias`` carries Vgs/R alone and no longer follows the ring's weights. It gives 15.7 uA at ss_cold as before, and one short device puts 68 um2 of gate on the loop node, where seven copies of ``XM1`` would have put 112 um2.
+The Vgs-referenced loop (``XM1``, ``XM2``, ``XMP1``, ``XMP2``, ``XRB``) and its start-up are the same as before, and only the loop sets ``gate``. The supply PFET needs no start-up because its gate sits at ``vss`` while the bias runs. The comparator's tail has its own sink on ``gate`` (``XMTP``, W = 68 um, L = 1 um), so ``pbias`` carries Vgs/R alone and no longer follows the ring's weights. It gives 15.7 uA at ss_cold as before, and one short device puts 68 um2 of gate on the loop node, where seven copies of ``XM1`` would have put 112 um2.
 
 At tt the bias draws 74.7 uA from the supply (71.2 uA before), and ``nbias`` carries 20.1 uA.
 
@@ -163,7 +163,7 @@ So the reference must follow the ring, not a resistor. Taking the middle of each
 
 No single term we tried fits. ``benches/reference_terms.spice`` prints each candidate on its own at the nine corners (``signoff sim benches/crossings.toml reference_terms``). A term with a resistor follows its corner. The terms without one grow too steeply with VDD: from 1.62 V to 1.98 V at ss and -20 C the ring wants a power of about 1.35, while a long PFET on the supply gives 4.7 (2.6 as lvt) and a PFET and NFET diode stack 5.5. A triode NFET in place of the resistor gives 1.8, but it loses 38 % from -20 C to 85 C where the ring wants 5 % more. A Vgs/R term from a regular diode near its zero-TC point (about 1.1 V) would have the right temperature slope, but the loop cannot hold that Vgs under its follower at 1.62 V. The sum above keeps the resistor in two of its three terms, with the flat Vgs/R term and the steep supply PFET averaging to a supply slope near the ring's. Its weights were chosen from these figures against the windows, then set with the reach deck at all nine corners.
 
-The result meets the windows at tt, ss_cold, ff_hot and the two supply crossings, and misses the three-sigma window by 1.6 to 3 % of current at the passive and trim crossings (ss with passives low and ff with passives high, ss hot at 1.62 V and ff cold at 1.98 V). There the nominal part still reaches with 1.5 to 2.5 sigma of the ring's mismatch to spare. The mismatch rows run only at ss_cold and ff_hot, where the nominal margin is 2.5 sigma and more, and the ten samples at ss_cold put code 31 at 53.0 MHz or higher.
+The result meets the windows at tt, ss_cold, ff_hot and the two supply crossings, and misses the three-sigma window by 1.6 to 3 % of current at the passive and trim crossings (ss with passives low and ff with passives high, ss hot at 1.62 V and ff cold at 1.98 V). There the nominal part still reaches with 1.5 to 2.5 sigma of the ring's mismatch to spare. The mismatch rows run only at ss_cold and ff_hot, where the nominal margin is 2.5 sigma and more, and the ten samples at ss_cold put code 31 at 52.8 MHz or higher. The power-down devices shifted the kit's mismatch draws from one device to the next, so these ten samples are other parts than before (53.0 MHz or higher then). The old circuit with inert copies of the new devices gives the same figures to within 0.04 %, so the change is in the draws and not in the circuit.
 
 Results
 -------
@@ -235,3 +235,68 @@ Figures of the reach, sweep and trim decks at the nine corners, ``signoff sim be
      - 49.28
 
 A code trimmed at 27 C now drifts by -5.7 % at tt (-7.6 % before), -2.8 % at ss_cold and -7.1 % at ff_hot (bench ``drift``).
+
+Power-down
+----------
+
+``en`` powers the receiver down (1.8 V CMOS from the SoC's always-on domain, high to receive). With ``en`` low every path from ``vdd`` in the bias is open, not only the loop. Holding the loop off alone would leave the supply branch and the supply PFET running, and ``XMA2`` and ``XMVC`` would keep ``sum`` low, so ``XMS1`` would drive a clamped ``nbias``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Opened by
+     - Standby level
+   * - Vgs-referenced loop
+     - ``XOFF_LOOP``, ``XOFF_MIRROR``
+     - ``loop`` and ``gate`` at ``vss``, ``mirror`` at ``vdd``
+   * - start-up
+     - ``XMSU`` gate on ``en_b``, ``XOFF_DET``
+     - ``det`` at ``vss``
+   * - supply branch
+     - ``XSW_A`` in series below ``XRA``, ``XOFF_DROP``
+     - ``drop`` at ``vss``
+   * - supply PFET
+     - ``XMV`` gate on ``en_b``, ``XOFF_VTERM``
+     - ``vterm`` at ``vss``
+   * - sum
+     - ``XOFF_SUM``
+     - ``vdd``
+   * - ring reference
+     - ``XOFF_NBIAS``
+     - ``nbias`` at ``vss``, so the ring's reference and starving devices are off
+   * - comparator tail
+     - ``XOFF_PBIAS``
+     - ``pbias`` at ``vdd``, so the preamp's tail is off
+
+Three inverters in the cell make ``en_b``, ``en_buf`` and ``clamp`` from ``en``, so the clamps act in a fixed order. When ``en`` falls, ``en_b`` cuts the loop, the start-up and the supply PFET and holds ``drop`` and ``vterm`` at ``vss``. ``en_buf`` then opens the supply branch and pulls ``sum``, ``mirror`` and ``pbias`` to ``vdd``, and ``clamp`` pulls ``nbias`` to ``vss`` last, once ``sum`` is being pulled up. When ``en`` rises the order is reversed. ``det`` then charges through ``XMSU`` and kicks the loop as it does after a supply ramp.
+
+The switches hardly touch the reference. ``XSW_A`` takes 0.064 % of the branch voltage at tt, 0.104 % at ss_cold and 0.063 % at ff_hot, and the ``nbias`` current moves by -0.03 % (tt and ff_hot) and -0.05 % (ss_cold) in bench ``bias_current``, so the weights stay as they are. The loop's phase margin moves by under 0.01 degree at every corner, and the start-up error stays under 0.02 %. A minimum-length PFET leaks about 44 nA per um of width at ff_hot, which is why the switch is an NFET below the resistor and the small PFETs use L = 0.5 um.
+
+Bench ``bias_enable`` holds the bias with its real loads (the limiter at rest, the regenerator, the ring at code 0 and the comparator). It ramps the supply, drops ``en`` at 10 us through a gate and a 2 kOhm wire, holds it low for 50 us and raises it again. The currents come from the transient on the bias's own supply pin (``signoff sim signoff/hunil.toml bias_enable --corner ...``). The wake-up time is the last moment the ``nbias`` copy, averaged over 100 ns to remove the ring's ripple, is more than 0.5 % away from its running value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - running (uA)
+     - standby, 2 us after ``en`` falls (nA)
+     - standby, 50 us after (nA)
+     - wake-up to 0.5 % (ns)
+   * - tt
+     - 74.6
+     - 0.133
+     - 0.122
+     - 600
+   * - ss_cold
+     - 56.6
+     - 0.039
+     - 0.027
+     - 760
+   * - ff_hot
+     - 95.0
+     - 9.13
+     - 9.12
+     - 520
+
+In standby every internal node is within 0.1 mV of its rail at all three corners. Single devices at their standby voltages put most of the ff_hot figure in the subthreshold leakage of the lvt devices that see the full supply (``XMS1``, ``XMP1``, ``XMTP`` and the sinks on ``sum``). Most of the wake-up time is the start-up. The loop capacitor charges for 0.3 to 0.5 us and the current overshoots by about 10 % before it settles.
