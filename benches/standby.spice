@@ -78,6 +78,8 @@ crx_data rx_data 0 5f
 
 .control
 set num_threads=1
+* Trapezoidal integration rings on the supply pins once the nodes stand still, which swamps a nA reading.
+option method=gear
 * The ring runs only until t_off, and nothing switches in standby, so the step is left to the truncation error.
 tran 0.1n $&sim_end
 let total = i(vs_bias) + i(vs_limiter) + i(vs_regen) + i(vs_vco) + i(vs_pd) + i(vs_comp)
