@@ -14,7 +14,7 @@ Vsource tx 0 dc 0
 Xchannel tx rx_in 0 body_channel
 Xlimiter vdd 0 vdd rx_in lim hunil_limiter
 Xregen vdd 0 vdd lim ref hunil_regenerator
-Xvco vdd 0 lim nbias 0 0 0 0 0 vco hunil_vco
+Xvco vdd 0 vdd lim nbias 0 0 0 0 0 vco hunil_vco
 Vlevel level 0 dc 0.3
 Rinp level inp 1k
 Rinn level inn 1k

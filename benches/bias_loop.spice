@@ -60,7 +60,7 @@ Vsource tx 0 dc 0
 Xchannel tx rx_in 0 body_channel
 Xlimiter vdd 0 vdd rx_in lim hunil_limiter
 Xregen vdd 0 vdd lim ref hunil_regenerator
-Xvco vdd 0 lim nbias 0 0 0 0 0 vco hunil_vco
+Xvco vdd 0 vdd lim nbias 0 0 0 0 0 vco hunil_vco
 Xvco_load vdd 0 vco vco_b bench_inverter
 Vlevel level 0 dc 0.3
 Rinp level inp 1k

@@ -10,7 +10,7 @@ Xlimiter vdd 0 vdd rx_in lim hunil_limiter
 * next stages
 Xbias vdd 0 vdd nbias pbias hunil_bias
 Xregen vdd 0 vdd lim ref hunil_regenerator
-Xvco vdd 0 lim nbias trim4 trim3 trim2 trim1 trim0 vco hunil_vco
+Xvco vdd 0 vdd lim nbias trim4 trim3 trim2 trim1 trim0 vco hunil_vco
 
 * trim code 16 through inverters
 XTP4 trim4 0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

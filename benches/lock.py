@@ -27,7 +27,7 @@ Xchannel tx rx_in 0 body_channel
 Xlimiter vdd 0 vdd rx_in lim hunil_limiter
 Xbias vdd 0 vdd nbias pbias hunil_bias
 Xregen vdd 0 vdd lim ref hunil_regenerator
-Xvco vdd 0 lim nbias trim4 trim3 trim2 trim1 trim0 vco hunil_vco
+Xvco vdd 0 vdd lim nbias trim4 trim3 trim2 trim1 trim0 vco hunil_vco
 Xref_load vdd 0 ref ref_b bench_inverter
 Xvco_load vdd 0 vco vco_b bench_inverter
 Xlogic_load vdd 0 vco logic_b bench_inverter

@@ -13,7 +13,7 @@ Vprobe chan rx_in dc 0 ac 1
 Xlimiter vdd 0 vdd rx_in lim hunil_limiter
 Xbias vdd 0 vdd nbias pbias hunil_bias
 Xregen vdd 0 vdd lim ref hunil_regenerator
-Xvco vdd 0 lim nbias vdd 0 0 0 0 vco hunil_vco
+Xvco vdd 0 vdd lim nbias vdd 0 0 0 0 vco hunil_vco
 Xref_load vdd 0 ref ref_b bench_inverter
 Xvco_load vdd 0 vco vco_b bench_inverter
 

@@ -27,7 +27,7 @@ Vtx tx 0 0
 xchannel tx rx_in 0 body_channel
 xlimiter vdd 0 vdd rx_in lim hunil_limiter
 xregen vdd 0 vdd lim ref hunil_regenerator
-xvco vdd 0 lim nbias trim4 trim3 trim2 trim1 trim0 vco_out hunil_vco
+xvco vdd 0 vdd lim nbias trim4 trim3 trim2 trim1 trim0 vco_out hunil_vco
 xpd vdd 0 vco_out ref up dn hunil_phase_detector
 xfilter 0 up dn up_f dn_f hunil_filter
 cw_lim lim 0 15f

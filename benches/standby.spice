@@ -61,7 +61,7 @@ Vs_comp vdd vdd_comp 0
 xbias vdd_bias 0 en nbias pbias hunil_bias
 xlimiter vdd_limiter 0 en rx_in lim hunil_limiter
 xregen vdd_regen 0 en lim ref hunil_regenerator
-xvco vdd_vco 0 lim nbias trim4 trim3 trim2 trim1 trim0 vco_out hunil_vco
+xvco vdd_vco 0 en lim nbias trim4 trim3 trim2 trim1 trim0 vco_out hunil_vco
 xpd vdd_pd 0 vco_out ref up dn hunil_phase_detector
 xfilter 0 up dn up_f dn_f hunil_filter
 xcomp vdd_comp 0 up_f dn_f sample_clk pbias rx_data hunil_comparator
@@ -80,8 +80,8 @@ crx_data rx_data 0 5f
 set num_threads=1
 * Trapezoidal integration rings on the supply pins once the nodes stand still, which swamps a nA reading.
 option method=gear
-* The ring runs only until t_off, and nothing switches in standby, so the step is left to the truncation error.
-tran 0.1n $&sim_end
+* The ring runs only until t_off and nothing switches in standby, so the step is left to the truncation error, up to 20 ns.
+tran 0.1n $&sim_end 0 20n
 let total = i(vs_bias) + i(vs_limiter) + i(vs_regen) + i(vs_vco) + i(vs_pd) + i(vs_comp)
 
 * receiving, just before en falls

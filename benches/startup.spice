@@ -18,7 +18,7 @@ Xbias vdd_bias 0 vdd nbias pbias hunil_bias
 
 * real loads: the VCO's reference and trim mirrors, and the comparator's tail
 Xregen vdd 0 vdd lim ref hunil_regenerator
-Xvco vdd 0 lim nbias 0 0 0 0 0 vco hunil_vco
+Xvco vdd 0 vdd lim nbias 0 0 0 0 0 vco hunil_vco
 Xvco_load vdd 0 vco vco_b bench_inverter
 Vlevel level 0 dc 0.3
 Rinp level inp 1k

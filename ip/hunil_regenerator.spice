@@ -15,8 +15,9 @@ XNR replica replica vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=
 * square high and out low. A low ref keeps the detector's ref flop in its static clear.
 XEP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XEN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* wide, so its drop at the replica's current moves the replica's trip point by only a few mV
-XHR replica_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* wide, so its drop at the replica's current moves the trip point by only a few mV, and L=0.5 because a
+* minimum-length pfet this wide leaks hundreds of nA at ff_hot
+XHR replica_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * minimum size, so it adds little capacitance to the squarer's input
 XHG gate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

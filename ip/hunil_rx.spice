@@ -9,7 +9,7 @@ xlimiter vdd vss en rx_in lim hunil_limiter
 xregen vdd vss en lim ref hunil_regenerator
 
 * ring
-xvco vdd vss lim nbias trim4 trim3 trim2 trim1 trim0 vco_out hunil_vco
+xvco vdd vss en lim nbias trim4 trim3 trim2 trim1 trim0 vco_out hunil_vco
 
 * decision path
 xpd vdd vss vco_out ref up dn hunil_phase_detector

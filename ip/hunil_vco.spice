@@ -1,5 +1,5 @@
 * hunil_vco: current-starved three-stage ring with injection and 5-bit trim
-.subckt hunil_vco vdd vss inj nbias trim4 trim3 trim2 trim1 trim0 out
+.subckt hunil_vco vdd vss en inj nbias trim4 trim3 trim2 trim1 trim0 out
 
 * reference branch
 * The bias diode's L with 17/16 of its width. The extra sixteenth lifts code 16 so that the reach is centred
@@ -8,6 +8,16 @@ XMREF pref nbias vss vss sky130_fd_pr__nfet_01v8 w=17 l=8 ad=4.93 as=4.93 pd=34.
 * L=8 as in the trim units. Narrow units carry about 1.6 times their share of width, so W=100 and 105 give r near 1.8 %.
 XMPREF pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=8 ad=29 as=29 pd=200.58 ps=200.58
 XMPCOPY control pref vdd vdd sky130_fd_pr__pfet_01v8 w=105 l=8 ad=30.45 as=30.45 pd=210.58 ps=210.58
+
+* power-down
+* With nbias at vss nothing drives pref, which only creeps up through its own diode. Its 17 pF of gates left the
+* trim units and XMPCOPY conducting about 1 uA 2 us after en fell, so pref is pulled to vdd, and control and
+* pctl to their off rails. L=0.5 keeps each switch's leakage near a pA.
+XEP en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XEN en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XOFF_PREF pref en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOFF_CONTROL control en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XOFF_PCTL pctl en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * trim array
 * Each unit is W=1 L=8 (8 um2), so units match to about 2 % and the MSB step stays monotonic.
