@@ -4,7 +4,7 @@
 .include benches/drivers.spice
 
 .param code = 16
-.param t_off = 4u
+.param t_off = 1.5u
 .param sim_end = {t_off + 51u}
 .csparam t_off = {t_off}
 .csparam sim_end = {sim_end}
