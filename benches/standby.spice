@@ -120,7 +120,7 @@ foreach after 2 50
     let branch_na = branch * 1e9
     echo "$after us: $block $&branch_na nA"
   end
-  foreach node lim ref vco_out up dn up_f dn_f nbias pbias rx_data xpd.up_x xpd.up_b xpd.dn_x xpd.dn_b xpd.rst xregen.gate
+  foreach node lim ref vco_out up dn up_f dn_f nbias pbias rx_data xpd.up_x xpd.up_b xpd.dn_x xpd.dn_b xpd.rst xregen.gate xvco.pref xvco.control xvco.pctl xbias.gate xbias.sum
     meas tran level find v($node) at=$&t_read
     let level_mv = level * 1000
     echo "$after us: $node $&level_mv mV"
