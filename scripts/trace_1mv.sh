@@ -38,7 +38,7 @@ wait
     echo
     grep -E '^(bit_errors|code|low_one_mv|high_zero_mv|input_mv) = ' "$run/run.log" | sed 's/^/    /' \
       || echo "The run printed no figures."
-    supply=$(sed -n 's/^\.param vdd=//p' "$run/run.sp")
+    supply=$(sed -n 's/^\.param vdd=//p' "$run/run.sp" | head -1)
     start=$(sed -n 's/^\.param bit_start = \([0-9.]*\)n$/\1e-9/p' "$run/run.sp" | head -1)
     echo
     python3 scripts/lock_trace.py "$run/trace.data" --supply "$supply" --bit-start "$start" --rows
