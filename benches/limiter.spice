@@ -40,6 +40,14 @@ ac lin 41 40meg 60meg
 let gain = db(v(lim) / v(rx_in))
 let gain_db = vecmin(gain)
 echo "gain_db = $&gain_db"
+
+* gain at the 13.56 MHz blocker
+ac lin 1 13.56meg 13.56meg
+let blocker = db(v(lim) / v(rx_in))
+let gain_13_db = vecmax(blocker)
+let rejection_db = ac1.gain_db - gain_13_db
+echo "gain_13_db = $&gain_13_db"
+echo "rejection_db = $&rejection_db"
 rusage time
 .endc
 .end

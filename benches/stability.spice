@@ -6,25 +6,38 @@
 * ip/hunil_limiter.spice.
 .param inject_v1=0 inject_i1=0 inject_v2=0 inject_i2=0 inject_v3=0 inject_i3=0
 
-Vdd vdd 0 {vdd}
-
 * channel source at zero amplitude
 Vsource tx 0 dc 0
 Xchannel tx rx_in 0 body_channel
 
 * limiter
+* The macro's supply arrives through supply_r, and stage 1's header is fed from rail_in, so that the loop
+* through the shared supply can be broken there (see rail_loop_db below).
+.param supply_r=1 inject_rail=0
+Vsupply vdd_source 0 {vdd}
+Rsupply vdd_source vdd {supply_r}
+Vrail rail_in vdd dc 0 ac {inject_rail}
+XEP enb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XEN enb vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH1 rail1 enb rail_in vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCR1 0 rail1 0 0 sky130_fd_pr__nfet_01v8 w=18 l=20 m=3 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XH2 rail2 enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XH3 rail3 enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCIN rx_in g1 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XMN1 o1 g1 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMP1 o1 g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+XMP1 o1 g1 rail1 vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
 XRF1 o1 r1 0 sky130_fd_pr__res_high_po w=0.35 l=200
 XC12 o1 g2 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XMN2 o2 g2 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMP2 o2 g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+XMP2 o2 g2 rail2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
 XRF2 o2 r2 0 sky130_fd_pr__res_high_po w=0.35 l=200
 XC23 o2 g3 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XMN3 lim g3 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMP3 lim g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+XMP3 lim g3 rail3 vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
 XRF3 lim r3 0 sky130_fd_pr__res_high_po w=0.35 l=200
+XPD1 o1 enb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPD2 o2 enb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPD3 lim enb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 C_in rx_in 0 60f
 C_o1 o1 0 50f
 C_o2 o2 0 50f
@@ -134,6 +147,17 @@ end
 if crossings > 0
   echo "phase_margin_deg = $&margin"
 end
+
+* loop through the shared supply, broken at stage 1's header
+* The return is what the shared rail does when stage 1's own rail is moved by 1 V, every loop of the
+* limiter's feedback stages closed.
+alterparam inject_i3=0
+alterparam inject_rail=1
+reset
+ac dec 40 1meg 1g
+let rail = db(v(vdd))
+let rail_loop_db = vecmax(rail)
+echo "rail_loop_db = $&rail_loop_db"
 rusage time
 .endc
 .end

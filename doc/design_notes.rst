@@ -248,3 +248,24 @@ The ring node timed at its mean read the 40 MHz side high
 
 A fault that stops the bench is not a caught fault
    The planted injection fault (the VCO's injection pair tied off as dummies) stopped the model bench at its first lock check at every corner, so ``model_40`` gave no value. signoff counts a fault as caught only when a row goes from pass to fail with a value, and the CI run of 9f52748 failed on it. The planted fault is now the phase detector's two inputs swapped at the receiver's top, which the model's block runs do not see but its transistor run does. On a patched copy it read ``error_40_pct`` 205.27, 207.35 and 198.39 at tt, ss_cold and ff_hot, with ``error_60_pct`` above 200 at each (``runs/model.md``).
+
+Power-down and blockers
+-----------------------
+
+The limiter had an ``en`` pin and no power-down
+   The first commits of the power-down work gave the limiter an ``en`` port without using it, while its redesign against blockers waited on a branch. The CI run of those commits read 154.5 uA in standby at tt and four nodes between the rails. The limiter now has one header a stage and every stage output held at vss, and the standby deck reads 5.6 nA at tt with no node between the rails (``signoff sim signoff/hunil.toml standby --corner tt``).
+
+The ring's reference crept up in standby
+   With ``nbias`` held at vss nothing drove ``pref``, which rose through its own diode, and its 17 pF of gates left the trim units conducting about 1 uA 2 us after ``en`` fell. ``pref`` is now pulled to vdd, and ``control`` and ``pctl`` to their off rails.
+
+The standby deck spent its time on a fine step
+   The standby transient first kept the 0.1 ns print step as its largest step through 50 us of standby, and took 208 CPU s at tt. Its largest step is now 20 ns, and the receiver is powered down 1.5 us after the supply, once the bias and ring run, which brought it to 60 CPU s at tt.
+
+A hold device the rows did not miss
+   Removing the regenerator's gate hold (``XHG``) was the first candidate for the planted standby fault, but the gate still went to vss through the replica's resistor, and no row failed. Removing the limiter's output hold was not caught either, because the last stage's nfet, its gate tied to its output through the feedback resistor, discharges ``lim`` to near vss once the header opens. The planted fault is the ring's ``control`` hold, whose removal leaves two nodes between the rails at tt.
+
+One supply for three stages
+   With 10 Ohm of supply impedance the limiter's stage loops, closed through the shared supply, had a phase margin of -4.7 degrees at tt, and with 1 Ohm and equal headers stage 1's rail moved the shared supply by -3.5 dB at ff_hot. Stage 1's header is now narrow (W=2) with 9 pF on its rail, and the stability bench feeds the macro through 1 Ohm. The rail's response is then -16.9, -18.4 and -20.3 dB and the worst stage margin 52.2, 49.7 and 60.6 degrees at tt, ss_cold and ff_hot.
+
+Split feedback without selectivity
+   A three-stage limiter whose feedback resistors were split, with a MOS capacitor at the middle and each stage behind its own MIM and resistor, peaked near 20 MHz. The stage loop through the middle node made each section second order below 10 MHz, and the stages' own poles took 8.6 dB between 28 and 72 MHz, so the gain at 13.56 MHz stood 6.6, 12.7 and -2.1 dB above the band's lowest at tt, ss_cold and ff_hot. The sections' corners must sit near 25 MHz with the stage poles well above 100 MHz, which this stage current does not give.
