@@ -5,7 +5,7 @@ CORNER ?= tt
 JOBS ?= 4
 BUILD := build
 
-.PHONY: all rtl layout stimulus rx held trim sweep crossings model-ber trim-yield drift-record wake-record trace-1mv test datasheet-plots signoff clean
+.PHONY: blocker-record all rtl layout stimulus rx held trim sweep crossings model-ber trim-yield drift-record wake-record trace-1mv test datasheet-plots signoff clean
 
 all: rtl
 
@@ -74,6 +74,21 @@ wake-record: rtl layout
 	  --title "Shortest wake-up" \
 	  --about "Each run is the rx deck at 5 mV: the trim search, 2 us or more of standby, en up wake_us before the preamble, then 32 bits of PRBS7." \
 	  --output runs/wake.md
+
+# largest blockers at 13.56 and 100 MHz with no bit error at tt, in 2 dB steps over the 60 MHz tone at rx_in, outside CI
+BLOCKER_DB := 0 2 4 6 8 10 12 14 16 18 20
+
+blocker-record: layout
+	$(PYTHON) scripts/error_sweep.py --bench blocker --parameter blocker_db --values $(BLOCKER_DB) --unit dB \
+	  --fixed blocker_mhz=13.56 --corners tt --holds largest --jobs $(JOBS) --work $(BUILD)/blocker_13 \
+	  --title "Largest 13.56 MHz blocker" \
+	  --about "Each run is the blocker deck at 5 mV and the stored tt code, the blocker's peak at rx_in blocker_db over the 60 MHz tone's." \
+	  --output runs/blocker_13.md
+	$(PYTHON) scripts/error_sweep.py --bench blocker --parameter blocker_db --values $(BLOCKER_DB) --unit dB \
+	  --fixed blocker_mhz=100 --corners tt --holds largest --jobs $(JOBS) --work $(BUILD)/blocker_100 \
+	  --title "Largest 100 MHz blocker" \
+	  --about "Each run is the blocker deck at 5 mV and the stored tt code, the blocker's peak at rx_in blocker_db over the 60 MHz tone's." \
+	  --output runs/blocker_100.md
 
 # the 1 mV receive runs traced bit by bit: limiter swing, ring lock and filter level, outside CI
 trace-1mv: rtl layout

@@ -24,6 +24,7 @@
 
 .include benches/held_receiver.spice
 Vlevel level_mv 0 {vin_mv}
+Vblocker blocker 0 0
 
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
 * Receiver at a held trim code, with its supply, transmitter, channel and sample clock
-* The including deck sets code, phase60, bit_start, bit_period and sample_delay, and drives bits and level_mv
-* (the transmitter's level, 5 for the rx deck's 5 mV setting).
+* The including deck sets code, phase60, bit_start, bit_period and sample_delay, and drives bits, level_mv
+* (the transmitter's level, 5 for the rx deck's 5 mV setting) and blocker (volts added at the transmitter).
 
 * supply
 Vramp vsupply 0 pwl(0 0 200n {vdd})
@@ -44,10 +44,10 @@ xcode1 vdd 0 code1_in trim1 bench_buffer
 xcode0 vdd 0 code0_in trim0 bench_buffer
 
 * transmitter: both tones start at the bit boundary, the 60 MHz one phase60 degrees late
-* (continuous-phase BFSK at phase60 = 0)
+* (continuous-phase BFSK at phase60 = 0), with another transmitter's signal added from the node blocker
 Btx tx 0 V = {chan_src_5mv / 5} * v(level_mv) * (time > bit_start ? 1 : 0) *
 + ( v(bits) * sin(2 * pi * 60e6 * (time - bit_start) + {phase60} * pi / 180)
-+ + (1 - v(bits)) * sin(2 * pi * 40e6 * (time - bit_start)) )
++ + (1 - v(bits)) * sin(2 * pi * 40e6 * (time - bit_start)) ) + v(blocker)
 xchannel tx rx_in 0 body_channel
 
 * sample clock, rising edge at the bit centre

@@ -23,6 +23,7 @@
 
 .include benches/held_receiver.spice
 Vlevel level_mv 0 {vin_mv}
+Vblocker blocker 0 0
 
 * bit pattern: 1010 preamble, then 16 bits with runs of one to three of each tone
 Vbits bits 0 pwl(0.000n 1 3199.950n 1 3200.050n 0 3399.950n 0 3400.050n 1 3599.950n 1 3600.050n 0

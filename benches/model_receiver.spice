@@ -10,6 +10,7 @@
 
 .param phase60 = 0
 Rbits bits 0 1meg
+Vblocker blocker 0 0
 .include benches/held_receiver.spice
 
 .csparam stop = {stop}

@@ -23,6 +23,9 @@ Receiver ``hunil_rx``:
    * - ``vss``
      - ground
      -
+   * - ``en``
+     - in
+     - High to receive, 0 or VDD, from the SoC's always-on domain. Low opens every path from ``vdd`` and holds the internal nodes at the rails (see Power-down and wake-up).
    * - ``rx_in``
      - analog in
      - From the receive electrode. It is AC-coupled inside the macro through 3.2 pF, which puts the input corner at 1.4 MHz at tt (1.0 to 1.8 MHz over the corners). The receiver made no bit errors from 5 mV to 50 mV peak of the larger tone (see the results).
@@ -56,7 +59,10 @@ Trim logic ``hunil_trim``:
      - ``vco_out`` through one gate.
    * - ``rst_n``
      - in
-     - Asynchronous reset, released on the second ``ref_clk`` rising edge after it goes high. Reset sets the code to 16 (5'b10000) and clears ``trim_done`` and ``count``.
+     - Asynchronous reset, released on the second ``ref_clk`` rising edge after it goes high. Reset sets the code to 16 (5'b10000) and clears ``trim_done``, ``trim_error`` and ``count``.
+   * - ``en``
+     - in
+     - The receiver's ``en``, synchronised to ``ref_clk``. A search opens its first window only after ``en`` has been high for 20 reference cycles (2 us), and ``en`` falling once the windows have begun ends the search with ``trim_error``.
    * - ``test_mode``
      - in
      - Synchronised to ``ref_clk``. A rising edge starts a search. When it falls the code holds, and a search still running stops where it is.
@@ -69,6 +75,9 @@ Trim logic ``hunil_trim``:
    * - ``trim_done``
      - out
      - The search has finished and ``count`` is valid. It stays high until the next reset or search.
+   * - ``trim_error``
+     - out
+     - The search was void, because a window counted no ring cycle or ``en`` fell during the windows. The code returns to 16 and ``trim_done`` stays low. It clears at the next reset or search.
    * - ``count[8:0]``
      - out
      - Ring cycles counted in the 4 us window of the final code. It saturates at 511.
@@ -128,6 +137,37 @@ The bias is self-biased and has its own start-up circuit. No pin has to be drive
 So the receiver is ready 3 us after the supply starts to ramp, once its code is in place. That is the shortest time we have run, not a measured least time. The limiter's coupling capacitors are what take the ring up to 2 us to settle.
 
 The trim logic adds two ``ref_clk`` cycles for its reset release and, at boot, the few cycles of ``code_load`` (see the boot procedure below).
+
+Power-down and wake-up
+----------------------
+
+With ``en`` low the receiver draws only leakage. The bias loop, its supply branch and its start-up are opened and ``nbias`` is held at vss, which turns off the ring's reference and starving devices. Each limiter stage has its own header, and every stage output is held low. A low ``lim`` leaves the ring's injection device holding the ring with ``vco_out`` low, and the regenerator's replica and squarer are cut with ``ref`` held low, so each phase detector flop sits in its static clear. No node that drives a gate is left between the rails. The trim code is held by ``hunil_trim`` and needs no reload after a wake-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Standby (``en`` low), larger of the readings 2 and 50 us after ``en`` falls
+     - Current
+     - Source
+   * - tt
+     - 5.6 nA
+     - ``standby_current`` row, CI
+   * - ss_cold
+     - 1.9 nA
+     - ``standby_current_corners``, reported
+   * - ff_hot
+     - 1.09 uA
+     - ``standby_current_corners``, reported
+   * - Receiving (``en`` high), tt
+     - 359 uA
+     - standby bench, before ``en`` falls
+
+The standby bench also reads 21 nodes at both times: ``lim``, ``ref``, ``vco_out``, the detector's outputs and dynamic nodes, the filter outputs, ``rx_data``, ``nbias``, ``pbias``, and the control nodes of the ring and the bias. At every corner each sat within a tenth of the supply of a rail (``standby_held_nodes``). The limiter's inner stage outputs are held by the same kind of device as ``lim`` but are not among the nodes read.
+
+After ``en`` rises the bias settles first, then the limiter's stages re-bias through their feedback, and the regenerator's replica settles through its own coupling. The rx testbench powers the receiver down after its search and raises ``en`` 2 us before the first preamble bit, so every rx row at every corner is received after a wake-up (``wake_errors``). At 2 us the rx runs at tt, ss_cold and ff_hot on commit 7a59728 made no error. A shorter wake-up has not been run (``make wake-record``).
+
+So a wake-up needs 2 us of ``en`` high before the preamble, and the trim logic waits the same 2 us before a search opens its first window.
 
 Results
 -------
@@ -546,7 +586,7 @@ The timing below comes from ``rtl/hunil_trim.sv`` at 10 MHz. Cycles are counted 
      - 3
      - 3
      - 0.3 us
-   * - Settle before the MSB trial
+   * - Settle before the MSB trial, counted while ``en`` is high
      - 20
      - 23
      - 2.3 us
@@ -565,16 +605,18 @@ The timing below comes from ``rtl/hunil_trim.sv`` at 10 MHz. Cycles are counted 
 
 So ``trim_done`` rises on edge 243, between 24.2 and 24.3 us after ``test_mode`` rises (3 + 20 + 5 x 44 = 243 cycles). When the search ends on code 0 it rises on edge 287, between 28.6 and 28.7 us. The first gate opens on edge 25, 2.4 to 2.5 us after ``test_mode``. The trim bench raises ``test_mode`` at 0.6 us and sees ``trim_done`` at 24.85 us (``runs/crossings.md``), which agrees.
 
+The settle is the receiver's wake-up time. Its cycles count only while ``en`` is high and start again if ``en`` falls, so a search started before ``en`` rises opens its first window 24 edges after ``en`` rises and ends 243 edges after it (logic bench, with ``en`` rising 30 ns, 130 ns, 2.33 us and 5.03 us after ``test_mode``). A ring that never starts counts nothing in the first window, and ``trim_error`` rises on edge 67 with the code back at 16, where a plain count of zero would have cleared no bit and left code 31.
+
 The read wait of 2 cycles after each gate covers the gate's synchroniser for a ring down to 15 MHz. Since the count is the number of ring edges in a 4 us window, a count N means a frequency between (N - 1)/4 and (N + 1)/4 MHz.
 
 Steps
 ~~~~~
 
-1. Apply the supply (1.8 V) with ``rst_n`` low, and let it reach its final value. Keep ``rx_in`` free of any signal for the whole search. ``sample_clk`` may run or stay low.
+1. Apply the supply (1.8 V) with ``rst_n`` low and ``en`` high, and let it reach its final value. Keep ``rx_in`` free of any signal for the whole search. ``sample_clk`` may run or stay low.
 2. Start the 10 MHz reference on ``ref_clk``, and keep it running to the end of the search.
 3. Release ``rst_n``. The logic leaves reset on the second ``ref_clk`` rising edge after that, with the code at 16.
 4. Raise ``test_mode`` at least 2 reference cycles after ``rst_n`` rises. Our testbenches have the supply at its final value at 0.2 us, release ``rst_n`` at 0.4 us and raise ``test_mode`` at 0.6 us, so the first gate opens near 3.05 us. The searches at the three CI corners met ``trim_freq`` with this timing. These are the least times we have run.
-5. Wait at least 243 reference cycles (24.3 us) with ``test_mode`` high, then wait for ``trim_done`` to be high. It will be high by 287 cycles (28.7 us) after ``test_mode`` rose. If it is still low then, the search did not run, and the part fails. Do not lower ``test_mode`` before ``trim_done`` is high, because that stops the search on a partial code.
+5. Wait at least 243 reference cycles (24.3 us) with ``test_mode`` high, then wait for ``trim_done`` to be high. It will be high by 287 cycles (28.7 us) after ``test_mode`` rose. If ``trim_error`` is high, or ``trim_done`` is still low then, the search did not run, and the part fails. Do not lower ``test_mode`` before ``trim_done`` is high, because that stops the search on a partial code.
 6. Read ``trim[4:0]`` and ``count[8:0]``. Both hold until the next reset or search, also after ``test_mode`` falls.
 7. Check the count against the pass window below.
 8. Lower ``test_mode``. The code stays on ``trim``.
@@ -608,6 +650,10 @@ The specification's window is 50 MHz +/- 3 %, 48.5 to 51.5 MHz. With the one-cou
      - over 205
      - 0
      - fail, the ring is too fast for the trim's reach
+   * - low, with ``trim_error`` high
+     -
+     - 16
+     - fail, the ring did not run or ``en`` fell during the search
    * - low after 287 cycles
      -
      -
@@ -622,12 +668,14 @@ Boot procedure
 
 At power-up the code is 16, which is not a trimmed code. The SoC must load the stored code at every boot, and the load is synchronous to ``ref_clk``, so the reference must be running until the load is done.
 
-1. Apply the supply with ``rst_n`` low, and keep ``test_mode`` low.
+1. Apply the supply with ``rst_n`` low, and keep ``test_mode`` low. ``en`` may be high or low, since the load does not need the ring.
 2. Run ``ref_clk`` at any frequency from 1 to 10 MHz.
 3. Release ``rst_n``, and wait at least 2 ``ref_clk`` cycles.
 4. Drive the stored code on ``code_in[4:0]``, then hold ``code_load`` high for at least 3 ``ref_clk`` cycles, with ``code_in`` steady until ``code_load`` has fallen. ``code_load`` and ``code_in`` are sampled without a synchroniser, so they should come from logic clocked by ``ref_clk`` (the flow times them with 20 ns of input delay at 10 MHz). Holding ``code_load`` for several cycles also makes the last sample a clean one.
 5. ``ref_clk`` may stop once ``code_load`` has fallen. The code holds without it.
-6. Start receiving once the ring has settled. At tt a code change settles within 200 ns (``runs/sweep_settle.md``), and the ring needs about 2 us after the supply ramp.
+6. Raise ``en``, and start receiving 2 us later. At tt a code change settles within 200 ns (``runs/sweep_settle.md``), and the ring needs about 2 us after the supply ramp or after ``en`` rises.
+
+From then on the SoC can lower ``en`` between receptions. The code holds in ``hunil_trim`` through standby, and each reception starts 2 us after ``en`` rises again.
 
 Any later reset returns the code to 16, so the load must be repeated after every ``rst_n`` pulse. ``code_load`` is ignored while ``test_mode`` is high.
 

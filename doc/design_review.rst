@@ -157,3 +157,23 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - moderate
      - The comparator's offset row now runs in the decision path's configuration only. The rest applies once more cells are drawn.
      - ``signoff/hunil.limits.toml`` and ``signoff/decision_path.limits.toml`` share no row name.
+   * - R28
+     - A power-down that holds only the bias loop leaves the supply branch and the supply pfet term running, and they push current into an ``nbias`` meant to sit at vss, near 38 uA at tt against the 1 uA budget.
+     - serious
+     - ``en`` opens every path from vdd in the bias (loop, supply branch, pfet term, start-up pull-up) and pulls ``sum`` up before ``nbias`` goes to vss. The limiter, the regenerator and the ring have their own switches and holds (``doc/datasheet.rst``, Power-down and wake-up).
+     - Rows ``standby_current`` (tt) and ``standby_current_corners``: 5.63 nA at tt, 1.90 nA at ss_cold and 1.09 uA at ff_hot, the larger of the readings 2 and 50 us after ``en`` falls, with each block's current printed (standby bench at the three corners, on commit 7a59728).
+   * - R30
+     - With ``ref`` held high in standby the detector's up flop has no driver on its dynamic node, which leaks through mid-rail for 15 us to over 1 ms.
+     - serious
+     - The regenerator holds ``ref`` low and the limiter holds ``lim`` low, so the ring holds ``vco_out`` low and both detector flops sit in their static clear.
+     - Row ``standby_held_nodes``: 0 of the 21 nodes read off the rails at 2 and 50 us at the three corners (same runs as R28). The planted fault ``ring_control_hold_missing`` leaves out the ring's control hold and is caught by this row at tt.
+   * - R31
+     - A header shared by the limiter's stages closes a loop from the last stage's supply current back to the first stage.
+     - moderate
+     - One header a stage, with stage 1 behind a narrow header and its own filter capacitor. Fed through 10 Ohm of shared supply, stage 1 with a header as wide as the others had -4.7 degrees of margin at tt (``doc/design_notes.rst``, Power-down and blockers).
+     - The stability bench holds the headers and breaks the loop at stage 1's rail, fed through 1 Ohm. Row ``limiter_rail_loop`` (at most -10 dB) and the locked ``stability`` row at the three corners.
+   * - R32
+     - A search started with the ring stopped counts zero in every window and stores code 31, and a search started before ``en`` rises counts its first windows on a ring still waking.
+     - moderate
+     - The trim logic takes ``en``, counts its 20-cycle settle only while ``en`` is high, and ends a search whose window counted no cycle, or during which ``en`` fell, with ``trim_error`` and code 16.
+     - Rows ``logic_bench`` and ``logic_reset``: cases with the ring stopped after reset, after a good search and before a reset (``trim_error`` on edge 67), with ``en`` rising 30 ns to 5.03 us after ``test_mode`` (first window 24 edges after ``en``) and with ``en`` falling in the settle and in a window. The flow rows run on the same logic. The datasheet's trim and boot procedures give ``en``'s place.
