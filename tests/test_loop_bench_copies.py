@@ -34,7 +34,7 @@ def limiter_body(text):
 def test_bench_copy_matches_cell():
     cell = devices(limiter_body((ROOT / "ip/hunil_limiter.spice").read_text()))
     bench = devices((ROOT / "benches/stability.spice").read_text())
-    assert {"XRF1", "XRF2", "XRF3", "XCIN"} <= cell.keys()
+    assert {"XCIN", "XRS1", "XRS5", "XRB1", "XRB5", "XCB1", "XCB5", "XLN5"} <= cell.keys()
     for name, device in cell.items():
         assert bench.get(name) == device, name
 
