@@ -21,13 +21,14 @@ XH5 rail5 enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.5
 * so the resistor can be low, which keeps its noise under that of the stage.
 XCIN in g1 sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XRS1 b1 g1 vss sky130_fd_pr__res_high_po w=0.35 l=5
-* wider than the later stages for noise, about 110 uA at tt with its load
+* wider than the later stages for noise
+* Its rail sits 0.15 V low at tt, so it draws about the same 79 uA as each later stage.
 XMN1 o1 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP1 o1 g1 rail1 vdd sky130_fd_pr__pfet_01v8_lvt w=4.67 l=0.35 ad=1.35 as=1.35 pd=9.92 ps=9.92
-* L=1.5 load for a gain near 4 against the wider input pair
+* L=1.5 load, so the wider input pair still gets a gain near 6
 XLN1 o1 o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XLP1 o1 o1 rail1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* bias servo, about 1 MHz of loop crossing
+* bias servo, loop crossing near 1.5 MHz
 * b1 must stay an AC ground against the low section resistor, hence twice the capacitor
 XRB1 o1 b1 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XCB1 vss b1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -37,21 +38,23 @@ XCB1 vss b1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 m=2 ad=5.8 as=5.8 pd=4
 XC12 o1 g2 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XRS2 b2 g2 vss sky130_fd_pr__res_high_po w=0.35 l=30
 * lvt on both sides: at ss_cold and 1.62 V the regular pfet barely conducts at mid-rail
-* L=0.35 for about twice the transit frequency of L=0.5, which keeps the stage pole near 400 MHz
+* L=0.35 for about twice the transit frequency of L=0.5, which keeps the stage pole at 250 to 450 MHz
 XMN2 o2 g2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.43 as=0.43 pd=3.58 ps=3.58
 XMP2 o2 g2 rail2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=1.01 as=1.01 pd=7.58 ps=7.58
 * diode-connected inverter as load
-* It sets the gain by a ratio of like devices, near 3.5 at every corner, and keeps the output
+* It sets the gain by a ratio of like devices (4.6 to 5.6 at 40 MHz over the corners), and keeps the output
 * resistance far under the next section's resistor.
 XLN2 o2 o2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XLP2 o2 o2 rail2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * bias servo
 * b2 is the output low-pass filtered, so the section resistor ends on the stage's own trip point.
-* The loop crosses near 4 MHz with more than 80 degrees.
+* The loop crosses near 4 MHz with more than 80 degrees of margin.
 XRB2 o2 b2 vss sky130_fd_pr__res_high_po w=0.35 l=80
 XCB2 vss b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * stage 3
+* 76 fF and 61 kOhm alone would put the corner at 35 MHz at tt. The gate's capacitance and the driving
+* stage's output resistance add about a third to the time constant, which brings it to about 26 MHz.
 XC23 o2 g3 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XRS3 b3 g3 vss sky130_fd_pr__res_high_po w=0.35 l=60
 XMN3 o3 g3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.43 as=0.43 pd=3.58 ps=3.58
