@@ -271,7 +271,7 @@ Split feedback without selectivity
    A three-stage limiter whose feedback resistors were split, with a MOS capacitor at the middle and each stage behind its own MIM and resistor, peaked near 20 MHz. The stage loop through the middle node made each section second order below 10 MHz, and the stages' own poles took 8.6 dB between 28 and 72 MHz, so the gain at 13.56 MHz stood 6.6, 12.7 and -2.1 dB above the band's lowest at tt, ss_cold and ff_hot. The sections' corners must sit near 25 MHz with the stage poles well above 100 MHz, which this stage current does not give.
 
 Shunt-feedback stages loaded by the next section
-   A first five-stage cut used shunt-feedback stages, each fed from the previous one through a MIM and an input resistor into its gate (10 kOhm in, 60 kOhm of feedback, gain 6 on paper). The next stage's 10 kOhm input resistor loaded each output, so the inverter's own gain fell to about 5 and a stage gave only 2.8 at 200 MHz. The chain read 42.9, 44.1 and 39.6 dB at tt, ss_cold and ff_hot. The stages now drive a diode-connected inverter as their load and have no feedback resistor, so the next section sees a low output resistance and the gate sees only its own section.
+   A first five-stage cut used shunt-feedback stages, each fed from the previous one through a MIM and an input resistor into its gate (10 kOhm in, 60 kOhm of feedback, gain 6 on paper). The next stage's 10 kOhm input resistor loaded each output, so the inverter's own gain fell to about 5 and a stage gave only 2.8 at 200 MHz. The chain read 42.9, 39.6 and 40.8 dB at tt, ss_cold and ff_hot (plain ngspice on a copy of the limiter bench). The stages now drive a diode-connected inverter as their load and have no feedback resistor, so the next section sees a low output resistance and the gate sees only its own section.
 
 A servo node that was not an AC ground
    With a 10 x 10 um lvt capacitor (about 0.75 pF) on each servo node, the node sat near 16 kOhm at 13.56 MHz, far from ground next to stage 1's 5 kOhm section resistor, and stage 1 with its section gave only 0.7 dB more at 40 MHz than at 13.56 MHz. Each servo capacitor is now about 3 pF (6 pF on stage 1), and the servo resistor was shortened to keep the loop crossing near 4 MHz.
