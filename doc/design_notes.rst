@@ -277,7 +277,7 @@ A servo node that was not an AC ground
    With a 10 x 10 um lvt capacitor (about 0.75 pF) on each servo node, the node sat near 16 kOhm at 13.56 MHz, far from ground next to stage 1's 5 kOhm section resistor, and stage 1 with its section gave only 0.7 dB more at 40 MHz than at 13.56 MHz. Each servo capacitor is now about 3 pF (6 pF on stage 1), and the servo resistor was shortened to keep the loop crossing near 4 MHz.
 
 Input noise with a high input resistor
-   A 15 kOhm input resistor with a 0.59 pF capacitor and a narrow stage 1 (W = 1 and 2.33 um) gave 14.6, 13.4 and 18.8 nV/rtHz at tt, ss_cold and ff_hot, about twice the three-stage limiter's. Stage 1's input pair and the input resistor set most of it, and stage 2's resistor most of the rest. Section 1 is now 5.9 kOhm with 1.58 pF, stage 1 is W = 2 and 4.67 um, and section 2 has half the resistance of the later sections, which gives 8.5, 8.2 and 10.3 nV/rtHz (bench ``noise``). The receive decks now apply 10.3 nV/rtHz.
+   A 15 kOhm input resistor with a 0.59 pF capacitor and a narrow stage 1 (W = 1 and 2.33 um) gave 14.6, 13.4 and 18.8 nV/rtHz at tt, ss_cold and ff_hot (plain ngspice on a copy of bench ``noise``), about twice the three-stage limiter's. Stage 1's input pair and the input resistor set most of it, and stage 2's resistor most of the rest. Section 1 is now 5.9 kOhm with 1.58 pF, stage 1 is W = 2 and 4.67 um, and section 2 has half the resistance of the later sections, which gives 8.5, 8.2 and 10.3 nV/rtHz (bench ``noise``). The receive decks now apply 10.3 nV/rtHz.
 
 Stage 1's rail with five stages
    With a W = 3 um header and 9 pF on ``rail1``, 1 V on stage 1's header moved the shared supply by -10.6 dB at ss_cold, because four stages of gain now follow stage 1 instead of two. The rail capacitor is now about 18 pF, and the later stages' load inverters went from L = 1.2 to 1 um, which takes about 3 dB of gain off the chain. The response is then -22.3, -17.2 and -18.0 dB at tt, ss_cold and ff_hot (bench ``stability``).
