@@ -157,3 +157,34 @@ Measured
 Each figure comes from ``signoff sim signoff/hunil.toml BENCH --corner CORNER`` on commit 5832e3a, which holds the same devices as the present netlist. The limiter's own standby current is under 1 nA at every corner. The 1.09 uA at ff_hot comes from the phase detector (0.72 uA), the ring (0.19 uA) and the regenerator (0.17 uA). The receiver draws 663.6 uA at tt, or 1.19 mW against the 2.0 mW budget.
 
 The input-referred noise at ff_hot is 10.3 nV/rtHz against the 7.6 nV/rtHz recorded for the three-stage limiter, and the receive decks now apply that worst value (``benches/input_noise.spice``).
+
+Receiver at tt
+--------------
+
+``signoff sim signoff/hunil.toml rx --corner tt --samples 0`` on commit 5832e3a, with the input noise already at 10.3 nV/rtHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Bit errors
+     - Searched code
+     - Power
+     - Larger tone at ``rx_in``
+   * - 5 mV
+     - 0 of 32
+     - 14
+     - 1.132 mW
+     - 4.86 mV
+   * - 1 mV (``vin_mv=1``)
+     - 0 of 32
+     - 14
+     - 1.166 mW
+     - 0.98 mV
+   * - 5 mV at 1.62 V
+     - 0 of 32
+     - 16
+     - 0.761 mW (152.2 pJ a bit)
+     - 4.86 mV
+
+At 5 mV the bit-centre levels are 97.6 mV (lowest 60 MHz bit) and -102.5 mV (highest 40 MHz bit), and the 1 mV case reads 168.8 and -175.6 mV.
