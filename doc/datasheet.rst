@@ -1,7 +1,7 @@
 Hunil receiver datasheet
 ========================
 
-Hunil is a hard macro that receives 40/60 MHz BFSK at 5 Mb/s from a capacitive body channel on SKY130 at 1.8 V. A three-stage limiter amplifies the received tone and injects it into a three-stage current-starved ring oscillator that free-runs near 50 MHz. The ring locks to the tone, and its phase against a squared copy of the tone lags for 40 MHz and leads for 60 MHz. A tri-state phase detector and an RC filter turn that phase into a differential voltage (``up_f - dn_f``), and a clocked comparator decides each bit on the rising edge of ``sample_clk``. A 60 MHz tone reads as 1.
+Hunil is a hard macro that receives 40/60 MHz BFSK at 5 Mb/s from a capacitive body channel on SKY130 at 1.8 V. A five-stage limiter with a high-pass section before each stage amplifies the received tone and injects it into a three-stage current-starved ring oscillator that free-runs near 50 MHz. The ring locks to the tone, and its phase against a squared copy of the tone lags for 40 MHz and leads for 60 MHz. A tri-state phase detector and an RC filter turn that phase into a differential voltage (``up_f - dn_f``), and a clocked comparator decides each bit on the rising edge of ``sample_clk``. A 60 MHz tone reads as 1.
 
 The macro has two parts. ``hunil_rx`` is the analog receiver, and ``hunil_trim`` is a small block of logic that trims the ring's free-running frequency to 50 MHz at production by counting ring cycles against a 10 MHz reference. The SoC stores the code that the search finds and loads it at every boot.
 

@@ -1,11 +1,11 @@
 # Hunil
 
-Hunil is a capacitive human-body-communication receiver, built as a hard macro on SKY130 at 1.8 V. It turns a 40/60 MHz BFSK signal at 5 Mb/s into data bits. The received tone is amplified by a three-stage limiter and injected into a current-starved three-stage ring oscillator that free-runs at 50 MHz. Under injection the ring locks to the tone, and its phase against the tone changes sign with the tone's frequency. A tri-state phase detector and an RC filter turn that phase into a differential voltage, and a clocked comparator decides the bit at the bit centre (60 MHz reads as 1). SystemVerilog logic trims the ring's free-running frequency to 50 MHz at production by counting its cycles against a 10 MHz reference.
+Hunil is a capacitive human-body-communication receiver, built as a hard macro on SKY130 at 1.8 V. It turns a 40/60 MHz BFSK signal at 5 Mb/s into data bits. The received tone is amplified by a five-stage limiter, each stage behind its own high-pass section against a 13.56 MHz blocker (`doc/limiter_budget.rst`), and injected into a current-starved three-stage ring oscillator that free-runs at 50 MHz. Under injection the ring locks to the tone, and its phase against the tone changes sign with the tone's frequency. A tri-state phase detector and an RC filter turn that phase into a differential voltage, and a clocked comparator decides the bit at the bit centre (60 MHz reads as 1). SystemVerilog logic trims the ring's free-running frequency to 50 MHz at production by counting its cycles against a 10 MHz reference.
 
 ```
             +-----------+ lim  +---------------------+ vco   +----------------+ up  +--------+ up_f +------------+
  rx_in ---->| limiter   |--+-->| vco (inj, trim[4:0])|--+--->| phase_detector |---->| filter |----->| comparator |--> rx_data
- (channel)  | 3 inv + Rf|  |   +---------------------+  |  +->|  (TSPC, AND)   |---->|  2 x RC|----->|  (latch)   |
+ (channel)  | 5 inv + HP|  |   +---------------------+  |  +->|  (TSPC, AND)   |---->|  2 x RC|----->|  (latch)   |
             +-----------+  |          ^ nbias           |  |  +----------------+ dn  +--------+ dn_f +------------+
                            |   +------+-----+           |  |                                             ^ sample_clk
                            |   |    bias    |--pbias----|--|---------------------------------------------+ (tail)
