@@ -158,8 +158,8 @@ Each figure comes from ``signoff sim signoff/hunil.toml BENCH --corner CORNER`` 
 
 The input-referred noise at ff_hot is 10.3 nV/rtHz against the 7.6 nV/rtHz recorded for the three-stage limiter, and the receive decks now apply that worst value (``benches/input_noise.spice``).
 
-Receiver at tt
---------------
+Receiver
+--------
 
 ``signoff sim signoff/hunil.toml rx --corner tt --samples 0`` on commit 5832e3a, with the input noise already at 10.3 nV/rtHz:
 
@@ -188,3 +188,26 @@ Receiver at tt
      - 4.86 mV
 
 At 5 mV the bit-centre levels are 97.6 mV (lowest 60 MHz bit) and -102.5 mV (highest 40 MHz bit), and the 1 mV case reads 168.8 and -175.6 mV.
+
+The same command at ss_cold and ff_hot (``--corner ss_cold,ff_hot``) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - ss_cold
+     - ff_hot
+   * - 5 mV, bit errors
+     - 0 (code 22)
+     - 0 (code 12)
+   * - 1 mV, bit errors
+     - 0
+     - 5
+   * - 5 mV at 1.62 V, bit errors
+     - 0
+     - 0 (199.7 pJ a bit)
+   * - power at 5 mV
+     - 0.583 mW
+     - 1.988 mW
+
+Every wake-up case reads 0 bit errors. The 1 mV case at ff_hot is the one miss. There the bit-centre levels spread from -695 to +762 mV and the highest 40 MHz bit reads +76.6 mV. Its cause was not traced. The limiter's current at ff_hot (679 uA) raises the receiver's power there from the 1.154 mW recorded for the three-stage limiter to 1.988 mW.
