@@ -210,4 +210,4 @@ The same command at ss_cold and ff_hot (``--corner ss_cold,ff_hot``) gives:
      - 0.583 mW
      - 1.988 mW
 
-Every wake-up case reads 0 bit errors. The 1 mV case at ff_hot is the one miss. There the bit-centre levels spread from -695 to +762 mV and the highest 40 MHz bit reads +76.6 mV. Its cause was not traced. The limiter's current at ff_hot (679 uA) raises the receiver's power there from the 1.154 mW recorded for the three-stage limiter to 1.988 mW.
+Every wake-up case reads 0 bit errors. The 1 mV case at ff_hot is the one miss. There the bench prints centre values from -0.695 to +0.762 V, and the highest 40 MHz bit-centre level reads +76.6 mV. Its cause was not traced. The limiter's current at ff_hot (679 uA) raises the receiver's power there from the 1.154 mW recorded for the three-stage limiter to 1.988 mW.
