@@ -61,8 +61,8 @@ XC45 o4 g5 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XRS5 b5 r5 0 sky130_fd_pr__res_high_po w=0.35 l=60
 XMN5 lim g5 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.43 as=0.43 pd=3.58 ps=3.58
 XMP5 lim g5 rail5 vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=1.01 as=1.01 pd=7.58 ps=7.58
-XLN5 lim lim 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XLP5 lim lim rail5 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLN5 lim lim 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLP5 lim lim rail5 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRB5 lim b5 0 sky130_fd_pr__res_high_po w=0.35 l=80
 XCB5 0 b5 0 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPD1 o1 enb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
