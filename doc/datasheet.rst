@@ -28,7 +28,7 @@ Receiver ``hunil_rx``:
      - High to receive, 0 or VDD, from the SoC's always-on domain. Low opens every path from ``vdd`` and holds the internal nodes at the rails (see Power-down and wake-up).
    * - ``rx_in``
      - analog in
-     - From the receive electrode. It is AC-coupled inside the macro through 3.2 pF, which puts the input corner at 1.4 MHz at tt (1.0 to 1.8 MHz over the corners). The receiver made no bit errors from 5 mV to 50 mV peak of the larger tone (see the results).
+     - From the receive electrode. It is AC-coupled inside the macro through 1.58 pF into 5.9 kOhm, the limiter's first high-pass section, whose corner is near 18 MHz at tt (15 to 22 MHz over the corners, ``doc/limiter_budget.rst``). The receiver made no bit errors from 5 mV to 50 mV peak of the larger tone (see the results).
    * - ``sample_clk``
      - in
      - Bit clock, 0 to VDD, 5 MHz. Its rising edge must fall at the bit centre. The comparator's latch decides on the rising edge and is precharged while the clock is low. The testbenches drive it with a 50 % duty cycle through two inverters.
@@ -134,7 +134,7 @@ The bias is self-biased and has its own start-up circuit. No pin has to be drive
      - 3.0 us, then 4 or 8 preamble bits
      - level and held benches
 
-So the receiver is ready 3 us after the supply starts to ramp, once its code is in place. That is the shortest time we have run, not a measured least time. The limiter's coupling capacitors are what take the ring up to 2 us to settle.
+So the receiver is ready 3 us after the supply starts to ramp, once its code is in place. That is the shortest time we have run, not a measured least time. The three-stage limiter's coupling capacitors took the ring up to 2 us to settle. That was not measured again on the five-stage limiter, whose wake-up of 2 us is covered by ``wake_errors``.
 
 The trim logic adds two ``ref_clk`` cycles for its reset release and, at boot, the few cycles of ``code_load`` (see the boot procedure below).
 
@@ -165,7 +165,7 @@ With ``en`` low the receiver draws only leakage. The bias loop, its supply branc
 
 The standby bench also reads 21 nodes at both times: ``lim``, ``ref``, ``vco_out``, the detector's outputs and dynamic nodes, the filter outputs, ``rx_data``, ``nbias``, ``pbias``, and the control nodes of the ring and the bias. At every corner each sat within a tenth of the supply of a rail (``standby_held_nodes``). The limiter's inner stage outputs are held by the same kind of device as ``lim`` but are not among the nodes read.
 
-After ``en`` rises the bias settles first, then the limiter's stages re-bias through their feedback, and the regenerator's replica settles through its own coupling. The rx testbench powers the receiver down after its search and raises ``en`` 2 us before the first preamble bit, so every rx row at every corner is received after a wake-up (``wake_errors``). At 2 us the rx runs at tt, ss_cold and ff_hot on commit 7a59728 made no error. A shorter wake-up has not been run (``make wake-record``).
+After ``en`` rises the bias settles first, then the limiter's stages re-bias through their bias servos, and the regenerator's replica settles through its own coupling. The rx testbench powers the receiver down after its search and raises ``en`` 2 us before the first preamble bit, so every rx row at every corner is received after a wake-up (``wake_errors``). At 2 us the rx runs at tt, ss_cold and ff_hot on commit 7a59728 made no error. A shorter wake-up has not been run (``make wake-record``).
 
 So a wake-up needs 2 us of ``en`` high before the preamble, and the trim logic waits the same 2 us before a search opens its first window.
 
@@ -473,7 +473,7 @@ The sweep run's code 16 and largest steps are those of the CI run's rows. At ss_
 Noise estimates
 ~~~~~~~~~~~~~~~
 
-ngspice has no periodic noise analysis, and its devices are silent in a transient. The figures below are estimates from ``.noise`` (noise run, schematic). They were made before the layout and the last ring changes, and CI does not run them.
+ngspice has no periodic noise analysis, and its devices are silent in a transient. The figures below are estimates from ``.noise`` (noise run, schematic). The comparator's were made before the layout and the last ring changes. The limiter's were made on the five-stage limiter of commit 5832e3a, whose last stage then had its load at L = 1 um instead of 3 um. CI runs neither.
 
 .. list-table::
    :header-rows: 1
@@ -483,15 +483,15 @@ ngspice has no periodic noise analysis, and its devices are silent in a transien
      - ss_cold
      - ff_hot
    * - Limiter input-referred noise, 30 to 70 MHz, with the body channel as its source
-     - 7.5 nV/rtHz
      - 8.5 nV/rtHz
-     - 7.6 nV/rtHz
+     - 8.2 nV/rtHz
+     - 10.3 nV/rtHz
    * - Comparator preamp input-referred noise
      - 186 uV rms
      - 164 uV rms
      - 209 uV rms
 
-The rx rows carry the worst limiter figure (8.5 nV/rtHz) at every corner as a seeded random source at ``rx_in``, from 1 us before the preamble. The comparator figure is not added to any transient.
+The rx rows carry the worst limiter figure (10.3 nV/rtHz) at every corner as a seeded random source at ``rx_in``, from 1 us before the preamble. The comparator figure is not added to any transient.
 
 Trim yield
 ~~~~~~~~~~

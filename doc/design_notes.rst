@@ -281,3 +281,9 @@ Input noise with a high input resistor
 
 Stage 1's rail with five stages
    With a W = 3 um header and 9 pF on ``rail1``, 1 V on stage 1's header moved the shared supply by -10.6 dB at ss_cold, because four stages of gain now follow stage 1 instead of two. The rail capacitor is now about 18 pF, and the later stages' load inverters went from L = 1.2 to 1 um, which takes about 3 dB of gain off the chain. The response is then -22.3, -17.2 and -18.0 dB at tt, ss_cold and ff_hot (bench ``stability``).
+
+Diode loads short of the rails
+   With every stage loaded by a diode-connected inverter at L = 1 um, ``lim`` swung only from 0.26 to 1.72 V at ff_hot on 5 mV (0.08 to 1.66 V at tt), and the weaker injection cut the ring's lock half-range to 18.3, 14.3 and 13.8 MHz at tt, ss_cold and ff_hot (bench ``lock``), against 22.7, 18.0 and 20.4 MHz with the three-stage limiter. The model bench then failed at ss_cold and ff_hot, because the ring no longer locked 15 MHz below f0, where the model fits its injection. We first put a plain inverter after stage 5 (lvt, W 1 and 2.33 um, L = 0.35 um, its pfet under its own header, ``lim`` held low by an nfet on ``enb``). The lock half-range went to 27.9, 24.4 and 25.3 MHz, but the model's fit then asked for an injection strength K of -1.25 and -1.72 at ss_cold and ff_hot, outside the -1 to 1 its form allows, and the shared supply's response to stage 1's rail peaked at +14.4, +12.0 and -4.4 dB near 24 MHz (bench ``stability``), the supply loop of R31 closed through 20 dB more gain. A buffer of W 0.42 and 1 um gave -0.8 dB at tt and +15.1 dB at ss_cold. The buffer was dropped, and only stage 5's load went to L = 3 um. That gives 15.7 and 17.3 MHz of half-range at ff_hot and ss_cold, and the shared supply's response reads -18.3, -12.2 and -16.1 dB at tt, ss_cold and ff_hot.
+
+The supply loop at ss, -20 C and 1.98 V
+   At the crossing of the slow devices with the high supply, the five-stage limiter's gain rises to 72.1 dB, and 1 V on stage 1's rail moves the shared supply by +5.7 dB through 1 Ohm, a resonance near 24 MHz (``runs/crossings.md``). Twice the rail capacitor (about 36 pF) gave -2.8 dB, four times (about 72 pF) -9.8 dB, and a res_high_po of W 0.7 and L 2 um in series with stage 1's header -2.6 dB, all at that crossing with bench ``stability``. None of these landed, because each needs the receiver's runs again and four times the capacitor is over 8,000 um2 of MOS capacitance. It is open in ``signoff/pending``.

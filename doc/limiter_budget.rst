@@ -100,6 +100,59 @@ The limiter draws 396 uA at tt (0.71 mW), 157 uA at ss_cold and 679 uA at ff_hot
 Measured
 --------
 
+The last stage's load is at L = 3 um in the present netlist (commit 1ef37a5), so that ``lim`` swings closer to the rails (``doc/design_notes.rst``, Diode loads short of the rails). With it, ``signoff sim signoff/hunil.toml BENCH --corner CORNER`` reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Bench
+   * - ``gain_db``, lowest from 40 to 60 MHz
+     - 65.1 dB
+     - 69.6 dB
+     - 54.7 dB
+     - ``limiter``
+   * - ``gain_13_db``
+     - 44.0 dB
+     - 54.9 dB
+     - 27.6 dB
+     - ``limiter``
+   * - ``rejection_db``
+     - 21.2 dB
+     - 14.7 dB
+     - 27.1 dB
+     - ``limiter``
+   * - ``phase_margin_deg``, worst stage
+     - 81.3 deg
+     - 77.1 deg
+     - 86.2 deg
+     - ``stability``
+   * - ``rail_loop_db``
+     - -18.3 dB
+     - -12.2 dB
+     - -16.1 dB
+     - ``stability``
+   * - ``half_range_mhz``, ring lock
+     - not run
+     - 17.3 MHz
+     - 15.7 MHz
+     - ``lock``
+   * - ``standby_ua``, whole receiver
+     - 0.0059 uA
+     - 0.0022 uA
+     - 1.09 uA
+     - ``standby``
+   * - ``active_ua``, whole receiver
+     - 659.9 uA
+     - 326.9 uA
+     - 1057 uA
+     - ``standby``
+
+The figures below, and the receiver runs after them, are those of commit 5832e3a, with the last load at L = 1 um.
+
 .. list-table::
    :header-rows: 1
 

@@ -1,5 +1,152 @@
 # Crossings
 
+## Five-stage limiter, 2026-12-22
+
+The limiter, stability and standby benches at the four crossings ran on commit 1ef37a5, the five-stage limiter with its last load at L = 3 um, one `signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0` each. Every row is met except `limiter_rail_loop` at `ss_cold_1v98`, where 1 V on stage 1's rail moves the shared supply by +5.7 dB, a resonance of the supply loop, not a margin (the three-stage limiter read -2.0 dB there). It is open in `signoff/pending` with three attempts. `standby_current` is a tt row, and the 0.54 and 1.09 uA at the ff crossings are readings, not misses.
+
+```
+== limiter --corner ff_hot_1v62
+row limiter_gain, met on the schematic: 54.2314 dB (at least 40) at ff_hot_1v62
+row limiter_in_band, met on the schematic: 54.2314 dB (at least 46) at ff_hot_1v62
+row limiter_rejection, met on the schematic: 26.2827 dB (at least 10) at ff_hot_1v62
+== stability --corner ff_hot_1v62
+row stability, met on the schematic: 85.3969 deg (at least 45) at ff_hot_1v62
+row limiter_rail_loop, met on the schematic: -38.2387 dB (at most -10) at ff_hot_1v62
+== standby --corner ff_hot_1v62
+row standby_current, met on the schematic: 0.541131 uA (at most 1) at ff_hot_1v62
+row standby_current_corners, measured on the schematic: 0.541131 uA (no limit) at ff_hot_1v62
+row standby_goal, missed on the schematic: 0.541131 uA (at most 0.1) at ff_hot_1v62
+row standby_held_nodes, met on the schematic: 0 (at most 0) at ff_hot_1v62
+== limiter --corner ss_cold_1v98
+row limiter_gain, met on the schematic: 72.1377 dB (at least 40) at ss_cold_1v98
+row limiter_in_band, met on the schematic: 72.1377 dB (at least 46) at ss_cold_1v98
+row limiter_rejection, met on the schematic: 16.7044 dB (at least 10) at ss_cold_1v98
+== stability --corner ss_cold_1v98
+row stability, met on the schematic: 77.3939 deg (at least 45) at ss_cold_1v98
+row limiter_rail_loop, missed on the schematic: 5.73381 dB (at most -10) at ss_cold_1v98
+== standby --corner ss_cold_1v98
+row standby_current, met on the schematic: 0.00215429 uA (at most 1) at ss_cold_1v98
+row standby_current_corners, measured on the schematic: 0.00215429 uA (no limit) at ss_cold_1v98
+row standby_goal, met on the schematic: 0.00215429 uA (at most 0.1) at ss_cold_1v98
+row standby_held_nodes, met on the schematic: 0 (at most 0) at ss_cold_1v98
+== limiter --corner ss_passives_low
+row limiter_gain, met on the schematic: 59.1393 dB (at least 40) at ss_passives_low
+row limiter_in_band, met on the schematic: 59.1393 dB (at least 46) at ss_passives_low
+row limiter_rejection, met on the schematic: 26.7941 dB (at least 10) at ss_passives_low
+== stability --corner ss_passives_low
+row stability, met on the schematic: 79.95 deg (at least 45) at ss_passives_low
+row limiter_rail_loop, met on the schematic: -24.5407 dB (at most -10) at ss_passives_low
+== standby --corner ss_passives_low
+row standby_current, met on the schematic: 0.00191136 uA (at most 1) at ss_passives_low
+row standby_current_corners, measured on the schematic: 0.00191136 uA (no limit) at ss_passives_low
+row standby_goal, met on the schematic: 0.00191136 uA (at most 0.1) at ss_passives_low
+row standby_held_nodes, met on the schematic: 0 (at most 0) at ss_passives_low
+== limiter --corner ff_passives_high
+row limiter_gain, met on the schematic: 63.4258 dB (at least 40) at ff_passives_high
+row limiter_in_band, met on the schematic: 63.4258 dB (at least 46) at ff_passives_high
+row limiter_rejection, met on the schematic: 15.7385 dB (at least 10) at ff_passives_high
+== stability --corner ff_passives_high
+row stability, met on the schematic: 84.2619 deg (at least 45) at ff_passives_high
+row limiter_rail_loop, met on the schematic: -14.2896 dB (at most -10) at ff_passives_high
+== standby --corner ff_passives_high
+row standby_current, missed on the schematic: 1.08952 uA (at most 1) at ff_passives_high
+row standby_current_corners, measured on the schematic: 1.08952 uA (no limit) at ff_passives_high
+row standby_goal, missed on the schematic: 1.08952 uA (at most 0.1) at ff_passives_high
+row standby_held_nodes, met on the schematic: 0 (at most 0) at ff_passives_high
+```
+
+Every other bench of `make crossings` ran on commit ffbfc3c, before the five-stage limiter landed, through `scripts/crossings.sh` with its output sent to a scratch file. Its rows for the bias, comparator, detector, filter, reach and trim all held, and its limiter rows were those of the three-stage limiter, whose rejection missed at every crossing. The start-up and bias-loop decks hold the limiter as a load, so theirs held the three-stage one, and they were not run again at the crossings on the five-stage one.
+
+```
+== bias_loop --corner ff_hot_1v62
+row bias_stability, met on the schematic: 65.6024 deg (at least 45) at ff_hot_1v62
+== bias_loop --corner ss_cold_1v98
+row bias_stability, met on the schematic: 63.8512 deg (at least 45) at ss_cold_1v98
+== bias_loop --corner ss_passives_low
+row bias_stability, met on the schematic: 63.3536 deg (at least 45) at ss_passives_low
+== bias_loop --corner ff_passives_high
+row bias_stability, met on the schematic: 64.6613 deg (at least 45) at ff_passives_high
+== comparator --corner ff_hot_1v62
+== comparator --corner ss_cold_1v98
+== comparator --corner ss_passives_low
+== comparator --corner ff_passives_high
+== comparator_range --corner ff_hot_1v62
+row comparator_range, met on the schematic: 0 (at most 0) at ff_hot_1v62
+== comparator_range --corner ss_cold_1v98
+row comparator_range, met on the schematic: 0 (at most 0) at ss_cold_1v98
+== comparator_range --corner ss_passives_low
+row comparator_range, met on the schematic: 0 (at most 0) at ss_passives_low
+== comparator_range --corner ff_passives_high
+row comparator_range, met on the schematic: 0 (at most 0) at ff_passives_high
+== limiter --corner ff_hot_1v62
+row limiter_gain, met on the schematic: 49.5957 dB (at least 40) at ff_hot_1v62
+row limiter_in_band, met on the schematic: 49.5957 dB (at least 46) at ff_hot_1v62
+row limiter_rejection, missed on the schematic: -2.09522 dB (at least 10) at ff_hot_1v62
+signoff sim limiter --corner ff_hot_1v62 exited non-zero
+== limiter --corner ss_cold_1v98
+row limiter_gain, met on the schematic: 56.1755 dB (at least 40) at ss_cold_1v98
+row limiter_in_band, met on the schematic: 56.1755 dB (at least 46) at ss_cold_1v98
+row limiter_rejection, missed on the schematic: -3.05845 dB (at least 10) at ss_cold_1v98
+signoff sim limiter --corner ss_cold_1v98 exited non-zero
+== limiter --corner ss_passives_low
+row limiter_gain, met on the schematic: 45.2111 dB (at least 40) at ss_passives_low
+row limiter_in_band, missed on the schematic: 45.2111 dB (at least 46) at ss_passives_low
+row limiter_rejection, missed on the schematic: -3.57831 dB (at least 10) at ss_passives_low
+signoff sim limiter --corner ss_passives_low exited non-zero
+== limiter --corner ff_passives_high
+row limiter_gain, met on the schematic: 55.9854 dB (at least 40) at ff_passives_high
+row limiter_in_band, met on the schematic: 55.9854 dB (at least 46) at ff_passives_high
+row limiter_rejection, missed on the schematic: -1.87424 dB (at least 10) at ff_passives_high
+signoff sim limiter --corner ff_passives_high exited non-zero
+== pd_filter --corner ff_hot_1v62
+row pd_gain, met on the schematic: 2.09046 % (at most 5) at ff_hot_1v62
+== pd_filter --corner ss_cold_1v98
+row pd_gain, met on the schematic: 1.77055 % (at most 5) at ss_cold_1v98
+== pd_filter --corner ss_passives_low
+row pd_gain, met on the schematic: 2.81065 % (at most 5) at ss_passives_low
+== pd_filter --corner ff_passives_high
+row pd_gain, met on the schematic: 0.961394 % (at most 5) at ff_passives_high
+== pd_sweep --corner ff_hot_1v62
+row pd_sign, met on the schematic: 0 (at most 0) at ff_hot_1v62
+== pd_sweep --corner ss_cold_1v98
+row pd_sign, met on the schematic: 0 (at most 0) at ss_cold_1v98
+== pd_sweep --corner ss_passives_low
+row pd_sign, met on the schematic: 0 (at most 0) at ss_passives_low
+== pd_sweep --corner ff_passives_high
+row pd_sign, met on the schematic: 0 (at most 0) at ff_passives_high
+== reach --corner ff_hot_1v62
+== reach --corner ss_cold_1v98
+== reach --corner ss_passives_low
+== reach --corner ff_passives_high
+== stability --corner ff_hot_1v62
+row stability, met on the schematic: 60.3654 deg (at least 45) at ff_hot_1v62
+row limiter_rail_loop, met on the schematic: -29.0631 dB (at most -10) at ff_hot_1v62
+== stability --corner ss_cold_1v98
+row stability, met on the schematic: 63.8124 deg (at least 45) at ss_cold_1v98
+row limiter_rail_loop, missed on the schematic: -2.0382 dB (at most -10) at ss_cold_1v98
+signoff sim stability --corner ss_cold_1v98 exited non-zero
+== stability --corner ss_passives_low
+row stability, met on the schematic: 52.9944 deg (at least 45) at ss_passives_low
+row limiter_rail_loop, met on the schematic: -23.3597 dB (at most -10) at ss_passives_low
+== stability --corner ff_passives_high
+row stability, met on the schematic: 59.9393 deg (at least 45) at ff_passives_high
+row limiter_rail_loop, met on the schematic: -18.0707 dB (at most -10) at ff_passives_high
+== startup --corner ff_hot_1v62
+row startup, met on the schematic: 0.00816248 % (at most 5) at ff_hot_1v62
+== startup --corner ss_cold_1v98
+row startup, met on the schematic: 0.00585347 % (at most 5) at ss_cold_1v98
+== startup --corner ss_passives_low
+row startup, met on the schematic: 0.000690179 % (at most 5) at ss_passives_low
+== startup --corner ff_passives_high
+row startup, met on the schematic: 0.0188544 % (at most 5) at ff_passives_high
+== trim --corner ss_hot_1v62_passives_high
+row trim_freq, met on the schematic: 49.7789 MHz (at least 48.5, at most 51.5) at ss_hot_1v62_passives_high
+== trim --corner ff_cold_1v98_passives_low
+row trim_freq, met on the schematic: 49.2481 MHz (at least 48.5, at most 51.5) at ff_cold_1v98_passives_low
+```
+
+## Earlier runs
+
 Each block's shortest bench, run once outside CI at the crossings of the specification's ranges, with the netlists that `signoff/hunil.toml` names (the decision path extracted). The corners are defined in `benches/crossings.toml`: ff at 85 C and 1.62 V with passives low (`ff_hot_1v62`), ss at -20 C and 1.98 V with passives high (`ss_cold_1v98`), ss at -20 C and 1.62 V with passives low (`ss_passives_low`), ff at 85 C and 1.98 V with passives high (`ff_passives_high`), and for the trim deck ss at 85 C and 1.62 V with passives high and ff at -20 C and 1.98 V with passives low.
 
 ## Summary
