@@ -69,22 +69,23 @@ drift-record: rtl layout
 
 # shortest wake-up that still receives the PRBS at 5 mV, each corner at its own searched code, outside CI
 wake-record: rtl layout
-	$(PYTHON) scripts/error_sweep.py --bench rx --parameter wake_us --values 2 1.5 1 0.75 0.5 --unit us \
+	$(PYTHON) scripts/error_sweep.py --bench rx --parameter wake_us --values 1 0.5 --unit us --fixed vin_mv=5 \
 	  --corners tt ss_cold ff_hot --holds smallest --jobs $(JOBS) --work $(BUILD)/wake \
 	  --title "Shortest wake-up" \
 	  --about "Each run is the rx deck at 5 mV: the trim search, 2 us or more of standby, en up wake_us before the preamble, then 32 bits of PRBS7." \
 	  --output runs/wake.md
 
-# largest blockers at 13.56 and 100 MHz with no bit error at tt, in 2 dB steps over the 60 MHz tone at rx_in, outside CI
-BLOCKER_DB := 0 2 4 6 8 10 12 14 16 18 20
+# largest blockers at 13.56 and 100 MHz with no bit error at tt, in 2 dB steps against the 60 MHz tone at rx_in, outside CI
+BLOCKER_13_DB := 6 8 10 12 14 16 18 20 22 24
+BLOCKER_100_DB := -12 -10 -8 -6 -4 -2 0 2 4 6
 
 blocker-record: layout
-	$(PYTHON) scripts/error_sweep.py --bench blocker --parameter blocker_db --values $(BLOCKER_DB) --unit dB \
+	$(PYTHON) scripts/error_sweep.py --bench blocker --parameter blocker_db --values $(BLOCKER_13_DB) --unit dB \
 	  --fixed blocker_mhz=13.56 --corners tt --holds largest --jobs $(JOBS) --work $(BUILD)/blocker_13 \
 	  --title "Largest 13.56 MHz blocker" \
 	  --about "Each run is the blocker deck at 5 mV and the stored tt code, the blocker's peak at rx_in blocker_db over the 60 MHz tone's." \
 	  --output runs/blocker_13.md
-	$(PYTHON) scripts/error_sweep.py --bench blocker --parameter blocker_db --values $(BLOCKER_DB) --unit dB \
+	$(PYTHON) scripts/error_sweep.py --bench blocker --parameter blocker_db --values $(BLOCKER_100_DB) --unit dB \
 	  --fixed blocker_mhz=100 --corners tt --holds largest --jobs $(JOBS) --work $(BUILD)/blocker_100 \
 	  --title "Largest 100 MHz blocker" \
 	  --about "Each run is the blocker deck at 5 mV and the stored tt code, the blocker's peak at rx_in blocker_db over the 60 MHz tone's." \

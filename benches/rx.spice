@@ -15,6 +15,7 @@
 .param en_off = {test_off + 100n}
 .param wake_us = 2
 .param en_on = {bit_start - wake_us * 1u}
+.csparam wake_us = {wake_us}
 * one bit more, so that the last bit's decision is read before the next sampling edge
 .param sim_end = {bit_start + (preamble_bits + data_bits + 1) * bit_period}
 .csparam sim_end = {sim_end}

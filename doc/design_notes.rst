@@ -287,3 +287,6 @@ Diode loads short of the rails
 
 The supply loop at ss, -20 C and 1.98 V
    At the crossing of the slow devices with the high supply, the five-stage limiter's gain rises to 72.1 dB, and 1 V on stage 1's rail moves the shared supply by +5.7 dB through 1 Ohm, a resonance near 24 MHz (``runs/crossings.md``). Twice the rail capacitor (about 36 pF) gave -2.8 dB, four times (about 72 pF) -9.8 dB, and a res_high_po of W 0.7 and L 2 um in series with stage 1's header -2.6 dB, all at that crossing with bench ``stability``. None of these landed, because each needs the receiver's runs again and four times the capacitor is over 8,000 um2 of MOS capacitance. It is open in ``signoff/pending``.
+
+A blocker above the band
+   The high-pass sections that take 13.56 MHz down pass 100 MHz. On the blocker bench at tt a 100 MHz tone 6 dB over the 60 MHz tone at ``rx_in`` stuck the decisions (19 errors in 32 bits at every level from 6 to 24 dB), and the largest 100 MHz tone with no error is 8 dB under the wanted one (``runs/blocker_100.md``). The ring rejects a tone outside its lock range, but the regenerator squares whatever dominates the limiter's zero crossings, so ``ref`` follows the blocker. No fix was tried. A low-pass section in the limiter or a regenerator driven from the ring's side would be the places to start.

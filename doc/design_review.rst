@@ -161,12 +161,12 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A power-down that holds only the bias loop leaves the supply branch and the supply pfet term running, and they push current into an ``nbias`` meant to sit at vss, near 38 uA at tt against the 1 uA budget.
      - serious
      - ``en`` opens every path from vdd in the bias (loop, supply branch, pfet term, start-up pull-up) and pulls ``sum`` up before ``nbias`` goes to vss. The limiter, the regenerator and the ring have their own switches and holds (``doc/datasheet.rst``, Power-down and wake-up).
-     - Rows ``standby_current`` (tt) and ``standby_current_corners``: 5.63 nA at tt, 1.90 nA at ss_cold and 1.09 uA at ff_hot, the larger of the readings 2 and 50 us after ``en`` falls, with each block's current printed (standby bench at the three corners, on commit 7a59728).
+     - Rows ``standby_current`` (tt) and ``standby_current_corners``: 5.9 nA at tt, 2.2 nA at ss_cold and 1.09 uA at ff_hot, the larger of the readings 2 and 50 us after ``en`` falls, with each block's current printed (CI run of commit 8d23676).
    * - R29
      - First-order couplings cannot give 20 dB at 13.56 MHz without breaking the gain rows, a corner set from a stage's gain lands about three times too low, and a blocker clipped before the last section puts its third harmonic in band.
      - serious
      - Five stages, each behind its own MIM and res_high_po section with its own bias servo, so every section comes before the stage it protects and its corner is set by its own R and C. The stage count, gains, corners and power were budgeted at every corner first (``doc/limiter_budget.rst``).
-     - Rows ``limiter_in_band`` and ``limiter_rejection`` at the three corners (65.1, 69.6 and 54.7 dB in band, 21.2, 14.7 and 27.1 dB of rejection at tt, ss_cold and ff_hot on commit 1ef37a5), the locked ``limiter_gain`` and ``stability`` rows, and ``rx_blocker`` at tt (0 errors with the 13.56 MHz blocker 6 dB over the 60 MHz tone, and 0 at 12 dB, blocker bench). The crossings are in ``runs/crossings.md``, where the supply loop misses at ss_cold_1v98.
+     - Rows ``limiter_in_band`` and ``limiter_rejection`` at the three corners (65.1, 69.6 and 54.7 dB in band, 21.2, 14.7 and 27.1 dB of rejection at tt, ss_cold and ff_hot on commit 1ef37a5), the locked ``limiter_gain`` and ``stability`` rows, and ``rx_blocker`` at tt (0 errors with the 13.56 MHz blocker 6 dB over the 60 MHz tone in the CI run of 8d23676). ``make blocker-record`` finds 18 dB as the largest 13.56 MHz blocker with no error and -8 dB at 100 MHz, which the sections do not reject (``runs/blocker_13.md``, ``runs/blocker_100.md``). The crossings are in ``runs/crossings.md``, where the supply loop misses at ss_cold_1v98.
    * - R30
      - With ``ref`` held high in standby the detector's up flop has no driver on its dynamic node, which leaks through mid-rail for 15 us to over 1 ms.
      - serious

@@ -41,14 +41,16 @@ def holding_end(results, holds):
 
 def one_run(config, bench, corner, parameter, value, fixed, folder):
     at = [f"{parameter}={value:g}"] + [f"{name}={setting}" for name, setting in fixed]
-    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", folder]
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "2", "--out", folder]
     for item in at:
         command += ["--at", item]
     result = subprocess.run(command, capture_output=True, text=True)
     logs = glob.glob(os.path.join(folder, "spec", bench, "*", "run.log"))
     try:
-        if len(logs) != 1:
-            raise ValueError(f"{len(logs)} run logs in {folder}")
+        if not logs:
+            raise ValueError(f"no run log in {folder}")
+        # Rows with settings of their own (another supply, say) run as extra cases, whose folder names are longer.
+        logs.sort(key=lambda path: (len(os.path.basename(os.path.dirname(path))), path))
         with open(logs[0]) as handle:
             return command, run_errors(handle.read()), ""
     except (OSError, ValueError) as problem:

@@ -18,49 +18,56 @@ Hunil is a capacitive human-body-communication receiver, built as a hard macro o
 
 ## Results
 
-Every figure comes from the CI runs recorded in `runs/ci.md` (`.ci/run` in fresh clones on 2026-12-21, on 2 cores at commit 5b0b0ed and on 8 cores at commit 3c456e2, which holds the same circuits and benches and gave the same figure on every row), whose full tables are in `runs/signoff_table.md`, unless the row says otherwise. The phase detector, filter and comparator are drawn (`doc/layout.rst`), and every bench that holds one of them simulates its extracted layout with capacitance. The other cells are simulated from their SPICE netlists. The last column says which applies. Only the model rows and the records named below come from the chip-level model.
+Every figure comes from the CI run recorded at the top of `runs/ci.md` (`.ci/run` in a fresh clone of commit 8d23676 on 8 cores, 2026-12-22), unless the row says otherwise. The phase detector, filter and comparator are drawn (`doc/layout.rst`), and every bench that holds one of them simulates its extracted layout with capacitance. The other cells, the five-stage limiter among them, are simulated from their SPICE netlists. Only the model rows and the records named below come from the chip-level model.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status | Netlists |
-|---|---|---|---|---|---|---|
-| `rx_tt`, `rx`: bit errors in 32 PRBS bits at 5 mV | 0 | 0 | 0 | 0 | met | decision path extracted |
-| `rx_input`: larger tone at `rx_in` | at most 5 mV | 4.93 mV | 4.94 mV | 4.93 mV | met | decision path extracted |
-| `rx_mismatch`: bit errors, 5 samples | 0 | 0 in every sample | | | met | decision path extracted |
-| `rx_low_one`: lowest 60 MHz bit-centre level | at least 20 mV | 88.4 mV | 101.0 mV | 127.3 mV | met (own row) | decision path extracted |
-| `rx_high_zero`: highest 40 MHz bit-centre level | at most -20 mV | -86.1 mV | -98.4 mV | -106.4 mV | met (own row) | decision path extracted |
-| `rx_overload`: bit errors at 50 mV, held bench at the stored tt code | 0 | 0 | | | met (own row) | decision path extracted |
-| `rx_phase_step`: bit errors, 60 MHz tone 180 degrees late, held bench | 0 | 0 | | | met (own row) | decision path extracted |
-| `rx_held_code`: searched code at tt that the held bench stores | 14 | 14 | | | met (own row) | decision path extracted |
-| searched trim code in the rx deck | | 14 | 23 | 11 | | |
-| `power`: supply power while receiving | at most 2.0 mW | 0.679 mW | 0.373 mW | 1.154 mW | met at tt | decision path extracted |
-| `pd_split`: 60 MHz less 40 MHz bit-centre average | at least 60 mV | 174.6 mV | 199.4 mV | 233.7 mV | met at ss_cold | decision path extracted |
-| `comparator_offset`: sigma of 30 samples | at most 4 mV | 2.91 mV | | | met, in the decision path's configuration | comparator extracted |
-| `comparator_range`: wrong decisions, 0 to 0.8 V | 0 | 0 | 0 | 0 | met (own row) | decision path extracted |
-| `pd_gain`: detector and filter against VDD x 2.9/25 | at most 5 % | 1.34 % | 3.32 % | 0.97 % | met (own row) | decision path extracted |
-| `pd_sign`: wrong signs, -150 to +150 degrees | 0 | 0 | 0 | 0 | met (own row) | decision path extracted |
-| `trim_freq`: after the search | 48.5 to 51.5 MHz | 50.02 MHz (code 14) | 50.06 MHz (code 23) | 49.33 MHz (code 11) | met | decision path extracted, as load |
-| `trim_monotonic`: falling steps | 0 | 0 | 0 | 0 | met, and in 10 mismatch samples | decision path extracted, as load |
-| `trim_step`: largest step | at most 1.0 MHz | 0.75 MHz | 0.77 MHz | 0.84 MHz | met; 0.84 MHz worst of 10 samples | decision path extracted, as load |
-| `reach_high`: code 31, 10 samples | at least 51.5 MHz | | 53.0 MHz worst | 63.9 MHz worst | met (own row) | decision path extracted, as load |
-| `reach_low`: code 0, 10 samples | at most 48.5 MHz | | 37.3 MHz worst | 41.9 MHz worst | met (own row) | decision path extracted, as load |
-| `untrimmed_freq`: code 16 | reported | 51.50 MHz | 45.83 MHz | 53.35 MHz | stretch | decision path extracted, as load |
-| `limiter_gain`: lowest, 40 to 60 MHz | at least 40 dB | 54.9 dB | 50.2 dB | 54.5 dB | met | schematic |
-| `lock_range`: half-range around the searched f0 | at least 11.5 MHz | 22.7 MHz | 18.0 MHz | 20.4 MHz | met | schematic |
-| `stability`: worst limiter stage | at least 45 deg | 62.5 deg | 57.0 deg | 69.9 deg | met | schematic |
-| `bias_stability`: bias loop | at least 45 deg | 64.9 deg | 64.6 deg | 65.0 deg | met (own row) | comparator extracted, as load |
-| `startup`: bias after supply ramps, against its operating point | at most 5 % | 0.006 % | 0.001 % | 0.018 % | met | comparator extracted, as load |
-| `channel_loss_min`, `channel_loss_max` | 40 to 50 dB | 41.9 to 48.7 dB | | | met | schematic |
-| `logic_bench`, `logic_reset` | 0 | 0, 0 | | | met (Icarus, no corner) | |
-| `flow_violations`, setup and hold slack | 0, at least 0 | 0, 7.83 ns, 0.157 ns | | | met (OpenROAD, slow and fast libraries) | |
-| `model_40`, `model_60`: model against transistors | at most 15 % | 11.19 %, 2.98 % | 5.94 %, 6.10 % | 4.61 %, 1.57 % | met | model against the decision path extracted |
-| `rx_1mv`: bit errors at 1 mV | 0 | 1 | 2 | 7 | stretch, missed | decision path extracted |
-| `energy_1v62`: energy per bit at 1.62 V | at most 200 pJ | 94.8 pJ | | | stretch, met | decision path extracted |
-| `trim_drift`: code trimmed at 27 C, -20 to 85 C | reported | -5.72 % | -2.79 % | -7.09 % | stretch; ss_cold and ff_hot from `make drift-record` (`runs/drift.md`) | decision path extracted, as load |
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| `rx_tt`, `rx`: bit errors in 32 PRBS bits at 5 mV, after a wake-up | 0 | 0 | 0 | 0 | met |
+| `rx_input`: larger tone at `rx_in` | at most 5 mV | 4.86 mV | 4.87 mV | 4.84 mV | met |
+| `rx_mismatch`: bit errors, 5 samples | 0 | 0 in every sample | | | met |
+| `rx_low_one`: lowest 60 MHz bit-centre level | at least 20 mV | 76.7 mV | 96.1 mV | 93.5 mV | met (own row) |
+| `rx_high_zero`: highest 40 MHz bit-centre level | at most -20 mV | -87.7 mV | -73.6 mV | -146.4 mV | met (own row) |
+| `rx_overload`: bit errors at 50 mV, held bench | 0 | 0 | | | met (own row) |
+| `rx_phase_step`: bit errors, 60 MHz tone 180 degrees late, held bench | 0 | 0 | | | met (own row) |
+| `rx_held_code`: searched code at tt that the held bench stores | 14 | 14 | | | met (own row) |
+| searched trim code in the rx deck | | 14 | 22 | 12 | |
+| `power`: supply power while receiving | at most 2.0 mW | 1.088 mW | 0.556 mW | 1.936 mW | met at tt |
+| `pd_split`: 60 MHz less 40 MHz bit-centre average | at least 60 mV | 164.3 mV | 169.8 mV | 239.9 mV | met at ss_cold |
+| `comparator_offset`: sigma of 30 samples | at most 4 mV | 2.74 mV | | | met, decision path's configuration |
+| `comparator_range`: wrong decisions, 0 to 0.8 V | 0 | 0 | 0 | 0 | met (own row) |
+| `pd_gain`: detector and filter against VDD x 2.9/25 | at most 5 % | 1.33 % | 3.35 % | 0.97 % | met (own row) |
+| `pd_sign`: wrong signs, -150 to +150 degrees | 0 | 0 | 0 | 0 | met (own row) |
+| `trim_freq`: after the search | 48.5 to 51.5 MHz | 50.02 MHz (code 14) | 49.53 MHz (code 22) | 50.11 MHz (code 12) | met |
+| `trim_monotonic`: falling steps | 0 | 0 | 0 | 0 | met, and in 10 mismatch samples |
+| `trim_step`: largest step | at most 1.0 MHz | 0.75 MHz | 0.62 MHz | 0.83 MHz | met; 0.88 MHz worst of 10 samples |
+| `reach_high`: code 31, 10 samples | at least 51.5 MHz | | 52.5 MHz worst | | met (own row) |
+| `reach_low`: code 0, 10 samples | at most 48.5 MHz | | | 42.9 MHz worst | met (own row) |
+| `untrimmed_freq`: code 16 | reported | 51.51 MHz | 45.91 to 53.33 MHz over the corners | | stretch |
+| `limiter_gain`: lowest, 40 to 60 MHz | at least 40 dB | 65.1 dB | 69.6 dB | 54.7 dB | met |
+| `limiter_in_band`: the same against the design's floor | at least 46 dB | 65.1 dB | 69.6 dB | 54.7 dB | met (own row) |
+| `limiter_rejection`: in-band lowest less the gain at 13.56 MHz | at least 10 dB | 21.2 dB | 14.7 dB | 27.1 dB | met (own row) |
+| `lock_range`: half-range around the searched f0 | at least 11.5 MHz | 21.3 MHz | 17.3 MHz | 15.7 MHz | met |
+| `stability`: worst limiter stage | at least 45 deg | 81.3 deg | 77.1 deg | 86.2 deg | met |
+| `limiter_rail_loop`: shared supply against stage 1's rail | at most -10 dB | -18.3 dB | -12.2 dB | -16.1 dB | met (own row); +5.7 dB at the crossing ss_cold_1v98, open |
+| `bias_stability`: bias loop | at least 45 deg | 64.9 deg | 64.6 deg | 65.0 deg | met (own row) |
+| `startup`: bias after supply ramps | at most 5 % | 0.007 % | 0.001 % | 0.020 % | met |
+| `channel_loss_min`, `channel_loss_max` | 40 to 50 dB | 41.9 to 48.8 dB | | | met |
+| `standby_current`: en low, larger of 2 and 50 us | at most 1 uA at tt | 5.9 nA | 2.2 nA | 1.09 uA | met at tt; ss_cold and ff_hot reported |
+| `standby_held_nodes`: nodes off the rails in standby | 0 | 0 | 0 | 0 | met (own row) |
+| `wake_errors`: preamble 2 us after en rises | 0 | 0 | 0 | 0 | met (own row) |
+| `rx_blocker`: 13.56 MHz blocker 6 dB over the 60 MHz tone, held bench | 0 | 0 | | | met (own row) |
+| `logic_bench`, `logic_reset` | 0 | 0, 0 | | | met (Icarus, no corner) |
+| `flow_violations`, setup and hold slack | 0, at least 0 | 0, 8.75 ns, 0.116 ns | | | met (OpenROAD) |
+| `model_40`, `model_60`: model against transistors | at most 15 % | 9.60 %, 4.43 % | 14.97 %, 6.02 % | 4.26 %, 0.23 % | met |
+| `rx_1mv`: bit errors at 1 mV | 0 | 0 | 0 | 3 | stretch, missed at ff_hot |
+| `energy_1v62`: energy per bit at 1.62 V | at most 200 pJ | 146.3 pJ | | | stretch, met |
+| `trim_drift`: code trimmed at 27 C, -20 to 85 C | reported | -5.79 % | | | stretch |
 
-The drawn cells' areas are 685 um2 (phase detector), 2162 um2 (filter) and 1776 um2 (comparator). All four planted faults were caught: the start-up kick device on ground by `startup`, the phase detector's inputs swapped at the receiver's top by `model_40` at every corner, the count compared with the wrong bound by `logic_bench`, and a missing via in the filter by LVS. The noise in the rx rows is an estimate. The limiter's input-referred noise comes from `.noise` in bench `noise`: 7.5, 8.5 and 7.6 nV/rtHz at tt, ss_cold and ff_hot. It is applied at the worst value as a seeded source from 1 us before the preamble. The bench also estimates the comparator preamp's input-referred noise at 186, 164 and 209 uV rms. These noise figures come from `signoff sim signoff/hunil.toml noise --corner CORNER` runs during design, before the layout and the ring changes, not from the CI run, which runs no bench that no row uses. The threshold midpoint against input level comes from `level` bench runs at each corner's searched code, recorded in `runs/level.md`.
+`model_40` at ss_cold sits 0.03 % under its limit. The largest 13.56 MHz blocker with no error at tt is 18 dB over the 60 MHz tone at `rx_in` (`runs/blocker_13.md`), and the largest 100 MHz blocker is 8 dB under it (`runs/blocker_100.md`), because the limiter's high-pass sections pass 100 MHz and the regenerator squares whatever dominates its zero crossings. The limiter's input-referred noise is 8.5, 8.2 and 10.3 nV/rtHz at tt, ss_cold and ff_hot (bench `noise` on commit 5832e3a, `doc/limiter_budget.rst`), applied at the worst value as a seeded source from 1 us before the preamble. The drawn cells' areas are 685 um2 (phase detector), 2162 um2 (filter) and 1776 um2 (comparator). Every planted fault was caught, among them the ring's missing control hold by `standby_held_nodes`.
 
 The ring's reference sums three terms (Vgs/R, 1.5 times (VDD - Vgs)/R and a long PFET on the supply), weighted against what the ring needs at every corner and crossing (`doc/bias.rst`). At the three corners and the six crossings of `benches/crossings.toml`, code 0 runs at most at 46.72 MHz, code 31 at least at 53.53 MHz, the largest step is 0.902 MHz and every trim lands in 49.28 to 50.16 MHz (`runs/crossings.md`). There the nominal part keeps 1.5 to 2.5 sigma of the ring's mismatch in reserve at the passive and trim crossings, against three sigma at the CI corners, and no sampled run was made at the crossings.
 
-CI took 7.3 minutes on 8 cores (commit 3c456e2) and 22.4 minutes on 2 cores (`taskset -c 0,1`, commit 5b0b0ed), both green, with 2,124 and 2,157 CPU seconds of ngspice analysis, the planted faults' runs included. The 2-core CI of the starting commit of that round took 23.8 minutes and 2,801 CPU seconds on the same machine, or 3,115 once its model fault would rerun the model bench at three corners. The round's changes (merged trim units in the schematic, the search at a looser tolerance, a smaller model bench and the configurations one after the other) bring that to 0.69, short of the half aimed at. `runs/ci.md` lists the further levers and their savings. Host speed moves these figures about three times, and a host three times slower would take about 67 minutes on 2 cores.
+CI took 44.7 minutes on 8 cores at commit 8d23676, with other simulations beside it (`runs/ci.md`). The 2-core run and a measure of the added cost against the starting commit were not made, and stand in `signoff/pending`.
 
 ## Running it
 

@@ -1,9 +1,9 @@
 # Largest 100 MHz blocker
 
-Made by `python3 scripts/error_sweep.py --bench blocker --parameter blocker_db --values 6 8 10 12 14 16 18 20 22 24 --unit dB --fixed blocker_mhz=100 --corners tt --holds largest --jobs 2 --work build/blocker_100 --title Largest 100 MHz blocker --about Each run is the blocker deck at 5 mV and the stored tt code, the blocker's peak at rx_in blocker_db over the 60 MHz tone's. --output runs/blocker_100.md`, started 2026-12-22 20:01 UTC. Each run is the blocker deck at 5 mV and the stored tt code, the blocker's peak at rx_in blocker_db over the 60 MHz tone's.
+Made by `python3 scripts/error_sweep.py --bench blocker --parameter blocker_db --values -12 -10 -8 -6 -4 -2 0 2 4 6 --unit dB --fixed blocker_mhz=100 --corners tt --holds largest --jobs 3 --work build/blocker_100 --title Largest 100 MHz blocker --about Each run is the blocker deck at 5 mV and the stored tt code, the blocker's peak at rx_in blocker_db over the 60 MHz tone's. --output runs/blocker_100.md`, started 2026-12-22 21:34 UTC. Each run is the blocker deck at 5 mV and the stored tt code, the blocker's peak at rx_in blocker_db over the 60 MHz tone's.
 
-| Corner | 6 dB | 8 dB | 10 dB | 12 dB | 14 dB | 16 dB | 18 dB | 20 dB | 22 dB | 24 dB | Largest that holds |
+| Corner | -12 dB | -10 dB | -8 dB | -6 dB | -4 dB | -2 dB | 0 dB | 2 dB | 4 dB | 6 dB | Largest that holds |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 19 | 19 | 19 | 19 | 19 | 19 | 19 | 19 | 19 | 19 | none |
+| tt | 0 | 0 | 0 | 17 | 19 | 19 | 19 | 19 | 19 | 19 | -8 dB |
 
 Each cell is the bit errors of one run.

@@ -1,5 +1,23 @@
 # CI run
 
+## Five-stage limiter, power-down and blocker row, 2026-12-22
+
+`.ci/run` in a fresh clone of main at commit 8d23676 ("Model parameters from the five-stage limiter; pending list: rejection and blocker rows met, datasheet modes written") in `/tmp/ci`, with an empty HOME, on this 8-core machine, from 20:51 UTC. There was no shared folder beside the clone, so the lock check read N/A in both configurations. Beside it ran `make model-ber` (two jobs) and, from 21:01, `make blocker-record` (two, then three simulations at a time), so its times are not those of a quiet machine.
+
+| Step | Result |
+|---|---|
+| unit tests (`make test`) | 190 passed |
+| `signoff run signoff/decision_path.toml` | SIGNOFF PASS (101 s), `comparator_offset` 2.74 mV sigma over 30 samples |
+| `signoff run signoff/hunil.toml` | SIGNOFF PASS: spec 43 of 43 items, faults 4 of 4 caught. Stretch row `rx_1mv` missed at ff_hot only (0, 0 and 3 bit errors at tt, ss_cold and ff_hot) |
+| exit | 0 |
+| wall time | 2682 s (44.7 minutes) |
+
+The receiver configuration's runs add up to 13,654 s of analysis time over 86 runs. The CI run of 6af99b1 read 7,562 s over 85 runs, but on another machine and without other work beside it, so the two do not give the added cost. That cost was not measured on one machine against the starting commit, and the 2-core run (`taskset -c 0,1 bash .ci/run`) was not made. Both stand in `signoff/pending`.
+
+The longest cases were the rx deck at 1 mV at tt (559 s of analysis, 1,130 s of wall time), the model bench (485 to 524 s a corner), the rx deck at each corner (451 to 469 s) and the trim deck (319 to 334 s). The new cases cost 102 s (blocker at tt) and 10 to 13 s (standby, a corner).
+
+## Earlier runs
+
 `.ci/run` in a fresh clone of main at commit "Design notes and review rows: the phase step's cause and the shorter filter, the mended detector gain", with HOME set to an empty folder, CI=true, and a copy of the shared folder beside the clone, on this 8-core machine, on 2026-12-21 from 07:34 UTC. No other simulation of this session ran during it.
 
 | Step | Result |
