@@ -165,9 +165,9 @@ With ``en`` low the receiver draws only leakage. The bias loop, its supply branc
 
 The standby bench also reads 21 nodes at both times: ``lim``, ``ref``, ``vco_out``, the detector's outputs and dynamic nodes, the filter outputs, ``rx_data``, ``nbias``, ``pbias``, and the control nodes of the ring and the bias. At every corner each sat within a tenth of the supply of a rail (``standby_held_nodes``). The limiter's inner stage outputs are held by the same kind of device as ``lim`` but are not among the nodes read.
 
-After ``en`` rises the bias settles first, then the limiter's stages re-bias through their bias servos, and the regenerator's replica settles through its own coupling. The rx testbench powers the receiver down after its search and raises ``en`` 2 us before the first preamble bit, so every rx row at every corner is received after a wake-up (``wake_errors``). At 2 us every rx run of the CI run of commit 8d23676 made no error at every corner, and ``make wake-record`` tries 1 and 0.5 us (``runs/wake.md``).
+After ``en`` rises the bias settles first, then the limiter's stages re-bias through their bias servos, and the regenerator's replica settles through its own coupling. The rx testbench powers the receiver down after its search and raises ``en`` 2 us before the first preamble bit, so every rx row at every corner is received after a wake-up (``wake_errors``). At 2 us every rx run of the CI run of commit 8d23676 made no error at every corner, and ``make wake-record`` received the 32 bits without error with ``en`` raised only 1 and 0.5 us before the preamble at every corner (``runs/wake.md``). Shorter wake-ups were not run.
 
-So a wake-up needs 2 us of ``en`` high before the preamble, and the trim logic waits the same 2 us before a search opens its first window.
+We specify 2 us of ``en`` high before the preamble, four times the shortest run that held, and the trim logic waits the same 2 us before a search opens its first window.
 
 Results
 -------
@@ -513,20 +513,20 @@ From the chip-level model, 100,000 PRBS7 bits a point with the limiter's and the
      - ss_cold
      - ff_hot
    * - 0.3 mV
-     - 1.4e-1
-     - 3.7e-1
-     - 3.2e-1
+     - 2.1e-1
+     - 2.0e-1
+     - 3.3e-1
    * - 0.5 mV
+     - 1.2e-1
+     - 1.1e-1
      - 1.9e-1
-     - 3.4e-1
-     - 1.7e-1
    * - 1 mV
-     - 7.5e-2
-     - 1.3e-1
+     - none in 1e5
+     - none in 1e5
      - 7.8e-2
    * - 2 mV
      - none in 1e5
-     - 1.8e-2
+     - none in 1e5
      - none in 1e5
    * - 5 mV
      - none in 1e5
@@ -535,7 +535,7 @@ From the chip-level model, 100,000 PRBS7 bits a point with the limiter's and the
 
 .. image:: datasheet_ber.png
 
-Below about 2 mV the ring slips on the weaker tone, so the error rate falls off between 1 and 2 mV at tt and ff_hot and between 2 and 5 mV at ss_cold, rather than with the noise alone. The model's half-range is shorter than the transistors' lock-in, so it slips more at low input than the ring does (``runs/ber.md``).
+With the five-stage limiter the error rate falls off between 0.5 and 1 mV at tt and ss_cold and between 1 and 2 mV at ff_hot, where the ring slips on the weaker tone rather than failing on noise alone. The model's half-range is shorter than the transistors' lock-in, so it slips more at low input than the ring does (``runs/ber.md``).
 
 
 Area

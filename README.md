@@ -63,7 +63,7 @@ Every figure comes from the CI run recorded at the top of `runs/ci.md` (`.ci/run
 | `energy_1v62`: energy per bit at 1.62 V | at most 200 pJ | 146.3 pJ | | | stretch, met |
 | `trim_drift`: code trimmed at 27 C, -20 to 85 C | reported | -5.79 % | | | stretch |
 
-`model_40` at ss_cold sits 0.03 % under its limit. The largest 13.56 MHz blocker with no error at tt is 18 dB over the 60 MHz tone at `rx_in` (`runs/blocker_13.md`), and the largest 100 MHz blocker is 8 dB under it (`runs/blocker_100.md`), because the limiter's high-pass sections pass 100 MHz and the regenerator squares whatever dominates its zero crossings. The limiter's input-referred noise is 8.5, 8.2 and 10.3 nV/rtHz at tt, ss_cold and ff_hot (bench `noise` on commit 5832e3a, `doc/limiter_budget.rst`), applied at the worst value as a seeded source from 1 us before the preamble. The drawn cells' areas are 685 um2 (phase detector), 2162 um2 (filter) and 1776 um2 (comparator). Every planted fault was caught, among them the ring's missing control hold by `standby_held_nodes`.
+`model_40` at ss_cold sits 0.03 % under its limit. `make wake-record` received without error with `en` raised 1 and 0.5 us before the preamble at every corner (`runs/wake.md`). The largest 13.56 MHz blocker with no error at tt is 18 dB over the 60 MHz tone at `rx_in` (`runs/blocker_13.md`), and the largest 100 MHz blocker is 8 dB under it (`runs/blocker_100.md`), because the limiter's high-pass sections pass 100 MHz and the regenerator squares whatever dominates its zero crossings. The limiter's input-referred noise is 8.5, 8.2 and 10.3 nV/rtHz at tt, ss_cold and ff_hot (bench `noise` on commit 5832e3a, `doc/limiter_budget.rst`), applied at the worst value as a seeded source from 1 us before the preamble. The drawn cells' areas are 685 um2 (phase detector), 2162 um2 (filter) and 1776 um2 (comparator). Every planted fault was caught, among them the ring's missing control hold by `standby_held_nodes`.
 
 The ring's reference sums three terms (Vgs/R, 1.5 times (VDD - Vgs)/R and a long PFET on the supply), weighted against what the ring needs at every corner and crossing (`doc/bias.rst`). At the three corners and the six crossings of `benches/crossings.toml`, code 0 runs at most at 46.72 MHz, code 31 at least at 53.53 MHz, the largest step is 0.902 MHz and every trim lands in 49.28 to 50.16 MHz (`runs/crossings.md`). There the nominal part keeps 1.5 to 2.5 sigma of the ring's mismatch in reserve at the passive and trim crossings, against three sigma at the CI corners, and no sampled run was made at the crossings.
 

@@ -1,5 +1,21 @@
 # Bit error rate against input amplitude, from the chip-level model
 
+## Five-stage limiter, 2026-12-22
+
+`make model-ber JOBS=2` (`scripts/model_ber.py --jobs 2`) on 2026-12-22 from 20:47 UTC, beside the CI run of `runs/ci.md`, with the parameters in `model/parameters/` (model bench runs at commit 1ef37a5, the five-stage limiter with its last load at L = 3 um). The limiter's noise there is 8.47, 8.16 and 10.33 nV/rtHz at the pin at tt, ss_cold and ff_hot, as each corner's noise run gave it. Everything else is as in the record below. The figures are in `runs/ber.csv`.
+
+| Amplitude at the pin | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0.3 mV | 2.1e-1 | 2.0e-1 | 3.3e-1 |
+| 0.5 mV | 1.2e-1 | 1.1e-1 | 1.9e-1 |
+| 1 mV | 0 in 1e5 | 0 in 1e5 | 7.8e-2 |
+| 2 mV | 0 in 1e5 | 0 in 1e5 | 0 in 1e5 |
+| 5 mV | 0 in 1e5 | 0 in 1e5 | 0 in 1e5 |
+
+With the five-stage limiter the model receives 1 mV without error at tt and ss_cold and fails at ff_hot, as the transistors do in the CI run (0, 0 and 3 errors in 32 bits).
+
+## Three-term bias, 2026-12-21
+
 `taskset -c 5-7 make model-ber JOBS=3` (`scripts/model_ber.py --jobs 3`) on 2026-12-21 from 22:27 to 22:48 UTC, with the parameters in `model/parameters/` (model bench runs at commit dd6b66e on the three-term bias, `runs/model.md`). Each point is 100,000 PRBS7 bits after 8 preamble bits, at the corner's searched code, with the limiter's noise (an estimate from `.noise`: 7.5, 8.5 and 7.6 nV/rtHz at the pin at tt, ss_cold and ff_hot, as the noise deck gave it in those runs) and the comparator's (an estimate too). The amplitude is the larger tone's peak at the pin. The model's step was 4 ns. The figures are in `runs/ber.csv`.
 
 | Amplitude at the pin | tt | ss_cold | ff_hot |

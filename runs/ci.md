@@ -16,6 +16,8 @@ The receiver configuration's runs add up to 13,654 s of analysis time over 86 ru
 
 The longest cases were the rx deck at 1 mV at tt (559 s of analysis, 1,130 s of wall time), the model bench (485 to 524 s a corner), the rx deck at each corner (451 to 469 s) and the trim deck (319 to 334 s). The new cases cost 102 s (blocker at tt) and 10 to 13 s (standby, a corner).
 
+The commits after 8d23676 change documents and records, the wake-up sweep's script and make target, and one line of the rx deck (`.csparam wake_us`, so that `signoff sim` accepts `--at wake_us`), which prints a value and changes no simulation. CI was not run again on them.
+
 ## Earlier runs
 
 `.ci/run` in a fresh clone of main at commit "Design notes and review rows: the phase step's cause and the shorter filter, the mended detector gain", with HOME set to an empty folder, CI=true, and a copy of the shared folder beside the clone, on this 8-core machine, on 2026-12-21 from 07:34 UTC. No other simulation of this session ran during it.
