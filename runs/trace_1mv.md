@@ -1,5 +1,172 @@
 # Lock trace at 1 mV
 
+## Five-stage limiter, 2026-12-22
+
+The run below is on commit e99fb72, whose circuits are those of the CI run of 8d23676. At tt and ss_cold every bit is right. At ff_hot the three errors fall among the 40 MHz bits, whose bit-centre levels come up to -3.4, +53.0 and -43.7 mV in bits 11, 15 and 18. On the 40 MHz tone the limiter reaches only 47 % of the supply (about 0.5 to 1.5 V on 0.90 mV at the pin), against 60 % on the 60 MHz tone. The ring, free-running at 49.25 MHz (code 12), then fails to hold the 40 MHz tone in any data bit and slips at 43 to 50 MHz, with a phase spread of up to 93 degrees in a bit. Where a slip falls at the bit centre the filter's level reaches zero or above. The cause is the limiter's gain at 40 MHz at ff_hot, the lowest of its band (54.7 dB), where its high-pass sections sit highest with the resistor and MIM low. More gain at the low edge of the band at ff_hot, or sections set lower at that corner, is what the next attempt must give.
+
+Made by `bash scripts/trace_1mv.sh`, the script of `make trace-1mv`, on 2026-12-22: the rx deck at `--at vin_mv=1` at each CI corner, its own search included, traced bit by bit by `scripts/lock_trace.py` over the settled middle 100 ns of each bit. A ring counted off the tone runs more than 1 MHz from it over that window.
+
+### tt
+
+    bit_errors = 0
+    input_mv = 0.977535
+    code = 14
+    low_one_mv = 124.141
+    high_zero_mv = -134.095
+
+40 MHz: least limiter swing 82 % of the supply, ring off the tone by over 1 MHz in 0 of 19 data bits
+60 MHz: least limiter swing 87 % of the supply, ring off the tone by over 1 MHz in 0 of 13 data bits
+| Bit | Tone | rx_in peak | lim low..high | ref | ring | ring phase, spread | bit-centre level |
+|---|---|---|---|---|---|---|---|
+| -8 | 60 MHz | 0.98 mV | 0.10..1.69 V | 60.2 MHz | 59.8 MHz | 27, 5 deg | 132.4 mV |
+| -7 | 40 MHz | 0.91 mV | 0.13..1.65 V | 39.5 MHz | 40.0 MHz | -29, 6 deg | -154.4 mV |
+| -6 | 60 MHz | 0.97 mV | 0.10..1.69 V | 59.9 MHz | 60.0 MHz | 26, 2 deg | 133.9 mV |
+| -5 | 40 MHz | 0.91 mV | 0.14..1.64 V | 39.8 MHz | 40.0 MHz | -29, 3 deg | -139.6 mV |
+| -4 | 60 MHz | 0.97 mV | 0.09..1.69 V | 59.6 MHz | 59.8 MHz | 27, 2 deg | 142.0 mV |
+| -3 | 40 MHz | 0.91 mV | 0.15..1.68 V | 39.6 MHz | 40.4 MHz | -39, 9 deg | -178.1 mV |
+| -2 | 60 MHz | 0.98 mV | 0.11..1.69 V | 59.9 MHz | 60.0 MHz | 26, 2 deg | 138.4 mV |
+| -1 | 40 MHz | 0.91 mV | 0.12..1.64 V | 40.0 MHz | 40.0 MHz | -36, 2 deg | -179.5 mV |
+| 0 | 60 MHz | 0.97 mV | 0.11..1.69 V | 60.6 MHz | 60.2 MHz | 26, 5 deg | 140.3 mV |
+| 1 | 60 MHz | 0.98 mV | 0.10..1.69 V | 59.7 MHz | 60.0 MHz | 28, 4 deg | 156.5 mV |
+| 2 | 60 MHz | 0.98 mV | 0.10..1.70 V | 59.9 MHz | 60.0 MHz | 26, 5 deg | 154.0 mV |
+| 3 | 60 MHz | 0.97 mV | 0.10..1.70 V | 60.0 MHz | 60.1 MHz | 26, 4 deg | 131.6 mV |
+| 4 | 60 MHz | 0.97 mV | 0.09..1.69 V | 60.1 MHz | 60.3 MHz | 27, 3 deg | 149.7 mV |
+| 5 | 60 MHz | 0.98 mV | 0.08..1.70 V | 60.3 MHz | 60.1 MHz | 26, 5 deg | 145.5 mV |
+| 6 | 60 MHz | 0.97 mV | 0.09..1.70 V | 59.8 MHz | 60.1 MHz | 25, 4 deg | 147.3 mV |
+| 7 | 40 MHz | 0.91 mV | 0.13..1.65 V | 39.7 MHz | 40.1 MHz | -29, 3 deg | -132.1 mV |
+| 8 | 40 MHz | 0.91 mV | 0.15..1.68 V | 39.7 MHz | 40.0 MHz | -38, 5 deg | -192.5 mV |
+| 9 | 40 MHz | 0.90 mV | 0.15..1.67 V | 40.1 MHz | 40.6 MHz | -39, 5 deg | -175.8 mV |
+| 10 | 40 MHz | 0.91 mV | 0.12..1.68 V | 39.9 MHz | 39.9 MHz | -38, 8 deg | -194.9 mV |
+| 11 | 40 MHz | 0.91 mV | 0.15..1.65 V | 39.6 MHz | 39.9 MHz | -30, 3 deg | -158.6 mV |
+| 12 | 40 MHz | 0.91 mV | 0.14..1.65 V | 39.8 MHz | 40.2 MHz | -45, 7 deg | -223.9 mV |
+| 13 | 60 MHz | 0.98 mV | 0.09..1.69 V | 60.1 MHz | 60.4 MHz | 28, 5 deg | 152.0 mV |
+| 14 | 40 MHz | 0.91 mV | 0.14..1.65 V | 39.7 MHz | 39.9 MHz | -29, 7 deg | -143.8 mV |
+| 15 | 40 MHz | 0.91 mV | 0.15..1.65 V | 40.1 MHz | 39.8 MHz | -34, 7 deg | -175.5 mV |
+| 16 | 40 MHz | 0.91 mV | 0.15..1.69 V | 40.2 MHz | 40.4 MHz | -36, 5 deg | -172.5 mV |
+| 17 | 40 MHz | 0.91 mV | 0.15..1.63 V | 39.8 MHz | 39.9 MHz | -33, 2 deg | -175.6 mV |
+| 18 | 40 MHz | 0.91 mV | 0.15..1.63 V | 39.9 MHz | 40.0 MHz | -32, 4 deg | -165.2 mV |
+| 19 | 60 MHz | 0.98 mV | 0.08..1.68 V | 59.6 MHz | 59.9 MHz | 30, 6 deg | 145.7 mV |
+| 20 | 60 MHz | 0.97 mV | 0.11..1.68 V | 60.5 MHz | 60.3 MHz | 26, 3 deg | 139.0 mV |
+| 21 | 40 MHz | 0.91 mV | 0.15..1.67 V | 40.2 MHz | 40.2 MHz | -34, 9 deg | -164.9 mV |
+| 22 | 40 MHz | 0.91 mV | 0.14..1.63 V | 39.3 MHz | 39.8 MHz | -25, 9 deg | -142.2 mV |
+| 23 | 40 MHz | 0.91 mV | 0.13..1.66 V | 39.3 MHz | 39.7 MHz | -34, 9 deg | -189.5 mV |
+| 24 | 40 MHz | 0.91 mV | 0.13..1.64 V | 39.9 MHz | 40.2 MHz | -36, 7 deg | -173.7 mV |
+| 25 | 60 MHz | 0.98 mV | 0.09..1.69 V | 59.2 MHz | 60.1 MHz | 27, 8 deg | 155.0 mV |
+| 26 | 40 MHz | 0.91 mV | 0.14..1.69 V | 39.5 MHz | 39.7 MHz | -29, 6 deg | -165.7 mV |
+| 27 | 60 MHz | 0.97 mV | 0.10..1.69 V | 60.0 MHz | 60.1 MHz | 26, 3 deg | 128.2 mV |
+| 28 | 40 MHz | 0.91 mV | 0.11..1.65 V | 39.6 MHz | 40.3 MHz | -31, 5 deg | -145.5 mV |
+| 29 | 40 MHz | 0.91 mV | 0.15..1.63 V | 40.1 MHz | 40.2 MHz | -32, 5 deg | -153.1 mV |
+| 30 | 40 MHz | 0.91 mV | 0.12..1.69 V | 39.9 MHz | 39.9 MHz | -32, 9 deg | -178.1 mV |
+| 31 | 60 MHz | 0.97 mV | 0.09..1.69 V | 60.1 MHz | 59.9 MHz | 26, 3 deg | 134.5 mV |
+
+### ss_cold
+
+    bit_errors = 0
+    input_mv = 0.979066
+    code = 22
+    low_one_mv = 122.788
+    high_zero_mv = -72.528
+
+40 MHz: least limiter swing 91 % of the supply, ring off the tone by over 1 MHz in 0 of 19 data bits
+60 MHz: least limiter swing 93 % of the supply, ring off the tone by over 1 MHz in 0 of 13 data bits
+| Bit | Tone | rx_in peak | lim low..high | ref | ring | ring phase, spread | bit-centre level |
+|---|---|---|---|---|---|---|---|
+| -8 | 60 MHz | 0.98 mV | 0.03..1.54 V | 60.4 MHz | 59.9 MHz | 28, 6 deg | 128.2 mV |
+| -7 | 40 MHz | 0.91 mV | 0.04..1.53 V | 39.5 MHz | 39.8 MHz | -21, 3 deg | -90.3 mV |
+| -6 | 60 MHz | 0.98 mV | 0.03..1.54 V | 59.9 MHz | 60.0 MHz | 28, 3 deg | 124.3 mV |
+| -5 | 40 MHz | 0.91 mV | 0.05..1.53 V | 39.7 MHz | 40.3 MHz | -29, 8 deg | -101.0 mV |
+| -4 | 60 MHz | 0.98 mV | 0.03..1.54 V | 59.8 MHz | 59.9 MHz | 28, 2 deg | 127.6 mV |
+| -3 | 40 MHz | 0.91 mV | 0.05..1.53 V | 39.9 MHz | 40.0 MHz | -21, 8 deg | -88.1 mV |
+| -2 | 60 MHz | 0.98 mV | 0.03..1.54 V | 59.9 MHz | 60.0 MHz | 28, 2 deg | 128.1 mV |
+| -1 | 40 MHz | 0.91 mV | 0.04..1.53 V | 40.5 MHz | 40.1 MHz | -27, 3 deg | -104.8 mV |
+| 0 | 60 MHz | 0.98 mV | 0.04..1.54 V | 60.6 MHz | 60.2 MHz | 30, 4 deg | 133.7 mV |
+| 1 | 60 MHz | 0.98 mV | 0.03..1.54 V | 59.7 MHz | 60.0 MHz | 28, 5 deg | 138.3 mV |
+| 2 | 60 MHz | 0.98 mV | 0.04..1.54 V | 60.0 MHz | 59.9 MHz | 27, 3 deg | 137.7 mV |
+| 3 | 60 MHz | 0.98 mV | 0.03..1.54 V | 60.1 MHz | 60.1 MHz | 29, 3 deg | 135.2 mV |
+| 4 | 60 MHz | 0.98 mV | 0.03..1.54 V | 60.2 MHz | 60.2 MHz | 28, 3 deg | 136.1 mV |
+| 5 | 60 MHz | 0.98 mV | 0.03..1.54 V | 60.2 MHz | 60.1 MHz | 28, 5 deg | 136.4 mV |
+| 6 | 60 MHz | 0.98 mV | 0.03..1.54 V | 59.9 MHz | 60.0 MHz | 27, 2 deg | 135.9 mV |
+| 7 | 40 MHz | 0.91 mV | 0.04..1.53 V | 39.7 MHz | 39.9 MHz | -20, 11 deg | -72.9 mV |
+| 8 | 40 MHz | 0.91 mV | 0.04..1.54 V | 40.2 MHz | 40.1 MHz | -27, 10 deg | -112.6 mV |
+| 9 | 40 MHz | 0.91 mV | 0.04..1.54 V | 40.1 MHz | 40.4 MHz | -30, 4 deg | -116.5 mV |
+| 10 | 40 MHz | 0.91 mV | 0.04..1.53 V | 40.4 MHz | 40.0 MHz | -25, 8 deg | -101.0 mV |
+| 11 | 40 MHz | 0.91 mV | 0.04..1.53 V | 40.2 MHz | 40.0 MHz | -27, 1 deg | -112.7 mV |
+| 12 | 40 MHz | 0.92 mV | 0.05..1.53 V | 39.8 MHz | 39.8 MHz | -26, 4 deg | -118.3 mV |
+| 13 | 60 MHz | 0.98 mV | 0.03..1.54 V | 60.1 MHz | 60.4 MHz | 30, 3 deg | 140.6 mV |
+| 14 | 40 MHz | 0.91 mV | 0.05..1.53 V | 40.2 MHz | 40.0 MHz | -24, 6 deg | -100.0 mV |
+| 15 | 40 MHz | 0.92 mV | 0.04..1.53 V | 39.8 MHz | 39.8 MHz | -23, 6 deg | -105.7 mV |
+| 16 | 40 MHz | 0.91 mV | 0.04..1.54 V | 39.3 MHz | 40.1 MHz | -23, 5 deg | -101.4 mV |
+| 17 | 40 MHz | 0.91 mV | 0.04..1.53 V | 39.6 MHz | 39.8 MHz | -23, 2 deg | -110.2 mV |
+| 18 | 40 MHz | 0.92 mV | 0.04..1.53 V | 39.6 MHz | 40.0 MHz | -25, 9 deg | -114.7 mV |
+| 19 | 60 MHz | 0.98 mV | 0.03..1.54 V | 59.6 MHz | 60.0 MHz | 30, 5 deg | 125.1 mV |
+| 20 | 60 MHz | 0.98 mV | 0.04..1.54 V | 60.4 MHz | 60.3 MHz | 28, 3 deg | 138.7 mV |
+| 21 | 40 MHz | 0.91 mV | 0.04..1.53 V | 40.2 MHz | 40.1 MHz | -25, 13 deg | -106.0 mV |
+| 22 | 40 MHz | 0.91 mV | 0.04..1.53 V | 40.4 MHz | 39.9 MHz | -26, 2 deg | -115.1 mV |
+| 23 | 40 MHz | 0.91 mV | 0.04..1.53 V | 40.3 MHz | 40.0 MHz | -28, 5 deg | -121.3 mV |
+| 24 | 40 MHz | 0.91 mV | 0.04..1.53 V | 39.9 MHz | 39.9 MHz | -24, 7 deg | -116.8 mV |
+| 25 | 60 MHz | 0.98 mV | 0.03..1.54 V | 59.4 MHz | 60.1 MHz | 29, 6 deg | 139.8 mV |
+| 26 | 40 MHz | 0.91 mV | 0.04..1.53 V | 39.9 MHz | 39.9 MHz | -24, 6 deg | -108.2 mV |
+| 27 | 60 MHz | 0.98 mV | 0.03..1.54 V | 59.9 MHz | 60.0 MHz | 28, 3 deg | 126.2 mV |
+| 28 | 40 MHz | 0.91 mV | 0.04..1.53 V | 40.2 MHz | 40.3 MHz | -27, 2 deg | -95.0 mV |
+| 29 | 40 MHz | 0.91 mV | 0.05..1.53 V | 40.4 MHz | 40.4 MHz | -29, 2 deg | -109.7 mV |
+| 30 | 40 MHz | 0.91 mV | 0.04..1.54 V | 39.7 MHz | 40.1 MHz | -26, 7 deg | -113.1 mV |
+| 31 | 60 MHz | 0.97 mV | 0.03..1.54 V | 60.0 MHz | 59.9 MHz | 28, 1 deg | 128.7 mV |
+
+### ff_hot
+
+    bit_errors = 3
+    input_mv = 0.97491
+    code = 12
+    low_one_mv = 220.855
+    high_zero_mv = 82.4278
+
+40 MHz: least limiter swing 47 % of the supply, ring off the tone by over 1 MHz in 19 of 19 data bits
+60 MHz: least limiter swing 60 % of the supply, ring off the tone by over 1 MHz in 2 of 13 data bits
+| Bit | Tone | rx_in peak | lim low..high | ref | ring | ring phase, spread | bit-centre level |
+|---|---|---|---|---|---|---|---|
+| -8 | 60 MHz | 0.98 mV | 0.37..1.59 V | 60.0 MHz | 59.5 MHz | 51, 5 deg | 278.4 mV |
+| -7 | 40 MHz | 0.90 mV | 0.49..1.51 V | 39.5 MHz | 46.1 MHz | -132, 56 deg | -593.2 mV |
+| -6 | 60 MHz | 0.97 mV | 0.37..1.57 V | 60.0 MHz | 59.6 MHz | 50, 5 deg | 274.2 mV |
+| -5 | 40 MHz | 0.91 mV | 0.43..1.42 V | 39.5 MHz | 45.9 MHz | -125, 58 deg | -546.3 mV |
+| -4 | 60 MHz | 0.97 mV | 0.37..1.56 V | 59.8 MHz | 59.5 MHz | 51, 7 deg | 295.9 mV |
+| -3 | 40 MHz | 0.90 mV | 0.46..1.55 V | 52.6 MHz | 47.2 MHz | -36, 81 deg | -485.2 mV |
+| -2 | 60 MHz | 0.97 mV | 0.37..1.60 V | 59.9 MHz | 59.7 MHz | 49, 4 deg | 283.5 mV |
+| -1 | 40 MHz | 0.90 mV | 0.41..1.47 V | 40.0 MHz | 44.5 MHz | -122, 41 deg | -557.3 mV |
+| 0 | 60 MHz | 0.97 mV | 0.36..1.62 V | 60.5 MHz | 59.7 MHz | 48, 8 deg | 283.4 mV |
+| 1 | 60 MHz | 0.97 mV | 0.34..1.58 V | 59.9 MHz | 60.1 MHz | 58, 5 deg | 349.7 mV |
+| 2 | 60 MHz | 0.97 mV | 0.35..1.61 V | 60.2 MHz | 60.0 MHz | 55, 6 deg | 333.6 mV |
+| 3 | 60 MHz | 0.97 mV | 0.37..1.63 V | 60.1 MHz | 60.1 MHz | 50, 5 deg | 271.3 mV |
+| 4 | 60 MHz | 0.97 mV | 0.32..1.61 V | 60.2 MHz | 60.3 MHz | 54, 5 deg | 321.2 mV |
+| 5 | 60 MHz | 0.97 mV | 0.30..1.58 V | 60.3 MHz | 60.0 MHz | 53, 5 deg | 305.8 mV |
+| 6 | 60 MHz | 0.97 mV | 0.36..1.63 V | 60.2 MHz | 60.1 MHz | 55, 4 deg | 322.8 mV |
+| 7 | 40 MHz | 0.90 mV | 0.48..1.60 V | 39.6 MHz | 45.5 MHz | -123, 53 deg | -541.2 mV |
+| 8 | 40 MHz | 0.90 mV | 0.54..1.50 V | 39.8 MHz | 49.7 MHz | -56, 89 deg | -575.9 mV |
+| 9 | 40 MHz | 0.90 mV | 0.46..1.48 V | 40.6 MHz | 44.0 MHz | -57, 38 deg | -223.6 mV |
+| 10 | 40 MHz | 0.91 mV | 0.44..1.56 V | 39.7 MHz | 48.0 MHz | -135, 70 deg | -661.5 mV |
+| 11 | 40 MHz | 0.91 mV | 0.50..1.50 V | 39.5 MHz | 49.1 MHz | -58, 87 deg | -3.4 mV |
+| 12 | 40 MHz | 0.91 mV | 0.50..1.47 V | 39.7 MHz | 43.8 MHz | -98, 43 deg | -354.0 mV |
+| 13 | 60 MHz | 0.97 mV | 0.34..1.59 V | 60.4 MHz | 60.0 MHz | 55, 8 deg | 316.7 mV |
+| 14 | 40 MHz | 0.90 mV | 0.49..1.53 V | 39.1 MHz | 45.6 MHz | -121, 61 deg | -543.6 mV |
+| 15 | 40 MHz | 0.91 mV | 0.47..1.46 V | 40.2 MHz | 49.5 MHz | -20, 93 deg | 53.0 mV |
+| 16 | 40 MHz | 0.91 mV | 0.45..1.53 V | 40.5 MHz | 43.3 MHz | -82, 15 deg | -359.8 mV |
+| 17 | 40 MHz | 0.91 mV | 0.55..1.48 V | 39.9 MHz | 47.3 MHz | -132, 66 deg | -603.8 mV |
+| 18 | 40 MHz | 0.91 mV | 0.51..1.46 V | 39.8 MHz | 49.1 MHz | -46, 86 deg | -43.7 mV |
+| 19 | 60 MHz | 0.97 mV | 0.33..1.56 V | 59.8 MHz | 59.0 MHz | 49, 9 deg | 259.0 mV |
+| 20 | 60 MHz | 0.97 mV | 0.38..1.58 V | 60.5 MHz | 60.2 MHz | 54, 3 deg | 313.0 mV |
+| 21 | 40 MHz | 0.91 mV | 0.47..1.48 V | 40.7 MHz | 45.9 MHz | -128, 51 deg | -524.5 mV |
+| 22 | 40 MHz | 0.91 mV | 0.52..1.46 V | 39.7 MHz | 49.8 MHz | -58, 84 deg | -599.1 mV |
+| 23 | 40 MHz | 0.90 mV | 0.50..1.53 V | 38.8 MHz | 43.5 MHz | -62, 51 deg | -293.3 mV |
+| 24 | 40 MHz | 0.91 mV | 0.44..1.47 V | 40.5 MHz | 46.9 MHz | -130, 60 deg | -547.3 mV |
+| 25 | 60 MHz | 0.97 mV | 0.34..1.57 V | 60.3 MHz | 59.8 MHz | 56, 5 deg | 324.2 mV |
+| 26 | 40 MHz | 0.90 mV | 0.52..1.61 V | 39.1 MHz | 45.2 MHz | -123, 56 deg | -537.1 mV |
+| 27 | 60 MHz | 0.97 mV | 0.36..1.62 V | 60.0 MHz | 59.8 MHz | 48, 5 deg | 257.9 mV |
+| 28 | 40 MHz | 0.90 mV | 0.40..1.49 V | 39.9 MHz | 43.2 MHz | -94, 34 deg | -414.4 mV |
+| 29 | 40 MHz | 0.91 mV | 0.50..1.45 V | 39.8 MHz | 49.9 MHz | -102, 88 deg | -426.0 mV |
+| 30 | 40 MHz | 0.90 mV | 0.44..1.51 V | 39.7 MHz | 47.3 MHz | -30, 82 deg | -152.0 mV |
+| 31 | 60 MHz | 0.97 mV | 0.36..1.61 V | 60.0 MHz | 58.9 MHz | 42, 12 deg | 230.0 mV |
+
+## Three-stage limiter
+
 ## Landed design (before the limiter for 1 mV), 2026-12-22
 
 The rx deck at `--at vin_mv=1` at each CI corner on the circuits of commit 07000a3 (those of 7b3d4c5, with the `en` ports not yet used), its own search included, run through a copy of the deck that wrote ten signals. Its trace was cut to `scripts/lock_trace.py`'s seven signals and traced bit by bit over the settled middle 100 ns of each bit. A ring counted off the tone runs more than 1 MHz from it over that window.
