@@ -5,7 +5,7 @@ CORNER ?= tt
 JOBS ?= 4
 BUILD := build
 
-.PHONY: blocker-record all rtl layout stimulus rx held trim sweep crossings model-ber trim-yield drift-record wake-record trace-1mv test datasheet-plots signoff clean
+.PHONY: all rtl layout stimulus rx held trim sweep crossings model-ber trim-yield drift-record wake-record blocker-record trace-1mv test datasheet-plots signoff clean
 
 all: rtl
 
