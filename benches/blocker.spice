@@ -40,8 +40,8 @@ set num_threads=1
 option klu
 
 * channel gain to rx_in, loaded by the receiver
-* The AC runs at the operating point of time zero, before the supply ramp. The receiver's input there is its
-* coupling capacitor into an unpowered stage, which loads the 12 pF electrode much as a biased one does.
+* The AC runs at the operating point of time zero, before the supply ramp, so the receiver's input is an
+* unpowered stage. At tt it puts the 60 MHz tone at 4.84 mV, and the rx deck's transient reads 4.86 mV.
 ac lin 1 60meg 60meg
 let channel = mag(v(rx_in))
 set channel60 = "$&channel"
@@ -63,7 +63,7 @@ tran 0.1n $&sim_end 0 0.3n
 let differential = v(xrx.up_f) - v(xrx.dn_f)
 let half = supply / 2
 
-* rx_in's peak over the preamble, both tones and the blocker together
+* rx_in's peak from the first preamble bit on, both tones and the blocker together
 meas tran input_peak max v(rx_in) from=$&bit_start to=$&sim_end
 let input_peak_mv = input_peak * 1000
 echo "input_peak_mv = $&input_peak_mv"

@@ -48,7 +48,7 @@ Every figure comes from the CI run recorded at the top of `runs/ci.md` (`.ci/run
 | `limiter_rejection`: in-band lowest less the gain at 13.56 MHz | at least 10 dB | 21.2 dB | 14.7 dB | 27.1 dB | met (own row) |
 | `lock_range`: half-range around the searched f0 | at least 11.5 MHz | 21.3 MHz | 17.3 MHz | 15.7 MHz | met |
 | `stability`: worst limiter stage | at least 45 deg | 81.3 deg | 77.1 deg | 86.2 deg | met |
-| `limiter_rail_loop`: shared supply against stage 1's rail | at most -10 dB | -18.3 dB | -12.2 dB | -16.1 dB | met (own row); +5.7 dB at the crossing ss_cold_1v98, open |
+| `limiter_rail_loop`: shared supply against stage 1's rail | at most -10 dB | -18.3 dB | -12.2 dB | -16.1 dB | met (own row); +5.7 dB at the crossing ss_cold_1v98 (`runs/crossings.md`), open |
 | `bias_stability`: bias loop | at least 45 deg | 64.9 deg | 64.6 deg | 65.0 deg | met (own row) |
 | `startup`: bias after supply ramps | at most 5 % | 0.007 % | 0.001 % | 0.020 % | met |
 | `channel_loss_min`, `channel_loss_max` | 40 to 50 dB | 41.9 to 48.8 dB | | | met |
