@@ -292,7 +292,7 @@ A blocker above the band
    The high-pass sections that take 13.56 MHz down pass 100 MHz. On the blocker bench at tt a 100 MHz tone 6 dB over the 60 MHz tone at ``rx_in`` stuck the decisions (19 errors in 32 bits at every level from 6 to 24 dB), and the largest 100 MHz tone with no error is 8 dB under the wanted one (``runs/blocker_100.md``). The ring rejects a tone outside its lock range, but the regenerator squares whatever dominates the limiter's zero crossings, so ``ref`` follows the blocker. No fix was tried. A low-pass section in the limiter or a regenerator driven from the ring's side would be the places to start.
 
 1 mV at ff_hot on the five-stage limiter
-   With 1 mV at the transmitter the CI run of 8d23676 read 3 bit errors at ff_hot and none at tt and ss_cold. The trace (``runs/trace_1mv.md``) shows every error on a 40 MHz bit. On 0.90 mV of 40 MHz tone the limiter reaches only 47 % of the supply, because 40 MHz is the low edge of its band and its high-pass sections sit highest at ff_hot. The ring, at 49.25 MHz free-running, then slips between 43 and 50 MHz instead of holding the tone. No fix has landed. More gain at 40 MHz at ff_hot, or sections that sit lower at that corner, is where the next attempt starts.
+   With 1 mV at the transmitter the CI run of 8d23676 read 3 bit errors at ff_hot and none at tt and ss_cold. In the trace (``runs/trace_1mv.md``) every 60 MHz bit-centre level is 230 mV or more and the 40 MHz ones come up to +53 mV, so the errors are 40 MHz bits. On 0.90 mV of 40 MHz tone the limiter reaches only 47 % of the supply, because 40 MHz is the low edge of its band and its high-pass sections sit highest at ff_hot. The ring, at 49.25 MHz free-running, then slips between 43 and 50 MHz instead of holding the tone. No fix has landed. More gain at 40 MHz at ff_hot, or sections that sit lower at that corner, is where the next attempt starts.
 
 The wake-up sweep that signoff refused
    ``make wake-record`` first failed in every run, because ``signoff sim --at wake_us`` refuses a parameter that the deck uses only inside another expression (``en_on``). The rx deck now prints ``wake_us`` through a ``.csparam``. The sweep also found two or three cases a run, since rows with settings of their own (1 mV, 1.62 V) run beside the bench's own case. ``scripts/error_sweep.py`` now reads the case with the shortest folder name, and the target fixes ``vin_mv=5`` so that the 1 mV case is not run at all.
