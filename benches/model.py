@@ -16,8 +16,9 @@ from drift import read_figures  # noqa: E402
 from ring_search import read_sweep, search_code, short_sweep  # noqa: E402
 
 
-OFFSET = 5e6
-WIDE_OFFSET = 15e6
+# fitted on either side of 8.5 to 11.5 MHz from f0, where a trimmed part's tones sit
+OFFSET = 7e6
+WIDE_OFFSET = 13e6
 SETTLE = 2e-6
 SEGMENT = 0.5e-6
 LEVELS_MV = (1, 2, 5, 10, 50)
@@ -43,6 +44,9 @@ RUN_LENGTHS = (3, 6, 1, 5, 2, 4, 1, 2)
 NOISE_HOLD = 4e-9
 MODEL_STEP = 0.25e-9
 MODEL_SEED = 11
+# codes the rx deck's search finds, compared besides the model's own; rows rx_held_code, rx_code_ss_cold and
+# rx_code_ff_hot fail when one moves
+RX_CODES = {"tt": 14, "ss_cold": 22, "ff_hot": 12}
 STIMULUS_INCLUDE = re.compile(r"^\.include\s+(model_\w+_stimulus\.spice)[ \t]*$", re.M)
 RELATIVE_INCLUDE = re.compile(r"^\.include\s+((?:benches|ip)/\S+)[ \t]*$", re.M)
 DATA_FILE = re.compile(r"^(wrdata\s+)(model_\w+\.data)\b", re.M)
@@ -477,8 +481,8 @@ class Bench:
         return read_columns(self.path("model_tones.data"), 5)
 
     def injection(self, code, f0):
-        """Ring edge against ref edge, duty cycles and pin level at f0 + 5, f0 and f0 - 5 MHz at each level,
-        and at f0 +/- 15 MHz at 5 mV, in one run."""
+        """Ring edge against ref edge, duty cycles and pin level near f0 at each level, and farther off f0 at
+        5 mV, in one run."""
         segments, levels, windows = [], [(0, LEVELS_MV[0])], []
         at = SETTLE
         plan = [(level, sign, OFFSET) for level in LEVELS_MV for sign in SIDES]
@@ -494,7 +498,7 @@ class Bench:
 
     def detector(self):
         figures = read_figures(self.simulate("detector", self.own_deck("model_detector.spice")))
-        for name in ("pd_level", "pd_skew", "pd_reset_up", "pd_reset_dn", "filter_tau"):
+        for name in ("pd_level", "pd_skew_ref", "pd_skew_ring", "pd_reset_up", "pd_reset_dn", "filter_tau"):
             if name not in figures:
                 raise RuntimeError(f"detector run printed no {name}")
         return figures
@@ -530,18 +534,19 @@ class Bench:
                               f".param bit_period = {BIT_PERIOD}", f".param sample_delay = {SAMPLE_DELAY}",
                               f".param stop = {stop:.6e}", f"Vbits bits 0 pwl({pwl(bit_pwl(bits))})",
                               f"Vlevel level_mv 0 pwl({pwl(level_pwl(bits))})"]) + "\n"
-        self.simulate("receiver", self.own_deck("model_receiver.spice", stimulus))
+        self.simulate(f"receiver_{code}", self.own_deck("model_receiver.spice", stimulus))
         times, up_f, dn_f, rx_data, ref, vco, up, dn = read_columns(self.path("model_receiver.data"), 7)
         return (centre_levels(times, up_f, dn_f, rx_data, bits, self.vdd),
                 centre_pulses(times, (ref, vco, up, dn), bits, self.vdd))
 
     def model(self, parameters, code, bits):
         build = self.path("model")
-        os.makedirs(build, exist_ok=True)
+        run = os.path.join(build, f"code_{code}")
+        os.makedirs(run, exist_ok=True)
         parameter_file = os.path.join(build, "parameters.txt")
         with open(parameter_file, "w") as handle:
             handle.write(parameters)
-        return run_model(self.root, build, parameter_file, code, bits)
+        return run_model(self.root, run, parameter_file, code, bits)
 
 
 def tone_results(columns, windows, vdd):
@@ -631,6 +636,40 @@ def read_model_results(path, count):
     return [results[index] for index in range(count)]
 
 
+def rx_code(corner):
+    if corner not in RX_CODES:
+        raise ValueError(f"no searched rx code is stored for corner {corner}")
+    return RX_CODES[corner]
+
+
+def agreement(model, transistor_levels, bits, prefix):
+    """Model against transistors per tone over the 5 mV PRBS7 bits and the bits with long runs."""
+    model_mv = [level for _, level, _ in model]
+    transistor_mv = [level for _, level in transistor_levels]
+    figures = {}
+    for group, group_prefix in (("prbs", ""), ("runs", "runs_")):
+        for value, tone in ((0, "40"), (1, "60")):
+            error, model_mean, transistor_mean = tone_error_pct(model_mv, transistor_mv, bits, value, group)
+            figures[f"{prefix}{group_prefix}model_{tone}_mv"] = model_mean
+            figures[f"{prefix}{group_prefix}transistor_{tone}_mv"] = transistor_mean
+            figures[f"{prefix}{group_prefix}error_{tone}_pct"] = error
+    return figures
+
+
+def print_pulses(label, model, transistor_levels, transistor_pulses, bits):
+    model_mv = [level for _, level, _ in model]
+    transistor_mv = [level for _, level in transistor_levels]
+    print(f"  {label}, runs pattern, per tone, model against transistors: level mV, ref-to-ring delay ns, up and "
+          "dn high ns in the 50 ns window", file=sys.stderr)
+    for value, tone in ((0, "40"), (1, "60")):
+        row = [group_mean(model_mv, bits, value, "runs"), group_mean(transistor_mv, bits, value, "runs")]
+        for item in range(3):
+            row += [group_mean([pulses[item] for _, _, pulses in model], bits, value, "runs"),
+                    group_mean([pulses[item] for pulses in transistor_pulses], bits, value, "runs")]
+        print(f"  {tone} MHz: " + ", ".join(f"{a:.3f} against {b:.3f}" for a, b in zip(row[::2], row[1::2])),
+              file=sys.stderr)
+
+
 def parameter_text(code, vdd, freq, sides, table, ref_duty, vco_duty, detector, comparator_offset,
                    comparator_noise, limiter_noise, pin_40, pin_60):
     lines = [f"# model_code {code}", f"vdd {vdd}"]
@@ -639,7 +678,8 @@ def parameter_text(code, vdd, freq, sides, table, ref_duty, vco_duty, detector, 
     lines += [f"injection {above_mv:.4f} {above:.5f} {below_mv:.4f} {below:.5f} {offset:.4e}"
               for above_mv, above, below_mv, below, offset in table]
     lines += [f"ref_duty {ref_duty:.4f}", f"vco_duty {vco_duty:.4f}", f"pd_level {detector['pd_level']:.4f}",
-              f"pd_reset {detector['pd_reset_dn']:.4e}", f"pd_skew {detector['pd_skew']:.4e}",
+              f"pd_reset {detector['pd_reset_dn']:.4e}",
+              f"pd_skew {detector['pd_skew_ref']:.4e} {detector['pd_skew_ring']:.4e}",
               f"filter_tau {detector['filter_tau']:.4e}", f"comparator_offset {comparator_offset:.4e}",
               f"comparator_noise {comparator_noise:.4e}", f"input_noise {limiter_noise:.4e} {NOISE_HOLD}",
               f"tone_ratio {pin_40:.5f} {pin_60:.5f}", "phase_sign 1"]
@@ -674,8 +714,8 @@ def side_strengths(near, centres, coupling):
 def fit_side(near, centres, wide, wide_centre):
     """Coupling of one side and its (pin, K) at every level.
 
-    The channel's gain rises with frequency, so the segment 15 MHz off f0 sees another pin level than the one
-    5 MHz off (lower below f0, higher above). Each phase is held at its own level: the coupling is the one at
+    The channel's gain rises with frequency, so the wide segment sees another pin level than the near one
+    (lower below f0, higher above). Each phase is held at its own level: the coupling is the one at
     which the side's K, read at the wide segment's pin, gives that segment's phase. The two-offset fit at one K
     starts the search.
     """
@@ -708,8 +748,8 @@ def fit_side(near, centres, wide, wide_centre):
 def injection_table(results):
     """Each side's coupling and its K at every level, and the edge offset at every level.
 
-    A side's K and coupling come from its phases 5 and 15 MHz off f0 at 5 mV, each at its own pin level, and
-    its K at the other levels from the phase 5 MHz off with that coupling. The edge offset is the delay from
+    A side's K and coupling come from its near and wide phases at 5 mV, each at its own pin level, and its K
+    at the other levels from the near phase with that coupling. The edge offset is the delay from
     ref to vco_out at f0, taken as the slow edges' delay at f0 plus the buffered edges' own delay averaged over
     the level's locked segments. The locked phase on a side is the change of the slow edges' delay times the
     tone.
@@ -748,6 +788,7 @@ def injection_table(results):
 
 def main():
     bench = Bench()
+    searched = rx_code(os.environ["SIGNOFF_CORNER"])
 
     detector = bench.detector()
     comparator_offset = bench.comparator()
@@ -768,50 +809,44 @@ def main():
     parameters = parameter_text(code, bench.vdd, freq, sides, table, ref_duty, vco_duty, detector,
                                 comparator_offset, comparator_noise, limiter_noise, pin_40 * 1e3, pin_60 * 1e3)
     bits = compare_bits()
-    model = bench.model(parameters, code, bits)
-    transistor_levels, transistor_pulses = bench.receiver(code, bits)
 
-    model_mv = [level for _, level, _ in model]
-    transistor_mv = [level for _, level in transistor_levels]
-    figures = {}
-    for group, prefix in (("prbs", ""), ("runs", "runs_")):
-        for value, tone in ((0, "40"), (1, "60")):
-            error, model_mean, transistor_mean = tone_error_pct(model_mv, transistor_mv, bits, value, group)
-            figures[f"{prefix}model_{tone}_mv"] = model_mean
-            figures[f"{prefix}transistor_{tone}_mv"] = transistor_mean
-            figures[f"{prefix}error_{tone}_pct"] = error
+    # the model's own code, then the rx deck's, with the same parameters
+    runs = {}
+    for run_code in sorted({code, searched}):
+        runs[run_code] = (bench.model(parameters, run_code, bits),
+                          *bench.receiver(run_code, bits))
+    model, transistor_levels, transistor_pulses = runs[code]
+    figures = agreement(model, transistor_levels, bits, "")
+    figures.update(agreement(runs[searched][0], runs[searched][1], bits, "rx_code_"))
 
     print(f"code {code}, f0 {f0 / 1e6:.3f} MHz; detector level {detector['pd_level']:.4f} V, skew "
-          f"{detector['pd_skew'] * 1e12:.0f} ps, reset {detector['pd_reset_dn'] * 1e12:.0f} ps (dn), "
+          f"{detector['pd_skew_ref'] * 1e12:.0f} ps with ref leading and {detector['pd_skew_ring'] * 1e12:.0f} ps "
+          f"with the ring leading, reset {detector['pd_reset_dn'] * 1e12:.0f} ps (dn), "
           f"{detector['pd_reset_up'] * 1e12:.0f} ps (up)", file=sys.stderr)
     for sign in (1, -1):
         k, coupling, theta_near, theta_far = sides[sign]
         print(f"  {'above' if sign > 0 else 'below'}: K {k:.3f}, coupling {coupling / 1e6:.1f} MHz, half-range "
-              f"{half_range(k, coupling) / 1e6:.2f} MHz, phase {360 * abs(theta_near):.2f} degrees 5 MHz off and "
-              f"{360 * abs(theta_far):.2f} degrees 15 MHz off", file=sys.stderr)
+              f"{half_range(k, coupling) / 1e6:.2f} MHz, phase {360 * abs(theta_near):.2f} degrees "
+              f"{OFFSET / 1e6:g} MHz off and {360 * abs(theta_far):.2f} degrees {WIDE_OFFSET / 1e6:g} MHz off",
+              file=sys.stderr)
     print(f"  ring node timed at {trip:.3f} of vdd", file=sys.stderr)
     for above_mv, above, below_mv, below, offset in table:
         print(f"  K {above:.4f} above at {above_mv:.3f} mV, {below:.4f} below at {below_mv:.3f} mV at the pin, "
               f"edge offset {offset * 1e12:.0f} ps", file=sys.stderr)
-    print("  runs pattern, per tone, model against transistors: level mV, ref-to-ring delay ns, up and dn high "
-          "ns in the 50 ns window", file=sys.stderr)
-    for value, tone in ((0, "40"), (1, "60")):
-        row = [group_mean(model_mv, bits, value, "runs"), group_mean(transistor_mv, bits, value, "runs")]
-        for item in range(3):
-            row += [group_mean([pulses[item] for _, _, pulses in model], bits, value, "runs"),
-                    group_mean([pulses[item] for pulses in transistor_pulses], bits, value, "runs")]
-        print(f"  {tone} MHz: " + ", ".join(f"{a:.3f} against {b:.3f}" for a, b in zip(row[::2], row[1::2])),
-              file=sys.stderr)
+    for run_code, (run_model, levels, pulses) in runs.items():
+        print_pulses(f"code {run_code}", run_model, levels, pulses, bits)
 
     low = [index for index, (_, _, group) in enumerate(bits) if group == "low"]
     model_errors = sum(1 for index in low if model[index][0] != bits[index][0])
     transistor_errors = sum(1 for index in low if transistor_levels[index][0] != bits[index][0])
 
     print(f"model_code = {code}")
-    for name in ("model_40_mv", "transistor_40_mv", "model_60_mv", "transistor_60_mv", "runs_model_40_mv",
-                 "runs_transistor_40_mv", "runs_model_60_mv", "runs_transistor_60_mv", "runs_error_40_pct",
-                 "runs_error_60_pct", "error_40_pct", "error_60_pct"):
-        print(f"{name} = {figures[name]:.2f}")
+    print(f"rx_code = {searched}")
+    for prefix in ("", "rx_code_"):
+        for name in ("model_40_mv", "transistor_40_mv", "model_60_mv", "transistor_60_mv", "runs_model_40_mv",
+                     "runs_transistor_40_mv", "runs_model_60_mv", "runs_transistor_60_mv", "runs_error_40_pct",
+                     "runs_error_60_pct", "error_40_pct", "error_60_pct"):
+            print(f"{prefix}{name} = {figures[prefix + name]:.2f}")
     print(f"low_errors_model = {model_errors}")
     print(f"low_errors_transistors = {transistor_errors}")
     return 0

@@ -296,3 +296,8 @@ A blocker above the band
 
 The wake-up sweep that signoff refused
    ``make wake-record`` first failed in every run, because ``signoff sim --at wake_us`` refuses a parameter that the deck uses only inside another expression (``en_on``). The rx deck now prints ``wake_us`` through a ``.csparam``. The sweep also found two or three cases a run, since rows with settings of their own (1 mV, 1.62 V) run beside the bench's own case. ``scripts/error_sweep.py`` now reads the case with the shortest folder name, and the target fixes ``vin_mv=5`` so that the 1 mV case is not run at all.
+
+The model at the code the receiver searches
+   The model bench compared the model with the transistors at the code its own search picks from a short sweep, 23 at ss_cold, where ``model_40`` read 14.97 %. The rx deck's search ends on 22 there, because code 23 runs at 50.13 MHz, a count of 200.5 in the logic's window. Compared at code 22 with the same parameters, the 40 MHz level read -92.63 against -77.54 mV, 19.47 % off (``runs/model.md``). Two causes showed. The equation through the ring's phases 5 and 15 MHz below f0 gave 18.0 degrees at the 40 MHz tone against the ring's 16.2, because below f0 the ring's phase stays nearly linear out to 11 MHz and then bends. The detector's one skew (51 ps at ss_cold) was also too small when the ring leads, which it does below f0. The bench now fits each side 7 and 13 MHz off f0, on either side of the band where a trimmed part's tones sit, and the detector run measures the skew with each input leading (38 and 63 ps at ss_cold). The 40 MHz level at code 22 then reads 11.15 % off, the largest error at any corner and code.
+
+   Skews read from the tone run's filter outputs, with the ring's own edges, brought that to 7.50 %, but they come from the figure the model is compared on, and with the planted swap of the detector's inputs they left the model outside its range, so the bench gave no value. They were dropped.

@@ -20,8 +20,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R2
      - Adler's arcsin fails at the injection strength the lock range needs (K near 0.6). At 10 MHz from f0 the ring sits near 79 degrees where arcsin gives 42, so a model built on it misses the model rows by about 45 %.
      - serious
-     - The model integrates the general strong-injection form, and takes the detector's level, skew and reset and the filter's tau from block runs. The ring turned out less strongly injected than the plan assumed: its lock-in half-range is 18 to 30 MHz and its phase 5 MHz off f0 only 8 to 12 degrees, and the phase grows faster than Adler's sine away from f0. Each side of f0 has its own K and coupling, fitted from the locked phases 5 and 15 MHz off f0, which bracket the tones, each at its own pin level, and K comes out negative. The ring's node is timed at its output buffer's trip level (``doc/model.rst``).
-     - Rows ``model_40`` and ``model_60`` at the three corners: 11.19 and 2.98 % at tt, 5.94 and 6.10 % at ss_cold, 4.61 and 1.57 % at ff_hot, with the errors over bits with long runs printed beside them (``runs/model.md``).
+     - The model integrates the general strong-injection form, and takes the detector's level, skew and reset and the filter's tau from block runs. The ring turned out less strongly injected than the plan assumed: its lock-in half-range is 18 to 30 MHz and its phase 5 MHz off f0 only 8 to 12 degrees, and the phase grows faster than Adler's sine away from f0. Each side of f0 has its own K and coupling, fitted from the locked phases 7 and 13 MHz off f0, on either side of the band where a trimmed part's tones sit, each at its own pin level, and K comes out negative. The ring's node is timed at its output buffer's trip level, and each side has its own detector skew, measured with the ring's and the regenerator's edges (``doc/model.rst``).
+     - Rows ``model_40`` and ``model_60`` at the model's own code and ``model_40_rx_code`` and ``model_60_rx_code`` at the rx deck's, at the three corners, with the errors over bits with long runs printed beside them (``runs/model.md``).
    * - R3
      - A 40 dB limiter gives the weaker tone too little swing at ff_hot and ss_cold, K falls near 0.42 and the half-range under the 10 MHz tone offset, so ``rx`` fails at ff_hot.
      - serious
@@ -130,8 +130,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R22
      - The model read the 60 MHz side low, 11.03 % at tt against 8.75 % at 40 MHz, and -18 % on a pattern with long runs.
      - moderate
-     - The detector's skew is a parameter of its own, each side's K is fitted from the phases 5 and 15 MHz off f0 at their own pin levels, and the ring's edge is timed at the level that predicts ``vco_out`` (``doc/model.rst``). The 60 MHz side now agrees within 6.1 %. The 40 MHz side at tt keeps an 11 % error that one K per side cannot follow.
-     - Rows ``model_40`` and ``model_60`` (11.19 and 2.98 % at tt, 5.94 and 6.10 % at ss_cold, 4.61 and 1.57 % at ff_hot), with ``runs_error_40_pct`` and ``runs_error_60_pct`` printed beside them (``runs/model.md``).
+     - The detector's skew is a parameter of its own, each side's K is fitted from two phases off f0 at their own pin levels, and the ring's edge is timed at the level that predicts ``vco_out`` (``doc/model.rst``).
+     - Rows ``model_40`` and ``model_60``, with ``runs_error_40_pct`` and ``runs_error_60_pct`` printed beside them (``runs/model.md``).
    * - R23
      - The 2-core budget did not close with the levers first named, and today's rx deck had never been timed alone.
      - serious
@@ -182,3 +182,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - moderate
      - The trim logic takes ``en``, counts its 20-cycle settle only while ``en`` is high, and ends a search whose window counted no cycle, or during which ``en`` fell, with ``trim_error`` and code 16.
      - Rows ``logic_bench`` and ``logic_reset``: cases with the ring stopped after reset, after a good search and before a reset (``trim_error`` on edge 67), with ``en`` rising 30 ns to 5.03 us after ``test_mode`` (first window 24 edges after ``en``) and with ``en`` falling in the settle and in a window. The flow rows run on the same logic. The datasheet's trim and boot procedures give ``en``'s place.
+   * - R33
+     - The model was compared at its own code, 23 at ss_cold, while the receiver searches 22, where the 40 MHz level read 19.5 % off.
+     - moderate
+     - Phases fitted 7 and 13 MHz off f0, and a detector skew for each side.
+     - Rows ``model_40_rx_code`` and ``model_60_rx_code``.

@@ -39,7 +39,7 @@ module hunil_rx_model;
   real    vco_duty;
   real    pd_level;
   real    pd_reset;
-  real    pd_skew;
+  real    pd_skew_above, pd_skew_below, pd_skew;
   real    tau;
   real    comparator_offset;
   real    comparator_noise;
@@ -103,7 +103,7 @@ module hunil_rx_model;
     real   a, b, c, d, e;
     for (int i = 0; i < 32; i++) ring_known[i] = 0;
     points = 0;
-    vdd = -1; coupling_above = -1; coupling_below = -1; ref_duty = -1; vco_duty = -1; pd_level = -1; pd_reset = -1; pd_skew = 1e9; tau = -1;
+    vdd = -1; coupling_above = -1; coupling_below = -1; ref_duty = -1; vco_duty = -1; pd_level = -1; pd_reset = -1; pd_skew_above = 1e9; pd_skew_below = 1e9; tau = -1;
     comparator_offset = 1e9; comparator_noise = -1; noise_sigma = -1; noise_hold = -1;
     ratio_low = -1; ratio_high = -1; phase_sign = 0;
     fd = $fopen(path, "r");
@@ -148,7 +148,12 @@ module hunil_rx_model;
       else if (key == "pd_level")
         n = $fscanf(fd, "%f\n", pd_level);
       else if (key == "pd_reset") begin n = $fscanf(fd, "%f\n", a); pd_reset = a * 1e9; end
-      else if (key == "pd_skew") begin n = $fscanf(fd, "%f\n", a); pd_skew = a * 1e9; end
+      else if (key == "pd_skew") begin
+          n = $fscanf(fd, "%f %f\n", a, b);
+          if (n != 2) fail("bad pd_skew line");
+          pd_skew_above = a * 1e9;
+          pd_skew_below = b * 1e9;
+        end
       else if (key == "filter_tau") begin n = $fscanf(fd, "%f\n", a); tau = a * 1e9; end
       else if (key == "comparator_offset")
         n = $fscanf(fd, "%f\n", comparator_offset);
@@ -171,7 +176,7 @@ module hunil_rx_model;
       if (point_above[i] * coupling_above < 0 || point_below[i] * coupling_below < 0)
         fail("injection strength and coupling of opposite signs");
     if (vdd <= 0 || coupling_above == 0 || coupling_below == 0 || ref_duty <= 0 || vco_duty <= 0 || pd_level <= 0 || pd_reset < 0 ||
-        pd_skew > 1e8 || pd_reset + pd_skew < 0 ||
+        pd_skew_above > 1e8 || pd_skew_below > 1e8 || pd_reset + pd_skew_above < 0 || pd_reset + pd_skew_below < 0 ||
         tau <= 0 || comparator_offset > 1 || comparator_noise < 0 || noise_sigma < 0 || noise_hold <= 0 ||
         ratio_low <= 0 || ratio_high <= 0 || (phase_sign != 1 && phase_sign != -1))
       fail("a parameter is missing or out of range");
@@ -297,7 +302,8 @@ module hunil_rx_model;
       default: ;
     endcase
     // The AND resets both flops, but the up pulse ends pd_skew later than the dn pulse. The skew is the
-    // detector's own offset, from its two averages at a lead and a lag, so it holds the filter's area too.
+    // detector's own offset, from its averages at a lead and a lag, so it holds the filter's area too. It
+    // differs with the input that leads, which is ref above f0 and the ring below.
     if (up && dn && resets_pending == 0) begin
       resets_pending = 2;
       post(now + pd_reset, ResetDn);
@@ -442,6 +448,7 @@ module hunil_rx_model;
     // the ring responds differently to tones above and below its own frequency
     above = tone_freq > ring_freq[code];
     coupling = above ? coupling_above : coupling_below;
+    pd_skew = above ? pd_skew_above : pd_skew_below;
     amplitude_mv = vin_mv * (value ? ratio_high : ratio_low);
     strength(amplitude_mv, k_now, offset_now);
     use_step(step_ns);

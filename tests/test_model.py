@@ -14,7 +14,7 @@ SOURCES = [os.path.join(ROOT, "model", name) for name in ("hunil_rx_model.sv", "
 
 def parameters(ring_hz=50e6, k=0.6, coupling=19.2e6, extra=None, drop=None, below_mv=(1, 50)):
     lines = {"vdd": "1.8", "lock_coupling": f"{coupling} {coupling}", "ref_duty": "0.5", "vco_duty": "0.5",
-             "pd_level": "1.8", "pd_reset": "0", "pd_skew": "0", "filter_tau": "12.5e-9", "comparator_offset": "0",
+             "pd_level": "1.8", "pd_reset": "0", "pd_skew": "0 0", "filter_tau": "12.5e-9", "comparator_offset": "0",
              "comparator_noise": "0", "input_noise": "0 4e-9", "tone_ratio": "1 1", "phase_sign": "1"}
     lines.update(extra or {})
     text = [f"{key} {value}" for key, value in lines.items() if key != drop]
@@ -87,10 +87,27 @@ class ClosedFormTest(unittest.TestCase):
         bits = [1] * 6 + [0] * 6
         plain, log = run_model(parameters(extra={"pd_reset": "1e-9"}), stimulus(bits))
         self.assertIsNotNone(plain, log)
-        skewed, log = run_model(parameters(extra={"pd_reset": "1e-9", "pd_skew": "0.5e-9"}), stimulus(bits))
+        skewed, log = run_model(parameters(extra={"pd_reset": "1e-9", "pd_skew": "0.5e-9 0.5e-9"}), stimulus(bits))
         self.assertIsNotNone(skewed, log)
         for index, expected in ((4, 54.0), (5, 54.0), (10, 36.0), (11, 36.0)):
             self.assertAlmostEqual(skewed[index][1] - plain[index][1], expected, delta=2.0)
+
+    def test_each_side_of_f0_takes_its_own_skew(self):
+        # 0.5 ns above f0 only (60 MHz), then 0.25 ns below only (40 MHz): +54 and +18 mV
+        bits = [1] * 6 + [0] * 6
+        plain, log = run_model(parameters(extra={"pd_reset": "1e-9"}), stimulus(bits))
+        self.assertIsNotNone(plain, log)
+        for skews, expected in (("0.5e-9 0", (54.0, 0.0)), ("0 0.25e-9", (0.0, 18.0))):
+            skewed, log = run_model(parameters(extra={"pd_reset": "1e-9", "pd_skew": skews}), stimulus(bits))
+            self.assertIsNotNone(skewed, log)
+            for index in (4, 5):
+                self.assertAlmostEqual(skewed[index][1] - plain[index][1], expected[0], delta=2.0)
+            for index in (10, 11):
+                self.assertAlmostEqual(skewed[index][1] - plain[index][1], expected[1], delta=2.0)
+
+    def test_one_skew_fails(self):
+        levels, log = run_model(parameters(extra={"pd_skew": "0.5e-9"}), stimulus([1, 0]))
+        self.assertIsNone(levels)
 
     def test_opposite_signs_of_k_and_coupling_fail(self):
         levels, log = run_model(parameters(k=-0.36, coupling=51e6), stimulus([1, 0]))

@@ -132,7 +132,7 @@ class SideTest(unittest.TestCase):
             self.assertAlmostEqual(offset, 1.0e-9 - 1.15e-9, delta=1e-15)
 
     def test_each_phase_is_held_at_its_own_pin_level(self):
-        # K grows with the pin level; the 15 MHz segment sees 0.95 of the 5 MHz one's level
+        # K grows with the pin level; the wide segment sees 0.95 of the near one's level
         f0, coupling = 50e6, -40e6
         strengths = [(1.0, -0.2), (2.0, -0.35), (5.0, -0.48), (10.0, -0.53), (50.0, -0.55)]
         results = {}
@@ -149,9 +149,9 @@ class SideTest(unittest.TestCase):
                     results[(level, sign * offset)] = {"locked": True, "delay": 1.0e-9 - theta / tone,
                                                        "edge": -1.0e-9, "pin_mv": pin, "tone_hz": tone}
         table, fitted = bench.injection_table(results)
-        # the table's knots sit at the segments' pins, not at the points above, hence 0.5 %
+        # the table's knots sit at the segments' pins, not at the points above, hence 1 %
         for sign in (1, -1):
-            self.assertAlmostEqual(fitted[sign][1], coupling, delta=0.005 * abs(coupling))
+            self.assertAlmostEqual(fitted[sign][1], coupling, delta=0.01 * abs(coupling))
         for above_mv, above, below_mv, below, _ in table:
             self.assertAlmostEqual(above, bench.interpolate_k(strengths, above_mv), delta=3e-3)
             self.assertAlmostEqual(below, bench.interpolate_k(strengths, below_mv), delta=3e-3)
@@ -444,6 +444,26 @@ class ErrorTest(unittest.TestCase):
     def test_no_bits_of_a_tone_fails(self):
         with self.assertRaises(ValueError):
             bench.tone_error_pct([1.0], [1.0], [(1, 5.0, "prbs")], 0)
+
+
+class CodeTest(unittest.TestCase):
+    def test_searched_codes_of_the_corners(self):
+        self.assertEqual([bench.rx_code(corner) for corner in ("tt", "ss_cold", "ff_hot")], [14, 22, 12])
+
+    def test_corner_without_a_code_fails(self):
+        with self.assertRaises(ValueError):
+            bench.rx_code("nominal")
+
+    def test_agreement_per_tone_and_prefix(self):
+        bits = [(0, 5.0, "prbs"), (1, 5.0, "prbs"), (0, 5.0, "runs"), (1, 5.0, "runs")]
+        model = [(False, -110.0, None), (True, 90.0, None), (False, -80.0, None), (True, 100.0, None)]
+        transistors = [(False, -100.0), (True, 100.0), (False, -100.0), (True, 100.0)]
+        figures = bench.agreement(model, transistors, bits, "rx_code_")
+        self.assertAlmostEqual(figures["rx_code_error_40_pct"], 10.0, delta=1e-9)
+        self.assertAlmostEqual(figures["rx_code_error_60_pct"], 10.0, delta=1e-9)
+        self.assertAlmostEqual(figures["rx_code_runs_error_40_pct"], 20.0, delta=1e-9)
+        self.assertAlmostEqual(figures["rx_code_runs_error_60_pct"], 0.0, delta=1e-9)
+        self.assertEqual(figures["rx_code_model_40_mv"], -110.0)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,99 @@
 # Chip-level model against the transistors
 
-The model bench (`benches/model.py` with its decks `benches/model_*.spice`, `doc/model.rst`) at the three CI corners, run with `taskset -c 5-7 signoff sim signoff/hunil.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/m40/trip_pins` on 2026-12-21 on the tree of commit dd6b66e, on the three-term bias. The decision path is extracted and the other cells are schematic. The parameters of these runs are in `model/parameters/`. A model-only rerun from these run folders' saved logs and data at commit 32a5536, which only adds a check on the trip level's search, gave the same figures.
+## Fit 7 and 13 MHz off f0, the detector's skew per leading input, comparison at the rx deck's code, 2026-12-23
 
-## Agreement
+`signoff sim signoff/hunil.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/m20/fix3` on 2026-12-23, on the tree that was then committed with this record (the bench, the detector deck and the model as committed). The decision path is extracted and the other cells are schematic. The parameters of these runs are in `model/parameters/`. Each level is the mean over one tone's bits of the 50 ns average of `up_f - dn_f` centred on the sampling edge, over the 16 PRBS7 bits at 5 mV (rows `model_40`, `model_60`, `model_40_rx_code` and `model_60_rx_code`, limit 15 %), and over the 24 bits in runs after them.
+
+| Corner | Code | 40 MHz, model / transistors | error | 60 MHz, model / transistors | error | runs, 40 and 60 MHz |
+|---|---|---|---|---|---|---|
+| tt | 14 (own and rx) | -98.41 / -93.37 mV | 5.41 % | 75.21 / 77.39 mV | 2.83 % | 4.25, 4.73 % |
+| ss_cold | 23 (own) | -91.96 / -86.18 mV | 6.71 % | 89.73 / 86.11 mV | 4.20 % | 9.09, 2.06 % |
+| ss_cold | 22 (rx) | -86.18 / -77.54 mV | 11.15 % | 98.16 / 97.45 mV | 0.73 % | 10.67, 1.25 % |
+| ff_hot | 12 (own and rx) | -161.73 / -162.80 mV | 0.66 % | 98.45 / 98.62 mV | 0.17 % | 1.95, 1.61 % |
+
+The 16 bits at 1 mV were read with 0, 0 and 0 errors by the model and 0, 0 and 2 by the transistors (tt, ss_cold, ff_hot), at the model's own code.
+
+| Corner | Above f0: K, c, half-range | Phases 7 and 13 MHz above | Below f0: K, c, half-range | Phases 7 and 13 MHz below | `pd_level` | Skew, `ref` leading and ring leading |
+|---|---|---|---|---|---|---|
+| tt | -0.611, -20.9 MHz, 16.13 MHz | 12.80, 27.92 deg | -0.696, -16.8 MHz, 16.29 MHz | 10.92, 24.05 deg | 1.8026 V | 36, 48 ps |
+| ss_cold | -0.547, -22.9 MHz, 14.95 MHz | 15.33, 34.97 deg | -0.591, -23.9 MHz, 17.49 MHz | 12.09, 25.58 deg | 1.6248 V | 38, 63 ps |
+| ff_hot | -0.285, -70.9 MHz, 21.08 MHz | 14.52, 28.78 deg | -0.513, -23.6 MHz, 14.06 MHz | 17.21, 42.93 deg | 1.9722 V | 27, 36 ps |
+
+Over the bits with long runs the bench prints the ring's edge delay and the detector's pulses (model against transistors):
+
+| Corner, code | Tone | `ref` to `vco_out` delay | `up` high in 50 ns | `dn` high in 50 ns |
+|---|---|---|---|---|
+| tt, 14 | 40 MHz | -1.391 / -1.380 ns | 1.386 / 1.420 ns | 4.072 / 4.025 ns |
+| tt, 14 | 60 MHz | 0.652 / 0.714 ns | 3.997 / 4.275 ns | 1.936 / 1.999 ns |
+| ss_cold, 22 | 40 MHz | -1.373 / -1.355 ns | 2.184 / 2.118 ns | 4.805 / 4.586 ns |
+| ss_cold, 22 | 60 MHz | 0.964 / 0.996 ns | 6.094 / 6.218 ns | 3.088 / 3.112 ns |
+| ss_cold, 23 | 40 MHz | -1.463 / -1.435 ns | 2.184 / 2.106 ns | 4.985 / 4.744 ns |
+| ss_cold, 23 | 60 MHz | 0.877 / 0.880 ns | 5.833 / 5.846 ns | 3.088 / 3.123 ns |
+| ff_hot, 12 | 40 MHz | -2.075 / -2.157 ns | 1.038 / 1.084 ns | 5.114 / 5.347 ns |
+| ff_hot, 12 | 60 MHz | 0.796 / 0.843 ns | 3.918 / 4.084 ns | 1.447 / 1.602 ns |
+
+The largest error left is the 40 MHz tone at ss_cold on code 22 (11.15 %). There the model's ring edge is 18 ps early, its `dn` pulse 0.22 ns longer in the window and its `up` pulse 0.07 ns longer. The fit's phase 9.5 MHz below f0 is about 5 % high (below), the ring's own edge lengthens the detector's skew when the ring leads by about 40 ps more than the detector run gives (below), and the first bit after a tone change reads lower on the transistors than in the model. None of these was mended further.
+
+The planted fault `detector_inputs_swapped`, applied with `patch -p1` to a copy of this tree, read `error_40_pct` 200.08 % and `error_60_pct` 211.01 % at tt (`signoff sim signoff/hunil.toml model --corner tt --samples 0` in that copy). It was not run at ss_cold and ff_hot outside CI.
+
+### The fault shown first
+
+The same command with only the comparison at the rx deck's code added to the bench of commit 5b5cb43 (`--out build/m20/show`) read `rx_code_error_40_pct` 9.60, 19.47 and 4.26 % (tt, ss_cold, ff_hot), so row `model_40_rx_code` failed at ss_cold; `rx_code_error_60_pct` read 4.43, 2.14 and 0.23 %. At code 22 the model read -92.63 mV at 40 MHz against the transistors' -77.54 mV, with the ring's edge 117 ps early (-1.472 against -1.355 ns over the bits with long runs) and `dn` 0.42 ns longer in the window. The rows at the model's own code read as in CI (`model_40` 9.60, 14.97 and 4.26 %, `model_60` 4.43, 6.02 and 0.23 %).
+
+### The ring's phase below f0
+
+A working copy of the bench's tone run, not committed, with 0.5 us segments at 5 mV at f0 and 3, 5, 7, 9, 10, 11, 13 and 15 MHz either side of it, ran in plain ngspice with the header and netlist of `build/m20/show` at each corner's rx code (`build/m20/curve_*`). Its phases, timed as the bench times them, in degrees:
+
+| Corner, code | Side | 3 | 5 | 7 | 9 | 10 | 11 | 13 | 15 MHz off |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 14 | below | 4.79 | 7.89 | 10.96 | 14.20 | 16.09 | 18.40 | 24.68 | 32.81 |
+| tt, 14 | above | 5.29 | 9.08 | 12.86 | 17.03 | 19.46 | 22.09 | 28.10 | 35.06 |
+| ss_cold, 22 | below | 5.45 | 8.76 | 12.00 | 15.23 | 17.00 | 18.91 | 25.14 | 37.82 |
+| ss_cold, 22 | above | 6.52 | 11.10 | 15.32 | 20.07 | 22.95 | 26.37 | 35.22 | 47.68 |
+| ff_hot, 12 | below | 6.72 | 11.62 | 17.20 | 23.82 | 27.64 | 31.93 | 42.82 | 60.50 |
+| ff_hot, 12 | above | 6.38 | 10.47 | 14.64 | 19.01 | 21.36 | 23.76 | 28.92 | 34.24 |
+
+The equation through two of these phases, solved at the tone's own offset and set against the ring's phase interpolated there (a Python check on this table, with no pin levels):
+
+| Corner, side | Tone offset | Ring | Points 5 and 15 MHz | Points 7 and 13 MHz |
+|---|---|---|---|---|
+| tt, below | 10.02 MHz | 16.14 deg | 17.18 deg (+6.5 %) | 16.78 deg (+4.0 %) |
+| tt, above | 9.98 MHz | 19.41 deg | 19.43 deg (+0.1 %) | 19.42 deg (0.0 %) |
+| ss_cold, below | 9.53 MHz | 16.17 deg | 18.00 deg (+11.3 %) | 16.95 deg (+4.8 %) |
+| ss_cold, above | 10.47 MHz | 24.55 deg | 25.61 deg (+4.3 %) | 24.98 deg (+1.8 %) |
+| ff_hot, below | 10.11 MHz | 28.11 deg | 25.89 deg (-7.9 %) | 27.21 deg (-3.2 %) |
+| ff_hot, above | 9.89 MHz | 21.10 deg | 21.30 deg (+0.9 %) | 21.17 deg (+0.3 %) |
+
+### The detector's skew
+
+On the transistors' receiver run at ss_cold, code 23, of `build/m20/show`, each `ref` edge and its nearest ring edge were paired with the `up` and `dn` pulses they start. At 40 MHz (ring leading) `dn` rose 0.425 ns after `vco_out` and `up` 0.347 ns after `ref`. At 60 MHz (`ref` leading) the two were 0.375 and 0.369 ns. So the pulses' difference less the edge delay was 116 ps when the ring led and 28 ps when `ref` led, against the detector run's one skew of 51 ps from bench edges. The detector run now has cases 4 ns ahead and behind as well, and gives 38 and 63 ps at ss_cold with `ref` and the ring leading. The rest of the difference comes from the ring's own `vco_out` edge. The same run's bits read 4 to 5 % lower than their own pulses in the first bit after a tone change and within 2 % in the bits after it, where the model's bits read within 1 % in both.
+
+### Skews tried on the same transistor runs
+
+The model was run again in Icarus on the stimulus and transistor waveforms of `build/m20/fix1` and of a rerun of its code 22 receiver deck, with only `pd_skew` (and in the last row `pd_level`) changed. PRBS errors at 40 and 60 MHz:
+
+| Skews | tt, 14 | ss_cold, 23 | ss_cold, 22 | ff_hot, 12 |
+|---|---|---|---|---|
+| the detector run's one skew | 5.54, 2.25 % | 6.94, 5.01 % | 11.44, 1.39 % | 0.66, 0.16 % |
+| each side's from the tone run's filter outputs, two 5 mV segments | 3.46, 8.32 % | 4.32, 1.42 % | 8.53, 1.78 % | 0.55, 1.40 % |
+| the same, six segments a side | 4.46, 6.82 % | 3.27, 1.98 % | 7.37, 1.29 % | 0.03, 0.04 % |
+| the detector run's two skews, with its level from one side's pair (the bench now) | 5.40, 2.80 % | 6.68, 4.26 % | 11.11, 0.78 % | 0.67, 0.14 % |
+
+Skews from the tone run's filter outputs agreed best, and `build/m20/fix2` ran the whole bench that way (largest error 7.50 %, at ss_cold on code 22). They were dropped. They are read from the receiver's own detector outputs, the figure the model is compared on, and with the detector's inputs swapped at the top (the planted fault) the skews came out at -1.13 ns above f0 and +2.45 ns below, the first outside the model's range, so the bench stopped without a value at tt (`build/fault_tt`). One segment's estimate also scattered by about 20 ps.
+
+A tone run at tt with the 5 MHz sample clock running, against one with it held low, gave the same phases within 0.11 degree at f0 +/- 7, 10 and 13 MHz. Over 120 ns windows of the tt receiver run (its deck rerun with `lim` and `ring1` kept), both tones' ring edges came about 20 ps later than in the tone run at f0 +/- 10 MHz.
+
+### CPU time
+
+ngspice's analysis time of `build/m20/fix3`, three corners side by side on 8 cores beside other runs of this work: sweep 136 to 142 s, tone segments 160 to 166 s, receiver 216 to 243 s a code, detector 46 to 51 s (four cases, against 18 to 21 s with two in `build/m20/fix2`), comparator and noise 21 to 23 s. The second receiver run at ss_cold (code 22 beside the model's 23) adds 239 s there, and the planted fault that reruns this bench pays it again.
+
+## Earlier runs
+
+Before this change the CI run of commit 8d23676 (`runs/ci.md`) read `model_40` 9.60, 14.97 and 4.26 % and `model_60` 4.43, 6.02 and 0.23 % at the model's own codes 14, 23 and 12, on the five-stage limiter, with the fit 5 and 15 MHz off f0 and the detector run's one skew; `model/parameters/` then held the runs of commit 1ef37a5. The record below is of the three-term bias, before the five-stage limiter.
+
+The model bench (`benches/model.py` with its decks `benches/model_*.spice`, `doc/model.rst`) at the three CI corners, run with `taskset -c 5-7 signoff sim signoff/hunil.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/m40/trip_pins` on 2026-12-21 on the tree of commit dd6b66e, on the three-term bias. The decision path is extracted and the other cells are schematic. The parameters of these runs were in `model/parameters/` until the five-stage limiter. A model-only rerun from these run folders' saved logs and data at commit 32a5536, which only adds a check on the trip level's search, gave the same figures.
+
+### Agreement
 
 Each level is the mean over one tone's bits of the 50 ns average of `up_f - dn_f` centred on the sampling edge, at the code the model's own search picks from the sweep. The PRBS columns are the 16 PRBS7 bits at 5 mV after four preamble bits (rows `model_40` and `model_60`, limit 15 %). The next 16 PRBS7 bits run at 1 mV. The runs columns are the 24 bits that follow at 5 mV, in runs of 3, 6, 1, 5, 2, 4, 1 and 2 equal bits.
 
@@ -27,7 +118,7 @@ Over the bits with long runs the bench also prints the ring's edge delay and the
 
 The largest remaining error is the 40 MHz side at tt, where the model's ring edge comes 92 ps early. The model's level follows its own pulses within 1 % (the high times' difference times `pd_level` over 50 ns). The transistors' 40 MHz level is 2.6, 5.8 and 1.0 % smaller in magnitude than their pulses give in the same way (tt, ss_cold, ff_hot), and their 60 MHz level 0.9 % smaller, 1.3 % larger and 2.7 % larger. That part is not traced.
 
-## Fitted ring and detector
+### Fitted ring and detector
 
 The phases are timed on `lim` at its mean and on `ring1` at the trip level below. K is printed at the 5 mV level's pin on its own side (4.89 mV above f0 and 4.75 to 4.76 mV below).
 
@@ -37,7 +128,7 @@ The phases are timed on `lim` at its mean and on `ring1` at the trip level below
 | ss_cold | 0.432 of vdd | -0.290, -57.9 MHz, 17.56 MHz | 12.31, 44.99 deg | -0.390, -41.0 MHz, 17.38 MHz | 11.12, 44.95 deg | 1.6146 V | 51 ps | 1029 ps |
 | ff_hot | 0.488 of vdd | -0.440, -35.0 MHz, 17.13 MHz | 10.63, 39.95 deg | -0.326, -59.0 MHz, 20.37 MHz | 10.16, 36.06 deg | 1.9670 V | 32 ps | 482 ps |
 
-## The 40 MHz side
+### The 40 MHz side
 
 The same command on the merged tree before this change (commit a0ddd53, whose bench is that of 2603ca5) read the figures below. The transistors' levels are the same as above, since neither their decks nor the stimulus changed.
 
@@ -67,7 +158,7 @@ To split the two causes, the model was run again from the saved data of `build/m
 
 Timed at the trip level, the ring's phase in the tone run at tt is 8.6, 17.1 and 29.9 degrees 5, 10 and 15 MHz below f0, while the fitted equation gives 18.1 degrees at 10 MHz. In the receiver run the transistors' 40 MHz edge is 33 ps later than in the tone run at tt, 22 ps later at ss_cold and 26 ps earlier at ff_hot, in the bench's own windows.
 
-## The 60 MHz side
+### The 60 MHz side
 
 The bench as it was at the branch's starting commit 9d85451, run beside the others below (`build/model/cpu2/old_9d85451_tt`), read `error_40_pct` 11.36 and `error_60_pct` 5.74 at tt, code 13. The tt run above kept the transistors' waveforms, so the model was run again on that stimulus with other parameter files, and its levels and pulses compared with the same transistor run:
 
@@ -81,11 +172,11 @@ The bench as it was at the branch's starting commit 9d85451, run beside the othe
 
 The third and fourth rows take their parameters from the first new-bench run at tt (commit 86e42a5, before the phases were timed on the slow edges), whose phases 5 MHz off f0 differ from those above by +0.6 degree above f0 and -0.4 degree below.
 
-## Timing the phases
+### Timing the phases
 
 Three runs at tt whose tone segments were the same up to the 5 mV segments gave these phases 5 MHz off f0 when they were timed on `ref` and `vco_out` (above, below): 10.14 and 8.20 degrees (commit 86e42a5), 10.61 and 7.16 degrees (the 10 mV level dropped after them), and 9.79 and 8.84 degrees (the same with a 0.5 ns step). Timed on `lim` and `ring1` (commit 60a71ad), 0.3 and 0.5 ns steps gave 9.52 and 8.62 against 9.61 and 8.69 degrees. The 0.5 ns step moved the transistors' own 60 MHz level from 95.55 to 100.80 mV (commit e222beb), so the receiver and tone runs keep 0.3 ns.
 
-## Planted fault
+### Planted fault
 
 This fault was not run again after the trip level and the per-side pin levels.
 
@@ -99,7 +190,7 @@ This fault was not run again after the trip level and the per-side pin levels.
 
 The model's block runs do not see the swap, and the transistors' levels change sign, so `model_40` and `model_60` fail with a value at every corner.
 
-## CPU time
+### CPU time
 
 ngspice's analysis time from each deck's log. Three tt runs were started together on cores 5 to 7 (`build/model/cpu4`): the bench at commit 75e9401 (the ring's trim units as 31 instances, the checkout in `/work/wt_base`), at commit 9d85451 (units merged per bit, this branch's start) and at commit 14f45f7. Nothing else of ours ran on those cores meanwhile; the other five cores were busy with other work.
 
