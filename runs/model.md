@@ -2,7 +2,7 @@
 
 ## Fit 7 and 13 MHz off f0, the detector's skew per leading input, comparison at the rx deck's code, 2026-12-23
 
-`signoff sim signoff/hunil.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/m20/fix3` on 2026-12-23, on the tree that was then committed with this record (the bench, the detector deck and the model as committed). The decision path is extracted and the other cells are schematic. The parameters of these runs are in `model/parameters/`. Each level is the mean over one tone's bits of the 50 ns average of `up_f - dn_f` centred on the sampling edge, over the 16 PRBS7 bits at 5 mV (rows `model_40`, `model_60`, `model_40_rx_code` and `model_60_rx_code`, limit 15 %), and over the 24 bits in runs after them.
+`signoff sim signoff/hunil.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/m20/fix3` on 2026-12-23, on the working tree of commit ac427e9, which differs from it only in comments and documents. The decision path is extracted and the other cells are schematic. The parameters of these runs are in `model/parameters/`. Each level is the mean over one tone's bits of the 50 ns average of `up_f - dn_f` centred on the sampling edge, over the 16 PRBS7 bits at 5 mV (rows `model_40`, `model_60`, `model_40_rx_code` and `model_60_rx_code`, limit 15 %), and over the 24 bits in runs after them.
 
 | Corner | Code | 40 MHz, model / transistors | error | 60 MHz, model / transistors | error | runs, 40 and 60 MHz |
 |---|---|---|---|---|---|---|
