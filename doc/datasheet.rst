@@ -31,7 +31,7 @@ Receiver ``hunil_rx``:
      - From the receive electrode. It is AC-coupled inside the macro through 1.58 pF into 5.9 kOhm, the limiter's first high-pass section, whose corner is near 18 MHz at tt (15 to 22 MHz over the corners, ``doc/limiter_budget.rst``). The receiver made no bit errors from 5 mV to 50 mV peak of the larger tone (see the results).
    * - ``sample_clk``
      - in
-     - Bit clock, 0 to VDD, 5 MHz. Its rising edge must fall at the bit centre. The comparator's latch decides on the rising edge and is precharged while the clock is low. The testbenches drive it with a 50 % duty cycle through two inverters.
+     - Bit clock, 0 to VDD, 5 MHz. Its rising edge must fall at the bit centre. The comparator's latch decides on the rising edge and is precharged while the clock is low. The testbenches drive it with a 50 % duty cycle through two inverters. Stop it low in standby: the standby currents below hold only with the clock stopped, because a running clock switches the comparator's precharge devices every cycle.
    * - ``trim4`` to ``trim0``
      - in
      - Trim code from ``hunil_trim``, 0 or VDD. A higher code runs the ring faster.
@@ -147,7 +147,7 @@ With ``en`` low the receiver draws only leakage. The bias loop, its supply branc
    :header-rows: 1
    :widths: 40 20 40
 
-   * - Standby (``en`` low), larger of the readings 2 and 50 us after ``en`` falls
+   * - Standby (``en`` low, ``sample_clk`` held low), larger of the readings 2 and 50 us after ``en`` falls
      - Current
      - Source
    * - tt
@@ -598,14 +598,18 @@ The timing below comes from ``rtl/hunil_trim.sv`` at 10 MHz. Cycles are counted 
      - 176
      - 243
      - 24.3 us
-   * - Sixth window, only for code 0
+   * - Finish, ``trim_done`` set
+     - 1
+     - 244
+     - 24.4 us
+   * - Sixth window, only for code 0, then Finish
      - 44
-     - 287
-     - 28.7 us
+     - 288
+     - 28.8 us
 
-So ``trim_done`` rises on edge 243, between 24.2 and 24.3 us after ``test_mode`` rises (3 + 20 + 5 x 44 = 243 cycles). When the search ends on code 0 it rises on edge 287, between 28.6 and 28.7 us. The first gate opens on edge 25, 2.4 to 2.5 us after ``test_mode``. The trim bench raises ``test_mode`` at 0.6 us and sees ``trim_done`` at 24.85 us (``runs/crossings.md``), which agrees.
+So ``trim_done`` rises on edge 244, between 24.3 and 24.4 us after ``test_mode`` rises (3 + 20 + 5 x 44 + 1 = 244 cycles). When the search ends on code 0 it rises on edge 288, between 28.7 and 28.8 us. The first gate opens on edge 25, 2.4 to 2.5 us after ``test_mode``.
 
-The settle is the receiver's wake-up time. Its cycles count only while ``en`` is high and start again if ``en`` falls, so a search started before ``en`` rises opens its first window 24 edges after ``en`` rises and ends 243 edges after it (logic bench, with ``en`` rising 30 ns, 130 ns, 2.33 us and 5.03 us after ``test_mode``). A ring that never starts counts nothing in the first window, and ``trim_error`` rises on edge 67 with the code back at 16, where a plain count of zero would have cleared no bit and left code 31.
+The settle is the receiver's wake-up time. Its cycles count only while ``en`` is high and start again if ``en`` falls, so a search started before ``en`` rises opens its first window 24 edges after ``en`` rises and sets ``trim_done`` 244 edges after it (logic bench, with ``en`` rising 30 ns, 130 ns, 2.33 us and 5.03 us after ``test_mode``). A ring that never starts counts nothing in the first window, and ``trim_error`` rises on edge 67 with the code back at 16, where a plain count of zero would have cleared no bit and left code 31.
 
 The read wait of 2 cycles after each gate covers the gate's synchroniser for a ring down to 15 MHz. Since the count is the number of ring edges in a 4 us window, a count N means a frequency between (N - 1)/4 and (N + 1)/4 MHz.
 
@@ -616,7 +620,7 @@ Steps
 2. Start the 10 MHz reference on ``ref_clk``, and keep it running to the end of the search.
 3. Release ``rst_n``. The logic leaves reset on the second ``ref_clk`` rising edge after that, with the code at 16.
 4. Raise ``test_mode`` at least 2 reference cycles after ``rst_n`` rises. Our testbenches have the supply at its final value at 0.2 us, release ``rst_n`` at 0.4 us and raise ``test_mode`` at 0.6 us, so the first gate opens near 3.05 us. The searches at the three CI corners met ``trim_freq`` with this timing. These are the least times we have run.
-5. Wait at least 243 reference cycles (24.3 us) with ``test_mode`` high, then wait for ``trim_done`` to be high. It will be high by 287 cycles (28.7 us) after ``test_mode`` rose. If ``trim_error`` is high, or ``trim_done`` is still low then, the search did not run, and the part fails. Do not lower ``test_mode`` before ``trim_done`` is high, because that stops the search on a partial code.
+5. Wait at least 244 reference cycles (24.4 us) with ``test_mode`` high, then wait for ``trim_done`` to be high. It will be high by 288 cycles (28.8 us) after ``test_mode`` rose. If ``trim_error`` is high, or ``trim_done`` is still low then, the search did not run, and the part fails. Do not lower ``test_mode`` before ``trim_done`` is high, because that stops the search on a partial code.
 6. Read ``trim[4:0]`` and ``count[8:0]``. Both hold until the next reset or search, also after ``test_mode`` falls.
 7. Check the count against the pass window below.
 8. Lower ``test_mode``. The code stays on ``trim``.
@@ -654,7 +658,7 @@ The specification's window is 50 MHz +/- 3 %, 48.5 to 51.5 MHz. With the one-cou
      -
      - 16
      - fail, the ring did not run or ``en`` fell during the search
-   * - low after 287 cycles
+   * - low after 288 cycles
      -
      -
      - fail, no search
