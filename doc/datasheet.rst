@@ -513,17 +513,17 @@ From the chip-level model, 100,000 PRBS7 bits a point with the limiter's and the
      - ss_cold
      - ff_hot
    * - 0.3 mV
-     - 2.1e-1
-     - 2.0e-1
+     - 2.3e-1
+     - 1.8e-1
      - 3.3e-1
    * - 0.5 mV
-     - 1.2e-1
-     - 1.1e-1
-     - 1.9e-1
+     - 1.3e-1
+     - 9.6e-2
+     - 2.0e-1
    * - 1 mV
      - none in 1e5
      - none in 1e5
-     - 7.8e-2
+     - 5.4e-2
    * - 2 mV
      - none in 1e5
      - none in 1e5

@@ -1,5 +1,19 @@
 # Bit error rate against input amplitude, from the chip-level model
 
+## Model fitted 7 and 13 MHz off f0, 2026-12-23
+
+`make model-ber JOBS=3` (`scripts/model_ber.py --jobs 3`) on 2026-12-23 from 09:15 UTC, with the parameters in `model/parameters/` (model bench runs of commit ac427e9: each side's phases fitted 7 and 13 MHz off f0, and the detector's skew per leading input, `runs/model.md`). For the last 20 minutes `.ci/run` ran beside it. Everything else is as in the record below. The figures are in `runs/ber.csv`.
+
+| Amplitude at the pin | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0.3 mV | 2.3e-1 | 1.8e-1 | 3.3e-1 |
+| 0.5 mV | 1.3e-1 | 9.6e-2 | 2.0e-1 |
+| 1 mV | 0 in 1e5 | 0 in 1e5 | 5.4e-2 |
+| 2 mV | 0 in 1e5 | 0 in 1e5 | 0 in 1e5 |
+| 5 mV | 0 in 1e5 | 0 in 1e5 | 0 in 1e5 |
+
+The model still receives 1 mV without error at tt and ss_cold and fails at ff_hot, where the rate went from 7.8e-2 to 5.4e-2. The transistors in the CI run of commit 8d23676 made 0, 0 and 3 errors in 32 bits at 1 mV.
+
 ## Five-stage limiter, 2026-12-22
 
 `make model-ber JOBS=2` (`scripts/model_ber.py --jobs 2`) on 2026-12-22 from 20:47 UTC, beside the CI run of `runs/ci.md`, with the parameters in `model/parameters/` (model bench runs at commit 1ef37a5, the five-stage limiter with its last load at L = 3 um). The limiter's noise there is 8.47, 8.16 and 10.33 nV/rtHz at the pin at tt, ss_cold and ff_hot, as each corner's noise run gave it. Everything else is as in the record below. The figures are in `runs/ber.csv`.
