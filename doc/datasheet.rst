@@ -107,7 +107,7 @@ Operating conditions
 
 The corners that CI runs are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). The other crossings of these ranges were run once outside CI (``runs/crossings.md``), and one of them is a known limit (see below).
 
-The macro does not recover the bit clock. The SoC must place the rising edge of ``sample_clk`` at the bit centre. There the filter (time constant about 12.5 ns) has had 100 ns to settle after a tone change, including the 180-degree phase step of ``runs/phase_step.md``. An earlier edge has not been run.
+The macro does not recover the bit clock. The SoC must place the rising edge of ``sample_clk`` at the bit centre. There the filter (time constant 14.4 ns at tt and 11.5 to 17.6 ns over the corners, in the model bench's detector run) has had 100 ns to settle after a tone change, including the 180-degree phase step of ``runs/phase_step.md``. An earlier edge has not been run.
 
 Start-up from the supply
 ------------------------
@@ -121,7 +121,7 @@ The bias is self-biased and has its own start-up circuit. No pin has to be drive
    * - Event after the supply ramp starts
      - Time
      - Source
-   * - Bias current within 0.018 % of its operating point (10 ns and 1 us ramps)
+   * - Bias current within 0.020 % of its operating point (10 ns and 1 us ramps)
      - read at 3.5 us, at tt, ss_cold and ff_hot
      - ``startup`` row, CI
    * - ``pbias`` within 20 mV of its final value (20 ns ramp)
@@ -165,7 +165,7 @@ With ``en`` low the receiver draws only leakage. The bias loop, its supply branc
 
 The standby bench also reads 21 nodes at both times: ``lim``, ``ref``, ``vco_out``, the detector's outputs and dynamic nodes, the filter outputs, ``rx_data``, ``nbias``, ``pbias``, and the control nodes of the ring and the bias. At every corner each sat within a tenth of the supply of a rail (``standby_held_nodes``). The limiter's inner stage outputs are held by the same kind of device as ``lim`` but are not among the nodes read.
 
-After ``en`` rises the bias settles first, then the limiter's stages re-bias through their bias servos, and the regenerator's replica settles through its own coupling. The rx testbench powers the receiver down after its search and raises ``en`` 2 us before the first preamble bit, so every rx row at every corner is received after a wake-up (``wake_errors``). At 2 us every rx run of the CI run of commit 8d23676 made no error at every corner, and ``make wake-record`` received the 32 bits without error with ``en`` raised only 1 and 0.5 us before the preamble at every corner (``runs/wake.md``). Shorter wake-ups were not run.
+After ``en`` rises the bias settles first, then the limiter's stages re-bias through their bias servos, and the regenerator's replica settles through its own coupling. The rx testbench powers the receiver down after its search and raises ``en`` 2 us before the first preamble bit, so every rx row at every corner is received after a wake-up (``wake_errors``). At 2 us every rx run of the CI run of commit 11766bb made no error at every corner, and ``make wake-record`` received the 32 bits without error with ``en`` raised only 1 and 0.5 us before the preamble at every corner (``runs/wake.md``). Shorter wake-ups were not run.
 
 We specify 2 us of ``en`` high before the preamble, four times the shortest run that held, and the trim logic waits the same 2 us before a search opens its first window.
 
@@ -181,9 +181,11 @@ Every figure below comes from one of these runs.
    * - Run
      - What it is
    * - CI
-     - ``.ci/run`` in fresh clones on 2026-12-21, on 2 cores at commit 5b0b0ed and on 8 cores at commit 3c456e2 (the same circuits and benches), which gave the same figures, recorded in ``runs/ci.md`` with their full tables in ``runs/signoff_table.md``. This is the sign-off record that the README's results table holds.
+     - ``.ci/run`` in a fresh clone on 2026-12-23, on 8 cores at commit 11766bb, recorded in ``runs/ci.md`` with its full tables in ``runs/signoff_table.md``. This is the sign-off record that the README's results table holds.
+   * - rx runs
+     - the rx deck's own printout in the same CI run, for figures that its rows judge at one corner only
    * - level
-     - ``signoff sim signoff/hunil.toml level`` runs on the circuits of the CI run, at the codes its rx deck searched, with the seeded limiter noise (``runs/level.md``)
+     - ``signoff sim signoff/hunil.toml level`` runs on the circuits of commit 5b0b0ed, before the five-stage limiter, at the codes its rx deck searched, with the seeded limiter noise (``runs/level.md``). They were not run again on the present circuits.
    * - crossings
      - each block's shortest bench, once, at the crossings outside CI (``runs/crossings.md``)
    * - noise
@@ -204,7 +206,7 @@ The phase detector, filter and comparator are drawn, and every bench that holds 
      - ff_hot
      - Netlists
      - Run
-   * - ``rx``: bit errors in 32 PRBS bits at 5 mV
+   * - ``rx``: bit errors in 32 PRBS bits at 5 mV, after a wake-up
      - 0
      - 0
      - 0
@@ -213,9 +215,9 @@ The phase detector, filter and comparator are drawn, and every bench that holds 
      - CI
    * - ``rx_input``: larger tone at ``rx_in``
      - at most 5 mV
-     - 4.93 mV
-     - 4.94 mV
-     - 4.93 mV
+     - 4.86 mV
+     - 4.87 mV
+     - 4.84 mV
      - decision path extracted
      - CI
    * - ``rx_mismatch``: bit errors, 5 mismatch samples at tt
@@ -227,70 +229,84 @@ The phase detector, filter and comparator are drawn, and every bench that holds 
      - CI
    * - ``rx_low_one``: lowest 60 MHz bit-centre level
      - at least 20 mV
-     - 88.4 mV
-     - 101.0 mV
-     - 127.3 mV
+     - 76.7 mV
+     - 96.1 mV
+     - 93.5 mV
      - decision path extracted
      - CI
    * - ``rx_high_zero``: highest 40 MHz bit-centre level
      - at most -20 mV
-     - -86.1 mV
-     - -98.4 mV
-     - -106.4 mV
+     - -87.7 mV
+     - -73.6 mV
+     - -146.4 mV
      - decision path extracted
      - CI
    * - ``rx_overload``: bit errors at 50 mV
      - 0
      - 0
-     - 0
-     - 0
+     -
+     -
      - decision path extracted
-     - CI (tt); ss_cold and ff_hot in held runs at their searched codes (``runs/crossings.md``)
+     - CI (held bench at the stored tt code)
    * - ``rx_phase_step``: bit errors, 60 MHz tone 180 degrees late at each tone change
      - 0
      - 0
      -
      -
      - decision path extracted
+     - CI (held bench)
+   * - ``rx_blocker``: bit errors, 13.56 MHz blocker 6 dB over the 60 MHz tone
+     - 0
+     - 0
+     -
+     -
+     - decision path extracted
+     - CI (held bench)
+   * - ``wake_errors``: bit errors, preamble 2 us after ``en`` rises
+     - 0
+     - 0
+     - 0
+     - 0
+     - decision path extracted
      - CI
    * - ``rx_1mv``: bit errors at 1 mV (stretch)
      - 0
-     - 1
-     - 2
-     - 7
+     - 0
+     - 0
+     - 3
      - decision path extracted
-     - CI, missed
+     - CI, missed at ff_hot
    * - searched trim code in the rx deck
      -
      - 14
-     - 23
-     - 11
+     - 22
+     - 12
      - decision path extracted
      - CI
    * - ``power``: supply power while receiving
      - at most 2.0 mW at tt
-     - 0.679 mW
-     - 0.373 mW
-     - 1.154 mW
+     - 1.088 mW
+     - 0.556 mW
+     - 1.936 mW
      - decision path extracted
-     - CI
+     - CI (tt), rx runs (ss_cold, ff_hot)
    * - ``energy_1v62``: energy per bit at 1.62 V, tt (stretch)
      - at most 200 pJ
-     - 94.8 pJ
+     - 146.3 pJ
      -
      -
      - decision path extracted
      - CI
    * - ``pd_split``: 60 MHz less 40 MHz bit-centre average
      - at least 60 mV at ss_cold
-     - 175 mV
-     - 199 mV
-     - 234 mV
+     - 164.3 mV
+     - 169.8 mV
+     - 239.9 mV
      - decision path extracted
-     - CI
+     - CI (ss_cold), rx runs (tt, ff_hot)
    * - ``comparator_offset``: sigma of 30 samples at tt
      - at most 4 mV
-     - 2.91 mV
+     - 2.74 mV
      -
      -
      - comparator extracted
@@ -304,8 +320,8 @@ The phase detector, filter and comparator are drawn, and every bench that holds 
      - CI
    * - ``pd_gain``: detector and filter against VDD x 2.9/25
      - at most 5 %
-     - 1.34 %
-     - 3.32 %
+     - 1.33 %
+     - 3.35 %
      - 0.97 %
      - decision path extracted
      - CI
@@ -319,8 +335,8 @@ The phase detector, filter and comparator are drawn, and every bench that holds 
    * - ``trim_freq``: free-running frequency after the search
      - 48.5 to 51.5 MHz
      - 50.02 MHz (code 14)
-     - 50.06 MHz (code 23)
-     - 49.33 MHz (code 11)
+     - 49.53 MHz (code 22)
+     - 50.11 MHz (code 12)
      - decision path extracted, as load
      - CI
    * - ``trim_monotonic``: falling steps, codes 0 to 31
@@ -333,59 +349,73 @@ The phase detector, filter and comparator are drawn, and every bench that holds 
    * - ``trim_step``: largest step
      - at most 1.0 MHz
      - 0.75 MHz
-     - 0.77 MHz
-     - 0.84 MHz
+     - 0.62 MHz
+     - 0.83 MHz
      - decision path extracted, as load
-     - CI, 0.84 MHz worst of 10 samples
+     - CI, 0.88 MHz worst of 10 samples
    * - ``reach_high``: code 31, worst of 10 samples
      - at least 51.5 MHz
      -
-     - 53.0 MHz
-     - 63.9 MHz
+     - 52.5 MHz
+     - 63.6 MHz
      - decision path extracted, as load
      - CI
    * - ``reach_low``: code 0, worst of 10 samples
      - at most 48.5 MHz
      -
-     - 37.3 MHz
-     - 41.9 MHz
+     - 38.2 MHz
+     - 42.9 MHz
      - decision path extracted, as load
      - CI
    * - ``untrimmed_freq``: code 16
      - reported
-     - 51.50 MHz
-     - 45.83 MHz
-     - 53.35 MHz
+     - 51.51 MHz
+     - 45.91 MHz
+     - 53.33 MHz
      - decision path extracted, as load
      - CI
    * - ``trim_drift``: code trimmed at 27 C, held from -20 to 85 C
      - reported
-     - -5.72 %
+     - -5.79 %
      - -2.79 %
      - -7.09 %
      - decision path extracted, as load
-     - CI (tt), ``make drift-record`` (``runs/drift.md``)
+     - CI (tt), ``make drift-record`` of 2026-12-21 (``runs/drift.md``)
    * - ``limiter_gain``: lowest from 40 to 60 MHz
      - at least 40 dB
-     - 54.9 dB
-     - 50.2 dB
-     - 54.5 dB
+     - 65.1 dB
+     - 69.6 dB
+     - 54.7 dB
+     - schematic
+     - CI
+   * - ``limiter_rejection``: lowest in-band gain less the gain at 13.56 MHz
+     - at least 10 dB
+     - 21.2 dB
+     - 14.7 dB
+     - 27.1 dB
      - schematic
      - CI
    * - ``lock_range``: half-range around the searched f0
      - at least 11.5 MHz
-     - 22.7 MHz
-     - 18.0 MHz
-     - 20.4 MHz
+     - 21.3 MHz
+     - 17.3 MHz
+     - 15.7 MHz
      - schematic
      - CI
    * - ``stability``: worst limiter stage
      - at least 45 deg
-     - 62.5 deg
-     - 57.0 deg
-     - 69.9 deg
+     - 81.3 deg
+     - 77.1 deg
+     - 86.2 deg
      - schematic
      - CI
+   * - ``limiter_rail_loop``: shared supply against stage 1's rail
+     - at most -10 dB
+     - -18.3 dB
+     - -12.2 dB
+     - -16.1 dB
+     - schematic
+     - CI; +5.7 dB at the crossing ss, -20 C, 1.98 V (``runs/crossings.md``)
    * - ``bias_stability``: bias loop
      - at least 45 deg
      - 64.9 deg
@@ -395,9 +425,9 @@ The phase detector, filter and comparator are drawn, and every bench that holds 
      - CI
    * - ``startup``: bias after supply ramps, against its operating point
      - at most 5 %
-     - 0.006 %
+     - 0.007 %
      - 0.001 %
-     - 0.018 %
+     - 0.020 %
      - comparator extracted, as load
      - CI
    * - ``logic_bench``, ``logic_reset``: failures, unknown outputs
@@ -409,16 +439,23 @@ The phase detector, filter and comparator are drawn, and every bench that holds 
      - CI
    * - ``flow_violations``, setup and hold slack
      - 0, at least 0 ns
-     - 0, 7.83 ns, 0.157 ns
+     - 0, 8.75 ns, 0.116 ns
      -
      -
      - OpenROAD, slow and fast libraries with 5 % derate
      - CI
-   * - ``model_40``, ``model_60``: model against transistors
+   * - ``model_40``, ``model_60``: model against transistors at the model's own code
      - at most 15 %
-     - 11.19 %, 2.98 %
-     - 5.94 %, 6.10 %
-     - 4.61 %, 1.57 %
+     - 5.41 %, 2.83 %
+     - 6.71 %, 4.20 % (code 23)
+     - 0.66 %, 0.17 %
+     - model against the decision path extracted
+     - CI
+   * - ``model_40_rx_code``, ``model_60_rx_code``: the same at the rx deck's code
+     - at most 15 %
+     - 5.41 %, 2.83 %
+     - 11.15 %, 0.73 % (code 22)
+     - 0.66 %, 0.17 %
      - model against the decision path extracted
      - CI
 
@@ -427,7 +464,7 @@ The power row is the receiver alone. The trim logic's power is not in it, and no
 Decision threshold against input level
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At large inputs the injection is strong and both locked phases shrink toward zero, so any offset of the detector at f0 decides the 40 MHz bits. The level bench holds the code that the rx deck searched at each corner and receives 16 bits at 5, 10, 20 and 50 mV. The midpoint between the mean 60 MHz and mean 40 MHz bit levels stays between -3.1 and +8.6 mV from 5 to 50 mV at the three corners, and every bit level is at least 58 mV on its own side of zero (level run, decision path extracted, with the seeded limiter noise).
+At large inputs the injection is strong and both locked phases shrink toward zero, so any offset of the detector at f0 decides the 40 MHz bits. The level bench holds the code that the rx deck searched at each corner and receives 16 bits at 5, 10, 20 and 50 mV. The midpoint between the mean 60 MHz and mean 40 MHz bit levels stays between -3.1 and +8.6 mV from 5 to 50 mV at the three corners, and every bit level is at least 58 mV on its own side of zero (level run on the circuits of commit 5b0b0ed, before the five-stage limiter, decision path extracted, with the seeded limiter noise).
 
 .. figure:: datasheet_level.png
 
@@ -450,25 +487,25 @@ Trim sweep
      - Mean step
      - Largest step
    * - tt
-     - 39.68 MHz
-     - 51.50 MHz
-     - 62.70 MHz
+     - 39.69 MHz
+     - 51.51 MHz
+     - 62.71 MHz
      - 0.743 MHz
      - 0.753 MHz
    * - ss_cold
-     - 36.40 MHz
-     - 45.83 MHz
-     - 54.84 MHz
-     - 0.595 MHz
-     - 0.767 MHz
+     - 36.13 MHz
+     - 45.91 MHz
+     - 54.90 MHz
+     - 0.606 MHz
+     - 0.617 MHz
    * - ff_hot
-     - 40.66 MHz
-     - 53.35 MHz
-     - 65.67 MHz
+     - 40.63 MHz
+     - 53.33 MHz
+     - 65.64 MHz
      - 0.807 MHz
-     - 0.835 MHz
+     - 0.831 MHz
 
-The sweep run's code 16 and largest steps are those of the CI run's rows. At ss_cold the step from code 0 to 1 is 0.16 MHz and the one from 1 to 2 is the largest, 0.767 MHz. Codes 0 and 1 are the first that the sweep measures after the supply ramp (from 2.2 us), and we have not checked whether the ring had settled there at ss_cold.
+The sweep run's code 16 and largest steps are those of the CI run's rows.
 
 Noise estimates
 ~~~~~~~~~~~~~~~
@@ -498,7 +535,7 @@ Trim yield
 
 ``make trim-yield`` runs the trim logic in Icarus on the model's ring over 1500 parts, 500 drawn around each CI corner's ring table with the ring's mismatch measured in the sweep's 10 samples at tt on the three-term bias (sigma 1.67 % at code 16, against 2.49 % on the bias before it). Every part trimmed into the 48.5 to 51.5 MHz window, from 49.22 to 50.24 MHz, and the untrimmed frequency at code 16 spread from 43.6 to 55.9 MHz (``runs/trim_yield.md``). The parts scale each corner's table as a whole, so they include neither mismatch between trim units nor the crossings of passives against transistors, which the crossings run covers for the nominal part.
 
-A code trimmed at 27 C drifts by -5.72 % at tt (CI), -2.79 % at ss_cold and -7.09 % at ff_hot (``runs/drift.md``) over -20 to 85 C, the larger drift at 85 C.
+A code trimmed at 27 C drifts by -5.79 % at tt (CI), -2.79 % at ss_cold and -7.09 % at ff_hot (``runs/drift.md``, runs of 2026-12-21 before the five-stage limiter) over -20 to 85 C, the larger drift at 85 C.
 
 Bit error rate against amplitude
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -665,7 +702,7 @@ The specification's window is 50 MHz +/- 3 %, 48.5 to 51.5 MHz. With the one-cou
 
 For example, the CI run's trim search at tt ended on code 14 at 50.02 MHz, which a tester would read as a count of 199 or 200.
 
-The count is taken at the tester's supply and temperature. The testbenches search at each corner's own supply and temperature. A code trimmed at 27 C moved the frequency by up to -5.72 % between -20 and 85 C at tt (``trim_drift``, reported), -2.79 % at ss_cold and -7.09 % at ff_hot (``runs/drift.md``), and reception across temperature with a code trimmed at 27 C has not been run.
+The count is taken at the tester's supply and temperature. The testbenches search at each corner's own supply and temperature. A code trimmed at 27 C moved the frequency by up to -5.79 % between -20 and 85 C at tt (``trim_drift``, reported), -2.79 % at ss_cold and -7.09 % at ff_hot (``runs/drift.md``, runs of 2026-12-21), and reception across temperature with a code trimmed at 27 C has not been run.
 
 Boot procedure
 --------------
@@ -689,7 +726,7 @@ Known limits
 ------------
 
 - At the crossings of passives against transistors, and at ss, 85 C, 1.62 V and ff, -20 C, 1.98 V, the nominal part reaches 50 MHz with 1.5 to 2.5 sigma of the ring's mismatch in reserve, against three sigma at the CI corners (crossings run). No sampled run was made there.
-- The stretch row at 1 mV is missed at ff_hot, with 3 bit errors (0 at tt and ss_cold, CI run of commit 8d23676).
+- The stretch row at 1 mV is missed at ff_hot, with 3 bit errors (0 at tt and ss_cold, CI run of commit 11766bb).
 - A 13.56 MHz tone from another transmitter is rejected up to 18 dB over the 60 MHz tone at ``rx_in`` at tt (``runs/blocker_13.md``). A 100 MHz tone is not: it must stay 8 dB under the wanted tone (``runs/blocker_100.md``), because the limiter's high-pass sections pass it and the regenerator squares whatever dominates the zero crossings.
 - The drawn comparator has +0.3 to +0.6 mV of systematic offset that its schematic lacks (``runs/comparator_range.md``). This is within the margin of the 20 mV bit-level rows.
 - The noise in the rx rows and in the model's bit error rate is an estimate.

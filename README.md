@@ -18,7 +18,7 @@ Hunil is a capacitive human-body-communication receiver, built as a hard macro o
 
 ## Results
 
-Every figure comes from the CI run recorded at the top of `runs/ci.md` (`.ci/run` in a fresh clone of commit 8d23676 on 8 cores, 2026-12-22), unless the row says otherwise. The phase detector, filter and comparator are drawn (`doc/layout.rst`), and every bench that holds one of them simulates its extracted layout with capacitance. The other cells, the five-stage limiter among them, are simulated from their SPICE netlists. Only the model rows and the records named below come from the chip-level model.
+Every figure comes from the CI run recorded at the top of `runs/ci.md` (`.ci/run` in a fresh clone of commit 11766bb on 8 cores, 2026-12-23), unless the row says otherwise. The phase detector, filter and comparator are drawn (`doc/layout.rst`), and every bench that holds one of them simulates its extracted layout with capacitance. The other cells, the five-stage limiter among them, are simulated from their SPICE netlists. Only the model rows and the records named below come from the chip-level model.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -31,6 +31,7 @@ Every figure comes from the CI run recorded at the top of `runs/ci.md` (`.ci/run
 | `rx_phase_step`: bit errors, 60 MHz tone 180 degrees late, held bench | 0 | 0 | | | met (own row) |
 | `rx_held_code`: searched code at tt that the held bench stores | 14 | 14 | | | met (own row) |
 | searched trim code in the rx deck | | 14 | 22 | 12 | |
+| `rx_code_ss_cold`, `rx_code_ff_hot`: that code, which the model bench stores | 22, 12 | | 22 | 12 | met (own rows) |
 | `power`: supply power while receiving | at most 2.0 mW | 1.088 mW | 0.556 mW | 1.936 mW | met at tt |
 | `pd_split`: 60 MHz less 40 MHz bit-centre average | at least 60 mV | 164.3 mV | 169.8 mV | 239.9 mV | met at ss_cold |
 | `comparator_offset`: sigma of 30 samples | at most 4 mV | 2.74 mV | | | met, decision path's configuration |
@@ -58,16 +59,17 @@ Every figure comes from the CI run recorded at the top of `runs/ci.md` (`.ci/run
 | `rx_blocker`: 13.56 MHz blocker 6 dB over the 60 MHz tone, held bench | 0 | 0 | | | met (own row) |
 | `logic_bench`, `logic_reset` | 0 | 0, 0 | | | met (Icarus, no corner) |
 | `flow_violations`, setup and hold slack | 0, at least 0 | 0, 8.75 ns, 0.116 ns | | | met (OpenROAD) |
-| `model_40`, `model_60`: model against transistors | at most 15 % | 9.60 %, 4.43 % | 14.97 %, 6.02 % | 4.26 %, 0.23 % | met |
+| `model_40`, `model_60`: model against transistors at the model's own code | at most 15 % | 5.41 %, 2.83 % | 6.71 %, 4.20 % (code 23) | 0.66 %, 0.17 % | met |
+| `model_40_rx_code`, `model_60_rx_code`: the same at the rx deck's code | at most 15 % | 5.41 %, 2.83 % | 11.15 %, 0.73 % (code 22) | 0.66 %, 0.17 % | met (own rows) |
 | `rx_1mv`: bit errors at 1 mV | 0 | 0 | 0 | 3 | stretch, missed at ff_hot |
 | `energy_1v62`: energy per bit at 1.62 V | at most 200 pJ | 146.3 pJ | | | stretch, met |
 | `trim_drift`: code trimmed at 27 C, -20 to 85 C | reported | -5.79 % | | | stretch |
 
-`model_40` at ss_cold sits 0.03 % under its limit. `make wake-record` received without error with `en` raised 1 and 0.5 us before the preamble at every corner (`runs/wake.md`). The largest 13.56 MHz blocker with no error at tt is 18 dB over the 60 MHz tone at `rx_in` (`runs/blocker_13.md`), and the largest 100 MHz blocker is 8 dB under it (`runs/blocker_100.md`), because the limiter's high-pass sections pass 100 MHz and the regenerator squares whatever dominates its zero crossings. The limiter's input-referred noise is 8.5, 8.2 and 10.3 nV/rtHz at tt, ss_cold and ff_hot (bench `noise` on commit 5832e3a, `doc/limiter_budget.rst`), applied at the worst value as a seeded source from 1 us before the preamble. The drawn cells' areas are 685 um2 (phase detector), 2162 um2 (filter) and 1776 um2 (comparator). Every planted fault was caught, among them the ring's missing control hold by `standby_held_nodes`.
+`make wake-record` received without error with `en` raised 1 and 0.5 us before the preamble at every corner (`runs/wake.md`). The largest 13.56 MHz blocker with no error at tt is 18 dB over the 60 MHz tone at `rx_in` (`runs/blocker_13.md`), and the largest 100 MHz blocker is 8 dB under it (`runs/blocker_100.md`), because the limiter's high-pass sections pass 100 MHz and the regenerator squares whatever dominates its zero crossings. The limiter's input-referred noise is 8.5, 8.2 and 10.3 nV/rtHz at tt, ss_cold and ff_hot (bench `noise` on commit 5832e3a, `doc/limiter_budget.rst`), applied at the worst value as a seeded source from 1 us before the preamble. The drawn cells' areas are 685 um2 (phase detector), 2162 um2 (filter) and 1776 um2 (comparator). Every planted fault was caught, among them the ring's missing control hold by `standby_held_nodes`.
 
 The ring's reference sums three terms (Vgs/R, 1.5 times (VDD - Vgs)/R and a long PFET on the supply), weighted against what the ring needs at every corner and crossing (`doc/bias.rst`). At the three corners and the six crossings of `benches/crossings.toml`, code 0 runs at most at 46.72 MHz, code 31 at least at 53.53 MHz, the largest step is 0.902 MHz and every trim lands in 49.28 to 50.16 MHz (`runs/crossings.md`). There the nominal part keeps 1.5 to 2.5 sigma of the ring's mismatch in reserve at the passive and trim crossings, against three sigma at the CI corners, and no sampled run was made at the crossings.
 
-CI took 44.7 minutes on 8 cores at commit 8d23676, with other simulations beside it (`runs/ci.md`). The 2-core run and a measure of the added cost against the starting commit were not made, and stand in `signoff/pending`.
+CI took 79.8 minutes on 8 cores at commit 11766bb, on a machine where the same decks cost about twice the CPU of the run of 8d23676 (44.7 minutes), with the model's bit error rate record beside it for the first 20 minutes (`runs/ci.md`). The 2-core run and a measure of the added cost against the starting commit were not made, and stand in `signoff/pending`.
 
 ## Running it
 
@@ -81,7 +83,7 @@ make test    # unit tests of the project's scripts
 
 `make test` uses the system's pytest, or installs pytest into `build/venv` when the system Python has none. `make rx` builds the logic and the layout and runs the rx deck at tt in its three cases (5 mV, 1 mV and 1.62 V). Each case simulates the 24.3 us trim search before the bits, about 70 CPU seconds on the machine of the last CI run. `make held` runs the held bench, booted with the stored tt code, in its two cases (50 mV and the phase step). `make signoff` runs `signoff run` on every configuration in `signoff/`, as CI does in `.ci/run`. `make crossings` runs each block's shortest bench once at the crossings of the supply, temperature and passive ranges (`benches/crossings.toml`) and writes `runs/crossings.md`; it is not part of CI.
 
-The chip-level model (`model/`, described in `doc/model.rst`) runs in Icarus. Its bench `model` makes the model's parameters from block runs at the corner it is given, runs the model and the transistors on the same bits, and prints `error_40_pct` and `error_60_pct` (`runs/model.md`). `model/parameters/` holds the parameters of the three corners, copied from model bench runs by `scripts/model_parameters.py`. The records too long for CI use them:
+The chip-level model (`model/`, described in `doc/model.rst`) runs in Icarus. Its bench `model` makes the model's parameters from block runs at the corner it is given, runs the model and the transistors on the same bits at the model's own code and at the code the rx deck's search finds, and prints `error_40_pct` and `error_60_pct` with their `rx_code_` twins (`runs/model.md`). `model/parameters/` holds the parameters of the three corners, copied from model bench runs by `scripts/model_parameters.py`. The records too long for CI use them:
 
 ```
 make model-ber      # bit error rate against amplitude, 1e5 bits a point, into runs/ber.csv

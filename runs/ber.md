@@ -12,7 +12,7 @@
 | 2 mV | 0 in 1e5 | 0 in 1e5 | 0 in 1e5 |
 | 5 mV | 0 in 1e5 | 0 in 1e5 | 0 in 1e5 |
 
-The model still receives 1 mV without error at tt and ss_cold and fails at ff_hot, where the rate went from 7.8e-2 to 5.4e-2. The transistors in the CI run of commit 8d23676 made 0, 0 and 3 errors in 32 bits at 1 mV.
+The model still receives 1 mV without error at tt and ss_cold and fails at ff_hot, where the rate went from 7.8e-2 to 5.4e-2. The transistors in the CI run of commit 11766bb made 0, 0 and 3 errors in 32 bits at 1 mV.
 
 ## Five-stage limiter, 2026-12-22
 

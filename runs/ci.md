@@ -1,5 +1,22 @@
 # CI run
 
+## Model compared at the rx deck's code, 2026-12-23
+
+`.ci/run` in a fresh clone of main at commit 11766bb ("Datasheet: trim_done on edge 244 (288 for code 0), standby figures with sample_clk stopped low") in `/work/ci_run`, with the shared folder beside it, HOME set to an empty folder and CI=true, on this 8-core machine, from 09:30 UTC. For its first 20 minutes `make model-ber JOBS=3` ran beside it.
+
+| Step | Result |
+|---|---|
+| unit tests (`make test`) | 195 passed |
+| `signoff run signoff/decision_path.toml` | SIGNOFF PASS (123 s), lock check passed, `comparator_offset` 2.74 mV sigma over 30 samples |
+| `signoff run signoff/hunil.toml` | SIGNOFF PASS (4646 s): lock check passed, spec 47 of 47 items, faults 4 of 4 caught (`detector_inputs_swapped` by `model_40`, 195.95 to 201.05 % over the corners). Stretch row `rx_1mv` missed at ff_hot only (0, 0 and 3 bit errors) |
+| exit | 0 |
+| wall time | 4789 s (79.8 minutes) |
+
+Every figure of the receiver's rows is the same as in the run of 8d23676 below, except the model rows. `model_40` and `model_60` read 5.41 and 2.83 % at tt, 6.71 and 4.20 % at ss_cold and 0.66 and 0.17 % at ff_hot. The new rows `model_40_rx_code` and `model_60_rx_code` read 5.41 and 2.83, 11.15 and 0.73, and 0.66 and 0.17 %, and `rx_code_ss_cold` and `rx_code_ff_hot` read 22 and 12. The full table is in `runs/signoff_table.md`.
+
+The receiver configuration's runs add up to 24,425 s of analysis time over 86 runs, against 13,654 s in the run of 8d23676. The same decks cost about twice as much here (the rx deck at tt 981 s against 451 to 469 s, the trim deck 495 to 528 s against 319 to 334 s), so the machine was slower or busier, and the two totals do not give the cost of this change. The model bench took 933, 1189 and 915 s at tt, ss_cold and ff_hot, the ss_cold case with its second receiver run. The faults took 1238 s of wall time at the end, most of it the model bench rerun at three corners for `detector_inputs_swapped`. The 2-core run was not made, and `ci_cost` stays in `signoff/pending`.
+
+
 ## Five-stage limiter, power-down and blocker row, 2026-12-22
 
 `.ci/run` in a fresh clone of main at commit 8d23676 ("Model parameters from the five-stage limiter; pending list: rejection and blocker rows met, datasheet modes written") in `/tmp/ci`, with an empty HOME, on this 8-core machine, from 20:51 UTC. There was no shared folder beside the clone, so the lock check read N/A in both configurations. Beside it ran `make model-ber` (two jobs) and, from 21:01, `make blocker-record` (two, then three simulations at a time), so its times are not those of a quiet machine.

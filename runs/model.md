@@ -34,7 +34,7 @@ Over the bits with long runs the bench prints the ring's edge delay and the dete
 
 The largest error left is the 40 MHz tone at ss_cold on code 22 (11.15 %). There the model's ring edge is 18 ps early, its `dn` pulse 0.22 ns longer in the window and its `up` pulse 0.07 ns longer. The fit's phase 9.5 MHz below f0 is about 5 % high (below), the ring's own edge lengthens the detector's skew when the ring leads by about 40 ps more than the detector run gives (below), and the first bit after a tone change reads lower on the transistors than in the model. None of these was mended further.
 
-The planted fault `detector_inputs_swapped`, applied with `patch -p1` to a copy of this tree, read `error_40_pct` 200.08 % and `error_60_pct` 211.01 % at tt (`signoff sim signoff/hunil.toml model --corner tt --samples 0` in that copy). It was not run at ss_cold and ff_hot outside CI.
+The planted fault `detector_inputs_swapped`, applied with `patch -p1` to a copy of this tree, read `error_40_pct` 200.08 % and `error_60_pct` 211.01 % at tt (`signoff sim signoff/hunil.toml model --corner tt --samples 0` in that copy). In the CI run of commit 11766bb (`runs/ci.md`) the same fault was caught by `model_40` at every corner, 195.95 to 201.05 %. The CI run's model rows equal the figures above.
 
 ### The fault shown first
 
