@@ -44,7 +44,7 @@ RUN_LENGTHS = (3, 6, 1, 5, 2, 4, 1, 2)
 NOISE_HOLD = 4e-9
 MODEL_STEP = 0.25e-9
 MODEL_SEED = 11
-# codes the rx deck's search finds, compared besides the model's own; rows rx_held_code, rx_code_ss_cold and
+# codes the rx deck's search finds, compared beside the model's own; rows rx_held_code, rx_code_ss_cold and
 # rx_code_ff_hot fail when one moves
 RX_CODES = {"tt": 14, "ss_cold": 22, "ff_hot": 12}
 STIMULUS_INCLUDE = re.compile(r"^\.include\s+(model_\w+_stimulus\.spice)[ \t]*$", re.M)
@@ -642,10 +642,14 @@ def rx_code(corner):
     return RX_CODES[corner]
 
 
+def bit_levels(model, transistor_levels):
+    """Bit-centre levels in mV of a model run and a transistor run."""
+    return [level for _, level, _ in model], [level for _, level in transistor_levels]
+
+
 def agreement(model, transistor_levels, bits, prefix):
     """Model against transistors per tone over the 5 mV PRBS7 bits and the bits with long runs."""
-    model_mv = [level for _, level, _ in model]
-    transistor_mv = [level for _, level in transistor_levels]
+    model_mv, transistor_mv = bit_levels(model, transistor_levels)
     figures = {}
     for group, group_prefix in (("prbs", ""), ("runs", "runs_")):
         for value, tone in ((0, "40"), (1, "60")):
@@ -657,8 +661,7 @@ def agreement(model, transistor_levels, bits, prefix):
 
 
 def print_pulses(label, model, transistor_levels, transistor_pulses, bits):
-    model_mv = [level for _, level, _ in model]
-    transistor_mv = [level for _, level in transistor_levels]
+    model_mv, transistor_mv = bit_levels(model, transistor_levels)
     print(f"  {label}, runs pattern, per tone, model against transistors: level mV, ref-to-ring delay ns, up and "
           "dn high ns in the 50 ns window", file=sys.stderr)
     for value, tone in ((0, "40"), (1, "60")):
