@@ -165,7 +165,7 @@ With ``en`` low the receiver draws only leakage. The bias loop, its supply branc
 
 The standby bench also reads 21 nodes at both times: ``lim``, ``ref``, ``vco_out``, the detector's outputs and dynamic nodes, the filter outputs, ``rx_data``, ``nbias``, ``pbias``, and the control nodes of the ring and the bias. At every corner each sat within a tenth of the supply of a rail (``standby_held_nodes``). The limiter's inner stage outputs are held by the same kind of device as ``lim`` but are not among the nodes read.
 
-After ``en`` rises the bias settles first, then the limiter's stages re-bias through their bias servos, and the regenerator's replica settles through its own coupling. The rx testbench powers the receiver down after its search and raises ``en`` 2 us before the first preamble bit, so every rx row at every corner is received after a wake-up (``wake_errors``). At 2 us every rx run of the CI run of commit 11766bb made no error at every corner, and ``make wake-record`` received the 32 bits without error with ``en`` raised only 1 and 0.5 us before the preamble at every corner (``runs/wake.md``). Shorter wake-ups were not run.
+After ``en`` rises the bias settles first, then the limiter's stages re-bias through their bias servos, and the regenerator's replica settles through its own coupling. The rx testbench powers the receiver down after its search and raises ``en`` 2 us before the first preamble bit, so every rx row at every corner is received after a wake-up (``wake_errors``). At 2 us every rx run of the CI run of commit adcc0a7 made no error at every corner, and ``make wake-record`` received the 32 bits without error with ``en`` raised only 1 and 0.5 us before the preamble at every corner (``runs/wake.md``). Shorter wake-ups were not run.
 
 We specify 2 us of ``en`` high before the preamble, four times the shortest run that held, and the trim logic waits the same 2 us before a search opens its first window.
 
@@ -181,7 +181,7 @@ Every figure below comes from one of these runs.
    * - Run
      - What it is
    * - CI
-     - ``.ci/run`` in a fresh clone on 2026-12-23, on 8 cores at commit 11766bb, recorded in ``runs/ci.md`` with its full tables in ``runs/signoff_table.md``. This is the sign-off record that the README's results table holds.
+     - ``.ci/run`` in a fresh clone on 2026-12-23, on 8 cores at commit adcc0a7 (the circuits and benches of 11766bb, which gave the same figures), recorded in ``runs/ci.md`` with its full tables in ``runs/signoff_table.md``. This is the sign-off record that the README's results table holds.
    * - rx runs
      - the rx deck's own printout in the same CI run, for figures that its rows judge at one corner only
    * - level
@@ -726,7 +726,7 @@ Known limits
 ------------
 
 - At the crossings of passives against transistors, and at ss, 85 C, 1.62 V and ff, -20 C, 1.98 V, the nominal part reaches 50 MHz with 1.5 to 2.5 sigma of the ring's mismatch in reserve, against three sigma at the CI corners (crossings run). No sampled run was made there.
-- The stretch row at 1 mV is missed at ff_hot, with 3 bit errors (0 at tt and ss_cold, CI run of commit 11766bb).
+- The stretch row at 1 mV is missed at ff_hot, with 3 bit errors (0 at tt and ss_cold, CI run of commit adcc0a7).
 - A 13.56 MHz tone from another transmitter is rejected up to 18 dB over the 60 MHz tone at ``rx_in`` at tt (``runs/blocker_13.md``). A 100 MHz tone is not: it must stay 8 dB under the wanted tone (``runs/blocker_100.md``), because the limiter's high-pass sections pass it and the regenerator squares whatever dominates the zero crossings.
 - The drawn comparator has +0.3 to +0.6 mV of systematic offset that its schematic lacks (``runs/comparator_range.md``). This is within the margin of the 20 mV bit-level rows.
 - The noise in the rx rows and in the model's bit error rate is an estimate.

@@ -18,7 +18,7 @@ Hunil is a capacitive human-body-communication receiver, built as a hard macro o
 
 ## Results
 
-Every figure comes from the CI run recorded at the top of `runs/ci.md` (`.ci/run` in a fresh clone of commit 11766bb on 8 cores, 2026-12-23), unless the row says otherwise. The phase detector, filter and comparator are drawn (`doc/layout.rst`), and every bench that holds one of them simulates its extracted layout with capacitance. The other cells, the five-stage limiter among them, are simulated from their SPICE netlists. Only the model rows and the records named below come from the chip-level model.
+Every figure comes from the CI run recorded at the top of `runs/ci.md` (`.ci/run` in a fresh clone of commit adcc0a7 on 8 cores, 2026-12-23), unless the row says otherwise. The phase detector, filter and comparator are drawn (`doc/layout.rst`), and every bench that holds one of them simulates its extracted layout with capacitance. The other cells, the five-stage limiter among them, are simulated from their SPICE netlists. Only the model rows and the records named below come from the chip-level model.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -69,7 +69,7 @@ Every figure comes from the CI run recorded at the top of `runs/ci.md` (`.ci/run
 
 The ring's reference sums three terms (Vgs/R, 1.5 times (VDD - Vgs)/R and a long PFET on the supply), weighted against what the ring needs at every corner and crossing (`doc/bias.rst`). At the three corners and the six crossings of `benches/crossings.toml`, code 0 runs at most at 46.72 MHz, code 31 at least at 53.53 MHz, the largest step is 0.902 MHz and every trim lands in 49.28 to 50.16 MHz (`runs/crossings.md`). There the nominal part keeps 1.5 to 2.5 sigma of the ring's mismatch in reserve at the passive and trim crossings, against three sigma at the CI corners, and no sampled run was made at the crossings.
 
-CI took 79.8 minutes on 8 cores at commit 11766bb, on a machine where the same decks cost about twice the CPU of the run of 8d23676 (44.7 minutes), with the model's bit error rate record beside it for the first 20 minutes (`runs/ci.md`). The 2-core run and a measure of the added cost against the starting commit were not made, and stand in `signoff/pending`.
+CI took 71.1 minutes on 8 cores at commit adcc0a7, with nothing else running, on a machine where the same decks cost about twice the CPU of the run of 8d23676 (44.7 minutes) (`runs/ci.md`). The 2-core run and a measure of the added cost against the starting commit were not made, and stand in `signoff/pending`.
 
 ## Running it
 

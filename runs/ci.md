@@ -1,5 +1,19 @@
 # CI run
 
+## The same circuits at commit adcc0a7, 2026-12-23
+
+`.ci/run` in a fresh clone of main at commit adcc0a7 ("Model bench: one helper reads both runs' bit levels; comment wording") in `/work/ci_run2`, with the shared folder beside it, HOME set to an empty folder and CI=true, on this 8-core machine, from 12:42 UTC, with nothing else of ours running. The commits since 11766bb change records, documents and one refactor of the model bench's Python.
+
+| Step | Result |
+|---|---|
+| unit tests (`make test`) | 195 passed |
+| `signoff run signoff/decision_path.toml` | SIGNOFF PASS (115 s), lock check passed |
+| `signoff run signoff/hunil.toml` | SIGNOFF PASS (4130 s): lock check passed, spec 47 of 47 items, faults 4 of 4 caught |
+| exit | 0 |
+| wall time | 4267 s (71.1 minutes) |
+
+Every figure in `spec/values.csv` and `spec/table.md` of the receiver's configuration is the same as in the run of 11766bb below. The runs add up to 21,324 s of analysis time over 86 runs (the rx deck at tt 875 s, the model bench 861, 1061 and 843 s at tt, ss_cold and ff_hot), and the faults took 1140 s of wall time at the end. The 2-core run was not made.
+
 ## Model compared at the rx deck's code, 2026-12-23
 
 `.ci/run` in a fresh clone of main at commit 11766bb ("Datasheet: trim_done on edge 244 (288 for code 0), standby figures with sample_clk stopped low") in `/work/ci_run`, with the shared folder beside it, HOME set to an empty folder and CI=true, on this 8-core machine, from 09:30 UTC. For its first 20 minutes `make model-ber JOBS=3` ran beside it.

@@ -1,6 +1,6 @@
 # Sign-off table of the last CI run in runs/ci.md
 
-Copied from the `spec/table.md` files that `signoff run` left in the 8-core CI run of commit 11766bb (2026-12-23), for `signoff/hunil.toml` and `signoff/decision_path.toml`. Where a status says "on the schematic", at least one cell of the bench had no layout: the phase detector, filter and comparator were simulated from their extracted layout (`parasitics = "c"`) in every bench that holds them, and the other cells from their SPICE netlists.
+Copied from the `spec/table.md` files that `signoff run` left in the 8-core CI run of commit 11766bb (2026-12-23); the run of adcc0a7 left the same tables, for `signoff/hunil.toml` and `signoff/decision_path.toml`. Where a status says "on the schematic", at least one cell of the bench had no layout: the phase detector, filter and comparator were simulated from their extracted layout (`parasitics = "c"`) in every bench that holds them, and the other cells from their SPICE netlists.
 
 ## signoff/hunil.toml
 
